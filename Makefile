@@ -1,0 +1,60 @@
+# fawave top level: `make lib` characterises and merges, `make check` is the test command
+
+SET ?= ci
+CELLS_ci := xnor2_1 nand2_8 inv_1 buf_1
+CELLS_full := a21oi_1 mux2i_1 xnor2_1 nand2_8 o22ai_2 einvp_2 inv_1 buf_1
+CELLS := $(CELLS_$(SET))
+CORNERS := tt_025C_1v80 tt_100C_1v80
+LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
+JOBS ?= $(shell nproc)
+BUILD := build
+FAWAVE := $(BUILD)/fawave
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: all build extract char lib merge test mapping signoff pending check bench clean
+
+all: lib
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+extract:
+	extract/run.sh hd $(CELLS)
+	extract/run.sh hdll $(CELLS)
+
+# fresh run: per-cell files of earlier runs are removed first, so nothing stale is merged
+char: build extract
+	rm -rf $(addprefix lib/,$(LIBRARIES)) $(BUILD)/char
+	$(FAWAVE) char --pairs cells/pairs.txt --cells $(subst $(space),$(comma),$(CELLS)) \
+	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+
+merge:
+	@for library in $(LIBRARIES); do for corner in $(CORNERS); do \
+	  files=$$(ls lib/$$library/$$corner/*.lib 2>/dev/null); \
+	  if [ -z "$$files" ]; then echo "merge: no cells for $$library $$corner" >&2; exit 1; fi; \
+	  $(FAWAVE) merge $$files -o lib/$${library}__$$corner.lib || exit 1; \
+	done; done
+
+lib: char
+	$(MAKE) merge
+
+test: build
+	cd $(BUILD) && ctest --output-on-failure
+	tests/mapping_test.sh
+
+mapping:
+	sta/check_libs.sh lib $(BUILD)/mapping
+
+signoff:
+	signoff run signoff/hd.toml -D set=$(SET)
+	signoff run signoff/hdll.toml -D set=$(SET)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check:
+	tests/check.sh

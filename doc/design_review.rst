@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet.
+
+Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - einvp_2 at tt_100C_1v80: the timing index_2 of Z is the net capacitance including Z's own 2.54 fF, so a deck that loads Z with the index counts it twice and the first column runs 49 to 70 % slow.
+     - high
+     - Load a three-state output with the index less its measured off-state capacitance, and look ECSM and playback up at the total.
+     - unit test of the load rule; signoff arcs and reference on einvp_2
+     - pending
+   * - R2
+     - A failed ``tran`` keeps the previous plot, so the next ``meas`` reads a stale waveform, a failed ``meas`` leaves an empty value, and ngspice still exits 0.
+     - high
+     - Any Error line, failed measure, aborted analysis or empty value fails the session. ``destroy all`` runs before each ``tran``, measurement names carry the point number, and nothing from a failed session is written.
+     - unit tests Session.ErrorLineFailsTheRun, Session.EmptyMeasureFailsTheRun, Session.FailedSecondTranFailsTheRun on decks in tests/cases/session
+     - covered
+   * - R3
+     - einvp_2 disable delays do not depend on load, and a pull resistor either fights the driver or adds nanoseconds of RC.
+     - high
+     - Measure disable with Z held by an ideal source, to a set fall of the driver current, chosen against the kit at tt_025C_1v80.
+     - run of the einvp_2 disable arcs against the kit and signoff arcs
+     - pending
+   * - R4
+     - Without the drain and source resistors of rdsmod 0, nfet_01v8 at w = 0.65 um shows 172.8 uS against 168.07 uS from ngspice .ac, so the 1 % gain check fails.
+     - high
+     - Stamp the resistors from rsh, nrd and nrs with their internal nodes and thermal noise.
+     - one-transistor admittance test against ngspice .ac
+     - pending
+   * - R5
+     - ABC cannot map onto a library without an inverter, or onto xnor2_1 and einvp_2 alone.
+     - high
+     - Characterise the inv_1 and buf_1 support pair with every library, and make the CI sample xnor2_1, nand2_8, inv_1 and buf_1.
+     - sta/check_libs.sh in make check, which maps the comparator on each merged library and reads it back into OpenSTA; tests/mapping_test.sh for the checker itself
+     - covered
+   * - R6
+     - hd writes one group per input and sense with no ``when`` where hdll writes one per side state, so hdll's layout used for hd compares each state with the kit's slowest one.
+     - medium
+     - Read each library's layout from its own shipped file, and where it has no ``when`` write the slowest side state at each entry.
+     - unit tests Arcs.XnorTwinsInTheirOwnLayouts, Arcs.HdGroupWithoutWhenKeepsEverySideState, SlowestSideState.UnequalValuesInBothOrders; signoff reference at tt_025C_1v80 on both libraries
+     - covered
+   * - R7
+     - ngspice .noise reports amplitudes unless ``set sqrnoise`` is given, so a channel density read as power is 4.5e11 times too large.
+     - medium
+     - ``set sqrnoise`` in every noise deck.
+     - one-transistor channel density between 1 and 3 times 4kT gm
+     - pending
+   * - R8
+     - The hdll CDL names nfet_01v8 on M cards with topography=normal, which ngspice rejects.
+     - medium
+     - Convert the CDL to SPICE subcircuit calls with the sky130_fd_pr__ prefix and without the CDL-only parameters. The stress parameters sa, sb and sd are dropped too, because the kit's SPICE and the extraction leave them at the model default and keeping them moved hd xnor2_1 delays by up to 13 %.
+     - CDL unit tests (devices equal to the extraction, simulation of the converted hdll xnor2_1)
+     - covered
+   * - R9
+     - The first CI budget mixed core counts and left out model loads.
+     - medium
+     - Count the budget for 2 cores from measured transient and session rates, and print each CI step's time.
+     - the step times printed by tests/check.sh; doc/reports/first-cells.md
+     - covered
+   * - R10
+     - The band integrator gives kT/C 5.5e-4 low in power at 20 points per decade, where the reference document's own test holds 1e-9.
+     - low
+     - Recompute the document's cases with its own substitution, and test the integrator apart against closed forms.
+     - solver and integrator unit tests
+     - pending
+   * - C1
+     - Playback drives only receiver input capacitance (at most about 20 fF), so ECSM waveforms in the upper load columns are never read, and a writer fault there would pass every playback row.
+     - medium
+     - Playback must add a capacitor at the driver output in the direct run and in the ECSM lookup, and check points off the grid in both axes, including the last slew and load intervals.
+     - playback bench
+     - pending
+   * - C2
+     - Where an hd group has no ``when`` it holds the slowest side state only, yet the noise bias, playback and path references may run another state. For hd o22ai_2 the states of A1 differ by up to 18.7 ps.
+     - medium
+     - Keep each state's results, take the jitter slope from the noise bias's own state, and run playback and path references in the state that the table holds.
+     - noise, playback and path benches on hd o22ai_2
+     - pending

@@ -1,0 +1,91 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/arcs.h"
+#include "char/table.h"
+#include "kit/kit.h"
+#include "liberty/writer.h"
+
+namespace fawave::characterise {
+
+struct Options {
+  std::string kit_root;
+  std::vector<std::string> corners;
+  std::vector<std::string> cells;            // base names, xnor2_1
+  std::vector<std::string> libraries{"hd", "hdll"};
+  std::string netlist = "extracted";         // or plain
+  std::string extracted_dir = "build/extracted";
+  std::string work_dir = "build/char";
+  std::string out_dir = "lib";
+  std::string deck_dir = "decks";
+  size_t jobs = 1;
+  int max_rounds = 3;
+  table::Bound bound;                        // the specification's 5 % or 2 ps
+  double max_step_scale = 1.0;               // time step study only
+};
+
+// ECSM supply fractions
+const std::vector<double>& ecsm_fractions();
+
+struct Measured {
+  double delay = 0;                          // library time unit
+  double transition = 0;
+  std::vector<double> ecsm;                  // at ecsm_fractions(), from the input threshold
+};
+
+struct Unseen {
+  double ratio = 0;                          // worst error over its bound
+  double error_pct = 0;
+  double error_ps = 0;
+  std::string where;                         // arc, table and point
+  size_t group = 0;                          // timing group in shipped order
+  std::string table;                         // cell_rise, rise_transition ...
+  double slew = 0, load = 0;                 // library units
+  double interpolated = 0, simulated = 0;    // library time unit
+  size_t points = 0;
+};
+
+struct CellReport {
+  std::string library, corner, cell;
+  size_t edge_arcs = 0, groups = 0, rounds = 0, points = 0;
+  std::vector<double> slews, loads;
+  Unseen unseen;
+  bool written = false;
+  std::string reason;                        // why a cell was left out
+  double seconds = 0;
+  std::string file;
+};
+
+// the electrical setting of one library and corner, from its shipped header
+struct Setting {
+  std::string library;                       // hd, hdll
+  kit::Corner corner;
+  kit::Header header;                        // of the nearest shipped corner
+  std::string header_file;
+  std::string models;
+};
+
+// ramp length per unit of Liberty slew for the library's thresholds and derate
+double ramp_per_slew(const kit::Header& header);
+
+// delay, transition and ECSM times from the crossings of one point (seconds)
+Measured measure(double input_crossing, const std::vector<double>& fractions, const std::vector<double>& crossings,
+                 arcs::Edge output_edge, const kit::Header& header);
+
+// index of the side state with the largest delay at a table entry
+size_t slowest(const std::vector<double>& delays);
+
+std::vector<CellReport> run(const Options& options);
+
+// one session over some points of every edge arc of one cell, for tests and hand checks
+struct PointRun {
+  std::vector<arcs::EdgeArc> arcs;
+  std::vector<std::vector<Measured>> results;  // [arc][point]
+  kit::Header header;
+};
+PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points);
+
+}  // namespace fawave::characterise

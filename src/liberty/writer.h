@@ -1,0 +1,49 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/table.h"
+#include "kit/kit.h"
+#include "liberty/liberty.h"
+
+namespace fawave::liberty {
+
+// ECSM voltage waveforms of one table, one per grid point in index order
+struct Ecsm {
+  std::vector<double> fractions;             // of the supply
+  std::vector<std::vector<double>> times;    // library time unit, from the input's threshold crossing
+};
+
+struct TimingTables {
+  table::Table cell_rise, cell_fall, rise_transition, fall_transition;
+  Ecsm rise, fall;
+};
+
+struct PinCapacitance {
+  double rise = 0, fall = 0;  // library capacitance unit
+};
+
+struct CellData {
+  const Group* kit_cell = nullptr;          // names, pins and layout of the shipped cell
+  std::vector<TimingTables> timing;        // one per timing group, in shipped order over output pins
+  std::map<std::string, PinCapacitance> capacitance;
+  std::vector<std::string> notes;          // written as comments above the cell
+};
+
+// the text of a library's header (everything before its first cell)
+std::string header_text(const std::string& library_text, const std::string& source);
+
+// the header at another corner: library name, operating conditions, nom_ values and voltage_map
+std::string corner_header(const std::string& header, const kit::Corner& corner, const std::string& library_name,
+                          double shipped_voltage);
+
+std::string cell_text(const CellData& cell);
+std::string library_text(const std::string& header, const std::vector<std::string>& cells);
+
+// number formatting as the writer uses it
+std::string format_number(double value);
+std::string format_list(const std::vector<double>& values);
+
+}  // namespace fawave::liberty

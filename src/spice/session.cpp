@@ -1,0 +1,129 @@
+#include "spice/session.h"
+
+#include <sys/wait.h>
+
+#include <cctype>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace fawave::spice {
+
+namespace fs = std::filesystem;
+
+std::string read_file(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw SessionError(path + ": cannot be read");
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+void write_file(const std::string& path, const std::string& text) {
+  auto parent = fs::path(path).parent_path();
+  if (!parent.empty()) fs::create_directories(parent);
+  std::string temporary = path + ".part";
+  {
+    std::ofstream out(temporary, std::ios::binary);
+    if (!out) throw SessionError(path + ": cannot be written");
+    out << text;
+    if (!out) throw SessionError(path + ": write failed");
+  }
+  fs::rename(temporary, path);
+}
+
+std::string render(const std::string& text, const std::map<std::string, std::string>& fields,
+                   const std::string& source) {
+  std::string out;
+  std::set<std::string> used;
+  size_t position = 0;
+  for (;;) {
+    size_t open = text.find("{{", position);
+    if (open == std::string::npos) break;
+    size_t close = text.find("}}", open);
+    if (close == std::string::npos) throw SessionError(source + ": unclosed {{");
+    std::string key = text.substr(open + 2, close - open - 2);
+    auto found = fields.find(key);
+    if (found == fields.end()) throw SessionError(source + ": no value for {{" + key + "}}");
+    out += text.substr(position, open - position);
+    out += found->second;
+    used.insert(key);
+    position = close + 2;
+  }
+  out += text.substr(position);
+  for (const auto& [key, value] : fields)
+    if (!used.count(key)) throw SessionError(source + ": field " + key + " is not in the template");
+  return out;
+}
+
+std::map<std::string, double> read_log(const std::string& text, const std::string& log_name) {
+  static const std::regex assignment(R"(^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S*)\s*$)");
+  static const std::regex failure(
+      R"((^|\W)(Error|ERROR|error:|failed|Fatal|fatal|TSTOP is invalid|interrupted|aborted|Timestep too small|singular matrix))");
+  std::map<std::string, double> values;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (std::regex_search(line, failure))
+      throw SessionError(log_name + ":" + std::to_string(number) + ": " + line);
+    std::smatch match;
+    if (!std::regex_match(line, match, assignment)) continue;
+    std::string value = match[2];
+    if (value.empty()) throw SessionError(log_name + ":" + std::to_string(number) + ": empty value: " + line);
+    char* end = nullptr;
+    double number_value = std::strtod(value.c_str(), &end);
+    if (end == value.c_str() || *end != '\0') continue;  // not a measurement, e.g. a note line
+    values[match[1]] = number_value;
+  }
+  return values;
+}
+
+std::string ngspice_program() {
+  const char* program = std::getenv("FAWAVE_NGSPICE");
+  return program && *program ? program : "ngspice";
+}
+
+namespace {
+
+std::string quote(const std::string& text) {
+  std::string out = "'";
+  for (char c : text) {
+    if (c == '\'') out += "'\\''";
+    else out += c;
+  }
+  return out + "'";
+}
+
+}  // namespace
+
+SessionResult run_session(const std::string& deck_path, const std::vector<std::string>& expected) {
+  fs::path deck = fs::absolute(deck_path);
+  fs::path log = deck;
+  log.replace_extension(".log");
+  std::string command = "cd " + quote(deck.parent_path().string()) + " && OMP_NUM_THREADS=1 " +
+                        quote(ngspice_program()) + " -b " + quote(deck.filename().string()) + " > " +
+                        quote(log.filename().string()) + " 2>&1";
+  int status = std::system(command.c_str());
+  SessionResult result{deck.string(), log.string(), {}};
+  if (status == -1 || !WIFEXITED(status))
+    throw SessionError(deck.string() + ": ngspice did not run to completion");
+  std::string text;
+  try {
+    text = read_file(log.string());
+  } catch (const SessionError&) {
+    throw SessionError(deck.string() + ": ngspice wrote no log");
+  }
+  if (WEXITSTATUS(status) != 0)
+    throw SessionError(log.string() + ": ngspice exited with status " + std::to_string(WEXITSTATUS(status)));
+  result.values = read_log(text, log.string());
+  for (const auto& name : expected)
+    if (!result.values.count(name)) throw SessionError(log.string() + ": no value for " + name);
+  return result;
+}
+
+}  // namespace fawave::spice

@@ -1,0 +1,12 @@
+* session runner case: a measure that never triggers leaves its value empty
+vin in 0 pwl(0 0 1n 0 1.1n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+set noaskquit
+destroy all
+tran 1p 10n
+meas tran t50 when v(out)=5 rise=1
+echo "t50 = $&t50"
+.endc
+.end

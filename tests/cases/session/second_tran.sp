@@ -1,0 +1,16 @@
+* session runner case: the second tran fails and its measure would read the first run's plot
+vin in 0 pwl(0 0 1n 0 1.1n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+set noaskquit
+destroy all
+tran 1p 10n
+meas tran t50_1 when v(out)=0.5 rise=1
+print t50_1
+alter r1 = 2k
+tran 1p 0
+meas tran t50_2 when v(out)=0.5 rise=1
+print t50_2
+.endc
+.end

@@ -1,0 +1,202 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include <nlohmann/json.hpp>
+
+#include "char/table.h"
+#include "liberty/liberty.h"
+#include "spice/session.h"
+
+// These tests read what `fawave char` has just written for hdll xnor2_1 at the
+// missing corner, so tests/check.sh runs them after the CI sample is characterised.
+
+using namespace fawave;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string library_name = "sky130_fd_sc_hdll";
+const std::string corner = "tt_100C_1v80";
+const std::string cell = "sky130_fd_sc_hdll__xnor2_1";
+const double vdd = 1.8;
+const std::vector<double> fractions{0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98};
+
+std::string kit_root() {
+  const char* root = std::getenv("PDK_ROOT");
+  return std::string(root && *root ? root : "/opt/pdk") + "/sky130A";
+}
+
+struct Waveform {
+  std::vector<double> time, input, output;
+};
+
+// last crossing of a level in the given direction, linearly interpolated
+double crossing(const std::vector<double>& time, const std::vector<double>& value, double level, bool rising) {
+  for (size_t i = value.size() - 1; i > 0; --i) {
+    bool crosses = rising ? (value[i - 1] < level && value[i] >= level) : (value[i - 1] > level && value[i] <= level);
+    if (crosses) return time[i - 1] + (level - value[i - 1]) / (value[i] - value[i - 1]) * (time[i] - time[i - 1]);
+  }
+  throw std::runtime_error("waveform never crosses " + std::to_string(level));
+}
+
+// a second simulation: fixed 0.05 ps step, crossings found here from the written waveform
+Waveform simulate(const std::string& input, bool input_rising, const std::string& side, bool side_high, double slew_ns,
+                  double load_pf, double derate) {
+  fs::path folder = fs::temp_directory_path() / "fawave_figures";
+  fs::create_directories(folder);
+  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  double ramp = slew_ns * 1e-9 * derate / 0.6, start = 50e-12;
+  double stop = start + ramp + 0.4e-9 + load_pf * 1e-12 * 60e3;
+  std::map<std::string, std::string> fields{
+      {"cell", cell},
+      {"models", kit_root() + "/libs.tech/combined/sky130.lib.spice"},
+      {"process", "tt"},
+      {"netlist", fs::absolute("build/extracted/hdll/" + cell + ".spice").string()},
+      {"temperature", "100"},
+      {"vdd", "1.8"},
+      {"input", input},
+      {"from", input_rising ? "0" : "1.8"},
+      {"to", input_rising ? "1.8" : "0"},
+      {"start", std::to_string(start)},
+      {"end", std::to_string(start + ramp)},
+      {"side", side},
+      {"side_level", side_high ? "1.8" : "0"},
+      {"load", std::to_string(load_pf * 1e-12)},
+      {"step", "0.05e-12"},
+      {"stop", std::to_string(stop)},
+      {"waveform", "point.data"}};
+  std::string deck = spice::render(spice::read_file("tests/cases/figures/point.sp"), fields, "point.sp");
+  spice::write_file((folder / "point.sp").string(), deck);
+  fs::remove(folder / "point.data");
+  spice::run_session((folder / "point.sp").string(), {});
+
+  Waveform wave;
+  std::ifstream in(folder / "point.data");
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    double t, a, y;
+    if (!(words >> t >> a >> y)) throw std::runtime_error("point.data: unreadable line: " + line);
+    wave.time.push_back(t);
+    wave.input.push_back(a);
+    wave.output.push_back(y);
+  }
+  if (wave.time.size() < 100) throw std::runtime_error("point.data: waveform too short");
+  return wave;
+}
+
+const liberty::Group& find_cell(const liberty::Group& library) {
+  const auto* found = library.child("cell", cell);
+  if (!found) throw std::runtime_error("no cell " + cell);
+  return *found;
+}
+
+std::vector<const liberty::Group*> timing_groups(const liberty::Group& library) {
+  const auto* pin = find_cell(library).child("pin", "Y");
+  if (!pin) throw std::runtime_error("no pin Y");
+  return pin->children("timing");
+}
+
+table::Table read_table(const liberty::Group& group) {
+  table::Table t;
+  t.index_1 = liberty::numbers(group.value("index_1"));
+  t.index_2 = liberty::numbers(group.value("index_2"));
+  for (const auto& row : group.find("values")->values) {
+    auto numbers = liberty::numbers(row);
+    t.values.insert(t.values.end(), numbers.begin(), numbers.end());
+  }
+  return t;
+}
+
+std::string per_cell_file() { return "lib/" + library_name + "/" + corner + "/" + cell + ".lib"; }
+
+// side pin and level from the hdll when, which names exactly one other pin
+std::pair<std::string, bool> side_of(const liberty::Group& timing) {
+  std::string when = timing.value("when"), pin;
+  bool high = when.find('!') == std::string::npos;
+  for (char c : when)
+    if (std::isalpha(static_cast<unsigned char>(c))) pin += c;
+  return {pin, high};
+}
+
+}  // namespace
+
+// ECSM CROSSING TIMES
+TEST(Figures, EcsmAgainstSecondSimulation) {
+  auto library = liberty::parse_file(per_cell_file());
+  double derate = library.number("slew_derate_from_library");
+  const auto& timing = *timing_groups(library).front();
+  std::string related = timing.value("related_pin");
+  auto [side, side_high] = side_of(timing);
+  bool positive = timing.value("timing_sense") == "positive_unate";
+
+  for (bool output_rising : {true, false}) {
+    const auto& transition = *timing.children(output_rising ? "rise_transition" : "fall_transition").front();
+    auto grid = read_table(transition);
+    size_t row = 3, column = 3;
+    double slew = grid.index_1[row], load = grid.index_2[column];
+    auto waveforms = transition.children("ecsm_waveform");
+    ASSERT_EQ(waveforms.size(), grid.index_1.size() * grid.index_2.size());
+    auto written = liberty::numbers(waveforms[row * grid.index_2.size() + column]->value("values"));
+    ASSERT_EQ(written.size(), fractions.size());
+
+    bool input_rising = positive ? output_rising : !output_rising;
+    auto wave = simulate(related, input_rising, side, side_high, slew, load, derate);
+    double input_crossing = crossing(wave.time, wave.input, 0.5 * vdd, input_rising);
+    for (size_t k = 0; k < fractions.size(); ++k) {
+      double expected = (crossing(wave.time, wave.output, fractions[k] * vdd, output_rising) - input_crossing) * 1e9;
+      EXPECT_NEAR(written[k], expected, std::max(0.0005, 0.01 * std::fabs(expected)))
+          << (output_rising ? "rise" : "fall") << " fraction " << fractions[k];
+    }
+  }
+}
+
+// UNSEEN-POINT FIGURE
+TEST(Figures, UnseenFigureAgainstSecondSimulation) {
+  auto report = nlohmann::json::parse(spice::read_file("build/char/report." + corner + ".json"));
+  const nlohmann::json* entry = nullptr;
+  for (const auto& item : report)
+    if (item["cell"] == cell && item["library"] == "hdll") entry = &item;
+  ASSERT_NE(entry, nullptr) << "no report entry for " << cell;
+
+  auto library = liberty::parse_file(per_cell_file());
+  double derate = library.number("slew_derate_from_library");
+  auto groups = timing_groups(library);
+  size_t group = (*entry)["unseen_group"];
+  ASSERT_LT(group, groups.size());
+  const auto& timing = *groups[group];
+  std::string table_name = (*entry)["unseen_table"];
+  double slew = (*entry)["unseen_slew"], load = (*entry)["unseen_load"];
+
+  // table value, read back from the written Liberty
+  auto written = read_table(*timing.children(table_name).front());
+  double interpolated = written.interpolate(slew, load);
+  EXPECT_NEAR(interpolated, (*entry)["unseen_interpolated"].get<double>(), 1e-6);
+
+  // ngspice value, from the second simulation
+  bool output_rising = table_name == "cell_rise" || table_name == "rise_transition";
+  bool positive = timing.value("timing_sense") == "positive_unate";
+  bool input_rising = positive ? output_rising : !output_rising;
+  auto [side, side_high] = side_of(timing);
+  auto wave = simulate(timing.value("related_pin"), input_rising, side, side_high, slew, load, derate);
+  double simulated;
+  if (table_name.rfind("cell_", 0) == 0) {
+    simulated = (crossing(wave.time, wave.output, 0.5 * vdd, output_rising) -
+                 crossing(wave.time, wave.input, 0.5 * vdd, input_rising)) * 1e9;
+  } else {
+    double t20 = crossing(wave.time, wave.output, 0.2 * vdd, output_rising);
+    double t80 = crossing(wave.time, wave.output, 0.8 * vdd, output_rising);
+    simulated = std::fabs(t80 - t20) / derate * 1e9;
+  }
+
+  double error_ps = std::fabs(interpolated - simulated) * 1e3;
+  double reported_ps = (*entry)["unseen_ps"];
+  EXPECT_NEAR(error_ps, reported_ps, 0.25 + 0.25 * reported_ps)
+      << table_name << " at " << slew << " ns, " << load << " pF: table " << interpolated << ", second simulation "
+      << simulated;
+}

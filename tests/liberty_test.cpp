@@ -1,0 +1,196 @@
+#include "liberty/liberty.h"
+
+#include <gtest/gtest.h>
+#include <zlib.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+
+#include <unistd.h>
+
+namespace fawave::liberty {
+namespace {
+
+std::string case_file(const std::string& name) {
+#ifdef FAWAVE_SOURCE_DIR
+  return std::string(FAWAVE_SOURCE_DIR) + "/tests/cases/liberty/" + name;
+#else
+  return "tests/cases/liberty/" + name;
+#endif
+}
+
+std::string hd_tt() {
+  const char* root = std::getenv("PDK_ROOT");
+  return std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+}
+
+// Message of the ParseError thrown by a call, or a failure when none is thrown
+template <typename Call>
+std::string parse_error(Call call) {
+  try {
+    call();
+  } catch (const ParseError& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << "no ParseError thrown";
+  return {};
+}
+
+bool starts_with(const std::string& text, const std::string& prefix) { return text.rfind(prefix, 0) == 0; }
+
+// STRUCTURE
+TEST(LibertyParse, SmallLibraryStructure) {
+  const Group library = parse_file(case_file("small.lib"));
+  EXPECT_EQ(library.type, "library");
+  EXPECT_EQ(library.name(), "small_tt_025C_1v80");
+  EXPECT_EQ(library.line, 3);
+  ASSERT_TRUE(library.source);
+  EXPECT_EQ(*library.source, case_file("small.lib"));
+
+  const Attribute* define = library.find("define");
+  ASSERT_NE(define, nullptr);
+  EXPECT_TRUE(define->complex);
+  EXPECT_EQ(define->values, (std::vector<std::string>{"ecsm_note", "library", "string"}));
+  EXPECT_EQ(library.value("technology"), "cmos");
+  EXPECT_EQ(library.value("time_unit"), "10ps");
+  EXPECT_FALSE(library.find("time_unit")->complex);
+  EXPECT_EQ(library.find("capacitive_load_unit")->values, (std::vector<std::string>{"1", "ff"}));
+  EXPECT_EQ(library.value("ecsm_note"), "a string with { a brace, /* no comment */ and // no comment");
+  EXPECT_DOUBLE_EQ(library.number("slew_upper_threshold_pct_rise"), 70.0);
+  EXPECT_EQ(library.value_or("no_such_attribute", "fallback"), "fallback");
+
+  const std::vector<const Group*> cells = library.children("cell");
+  ASSERT_EQ(cells.size(), 3u);
+  EXPECT_EQ(cells[0]->name(), "small__skipped_1");
+  EXPECT_EQ(cells[0]->child("pin", "A")->value("function"), "}}}");
+
+  const Group* output = library.child("cell", "small__xnor2_1")->child("pin", "Y");
+  ASSERT_NE(output, nullptr);
+  const std::vector<const Group*> timing = output->children("timing");
+  ASSERT_EQ(timing.size(), 2u);
+  EXPECT_EQ(timing[0]->value("when"), "!B");
+  EXPECT_EQ(timing[1]->value("related_pin"), "B");
+  EXPECT_EQ(timing[1]->value("timing_sense"), "positive_unate");
+
+  const Group* rise = timing[0]->children("cell_rise").front();
+  EXPECT_EQ(rise->name(), "del_1_3_2");
+  EXPECT_EQ(rise->find("values")->values, (std::vector<std::string>{"0.1, 0.2", "0.3, 0.4", "0.5, 0.6"}));
+  EXPECT_EQ(rise->find("values")->line, 82);
+  EXPECT_EQ(numbers(rise->value("index_2")), (std::vector<double>{0.25, 2.5}));
+}
+
+TEST(LibertyParse, UnquotedExpressionsAndMissingSemicolon) {
+  const Group group = parse_text("cell (x) {\n  function : A & B\n  area : 2 ;\n  pin (Y) { direction : output }\n}\n", "inline.lib");
+  EXPECT_EQ(group.value("function"), "A & B");
+  EXPECT_DOUBLE_EQ(group.number("area"), 2.0);
+  EXPECT_EQ(group.child("pin", "Y")->value("direction"), "output");
+}
+
+TEST(LibertyParse, GzipMatchesPlain) {
+  const std::string plain = read_text(case_file("small.lib"));
+  const std::filesystem::path directory = std::filesystem::temp_directory_path() / ("fawave_liberty_" + std::to_string(::getpid()));
+  std::filesystem::create_directories(directory);
+  const std::string packed = (directory / "small.lib.gz").string();
+  gzFile file = gzopen(packed.c_str(), "wb");
+  ASSERT_NE(file, nullptr);
+  ASSERT_EQ(gzwrite(file, plain.data(), static_cast<unsigned>(plain.size())), static_cast<int>(plain.size()));
+  gzclose(file);
+
+  EXPECT_EQ(read_text(packed), plain);
+  const Group library = parse_file_cells(packed, {"small__einvp_2"});
+  EXPECT_EQ(*library.source, packed);
+  ASSERT_NE(library.child("cell", "small__einvp_2"), nullptr);
+  EXPECT_EQ(library.child("cell", "small__einvp_2")->line, 97);
+  std::filesystem::remove_all(directory);
+}
+
+// CELL SELECTION
+TEST(LibertyParse, FileCellsKeepsOnlyNamedCells) {
+  const Group library = parse_file_cells(case_file("small.lib"), {"small__xnor2_1"});
+  const std::vector<const Group*> cells = library.children("cell");
+  ASSERT_EQ(cells.size(), 1u);
+  EXPECT_EQ(cells[0]->name(), "small__xnor2_1");
+  EXPECT_EQ(cells[0]->line, 47);
+  EXPECT_NE(library.child("lu_table_template", "del_1_3_2"), nullptr);
+
+  const Group header = parse_file_cells(case_file("small.lib"), {});
+  EXPECT_TRUE(header.children("cell").empty());
+  EXPECT_EQ(header.value("nom_voltage"), "1.8");
+
+  EXPECT_EQ(cell_names(case_file("small.lib")),
+            (std::vector<std::string>{"small__skipped_1", "small__xnor2_1", "small__einvp_2"}));
+}
+
+TEST(LibertyParse, FileCellsOnShippedHdLibrary) {
+  const Group library = parse_file_cells(hd_tt(), {"sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__a21oi_1"});
+  EXPECT_EQ(library.name(), "sky130_fd_sc_hd__tt_025C_1v80");
+  ASSERT_EQ(library.children("cell").size(), 2u);
+  const Group* cell = library.child("cell", "sky130_fd_sc_hd__xnor2_1");
+  ASSERT_NE(cell, nullptr);
+  EXPECT_DOUBLE_EQ(cell->number("area"), 8.7584);
+  EXPECT_EQ(cell->child("pin", "Y")->children("timing").size(), 4u);
+}
+
+TEST(LibertyParse, SkippedCellStillNeedsItsBrace) {
+  const std::string message = parse_error([] {
+    parse_text("library (l) {\n  cell (a) {\n    area : 1;\n    pin (A) {\n  }\n", "open.lib");
+  });
+  EXPECT_TRUE(starts_with(message, "open.lib:")) << message;
+  EXPECT_NE(message.find("expected '}'"), std::string::npos) << message;
+}
+
+// ERRORS
+TEST(LibertyErrors, BrokenSyntaxNamesFileAndLine) {
+  const std::string path = case_file("broken_syntax.lib");
+  const std::string message = parse_error([&] { parse_file(path); });
+  EXPECT_TRUE(starts_with(message, path + ":3: ")) << message;
+  EXPECT_NE(message.find("expected ':' or '('"), std::string::npos) << message;
+}
+
+TEST(LibertyErrors, MissingFileNamed) {
+  const std::string path = case_file("no_such_file.lib");
+  EXPECT_NE(parse_error([&] { parse_file(path); }).find(path), std::string::npos);
+  EXPECT_NE(parse_error([&] { parse_file_cells(path + ".gz", {}); }).find(path + ".gz"), std::string::npos);
+}
+
+TEST(LibertyErrors, EachMessageGivesFileLineAndExpectation) {
+  const std::vector<std::pair<std::string, std::string>> cases = {
+      {"library (l) {\n  area : ;\n}\n", "x.lib:2: expected a value after 'area'"},
+      {"library (l) {\n  ;\n}\n", "x.lib:2: expected an attribute or group name"},
+      {"library (l) {\n  area : 1 2 }\n  x : 1;\n}\n", "x.lib:3: expected end of file"},
+      {"library (l) {\n  index_1 (\"1\" \"2\");\n}\n", "x.lib:2: expected ',' or ')'"},
+      {"library (l) {\n  a : \"open\n}\n", "x.lib:2: unterminated string"},
+      {"library (l) {\n  /* open\n}\n", "x.lib:2: unterminated comment"},
+      {"library (l) {\n  a : 1; \\ b\n}\n", "x.lib:2: stray '\\'"},
+      {"library (l) {\n  a : 1 b ;\n  c (1) d;\n}\n", "x.lib:3: expected ';' after 'c'"},
+      {"library (l) {\n}\nlibrary (m) {\n}\n", "x.lib:3: expected end of file"},
+      {"library (l) {\n  a : 1;\n", "x.lib:3: expected '}' closing library (l) opened at line 1"},
+      {"(l) {\n}\n", "x.lib:1: expected a library group"},
+  };
+  for (const auto& [text, expected] : cases)
+    EXPECT_TRUE(starts_with(parse_error([&] { parse_text(text, "x.lib"); }), expected))
+        << "input: " << text << "\nexpected: " << expected;
+}
+
+TEST(LibertyErrors, GroupAccessorsNameFileAndLine) {
+  const Group group = parse_text("cell (x) {\n  area : wide;\n}\n", "g.lib");
+  EXPECT_TRUE(starts_with(parse_error([&] { group.value("footprint"); }), "g.lib:1: cell (x) has no attribute 'footprint'"));
+  EXPECT_TRUE(starts_with(parse_error([&] { group.number("area"); }), "g.lib:2: attribute 'area' of cell (x) is not a number"));
+}
+
+// NUMBER LISTS
+TEST(LibertyNumbers, ParsesLists) {
+  EXPECT_EQ(numbers("0.1, 0.2"), (std::vector<double>{0.1, 0.2}));
+  EXPECT_EQ(numbers(" -1.5e-3,+2 ,3"), (std::vector<double>{-1.5e-3, 2, 3}));
+  EXPECT_TRUE(numbers("").empty());
+  EXPECT_TRUE(numbers("  ").empty());
+}
+
+TEST(LibertyNumbers, GarbageFails) {
+  for (const std::string garbage : {"abc", "0.1, abc", "0.1,,0.2", "0.1,", "1.2.3", "0.1 0.2", "nan", "inf", "1e999", "0x10", "--1"})
+    EXPECT_THROW(numbers(garbage), ParseError) << garbage;
+}
+
+}  // namespace
+}  // namespace fawave::liberty

@@ -1,0 +1,41 @@
+# fawave
+
+fawave re-characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins at PVT corners where the kit ships no Liberty. Every number in the libraries it writes comes from our own ngspice 45 runs on the kit's device models and our Magic extraction of the kit layouts: NLDM delay and slew tables with ECSM voltage waveforms, one complete library per cell and corner. The users are EDA developers who need reference numbers they can rerun by hand.
+
+## Set-up and use
+
+On a fresh machine with the tools below, two commands do everything:
+
+| command | what it does |
+|---|---|
+| `make lib` | builds fawave, extracts the cells, characterises them at both locked corners and merges lib/LIBRARY__CORNER.lib |
+| `make check` | the test command: unit tests, a fresh characterisation of the CI sample, the mapping check and both sign-off runs |
+
+`make lib SET=full` takes all eight cells of cells/pairs.txt instead of the CI sample (xnor2_1, nand2_8, inv_1, buf_1). The sign-off runs take the same switch as `-D set=full`.
+
+The commands themselves:
+
+| command | output |
+|---|---|
+| `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (model corner x voltage x temperature), with extrapolations flagged |
+| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each cell's grid and unseen-point error |
+| `fawave merge FILES -o OUT` | one library from per-cell files that share a header |
+| `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/CELL.spice |
+
+Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. The deck templates are decks/char.sp and decks/sweep.sp.
+
+## Sign-off
+
+`signoff` is installed on the machine and is the project's sign-off. The configurations are signoff/hd.toml and signoff/hdll.toml, which include the locked limits files. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending, which `make check` prints.
+
+## Tools and packages
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation |
+| Magic 8.3 | extraction of the kit layouts |
+| OpenSTA (sta) | reads every written library and times the mapped comparator |
+| Yosys with ABC | maps the comparator onto each merged library |
+| signoff | sign-off of the written libraries |
+
+The kit is taken from $PDK_ROOT (default /opt/pdk): sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages, which .ci/run installs. No package had to be replaced.
