@@ -27,7 +27,7 @@ extract:
 	extract/run.sh hdll $(CELLS)
 
 # fresh run: per-cell files of earlier runs are removed first, so nothing stale is merged
-char: build extract
+char: build
 	rm -rf $(addprefix lib/,$(LIBRARIES)) $(BUILD)/char
 	$(FAWAVE) char --pairs cells/pairs.txt --cells $(subst $(space),$(comma),$(CELLS)) \
 	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)

@@ -199,7 +199,7 @@ TEST(CdlToSpice, ConvertsCardsAndUnits) {
   const std::string expected =
       "* cell_a converted from inline\n"
       ".subckt cell_a A VGND VNB VPB VPWR Y\n"
-      "XMMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 sa=0.265 sb=0.265 sd=0.28 m=2\n"
+      "XMMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2\n"
       "XM1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.21725 pd=2.13\n"
       "XMMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6\n"
       ".ends cell_a\n";

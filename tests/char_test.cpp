@@ -257,3 +257,19 @@ TEST(TimeStep, HalvedStepMovesDelayLittle) {
     }
   }
 }
+
+// SESSION RETRY
+// On the extracted hdll nand2_8 at this point the fine run of B rising ends on
+// "Timestep too small" at its last step; the session must run again and succeed.
+TEST(SessionRetry, TimestepTooSmallAtTheLastStepRunsAgain) {
+  characterise::Options options;
+  options.kit_root = kit_root();
+  options.corners = {"tt_025C_1v80"};
+  options.libraries = {"hdll"};
+  options.cells = {"nand2_8"};
+  options.work_dir = (fs::temp_directory_path() / "fawave_retry").string();
+  auto run = characterise::simulate_points(options, {{0.2823110, 0.1259325}});
+  ASSERT_EQ(run.notes.size(), 1u);
+  EXPECT_NE(run.notes.front().find("Timestep too small"), std::string::npos) << run.notes.front();
+  for (const auto& arc : run.results) EXPECT_GT(arc.front().delay, 0.0);
+}

@@ -22,9 +22,9 @@ step() {
 }
 
 step build make --no-print-directory build JOBS="$JOBS"
+step extract make --no-print-directory extract SET="$SET"
 step unit-tests bash -c "cd build && ctest --output-on-failure -j $JOBS"
 step mapping-checker-tests tests/mapping_test.sh
-step extract make --no-print-directory extract SET="$SET"
 step char make --no-print-directory char SET="$SET" JOBS="$JOBS"
 step merge make --no-print-directory merge SET="$SET"
 step figures build/fawave_figure_tests

@@ -3,6 +3,7 @@
 #include <gtest/gtest.h>
 #include <zlib.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -130,6 +131,13 @@ TEST(LibertyParse, FileCellsOnShippedHdLibrary) {
   ASSERT_NE(cell, nullptr);
   EXPECT_DOUBLE_EQ(cell->number("area"), 8.7584);
   EXPECT_EQ(cell->child("pin", "Y")->children("timing").size(), 4u);
+
+  // Line numbers survive the skipped cells
+  const std::string text = read_text(hd_tt());
+  const size_t at = text.find("cell (\"sky130_fd_sc_hd__xnor2_1\")");
+  ASSERT_NE(at, std::string::npos);
+  EXPECT_EQ(cell->line, 1 + std::count(text.begin(), text.begin() + at, '\n'));
+  EXPECT_EQ(cell_names(hd_tt()).size(), 428u);
 }
 
 TEST(LibertyParse, SkippedCellStillNeedsItsBrace) {
@@ -194,3 +202,11 @@ TEST(LibertyNumbers, GarbageFails) {
 
 }  // namespace
 }  // namespace fawave::liberty
+
+// a NUL byte once sent the tokenizer into an endless loop
+TEST(LibertyErrors, NulByteFails) {
+  std::string text = "library (x) {\n  time_unit : \"1ns\";\n";
+  text += '\0';
+  text += "\n}\n";
+  EXPECT_THROW(fawave::liberty::parse_text(text, "nul.lib"), fawave::liberty::ParseError);
+}

@@ -140,6 +140,7 @@ class CellRun {
   CellReport run();
   std::vector<std::vector<Measured>> simulate(const std::vector<std::pair<double, double>>& points);
   const std::vector<arcs::EdgeArc>& edge_arcs() const { return arcs_; }
+  const std::vector<std::string>& notes() const { return notes_; }
 
  private:
   void load_shape();
@@ -166,7 +167,33 @@ class CellRun {
   std::string netlist_;
   std::vector<std::string> ports_;
   std::pair<double, double> capacitance_point_;
+  double settle_fine_ = 20e-12;
+  std::vector<std::string> notes_;
+
+  spice::SessionResult session(const std::string& name, int round, const std::vector<std::pair<double, double>>& points,
+                               bool capacitance);
 };
+
+// ngspice now and then ends a run on "Timestep too small" at its very last step. The
+// session is then run again whole with the fine runs ending a few picoseconds later,
+// twice at most; a failure anywhere else in the run fails the same way again.
+spice::SessionResult CellRun::session(const std::string& name, int round,
+                                      const std::vector<std::pair<double, double>>& points, bool capacitance) {
+  fs::path folder = prepare_folder();
+  const double settle[] = {20e-12, 27e-12, 33e-12};
+  for (int attempt = 0;; ++attempt) {
+    settle_fine_ = settle[attempt];
+    std::vector<std::string> expected;
+    std::string deck_path = (folder / (name + (attempt ? ".retry" + std::to_string(attempt) : "") + ".sp")).string();
+    spice::write_file(deck_path, deck(round, points, capacitance, expected));
+    try {
+      return spice::run_session(deck_path, expected);
+    } catch (const spice::SessionError& error) {
+      if (attempt == 2 || std::string(error.what()).find("Timestep too small") == std::string::npos) throw;
+      notes_.push_back(std::string("session run again: ") + error.what());
+    }
+  }
+}
 
 double CellRun::supply(const std::string& pg_pin) const {
   auto voltage_name = shape_.pg_voltage.count(pg_pin) ? shape_.pg_voltage.at(pg_pin) : pg_pin;
@@ -273,8 +300,8 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
          {"settle_per_farad", si(80e3)},
          {"steps_per_ramp", si(20 * options_.max_step_scale)},
          {"steps_per_run", si(400 * options_.max_step_scale)},
-         {"steps_per_edge", si(100 * options_.max_step_scale)},
-         {"settle_fine", si(20e-12)},
+         {"steps_per_edge", si(40 * options_.max_step_scale)},
+         {"settle_fine", si(settle_fine_)},
          {"output", lower(output)},
          {"output_edge", output_edge == Edge::rise ? "rise" : "fall"},
          {"probe_early", si((output_edge == Edge::rise ? 0.1 : 0.9) * vdd)},
@@ -413,11 +440,7 @@ std::vector<std::vector<Measured>> CellRun::simulate(const std::vector<std::pair
   load_shape();
   netlist_ = netlist();
   ports_ = subckt_ports(netlist_, job_.cell);
-  fs::path folder = prepare_folder();
-  std::vector<std::string> expected;
-  std::string deck_path = (folder / (job_.cell + "." + job_.setting.corner.name + ".points.sp")).string();
-  spice::write_file(deck_path, deck(0, points, false, expected));
-  read(spice::run_session(deck_path, expected), points, false);
+  read(session(job_.cell + "." + job_.setting.corner.name + ".points", 0, points, false), points, false);
   std::vector<std::vector<Measured>> out(arcs_.size());
   for (size_t a = 0; a < arcs_.size(); ++a)
     for (const auto& [slew, load] : points) out[a].push_back(results_.at({a, slew, load}));
@@ -450,7 +473,6 @@ CellReport CellRun::run() {
   if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error(job_.cell + ": shipped grid is too small");
   capacitance_point_ = {slews[slews.size() / 2], loads.front()};
 
-  fs::path folder = prepare_folder();
   const auto& bound = options_.bound;
 
   for (int round = 1; round <= options_.max_rounds; ++round) {
@@ -472,12 +494,8 @@ CellReport CellRun::run() {
       for (double load : load_mids) want(slew, load);
 
     if (!needed.empty() || round == 1) {
-      std::vector<std::string> expected;
-      std::string name = job_.cell + "." + job_.setting.corner.name + ".round" + std::to_string(round) + ".sp";
-      std::string deck_path = (folder / name).string();
-      spice::write_file(deck_path, deck(round, needed, round == 1, expected));
-      auto result = spice::run_session(deck_path, expected);
-      read(result, needed, round == 1);
+      std::string name = job_.cell + "." + job_.setting.corner.name + ".round" + std::to_string(round);
+      read(session(name, round, needed, round == 1), needed, round == 1);
       report.points += needed.size();
     }
 
@@ -527,6 +545,7 @@ CellReport CellRun::run() {
   }
   report.slews = slews;
   report.loads = loads;
+  report.notes = notes_;
 
   // LIBERTY
   std::string lib_name = kit::Kit::locate(options_.kit_root).library(job_.library).name + "__" + job_.setting.corner.name;
@@ -600,6 +619,7 @@ PointRun simulate_points(const Options& options, const std::vector<std::pair<dou
   PointRun out;
   out.results = run.simulate(points);
   out.arcs = run.edge_arcs();
+  out.notes = run.notes();
   out.header = jobs.front().setting.header;
   return out;
 }
@@ -612,6 +632,7 @@ std::vector<CellReport> run(const Options& options) {
     reports[index] = CellRun(options, jobs[index], worker).run();
     std::lock_guard<std::mutex> guard(print);
     const auto& r = reports[index];
+    for (const auto& note : r.notes) std::cout << r.cell << " " << r.corner << ": " << note << "\n";
     std::cout << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, " << r.slews.size() << "x"
               << r.loads.size() << " grid after " << r.rounds << " rounds, " << r.points << " points, unseen worst "
               << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps) << " ps (" << si(r.unseen.ratio)
@@ -629,7 +650,7 @@ std::vector<CellReport> run(const Options& options) {
                        {"unseen_table", r.unseen.table}, {"unseen_slew", r.unseen.slew}, {"unseen_load", r.unseen.load},
                        {"unseen_interpolated", r.unseen.interpolated}, {"unseen_simulated", r.unseen.simulated},
                        {"written", r.written}, {"reason", r.reason},
-                       {"seconds", r.seconds}, {"file", r.file}});
+                       {"seconds", r.seconds}, {"file", r.file}, {"notes", r.notes}});
   }
   for (const auto& corner : options.corners) {
     nlohmann::json part = nlohmann::json::array();

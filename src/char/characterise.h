@@ -55,6 +55,7 @@ struct CellReport {
   Unseen unseen;
   bool written = false;
   std::string reason;                        // why a cell was left out
+  std::vector<std::string> notes;            // sessions run again, and why
   double seconds = 0;
   std::string file;
 };
@@ -84,6 +85,7 @@ std::vector<CellReport> run(const Options& options);
 struct PointRun {
   std::vector<arcs::EdgeArc> arcs;
   std::vector<std::vector<Measured>> results;  // [arc][point]
+  std::vector<std::string> notes;
   kit::Header header;
 };
 PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points);

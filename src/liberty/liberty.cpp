@@ -2,6 +2,7 @@
 
 #include <zlib.h>
 
+#include <array>
 #include <cerrno>
 #include <charconv>
 #include <cmath>
@@ -26,18 +27,21 @@ struct Token {
 };
 
 std::string describe(const Token& token) {
-  switch (token.kind) {
-    case Kind::Word: return "'" + token.text + "'";
-    case Kind::String: return "string \"" + token.text + "\"";
-    case Kind::End: return "end of file";
-    default: return "'" + token.text + "'";
-  }
+  if (token.kind == Kind::End) return "end of file";
+  if (token.kind == Kind::String) return "string \"" + token.text + "\"";
+  return "'" + token.text + "'";
 }
 
 bool is_space(char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\n' || c == '\f' || c == '\v'; }
 
 bool ends_word(char c) {
-  return is_space(c) || std::strchr("(){}:;,\"\\", c) != nullptr;
+  return is_space(c) || std::string_view("(){}:;,\"\\").find(c) != std::string_view::npos;
+}
+
+std::array<bool, 256> stops(std::string_view characters) {
+  std::array<bool, 256> table{};
+  for (char c : characters) table[static_cast<unsigned char>(c)] = true;
+  return table;
 }
 
 // LEXER
@@ -65,21 +69,26 @@ class Lexer {
 
   // Raw brace matching from just after '{' to just after its '}'; no token may be peeked
   void skip_group(int open_line, const std::string& what) {
+    static const auto group_stops = stops("\n\"/{}");
+    static const auto string_stops = stops("\n\"\\");
     int depth = 1;
     const size_t size = text_.size();
     while (pos_ < size) {
+      while (pos_ < size && !group_stops[static_cast<unsigned char>(text_[pos_])]) ++pos_;
+      if (pos_ >= size) break;
       const char c = text_[pos_++];
       if (c == '\n') {
         ++line_;
       } else if (c == '"') {
         const int start = line_;
-        while (pos_ < size && text_[pos_] != '"') {
-          if (text_[pos_] == '\\' && pos_ + 1 < size) ++pos_;
-          if (text_[pos_] == '\n') ++line_;
-          ++pos_;
+        for (;;) {
+          while (pos_ < size && !string_stops[static_cast<unsigned char>(text_[pos_])]) ++pos_;
+          if (pos_ >= size) fail(start, "unterminated string: expected '\"'");
+          const char d = text_[pos_++];
+          if (d == '"') break;
+          if (d == '\\' && pos_ < size && text_[pos_] != '\n') ++pos_;
+          if (d == '\n') ++line_;
         }
-        if (pos_ >= size) fail(start, "unterminated string: expected '\"'");
-        ++pos_;
       } else if (c == '/' && pos_ < size && text_[pos_] == '*') {
         skip_block_comment();
       } else if (c == '/' && pos_ < size && text_[pos_] == '/') {
@@ -175,6 +184,7 @@ class Lexer {
     while (pos_ < text_.size() && !ends_word(text_[pos_]) &&
            !(text_[pos_] == '/' && pos_ + 1 < text_.size() && (text_[pos_ + 1] == '*' || text_[pos_ + 1] == '/')))
       ++pos_;
+    if (pos_ == start) fail(line_, std::string("unexpected character '") + c + "'");
     token.text = std::string(text_.substr(start, pos_ - start));
     return token;
   }

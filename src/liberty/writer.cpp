@@ -159,8 +159,8 @@ std::string cell_text(const CellData& cell) {
   if (!cell.kit_cell) throw std::runtime_error("cell_text: no shipped cell");
   const Group& kit = *cell.kit_cell;
   std::ostringstream out;
-  for (const auto& note : cell.notes) out << "    /* " << note << " */\n";
   out << "    cell (" << quote_text(kit.name()) << ") {\n";
+  for (const auto& note : cell.notes) out << "        /* " << note << " */\n";
   for (const auto& attribute : kit.attributes)
     if (!dropped(attribute.name)) out << attribute_text(attribute, "        ");
 

@@ -118,9 +118,9 @@ SessionResult run_session(const std::string& deck_path, const std::vector<std::s
   } catch (const SessionError&) {
     throw SessionError(deck.string() + ": ngspice wrote no log");
   }
+  result.values = read_log(text, log.string());
   if (WEXITSTATUS(status) != 0)
     throw SessionError(log.string() + ": ngspice exited with status " + std::to_string(WEXITSTATUS(status)));
-  result.values = read_log(text, log.string());
   for (const auto& name : expected)
     if (!result.values.count(name)) throw SessionError(log.string() + ": no value for " + name);
   return result;

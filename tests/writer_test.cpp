@@ -1,0 +1,114 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+
+#include "kit/kit.h"
+#include "liberty/liberty.h"
+#include "liberty/merge.h"
+#include "liberty/writer.h"
+#include "spice/session.h"
+
+using namespace fawave;
+namespace fs = std::filesystem;
+
+namespace {
+
+const char* header_sample = R"(library ("sky130_fd_sc_hdll__tt_025C_1v80") {
+    time_unit : "1ns";
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+    }
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    cell ("x") {
+        area : 1;
+    }
+}
+)";
+
+}  // namespace
+
+TEST(Writer, HeaderMovesToTheCorner) {
+  std::string header = liberty::header_text(header_sample, "sample");
+  EXPECT_EQ(header.find("cell ("), std::string::npos);
+  kit::Corner corner{"ss_100C_1v60", "ss", 100, 1.6};
+  std::string moved = liberty::corner_header(header, corner, "sky130_fd_sc_hdll__ss_100C_1v60", 1.8);
+  EXPECT_NE(moved.find("library (\"sky130_fd_sc_hdll__ss_100C_1v60\")"), std::string::npos);
+  EXPECT_NE(moved.find("operating_conditions (\"ss_100C_1v60\")"), std::string::npos);
+  EXPECT_NE(moved.find("default_operating_conditions : \"ss_100C_1v60\";"), std::string::npos);
+  EXPECT_NE(moved.find("voltage : 1.6000000000;"), std::string::npos);
+  EXPECT_NE(moved.find("nom_voltage : 1.6000000000;"), std::string::npos);
+  EXPECT_NE(moved.find("temperature : 100.0000000000;"), std::string::npos);
+  EXPECT_NE(moved.find("nom_temperature : 100.0000000000;"), std::string::npos);
+  EXPECT_NE(moved.find("voltage_map (\"VPWR\", 1.6000000000);"), std::string::npos);
+  EXPECT_NE(moved.find("voltage_map (\"VGND\", 0.0000000000);"), std::string::npos);
+  EXPECT_EQ(moved.find("tt_025C_1v80"), std::string::npos);
+}
+
+TEST(Writer, HeaderWithoutCellsOrOperatingConditionsFails) {
+  EXPECT_THROW(liberty::header_text("library (x) { time_unit : \"1ns\"; }", "nocell"), std::runtime_error);
+  kit::Corner corner{"tt_100C_1v80", "tt", 100, 1.8};
+  EXPECT_THROW(liberty::corner_header("library (x) {\n", corner, "y", 1.8), std::runtime_error);
+}
+
+TEST(Writer, NumbersAndNonFiniteValues) {
+  EXPECT_EQ(liberty::format_number(0.0005), "0.0005000000");
+  EXPECT_EQ(liberty::format_list({0.01, 1.5}), "0.0100000000, 1.5000000000");
+  EXPECT_THROW(liberty::format_number(std::nan("")), std::invalid_argument);
+}
+
+TEST(Writer, CellNeedsEveryInputCapacitanceAndEveryGroup) {
+  std::string text = liberty::header_text(header_sample, "sample") +
+                     "    cell (\"c\") { area : 1; pin (\"A\") { direction : \"input\"; }\n"
+                     "        pin (\"Y\") { direction : \"output\"; function : \"!A\"; timing () { related_pin : \"A\"; } } }\n}\n";
+  auto library = liberty::parse_text(text, "sample");
+  const auto* cell = library.child("cell", "c");
+  ASSERT_NE(cell, nullptr);
+  liberty::CellData data;
+  data.kit_cell = cell;
+  EXPECT_THROW(liberty::cell_text(data), std::runtime_error);  // no capacitance for A
+  data.capacitance["A"] = {0.002, 0.0021};
+  EXPECT_THROW(liberty::cell_text(data), std::runtime_error);  // no tables for the timing group
+
+  liberty::TimingTables tables;
+  for (auto* t : {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition}) {
+    t->index_1 = {0.01, 0.1};
+    t->index_2 = {0.001, 0.01};
+    t->values = {0.01, 0.02, 0.03, 0.04};
+  }
+  tables.rise.fractions = tables.fall.fractions = {0.1, 0.5, 0.9};
+  tables.rise.times = tables.fall.times = {{0, 1, 2}, {0, 1, 2}, {0, 1, 2}, {0, 1, 2}};
+  data.timing.push_back(tables);
+  std::string written = liberty::cell_text(data);
+  EXPECT_NE(written.find("ecsm_waveform (\"3\")"), std::string::npos);
+  EXPECT_NE(written.find("capacitance : 0.0020500000;"), std::string::npos);
+  tables.rise.times.pop_back();
+  data.timing.back() = tables;
+  EXPECT_THROW(liberty::cell_text(data), std::runtime_error);  // one waveform short
+}
+
+TEST(Merge, HeadersMustAgree) {
+  fs::path folder = fs::temp_directory_path() / "fawave_merge";
+  fs::create_directories(folder);
+  std::string a = header_sample;
+  std::string b = a;
+  b.replace(b.find("cell (\"x\")"), 10, "cell (\"z\")");
+  spice::write_file((folder / "a.lib").string(), a);
+  spice::write_file((folder / "b.lib").string(), b);
+  std::string merged = liberty::merge_files({(folder / "a.lib").string(), (folder / "b.lib").string()});
+  auto library = liberty::parse_text(merged, "merged");
+  EXPECT_EQ(library.children("cell").size(), 2u);
+
+  std::string c = b;
+  c.replace(c.find("time_unit : \"1ns\""), 17, "time_unit : \"1ps\"");
+  spice::write_file((folder / "c.lib").string(), c);
+  EXPECT_THROW(liberty::merge_files({(folder / "a.lib").string(), (folder / "c.lib").string()}), std::runtime_error);
+  spice::write_file((folder / "d.lib").string(), a.substr(0, a.size() / 2));
+  EXPECT_THROW(liberty::merge_files({(folder / "d.lib").string()}), std::exception);
+  EXPECT_THROW(liberty::merge_files({}), std::runtime_error);
+}
