@@ -27,7 +27,7 @@ extract:
 	extract/run.sh hdll $(CELLS)
 
 # fresh run: per-cell files of earlier runs are removed first, so nothing stale is merged
-char: build
+char:
 	rm -rf $(addprefix lib/,$(LIBRARIES)) $(BUILD)/char
 	$(FAWAVE) char --pairs cells/pairs.txt --cells $(subst $(space),$(comma),$(CELLS)) \
 	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
@@ -39,8 +39,9 @@ merge:
 	  $(FAWAVE) merge $$files -o lib/$${library}__$$corner.lib || exit 1; \
 	done; done
 
-lib: char
-	$(MAKE) merge
+lib: build extract
+	$(MAKE) --no-print-directory char
+	$(MAKE) --no-print-directory merge
 
 test: build
 	cd $(BUILD) && ctest --output-on-failure

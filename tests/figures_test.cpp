@@ -31,6 +31,12 @@ std::string kit_root() {
   return std::string(root && *root ? root : "/opt/pdk") + "/sky130A";
 }
 
+std::string number(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
 struct Waveform {
   std::vector<double> time, input, output;
 };
@@ -62,13 +68,13 @@ Waveform simulate(const std::string& input, bool input_rising, const std::string
       {"input", input},
       {"from", input_rising ? "0" : "1.8"},
       {"to", input_rising ? "1.8" : "0"},
-      {"start", std::to_string(start)},
-      {"end", std::to_string(start + ramp)},
+      {"start", number(start)},
+      {"end", number(start + ramp)},
       {"side", side},
       {"side_level", side_high ? "1.8" : "0"},
-      {"load", std::to_string(load_pf * 1e-12)},
+      {"load", number(load_pf * 1e-12)},
       {"step", "0.05e-12"},
-      {"stop", std::to_string(stop)},
+      {"stop", number(stop)},
       {"waveform", "point.data"}};
   std::string deck = spice::render(spice::read_file("tests/cases/figures/point.sp"), fields, "point.sp");
   spice::write_file((folder / "point.sp").string(), deck);

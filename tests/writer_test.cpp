@@ -112,3 +112,39 @@ TEST(Merge, HeadersMustAgree) {
   EXPECT_THROW(liberty::merge_files({(folder / "d.lib").string()}), std::exception);
   EXPECT_THROW(liberty::merge_files({}), std::runtime_error);
 }
+
+TEST(Merge, RefinedGridTemplatesAreJoined) {
+  fs::path folder = fs::temp_directory_path() / "fawave_merge_templates";
+  fs::create_directories(folder);
+  std::string header = liberty::header_text(header_sample, "sample");
+  std::string cell_a = "    cell (\"a\") {\n        area : 1;\n    }\n";
+  std::string cell_b = "    cell (\"b\") {\n        area : 2;\n    }\n";
+  spice::write_file((folder / "a.lib").string(),
+                    liberty::library_text(liberty::with_template(header, 10, 7), {cell_a}));
+  spice::write_file((folder / "b.lib").string(),
+                    liberty::library_text(liberty::with_template(header, 8, 12), {cell_b}));
+  spice::write_file((folder / "c.lib").string(),
+                    liberty::library_text(liberty::with_template(header, 10, 7), {cell_b}));
+  auto merged = liberty::parse_text(
+      liberty::merge_files({(folder / "a.lib").string(), (folder / "b.lib").string(), (folder / "c.lib").string()}),
+      "merged");
+  auto templates = merged.children("lu_table_template");
+  ASSERT_EQ(templates.size(), 2u);
+  EXPECT_EQ(templates[0]->name(), "del_1_10_7");
+  EXPECT_EQ(templates[1]->name(), "del_1_8_12");
+  EXPECT_EQ(liberty::numbers(templates[1]->value("index_2")).size(), 12u);
+  EXPECT_EQ(merged.children("cell").size(), 3u);
+
+  // one name, two bodies
+  std::string clash = liberty::with_template(header, 10, 7);
+  clash.replace(clash.find("index_2 (\"1, 2, 3, 4, 5, 6, 7\")"), 30, "index_2 (\"1, 2, 3, 4, 5, 6, 8\")");
+  spice::write_file((folder / "d.lib").string(), liberty::library_text(clash, {cell_b}));
+  EXPECT_THROW(liberty::merge_files({(folder / "a.lib").string(), (folder / "d.lib").string()}), std::runtime_error);
+}
+
+TEST(Writer, TemplateIsAddedOnce) {
+  std::string header = liberty::header_text(header_sample, "sample");
+  std::string once = liberty::with_template(header, 9, 7);
+  EXPECT_EQ(liberty::with_template(once, 9, 7), once);
+  EXPECT_NE(once.find("lu_table_template (\"del_1_9_7\")"), std::string::npos);
+}

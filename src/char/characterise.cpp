@@ -565,6 +565,7 @@ CellReport CellRun::run() {
                          "; do not edit.");
     std::string header = liberty::header_text(liberty::read_text(job_.setting.header_file), job_.setting.header_file);
     header = liberty::corner_header(header, job_.setting.corner, lib_name, header_.nom_voltage);
+    header = liberty::with_template(header, slews.size(), loads.size());
     spice::write_file(out.string(), liberty::library_text(header, {liberty::cell_text(data)}));
     report.written = true;
   }

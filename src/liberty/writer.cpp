@@ -194,9 +194,7 @@ std::string cell_text(const CellData& cell) {
       const auto& tables = cell.timing[timing_index++];
       max_slew = std::max(max_slew, tables.cell_rise.index_1.back());
       max_load = std::max(max_load, tables.cell_rise.index_2.back());
-      std::string template_name = "del_1_7_7";
-      if (const auto* shipped = timing->children("cell_rise").empty() ? nullptr : timing->children("cell_rise").front())
-        template_name = shipped->name();
+      std::string template_name = table_template(tables.cell_rise.index_1.size(), tables.cell_rise.index_2.size());
       out << "            timing () {\n";
       for (const auto& attribute : timing->attributes) out << attribute_text(attribute, "                ");
       write_table(out, "cell_rise", template_name, tables.cell_rise, nullptr);
@@ -214,6 +212,30 @@ std::string cell_text(const CellData& cell) {
                              std::to_string(timing_index) + " shipped ones");
   out << "    }\n";
   return out.str();
+}
+
+std::string table_template(size_t slews, size_t loads) {
+  return "del_1_" + std::to_string(slews) + "_" + std::to_string(loads);
+}
+
+std::string template_text(size_t slews, size_t loads) {
+  auto count = [](size_t n) {
+    std::string text;
+    for (size_t i = 1; i <= n; ++i) text += (i > 1 ? ", " : "") + std::to_string(i);
+    return text;
+  };
+  return "    lu_table_template (\"" + table_template(slews, loads) + "\") {\n"
+         "        variable_1 : \"input_net_transition\";\n"
+         "        variable_2 : \"total_output_net_capacitance\";\n"
+         "        index_1 (\"" + count(slews) + "\");\n"
+         "        index_2 (\"" + count(loads) + "\");\n"
+         "    }\n";
+}
+
+std::string with_template(const std::string& header, size_t slews, size_t loads) {
+  std::regex named("lu_table_template\\s*\\(\\s*\"?" + table_template(slews, loads) + "\"?\\s*\\)");
+  if (std::regex_search(header, named)) return header;
+  return header + template_text(slews, loads);
 }
 
 std::string library_text(const std::string& header, const std::vector<std::string>& cells) {

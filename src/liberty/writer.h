@@ -40,6 +40,12 @@ std::string corner_header(const std::string& header, const kit::Corner& corner, 
                           double shipped_voltage);
 
 std::string cell_text(const CellData& cell);
+
+// lu_table_template names follow the kit's pattern (del_1_7_7); a refined grid
+// gets its own template, because ABC needs index sizes equal to the template's
+std::string table_template(size_t slews, size_t loads);
+std::string template_text(size_t slews, size_t loads);
+std::string with_template(const std::string& header, size_t slews, size_t loads);
 std::string library_text(const std::string& header, const std::vector<std::string>& cells);
 
 // number formatting as the writer uses it
