@@ -7,6 +7,7 @@
 #include "char/characterise.h"
 #include "kit/kit.h"
 #include "liberty/merge.h"
+#include "report/histogram.h"
 #include "spice/pool.h"
 #include "spice/session.h"
 
@@ -58,6 +59,11 @@ int main(int argc, char** argv) {
   merge->add_option("files", inputs, "per-cell Liberty files")->required()->check(CLI::ExistingFile);
   merge->add_option("-o,--output", output, "merged library")->required();
 
+  // HISTOGRAM
+  std::vector<std::string> references;
+  auto* histogram = app.add_subcommand("histogram", "errors against the kit's tables, from signoff's reference CSV");
+  histogram->add_option("files", references, "models/reference.CORNER.csv of a signoff run")->required();
+
   CLI11_PARSE(app, argc, argv);
 
   try {
@@ -86,6 +92,11 @@ int main(int argc, char** argv) {
       int left_out = 0;
       for (const auto& report : reports) left_out += !report.written;
       std::cout << reports.size() - left_out << " cells written, " << left_out << " left out\n";
+      return 0;
+    }
+
+    if (*histogram) {
+      for (const auto& file : references) std::cout << report::histogram(report::read_reference(file));
       return 0;
     }
 

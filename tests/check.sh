@@ -31,6 +31,8 @@ step figures build/fawave_figure_tests
 step mapping sta/check_libs.sh lib build/mapping
 step signoff-hd signoff run signoff/hd.toml -D set="$SET"
 step signoff-hdll signoff run signoff/hdll.toml -D set="$SET"
+step histograms build/fawave histogram build/signoff/hd/models/reference.tt_025C_1v80.csv \
+  build/signoff/hd/models/reference.tt_100C_1v80.csv build/signoff/hdll/models/reference.tt_025C_1v80.csv
 
 echo "=== pending (signoff/pending)"
 cat signoff/pending
