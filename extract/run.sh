@@ -15,7 +15,7 @@ case $library in
 esac
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 magic=${MAGIC:-magic}
 rcfile=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 out_dir=$root/build/extracted/$library

@@ -16,9 +16,10 @@ using namespace fawave;
 
 namespace {
 
+// an unset PDK_ROOT is reported only when no --kit is given
 std::string default_kit() {
   const char* root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/sky130A";
+  return root && *root ? std::string(root) + "/sky130A" : std::string();
 }
 
 }  // namespace
@@ -68,6 +69,7 @@ int main(int argc, char** argv) {
 
   try {
     if (*corners) {
+      if (kit_root.empty()) kit_root = kit::default_kit_root();
       auto listing = kit::list_corners(kit::Kit::locate(kit_root));
       if (json) std::cout << kit::corners_json(listing).dump(2) << "\n";
       else std::cout << kit::format_corners(listing);
@@ -75,6 +77,7 @@ int main(int argc, char** argv) {
     }
 
     if (*chars) {
+      if (options.kit_root.empty()) options.kit_root = kit::default_kit_root();
       auto names = kit::read_pairs(pairs);
       if (only.empty()) {
         options.cells = names;

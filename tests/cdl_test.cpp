@@ -1,6 +1,8 @@
 #include "kit/cdl.h"
 
 #include <gtest/gtest.h>
+
+#include "kit/kit.h"
 #include <unistd.h>
 
 #include <algorithm>
@@ -31,10 +33,7 @@ std::string source_root() {
 #endif
 }
 
-std::string pdk_root() {
-  const char* root = std::getenv("PDK_ROOT");
-  return root && *root ? root : "/opt/pdk";
-}
+std::string pdk_root() { return fs::path(fawave::kit::default_kit_root()).parent_path().string(); }
 
 std::string hdll_cdl() { return pdk_root() + "/sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl"; }
 std::string models() { return pdk_root() + "/sky130A/libs.tech/combined/sky130.lib.spice"; }

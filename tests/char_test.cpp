@@ -17,10 +17,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string kit_root() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/sky130A";
-}
+std::string kit_root() { return kit::default_kit_root(); }
 
 // bilinear in x and y, so interpolation must reproduce it exactly
 double plane(double x, double y) { return 1.0 + 2.0 * x + 3.0 * y + 4.0 * x * y; }
@@ -272,4 +269,31 @@ TEST(SessionRetry, TimestepTooSmallAtTheLastStepRunsAgain) {
   ASSERT_EQ(run.notes.size(), 1u);
   EXPECT_NE(run.notes.front().find("Timestep too small"), std::string::npos) << run.notes.front();
   for (const auto& arc : run.results) EXPECT_GT(arc.front().delay, 0.0);
+}
+
+// REFINEMENT AND WRITING DECISIONS
+TEST(Refinement, JustPastHalfTheBoundJoinsTheIndex) {
+  EXPECT_FALSE(table::joins_index(0.4999));
+  EXPECT_TRUE(table::joins_index(0.5001));
+}
+
+TEST(Refinement, JustPastTheBoundLeavesTheCellOut) {
+  EXPECT_TRUE(table::within_bound(0.9999));
+  EXPECT_FALSE(table::within_bound(1.0001));
+}
+
+TEST(Refinement, WorstUnseenPointInBothOrders) {
+  characterise::Unseen small, large;
+  small.ratio = 0.2;
+  small.where = "small";
+  large.ratio = 0.4;
+  large.where = "large";
+  characterise::Unseen first;
+  characterise::keep_worst(first, small);
+  characterise::keep_worst(first, large);
+  EXPECT_EQ(first.where, "large");
+  characterise::Unseen second;
+  characterise::keep_worst(second, large);
+  characterise::keep_worst(second, small);
+  EXPECT_EQ(second.where, "large");
 }

@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "char/table.h"
+#include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "spice/session.h"
 
@@ -26,10 +27,7 @@ const std::string cell = "sky130_fd_sc_hdll__xnor2_1";
 const double vdd = 1.8;
 const std::vector<double> fractions{0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98};
 
-std::string kit_root() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/sky130A";
-}
+std::string kit_root() { return kit::default_kit_root(); }
 
 std::string number(double value) {
   char text[32];

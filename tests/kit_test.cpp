@@ -26,10 +26,7 @@ std::string case_file(const std::string& name) {
 }
 
 // The installed kit must be present; locate() throws and fails the test when it is not
-std::string kit_root() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk") + "/sky130A";
-}
+std::string kit_root() { return default_kit_root(); }
 
 const Kit& installed() {
   static const Kit kit = Kit::locate(kit_root());

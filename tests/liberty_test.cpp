@@ -1,6 +1,8 @@
 #include "liberty/liberty.h"
 
 #include <gtest/gtest.h>
+
+#include "kit/kit.h"
 #include <zlib.h>
 
 #include <algorithm>
@@ -22,8 +24,7 @@ std::string case_file(const std::string& name) {
 }
 
 std::string hd_tt() {
-  const char* root = std::getenv("PDK_ROOT");
-  return std::string(root ? root : "/opt/pdk") + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+  return fawave::kit::default_kit_root() + "/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 }
 
 // Message of the ParseError thrown by a call, or a failure when none is thrown

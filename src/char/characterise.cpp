@@ -36,6 +36,12 @@ double ramp_per_slew(const kit::Header& header) {
   return header.slew_derate / rise;
 }
 
+void keep_worst(Unseen& worst, const Unseen& candidate) {
+  size_t points = worst.points;
+  if (candidate.ratio > worst.ratio) worst = candidate;
+  worst.points = points;
+}
+
 size_t slowest(const std::vector<double>& delays) {
   if (delays.empty()) throw std::invalid_argument("slowest: no side states");
   return static_cast<size_t>(std::max_element(delays.begin(), delays.end()) - delays.begin());
@@ -515,21 +521,21 @@ CellReport CellRun::run() {
             double truth = (kind ? reference.transition : reference.delay) * header_.time_scale;
             double ratio = bound.ratio(value, truth);
             ++worst.points;
-            if (ratio > 0.5) (slew_mid ? join_slews : join_loads).insert(slew_mid ? slew : load);
-            if (ratio > worst.ratio) {
-              worst.ratio = ratio;
-              worst.error_ps = std::fabs(value - truth) * 1e12;
-              worst.error_pct = std::fabs(value - truth) / std::fabs(truth) * 100;
-              worst.table = kind ? (rise ? "rise_transition" : "fall_transition") : (rise ? "cell_rise" : "cell_fall");
-              worst.where = worst.table + " of " + groups_[g].related_pin +
-                            (groups_[g].when.empty() ? "" : " when " + groups_[g].when) + " at slew " + si(slew) +
-                            ", load " + si(load);
-              worst.group = g;
-              worst.slew = slew;
-              worst.load = load;
-              worst.interpolated = value / header_.time_scale;
-              worst.simulated = truth / header_.time_scale;
-            }
+            if (table::joins_index(ratio)) (slew_mid ? join_slews : join_loads).insert(slew_mid ? slew : load);
+            Unseen candidate;
+            candidate.ratio = ratio;
+            candidate.error_ps = std::fabs(value - truth) * 1e12;
+            candidate.error_pct = std::fabs(value - truth) / std::fabs(truth) * 100;
+            candidate.table = kind ? (rise ? "rise_transition" : "fall_transition") : (rise ? "cell_rise" : "cell_fall");
+            candidate.where = candidate.table + " of " + groups_[g].related_pin +
+                              (groups_[g].when.empty() ? "" : " when " + groups_[g].when) + " at slew " + si(slew) +
+                              ", load " + si(load);
+            candidate.group = g;
+            candidate.slew = slew;
+            candidate.load = load;
+            candidate.interpolated = value / header_.time_scale;
+            candidate.simulated = truth / header_.time_scale;
+            keep_worst(worst, candidate);
           }
         }
       };
@@ -552,7 +558,7 @@ CellReport CellRun::run() {
   fs::path out = fs::path(options_.out_dir) / kit::Kit::locate(options_.kit_root).library(job_.library).name /
                  job_.setting.corner.name / (job_.cell + ".lib");
   report.file = out.string();
-  if (report.unseen.ratio > 1.0) {
+  if (!table::within_bound(report.unseen.ratio)) {
     report.reason = "unseen midpoints miss the bound: " + si(report.unseen.error_pct) + " % (" + si(report.unseen.error_ps) +
                     " ps) at " + report.unseen.where;
     fs::remove(out);

@@ -48,6 +48,9 @@ struct Unseen {
   size_t points = 0;
 };
 
+// keeps the candidate where its error over the bound is larger
+void keep_worst(Unseen& worst, const Unseen& candidate);
+
 struct CellReport {
   std::string library, corner, cell;
   size_t edge_arcs = 0, groups = 0, rounds = 0, points = 0;

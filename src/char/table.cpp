@@ -30,6 +30,9 @@ double Bound::limit(double reference) const { return std::max(fraction * std::fa
 
 double Bound::ratio(double value, double reference) const { return std::fabs(value - reference) / limit(reference); }
 
+bool joins_index(double ratio) { return ratio > 0.5; }
+bool within_bound(double ratio) { return ratio <= 1.0; }
+
 std::vector<double> merge_index(const std::vector<double>& index, const std::vector<double>& joined) {
   std::vector<double> out = index;
   out.insert(out.end(), joined.begin(), joined.end());

@@ -26,6 +26,11 @@ struct Bound {
   double ratio(double value, double reference) const;  // error over the limit
 };
 
+// a midpoint joins the index when it misses interpolation by more than half the bound
+bool joins_index(double ratio);
+// a table is written only when every unseen point is within the bound
+bool within_bound(double ratio);
+
 // index after the midpoints that join it; both sorted
 std::vector<double> merge_index(const std::vector<double>& index, const std::vector<double>& joined);
 std::vector<double> midpoints(const std::vector<double>& index);

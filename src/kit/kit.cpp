@@ -1,12 +1,19 @@
 #include "kit/kit.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 #include <set>
 
 namespace fawave::kit {
+
+std::string default_kit_root() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw KitError("PDK_ROOT is not set; set it to the folder that holds sky130A, or give --kit");
+  return std::string(root) + "/sky130A";
+}
 
 namespace fs = std::filesystem;
 

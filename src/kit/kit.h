@@ -31,6 +31,9 @@ struct LibraryFiles {
   std::vector<std::string> shipped_corners() const;      // from the file names, sorted
 };
 
+// $PDK_ROOT/sky130A; throws KitError when PDK_ROOT is not set
+std::string default_kit_root();
+
 struct Kit {
   std::string root;          // .../sky130A
   LibraryFiles hd;

@@ -20,7 +20,10 @@ The commands themselves:
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (model corner x voltage x temperature), with extrapolations flagged |
 | `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each cell's grid and unseen-point error |
 | `fawave merge FILES -o OUT` | one library from per-cell files that share a header |
+| `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
 | `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/CELL.spice |
+
+lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), which signoff's rebuilt check compares with the one just written. doc/method.md describes the measurements, and doc/reports holds the reports of measured runs.
 
 Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. The deck templates are decks/char.sp and decks/sweep.sp.
 
@@ -38,4 +41,4 @@ Each characterisation session leaves its deck and log in build/char/workerN/, an
 | Yosys with ABC | maps the comparator onto each merged library |
 | signoff | sign-off of the written libraries |
 
-The kit is taken from $PDK_ROOT (default /opt/pdk): sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages, which .ci/run installs. No package had to be replaced.
+The kit is taken from $PDK_ROOT, which must be set: sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages, which .ci/run installs. No package had to be replaced.
