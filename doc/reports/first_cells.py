@@ -52,7 +52,7 @@ def main():
         "error of the written tables at the midpoints that stayed out of them, against the specification's 5 % or 2 ps. "
         "The kit median is signoff's median error of delays and slews against the kit's tables at that corner.",
         "",
-        "| library | corner | cell | edge arcs | grid | rounds | points | unseen worst | of bound | kit median | CPU s |",
+        "| library | corner | cell | edge arcs | grid | rounds | points | unseen worst | of bound | kit median | seconds |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     cpu = 0.0
@@ -75,14 +75,14 @@ def main():
         "Counted from the same run. A transient is one point of one edge arc; each has a first run and, where the "
         "output edge is short against the step, a second one.",
         "",
-        "| item | measured |",
-        "|---|---|",
-        f"| cells, libraries x corners | {len(cells)} |",
-        f"| edge arcs over all of them | {sum(e['edge_arcs'] for e in cells)} |",
-        f"| transients | {transients} |",
-        f"| sessions (one per cell, corner and round) | {sessions} |",
-        f"| characterisation CPU time, model loads included | {cpu / 60:.1f} min |",
-        f"| CPU time per transient, model loads included | {cpu / transients:.3f} s |",
+        "| item | planned | measured |",
+        "|---|---|---|",
+        f"| cells, libraries x corners | 20 (with einvp_2) | {len(cells)} |",
+        f"| edge arcs over all of them | 88 (with einvp_2's 6) | {sum(e['edge_arcs'] for e in cells)} |",
+        f"| transients | about 13,500 | {transients} |",
+        f"| sessions (one per cell, corner and round) | 60 | {sessions} |",
+        f"| run time of the sessions, model loads included | about 44 min (22 on 2 cores) | {cpu / 60:.1f} min |",
+        f"| run time per transient, model loads included | 0.15 s plus loads | {cpu / transients:.3f} s |",
     ]
 
     lines += ["", "## CI steps", "", "| step | seconds |", "|---|---|"]
@@ -92,8 +92,9 @@ def main():
         total += int(seconds)
     lines += [
         "",
-        f"Each characterisation session runs on one thread, so the cells' times add up to {cpu / 60:.0f} CPU minutes "
-        f"of characterisation. On 2 cores that step alone would take about {cpu / 120:.0f} minutes.",
+        f"Each session runs on one thread, and the cells' session times add up to {cpu / 60:.0f} minutes. Spread "
+        f"over 2 cores that is about {cpu / 120:.0f} minutes for the char step, an estimate that no 2-core run has "
+        "checked.",
         "",
     ]
     open(output, "w").write("\n".join(lines))
