@@ -36,7 +36,7 @@ std::string number(double value) {
 }
 
 struct Waveform {
-  std::vector<double> time, input, output;
+  std::vector<double> time, input, output, current;  // current into the input source's positive node
 };
 
 // last crossing of a level in the given direction, linearly interpolated
@@ -84,11 +84,12 @@ Waveform simulate(const std::string& input, bool input_rising, const std::string
   std::string line;
   while (std::getline(in, line)) {
     std::istringstream words(line);
-    double t, a, y;
-    if (!(words >> t >> a >> y)) throw std::runtime_error("point.data: unreadable line: " + line);
+    double t, a, y, i;
+    if (!(words >> t >> a >> y >> i)) throw std::runtime_error("point.data: unreadable line: " + line);
     wave.time.push_back(t);
     wave.input.push_back(a);
     wave.output.push_back(y);
+    wave.current.push_back(i);
   }
   if (wave.time.size() < 100) throw std::runtime_error("point.data: waveform too short");
   return wave;
@@ -203,4 +204,25 @@ TEST(Figures, UnseenFigureAgainstSecondSimulation) {
   EXPECT_NEAR(error_ps, reported_ps, 0.25 + 0.25 * reported_ps)
       << table_name << " at " << slew << " ns, " << load << " pF: table " << interpolated << ", second simulation "
       << simulated;
+}
+
+// PIN CAPACITANCE
+// Charge drawn through the input source over the whole run, by the trapezoid rule here, at the
+// conditions the characterisation uses: middle slew and smallest load of the shipped grid, and
+// the pin's first sensitising side state (B low for A).
+TEST(Figures, PinCapacitanceAgainstSecondSimulation) {
+  auto library = liberty::parse_file(per_cell_file());
+  double derate = library.number("slew_derate_from_library");
+  const auto* pin = find_cell(library).child("pin", "A");
+  ASSERT_NE(pin, nullptr);
+  const double shipped_middle_slew = 0.1224740, shipped_smallest_load = 0.0005;
+  for (bool rising : {true, false}) {
+    auto wave = simulate("A", rising, "B", false, shipped_middle_slew, shipped_smallest_load, derate);
+    double charge = 0;
+    for (size_t k = 1; k < wave.time.size(); ++k)
+      charge += 0.5 * (wave.current[k] + wave.current[k - 1]) * (wave.time[k] - wave.time[k - 1]);
+    double capacitance_pf = std::fabs(charge) / vdd * 1e12;
+    double written = pin->number(rising ? "rise_capacitance" : "fall_capacitance");
+    EXPECT_NEAR(written, capacitance_pf, 0.02 * capacitance_pf) << (rising ? "rise" : "fall");
+  }
 }

@@ -17,6 +17,6 @@ cload Y 0 {{load}}
 set noaskquit
 set wr_singlescale
 tran {{step}} {{stop}} 0 {{step}}
-wrdata {{waveform}} v({{input}}) v(y)
+wrdata {{waveform}} v({{input}}) v(y) i(vin)
 .endc
 .end

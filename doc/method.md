@@ -38,6 +38,18 @@ Input capacitance is the charge drawn from the pin's source over one full ramp d
 
 Each cell file holds the header of the library at the nearest shipped corner of the same process, with the library name, operating conditions, nom_ values and the supplies at the shipped voltage moved to the corner, then one cell. The cell keeps the kit's cell, pin and pg_pin attributes and names, timing_sense, timing_type, `when` and template names, and carries our tables. Power and leakage groups are not written yet. The ECSM waveforms sit in rise_transition and fall_transition as ecsm_waveform groups, one per grid point in index order.
 
+## Checks of written figures
+
+signoff simulates the delay and slew tables again, on and between grid points, and compares pin capacitance roughly. The figures it does not simulate are checked by build/fawave_figure_tests against a second simulation of hdll xnor2_1 at tt_100C_1v80, which tests/check.sh runs after characterisation. The second simulation uses a fixed 0.05 ps step and finds crossings and charge from the written waveform.
+
+| figure | point | tolerance |
+|---|---|---|
+| ECSM crossing times, rise and fall | first timing group, grid point (3, 3) | 1 % or 0.5 ps |
+| unseen-point figure | the reported worst midpoint | 0.25 ps plus 25 % |
+| pin capacitance of A, rise and fall | middle slew and smallest load of the shipped grid | 2 % |
+
+Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds and characterises afresh.
+
 ## Rules for parts not built yet
 
 - Playback must check ECSM waveforms in the upper load columns too. The direct and the playback run add a capacitor at the driver output and take it into the ECSM lookup, and the checked points include points off the grid in both axes and in the last slew and load intervals.
