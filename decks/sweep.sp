@@ -22,6 +22,9 @@ foreach i {{points}}
   let edge = abs(probe_late - probe_early)
   let fine = edge / {{steps_per_edge}}
   let tstop_fine = probe_late + 4 * edge + {{settle_fine}}
+  if tstop_fine < t1 + {{settle_fine}}
+    let tstop_fine = t1 + {{settle_fine}}
+  end
   if tstop_fine > tstop
     let tstop_fine = tstop
   end

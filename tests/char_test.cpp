@@ -297,3 +297,17 @@ TEST(Refinement, WorstUnseenPointInBothOrders) {
   characterise::keep_worst(second, small);
   EXPECT_EQ(second.where, "large");
 }
+
+TEST(Measure, EcsmOutOfOrderFails) {
+  kit::Header header;
+  const auto& fractions = characterise::ecsm_fractions();
+  std::vector<double> rising;
+  for (double f : fractions) rising.push_back(1e-9 + f * 100e-12);
+  std::swap(rising[1], rising[2]);  // 0.05 after 0.1
+  EXPECT_THROW(characterise::measure(0.9e-9, fractions, rising, arcs::Edge::rise, header), std::runtime_error);
+  std::vector<double> falling;
+  for (double f : fractions) falling.push_back(1e-9 + (1 - f) * 100e-12);
+  EXPECT_NO_THROW(characterise::measure(0.9e-9, fractions, falling, arcs::Edge::fall, header));
+  std::swap(falling[11], falling[12]);
+  EXPECT_THROW(characterise::measure(0.9e-9, fractions, falling, arcs::Edge::fall, header), std::runtime_error);
+}

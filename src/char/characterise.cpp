@@ -90,6 +90,12 @@ Measured measure(double input_crossing, const std::vector<double>& fractions, co
   out.transition = transition / header.slew_derate / header.time_scale;
   for (double fraction : ecsm_fractions())
     out.ecsm.push_back((crossing_at(fractions, crossings, fraction) - input_crossing) / header.time_scale);
+
+  // the waveform must pass the supply fractions in order, upward for a rise and downward for a fall
+  for (size_t k = 1; k < out.ecsm.size(); ++k)
+    if (rise ? !(out.ecsm[k] > out.ecsm[k - 1]) : !(out.ecsm[k] < out.ecsm[k - 1]))
+      throw std::runtime_error(std::string("output ") + arcs::edge_name(output_edge) + " passes " +
+                               std::to_string(ecsm_fractions()[k]) + " of the supply out of order");
   return out;
 }
 
@@ -141,7 +147,7 @@ struct CellJob {
 class CellRun {
  public:
   CellRun(const Options& options, const CellJob& job, size_t worker)
-      : options_(options), job_(job), header_(job.setting.header), worker_(worker) {}
+      : options_(options), job_(job), header_(job_.setting.header), worker_(worker) {}
 
   CellReport run();
   std::vector<std::vector<Measured>> simulate(const std::vector<std::pair<double, double>>& points);
@@ -182,7 +188,8 @@ class CellRun {
 
 // ngspice now and then ends a run on "Timestep too small" at its very last step. The
 // session is then run again whole with the fine runs ending a few picoseconds later,
-// twice at most; a failure anywhere else in the run fails the same way again.
+// twice at most. Only the end of the fine runs moves, so a failure earlier in a run
+// comes back and fails the session.
 spice::SessionResult CellRun::session(const std::string& name, int round,
                                       const std::vector<std::pair<double, double>>& points, bool capacitance) {
   fs::path folder = prepare_folder();
