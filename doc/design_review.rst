@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet.
 
 Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
 
@@ -60,7 +60,7 @@ Status is "covered" where the named test or run exists in this repository and pa
    * - R8
      - The hdll CDL names nfet_01v8 on M cards with topography=normal, which ngspice rejects.
      - medium
-     - Convert the CDL to SPICE subcircuit calls with the sky130_fd_pr__ prefix and without the CDL-only parameters. The stress parameters sa, sb and sd are dropped too, because the kit's SPICE and the extraction leave them at the model default and keeping them moved hd xnor2_1 delays by up to 13 %.
+     - Convert the CDL to SPICE subcircuit calls with the sky130_fd_pr__ prefix and without the CDL-only parameters. The stress parameters sa, sb and sd are dropped too, because the kit's SPICE and the extraction leave them at the model default. Kept, they moved hd xnor2_1 into 5 fF at tt_025C_1v80 from 60.8 to 65.3 ps falling and from 144.3 to 125.7 ps rising (a run on 2026-12-19 against the kit's SPICE).
      - CDL unit tests (devices equal to the extraction, simulation of the converted hdll xnor2_1)
      - covered
    * - R9

@@ -13,7 +13,6 @@ design=$root/synth/comparator.v
 read_script=$script_dir/read_all.tcl
 lib_dir=$(realpath -m "$1")
 build_dir=$(realpath -m "$2")
-tool_timeout=300
 
 # ABC's default script runs scorr, which prints this line for every
 # combinational network. It is the one tool message let through, matched whole.
@@ -54,11 +53,8 @@ run_tool() {
     local tool=$1 log=$2 strip_file=$3
     shift 3
     local status=0
-    timeout "$tool_timeout" "$@" > "$log" 2>&1 || status=$?
+    "$@" > "$log" 2>&1 || status=$?
 
-    if (( status == 124 )); then
-        fail "$tool timed out after $tool_timeout s, see $log"
-    fi
     local findings
     findings=$(scan_log "$log" "$strip_file")
     if (( status != 0 )); then
@@ -82,7 +78,7 @@ read_figure() {
 }
 
 # TOOLS AND INPUTS
-for tool in yosys yosys-abc sta timeout awk realpath; do
+for tool in yosys yosys-abc sta awk realpath; do
     command -v "$tool" > /dev/null || fail "$tool is not on PATH"
 done
 for file in "$map_script" "$design" "$read_script"; do

@@ -132,7 +132,7 @@ const std::map<std::string, Unit>& kept_parameters() {
 
 const std::set<std::string>& dropped_parameters() {
   // sa, sb and sd are dropped: the kit's own SPICE and Magic's extraction leave the
-  // stress parameters at the model default, and kept they move delays by up to 13 %
+  // stress parameters at the model default, and kept they move delays by over 10 %
   static const std::set<std::string> dropped = {"topography", "area", "perim", "sa", "sb", "sd"};
   return dropped;
 }

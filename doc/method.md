@@ -24,7 +24,7 @@ Output crossings use the last crossing in the edge's direction, which skips the 
 
 ## Time step
 
-Each point is first run with the largest step at a twentieth of the ramp, or a four-hundredth of the run where that is longer. Where the output's 10 to 90 % edge turns out shorter than forty steps, the point is run again with the step at a fortieth of that edge, up to four edge lengths past the 90 % crossing or just past the end of the input ramp, whichever is later. Without the second run, a slow ramp into a small load gave inv_1 transitions 10 % long. The unit test TimeStep.HalvedStepMovesDelayLittle holds the delay and transition at two points of hd xnor2_1 to 0.5 ps or 0.5 % when the steps are halved.
+Each point is first run with the largest step at a twentieth of the ramp, or a four-hundredth of the run where that is longer. Where the output's 10 to 90 % edge turns out shorter than forty steps, the point is run again with the step at a fortieth of that edge, up to four edge lengths past the 90 % crossing or just past the end of the input ramp, whichever is later. Without the second run the transitions of a slow ramp into a small load come out long: a run of extracted hd inv_1 at tt_025C_1v80 on 2026-12-19 (slew 0.467 ns, load 1.23 fF, output falling) gave 79.3 ps with the step at a twentieth of the ramp against 71.9 ps with it at a thousandth. The unit test TimeStep.HalvedStepMovesDelayLittle holds the delay and transition at two points of hd xnor2_1 to 0.5 ps or 0.5 % when the steps are halved.
 
 ## Grid refinement
 
