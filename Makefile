@@ -7,6 +7,7 @@ CELLS := $(CELLS_$(SET))
 CORNERS := tt_025C_1v80 tt_100C_1v80
 LIBRARIES := sky130_fd_sc_hd sky130_fd_sc_hdll
 JOBS ?= $(shell nproc)
+CHAR_FLAGS ?=
 BUILD := build
 FAWAVE := $(BUILD)/fawave
 
@@ -26,11 +27,12 @@ extract:
 	extract/run.sh hd $(CELLS)
 	extract/run.sh hdll $(CELLS)
 
-# fresh run: per-cell files of earlier runs are removed first, so nothing stale is merged
+# per-cell files of earlier runs are removed first, so nothing stale is merged;
+# CHAR_FLAGS=--fresh simulates every session again instead of reading build/cache
 char:
 	rm -rf $(addprefix lib/,$(LIBRARIES)) $(BUILD)/char
 	$(FAWAVE) char --pairs cells/pairs.txt --cells $(subst $(space),$(comma),$(CELLS)) \
-	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS)
+	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS) $(CHAR_FLAGS)
 
 merge:
 	@for library in $(LIBRARIES); do for corner in $(CORNERS); do \

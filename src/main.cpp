@@ -52,6 +52,8 @@ int main(int argc, char** argv) {
   chars->add_option("--rounds", options.max_rounds, "grid refinement rounds at most")->check(CLI::Range(1, 3));
   chars->add_option("--out", options.out_dir, "Liberty output folder");
   chars->add_option("--work", options.work_dir, "run folders");
+  chars->add_option("--cache", options.cache_dir, "session cache folder (empty for none)");
+  chars->add_flag("--fresh", options.fresh, "simulate every session again and replace its cache entry");
 
   // MERGE
   std::vector<std::string> inputs;

@@ -14,6 +14,7 @@
 
 #include "kit/cdl.h"
 #include "liberty/liberty.h"
+#include "spice/cache.h"
 #include "spice/pool.h"
 #include "spice/session.h"
 
@@ -181,6 +182,7 @@ class CellRun {
   std::pair<double, double> capacitance_point_;
   double settle_fine_ = 20e-12;
   std::vector<std::string> notes_;
+  size_t cached_sessions_ = 0;
 
   spice::SessionResult session(const std::string& name, int round, const std::vector<std::pair<double, double>>& points,
                                bool capacitance);
@@ -198,9 +200,14 @@ spice::SessionResult CellRun::session(const std::string& name, int round,
     settle_fine_ = settle[attempt];
     std::vector<std::string> expected;
     std::string deck_path = (folder / (name + (attempt ? ".retry" + std::to_string(attempt) : "") + ".sp")).string();
-    spice::write_file(deck_path, deck(round, points, capacitance, expected));
+    std::string text = deck(round, points, capacitance, expected);
+    spice::write_file(deck_path, text);
     try {
-      return spice::run_session(deck_path, expected);
+      bool hit = false;
+      auto result = spice::run_cached({options_.cache_dir, !options_.fresh}, deck_path,
+                                      spice::cache_key(text, netlist_), expected, &hit);
+      cached_sessions_ += hit;
+      return result;
     } catch (const spice::SessionError& error) {
       if (attempt == 2 || std::string(error.what()).find("Timestep too small") == std::string::npos) throw;
       notes_.push_back(std::string("session run again: ") + error.what());
@@ -559,6 +566,7 @@ CellReport CellRun::run() {
   report.slews = slews;
   report.loads = loads;
   report.notes = notes_;
+  report.cached_sessions = cached_sessions_;
 
   // LIBERTY
   std::string lib_name = kit::Kit::locate(options_.kit_root).library(job_.library).name + "__" + job_.setting.corner.name;
@@ -650,7 +658,9 @@ std::vector<CellReport> run(const Options& options) {
     std::cout << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, " << r.slews.size() << "x"
               << r.loads.size() << " grid after " << r.rounds << " rounds, " << r.points << " points, unseen worst "
               << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps) << " ps (" << si(r.unseen.ratio)
-              << " of the bound), " << si(r.seconds) << " s" << (r.written ? "" : ", LEFT OUT: " + r.reason) << std::endl;
+              << " of the bound), " << si(r.seconds) << " s"
+              << (r.cached_sessions ? ", " + std::to_string(r.cached_sessions) + " sessions from the cache" : "")
+              << (r.written ? "" : ", LEFT OUT: " + r.reason) << std::endl;
   });
 
   // REPORT
@@ -664,7 +674,8 @@ std::vector<CellReport> run(const Options& options) {
                        {"unseen_table", r.unseen.table}, {"unseen_slew", r.unseen.slew}, {"unseen_load", r.unseen.load},
                        {"unseen_interpolated", r.unseen.interpolated}, {"unseen_simulated", r.unseen.simulated},
                        {"written", r.written}, {"reason", r.reason},
-                       {"seconds", r.seconds}, {"file", r.file}, {"notes", r.notes}});
+                       {"seconds", r.seconds}, {"file", r.file}, {"notes", r.notes},
+                       {"cached_sessions", r.cached_sessions}});
   }
   for (const auto& corner : options.corners) {
     nlohmann::json part = nlohmann::json::array();

@@ -25,6 +25,8 @@ struct Options {
   int max_rounds = 3;
   table::Bound bound;                        // the specification's 5 % or 2 ps
   double max_step_scale = 1.0;               // time step study only
+  std::string cache_dir = "build/cache";     // empty: no cache
+  bool fresh = false;                        // simulate again, replacing cached sessions
 };
 
 // ECSM supply fractions
@@ -59,6 +61,7 @@ struct CellReport {
   bool written = false;
   std::string reason;                        // why a cell was left out
   std::vector<std::string> notes;            // sessions run again, and why
+  size_t cached_sessions = 0;
   double seconds = 0;
   std::string file;
 };

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Own check for the ECSM faults: rebuild, characterise hdll xnor2_1 at tt_100C_1v80 afresh, compare its
-# ECSM waveforms with a second simulation. A copied build folder still names the original source tree in
-# its CMake cache, so the rebuild goes to a folder of its own.
+# Own check for the ECSM faults: rebuild, write hdll xnor2_1 at tt_100C_1v80 again, compare its ECSM
+# waveforms with a second simulation. Sessions whose decks are unchanged come from build/cache, and the
+# writer runs anew. A copied build folder still names the original source tree in its CMake cache, so the
+# rebuild goes to a folder of its own.
 set -euo pipefail
 cd "$(dirname "${BASH_SOURCE[0]}")/../.."
 

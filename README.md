@@ -18,7 +18,7 @@ The commands themselves:
 | command | output |
 |---|---|
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (model corner x voltage x temperature), with extrapolations flagged |
-| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each cell's grid and unseen-point error |
+| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--fresh]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each cell's grid and unseen-point error |
 | `fawave merge FILES -o OUT` | one library from per-cell files that share a header |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
 | `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/CELL.spice |

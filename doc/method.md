@@ -6,6 +6,8 @@ We characterise each cell on the netlist that signoff simulates, our C-only Magi
 
 One ngspice session runs per cell, corner and refinement round, so the models are loaded once for every arc and grid point of that round. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
 
+Each successful session's log is kept in build/cache under the SHA-256 of its deck, with the netlist's path replaced by the netlist's text, so a deck that differs in any character or a changed netlist is simulated again. A failed session is never kept. A cached log is read back through the same checks as a fresh one. `--fresh` simulates every session again and replaces its entry, and make check characterises the CI sample that way.
+
 ## Arcs and side states
 
 The timing groups, their `when` conditions, senses and types are read from the library's own shipped file at the nearest shipped corner of the same process. For each group every assignment of the other inputs that satisfies the `when` and makes the output follow the related pin with the group's sense is a side state. Each side state gives two edge arcs, output rise and output fall. hdll has one state per group. Where an hd group has no `when` and several states, each table entry is written from the state with the largest delay at that entry, and its transition and ECSM waveform are taken from the same state.
@@ -48,7 +50,7 @@ signoff simulates the delay and slew tables again, on and between grid points, a
 | unseen-point figure | the reported worst midpoint | 0.25 ps plus 25 % |
 | pin capacitance of A, rise and fall | middle slew and smallest load of the shipped grid | 2 % |
 
-Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds and characterises afresh.
+Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds fawave and writes the cell again, with its sessions read from the cache.
 
 ## Rules for parts not built yet
 
