@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands do everything:
 | `make lib` | builds fawave, extracts the cells, characterises them at both locked corners and merges lib/LIBRARY__CORNER.lib |
 | `make check` | the test command: unit tests, a fresh characterisation of the CI sample, the mapping check and both sign-off runs |
 
-`make lib SET=full` takes all eight cells of cells/pairs.txt instead of the CI sample (xnor2_1, nand2_8, inv_1, buf_1). The sign-off runs take the same switch as `-D set=full`.
+`make lib SET=full` takes all eight cells of cells/pairs.txt instead of the CI sample (xnor2_1, nand2_8, inv_1, buf_1). The sign-off runs take the same switch as `-D set=full`. The three-state einvp_2 is not characterised yet, so a full run stops with an error on it after writing the other cells (see signoff/pending).
 
 The commands themselves:
 
