@@ -93,7 +93,7 @@ def main():
     faults = re.search(r"^\S+\s+faults\s+.*?, (\d+) s$", log, re.M)
     if faults:
         lines += ["", f"signoff-hdll includes its planted-fault runs, {faults.group(1)} s, each of which rebuilds fawave "
-                      "and characterises hdll xnor2_1 in a copy of the project."]
+                      "and writes hdll xnor2_1 again from its cached sessions in a copy of the project."]
     lines += [
         "",
         f"Each session runs on one thread, and the cells' session times add up to {cpu / 60:.0f} minutes. Spread "
