@@ -22,6 +22,18 @@ std::string kit_root() { return kit::default_kit_root(); }
 // bilinear in x and y, so interpolation must reproduce it exactly
 double plane(double x, double y) { return 1.0 + 2.0 * x + 3.0 * y + 4.0 * x * y; }
 
+// one cell at tt_025C_1v80, simulated without the session cache
+characterise::Options point_options(const std::string& library, const std::string& cell, const std::string& folder) {
+  characterise::Options options;
+  options.kit_root = kit_root();
+  options.corners = {"tt_025C_1v80"};
+  options.libraries = {library};
+  options.cells = {cell};
+  options.work_dir = (fs::temp_directory_path() / folder).string();
+  options.cache_dir.clear();
+  return options;
+}
+
 table::Table plane_table() {
   table::Table t;
   t.index_1 = {0.01, 0.1, 0.5};
@@ -233,13 +245,8 @@ TEST(Session, TemplateFieldsMustMatch) {
 // TIME STEP
 // Halving the largest time step must move the delay at one point by at most 0.5 ps or 0.5 %.
 TEST(TimeStep, HalvedStepMovesDelayLittle) {
-  characterise::Options options;
-  options.kit_root = kit_root();
-  options.corners = {"tt_025C_1v80"};
-  options.libraries = {"hd"};
-  options.cells = {"xnor2_1"};
+  auto options = point_options("hd", "xnor2_1", "fawave_time_step");
   options.netlist = "plain";
-  options.work_dir = (fs::temp_directory_path() / "fawave_time_step").string();
   std::vector<std::pair<double, double>> points{{0.4665270, 0.0011382400}, {0.0100000, 0.0305692000}};
   auto coarse = characterise::simulate_points(options, points);
   options.max_step_scale = 2.0;
@@ -259,12 +266,7 @@ TEST(TimeStep, HalvedStepMovesDelayLittle) {
 // On the extracted hdll nand2_8 at this point the fine run of B rising ends on
 // "Timestep too small" at its last step; the session must run again and succeed.
 TEST(SessionRetry, TimestepTooSmallAtTheLastStepRunsAgain) {
-  characterise::Options options;
-  options.kit_root = kit_root();
-  options.corners = {"tt_025C_1v80"};
-  options.libraries = {"hdll"};
-  options.cells = {"nand2_8"};
-  options.work_dir = (fs::temp_directory_path() / "fawave_retry").string();
+  auto options = point_options("hdll", "nand2_8", "fawave_retry");
   auto run = characterise::simulate_points(options, {{0.2823110, 0.1259325}});
   ASSERT_EQ(run.notes.size(), 1u);
   EXPECT_NE(run.notes.front().find("Timestep too small"), std::string::npos) << run.notes.front();
