@@ -17,11 +17,11 @@ foreach i {{points}}
   tran $&tmax $&tstop 0 $&tmax
 
   * second run where the output edge is short against the step
-  meas tran probe_early when v({{output}})={{probe_early}} {{output_edge}}=last
-  meas tran probe_late when v({{output}})={{probe_late}} {{output_edge}}=last
-  let edge = abs(probe_late - probe_early)
+  meas tran {{prefix}}_probe_early_$i when v({{output}})={{probe_early}} {{output_edge}}=last
+  meas tran {{prefix}}_probe_late_$i when v({{output}})={{probe_late}} {{output_edge}}=last
+  let edge = abs({{prefix}}_probe_late_$i - {{prefix}}_probe_early_$i)
   let fine = edge / {{steps_per_edge}}
-  let tstop_fine = probe_late + 4 * edge + {{settle_fine}}
+  let tstop_fine = {{prefix}}_probe_late_$i + 4 * edge + {{settle_fine}}
   if tstop_fine < t1 + {{settle_fine}}
     let tstop_fine = t1 + {{settle_fine}}
   end

@@ -139,9 +139,11 @@ std::vector<std::string> subckt_ports(const std::string& netlist_path, const std
 }
 
 struct CellJob {
-  std::string library;
-  std::string base;
-  std::string cell;
+  std::string library;       // hd, hdll
+  std::string base;          // xnor2_1
+  std::string cell;          // sky130_fd_sc_hdll__xnor2_1
+  std::string library_name;  // sky130_fd_sc_hdll
+  std::string cdl;
   Setting setting;
 };
 
@@ -247,9 +249,8 @@ std::string CellRun::netlist() {
     return fs::absolute(path).string();
   }
   if (options_.netlist == "plain") {
-    kit::Kit kit = kit::Kit::locate(options_.kit_root);
     std::string path = options_.work_dir + "/plain/" + job_.library + "/" + job_.cell + ".spice";
-    spice::write_file(path, kit::cdl_file_to_spice(kit.library(job_.library).cdl, job_.cell));
+    spice::write_file(path, kit::cdl_file_to_spice(job_.cdl, job_.cell));
     return fs::absolute(path).string();
   }
   throw std::runtime_error("--netlist must be extracted or plain, not " + options_.netlist);
@@ -307,6 +308,7 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
     sweeps += spice::render(
         sweep_template,
         {{"label", label},
+         {"prefix", prefix},
          {"side", side},
          {"slews", slews},
          {"loads", loads},
@@ -569,9 +571,8 @@ CellReport CellRun::run() {
   report.cached_sessions = cached_sessions_;
 
   // LIBERTY
-  std::string lib_name = kit::Kit::locate(options_.kit_root).library(job_.library).name + "__" + job_.setting.corner.name;
-  fs::path out = fs::path(options_.out_dir) / kit::Kit::locate(options_.kit_root).library(job_.library).name /
-                 job_.setting.corner.name / (job_.cell + ".lib");
+  std::string lib_name = job_.library_name + "__" + job_.setting.corner.name;
+  fs::path out = fs::path(options_.out_dir) / job_.library_name / job_.setting.corner.name / (job_.cell + ".lib");
   report.file = out.string();
   if (!table::within_bound(report.unseen.ratio)) {
     report.reason = "unseen midpoints miss the bound: " + si(report.unseen.error_pct) + " % (" + si(report.unseen.error_ps) +
@@ -626,7 +627,8 @@ std::vector<CellJob> make_jobs(const Options& options) {
       setting.models = fs::absolute(kit.models).string();
       auto header_group = liberty::parse_file_cells(setting.header_file, {});
       setting.header = kit::read_header(header_group, setting.header_file);
-      for (const auto& base : options.cells) jobs.push_back({library, base, files.name + "__" + base, setting});
+      for (const auto& base : options.cells)
+        jobs.push_back({library, base, files.name + "__" + base, files.name, files.cdl, setting});
     }
   }
   return jobs;

@@ -187,12 +187,11 @@ std::string cell_text(const CellData& cell) {
     for (const auto& attribute : group.attributes)
       if (!dropped(attribute.name)) out << attribute_text(attribute, "            ");
 
-    double max_slew = 0, max_load = 0;
+    double max_load = 0;
     for (const auto* timing : group.children("timing")) {
       if (timing_index >= cell.timing.size())
         throw std::runtime_error(kit.name() + ": more shipped timing groups than characterised ones");
       const auto& tables = cell.timing[timing_index++];
-      max_slew = std::max(max_slew, tables.cell_rise.index_1.back());
       max_load = std::max(max_load, tables.cell_rise.index_2.back());
       std::string template_name = table_template(tables.cell_rise.index_1.size(), tables.cell_rise.index_2.size());
       out << "            timing () {\n";
