@@ -56,6 +56,9 @@ signoff:
 	signoff run signoff/hd.toml -D set=$(SET)
 	signoff run signoff/hdll.toml -D set=$(SET)
 
+bench: build
+	$(BUILD)/fawave_bench
+
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -1,0 +1,6 @@
+* a MOSFET at 100 C with models at the default 27 C
+V1 d 0 1
+V2 g 0 1
+M1 d g 0 0 n1 W=1u L=1u
+.model n1 nmos level=1 kp=100u vto=0.5
+.temp 100

@@ -1,0 +1,48 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <string>
+#include <vector>
+
+#include "noise/circuit.h"
+#include "noise/netlist.h"
+#include "noise/solver.h"
+#include "spice/session.h"
+
+using namespace fawave;
+
+// Second simulation of the solver: ngspice .noise on the same common-source netlist that our reader
+// takes, part by part. ngspice's Boltzmann constant and oxide permittivity differ from ours in the
+// seventh digit, far below the bound, which still catches a factor of 2 or a density read as an amplitude.
+TEST(NgspiceCrossCheck, CommonSourceNoiseParts) {
+  const std::vector<int> points{0, 5, 7, 9};  // 1 Hz, 100 kHz, 10 MHz and 1 GHz of the sweep
+  std::vector<std::string> expected;
+  for (int point : points)
+    for (const char* part : {"frequency_", "total_", "channel_", "flicker_", "resistor_"})
+      expected.push_back(part + std::to_string(point));
+  auto run = spice::run_session("tests/cases/noise/common_source_noise.sp", expected);
+
+  noise::Circuit circuit = noise::read_netlist("tests/cases/noise/common_source.cir");
+  std::vector<double> frequencies;
+  for (int point : points) frequencies.push_back(run.values.at("frequency_" + std::to_string(point)));
+  Eigen::VectorXd solution = circuit.operating_point();
+  auto ours = noise::adjoint_noise(circuit.linearise(solution), circuit.noise_sources(solution),
+                                   circuit.node_output(circuit.find_node("drain")), frequencies);
+
+  auto index = [&](const std::string& name) {
+    for (size_t position = 0; position < ours.names.size(); ++position)
+      if (ours.names[position] == name) return static_cast<int>(position);
+    return -1;
+  };
+  for (auto [part, source] : {std::pair<std::string, std::string>{"total", ""}, {"channel", "m1 thermal"},
+                              {"flicker", "m1 flicker"}, {"resistor", "rd thermal"}}) {
+    int share = source.empty() ? -1 : index(source);
+    ASSERT_TRUE(source.empty() || share >= 0) << "no source " << source;
+    for (size_t position = 0; position < points.size(); ++position) {
+      double theirs = run.values.at(part + "_" + std::to_string(points[position]));
+      double mine = share < 0 ? ours.total[position] : ours.shares[position][share];
+      EXPECT_LT(std::fabs(mine / theirs - 1), 1e-3)
+          << part << " at " << frequencies[position] << " Hz: ngspice " << theirs << ", ours " << mine << " V^2/Hz";
+    }
+  }
+}

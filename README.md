@@ -10,6 +10,7 @@ On a fresh machine with the tools below, two commands do everything:
 |---|---|
 | `make lib` | builds fawave, extracts the cells, characterises them at both locked corners and merges lib/LIBRARY__CORNER.lib |
 | `make check` | the test command: unit tests, a fresh characterisation of the CI sample, the mapping check and both sign-off runs |
+| `make bench` | CPU time of the noise solver's adjoint and direct methods on three RC ladders (a benchmark, not a test) |
 
 `make lib SET=full` takes all eight cells of cells/pairs.txt instead of the CI sample (xnor2_1, nand2_8, inv_1, buf_1). The sign-off runs take the same switch as `-D set=full`. The three-state einvp_2 is not characterised yet, so a full run stops with an error on it after writing the other cells (see signoff/pending).
 
@@ -22,6 +23,8 @@ The commands themselves:
 | `fawave merge FILES -o OUT` | one library from per-cell files that share a header |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
 | `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/CELL.spice |
+
+The adjoint noise solver in src/noise is built and tested on its own (doc/noise.md). It takes G, C, the noise sources and an output vector and gives the output density and every source's share, and its tests read small SPICE netlists (R, C, L, V, I, G, D and level-1 MOSFETs) that ngspice runs too. `fawave noise`, which puts it to work on the cells, is not built yet (see signoff/pending).
 
 lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), which signoff's rebuilt check compares with the one just written. doc/method.md describes the measurements, and doc/reports holds the reports of measured runs.
 
