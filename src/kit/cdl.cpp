@@ -12,7 +12,11 @@
 #include <stdexcept>
 #include <vector>
 
+#include "spice/number.h"
+
 namespace fawave::kit {
+
+using spice::spice_number;
 
 namespace {
 
@@ -81,32 +85,6 @@ std::vector<Card> read_cards(const std::string& text, const std::string& source)
 
   for (Card& card : cards) join_assignments(card);
   return cards;
-}
-
-// NUMBERS
-std::optional<double> spice_number(const std::string& text) {
-  if (text.empty()) return std::nullopt;
-  char lead = text.front();
-  if (!std::isdigit(static_cast<unsigned char>(lead)) && lead != '.' && lead != '+' && lead != '-') {
-    return std::nullopt;
-  }
-
-  const char* begin = text.c_str();
-  char* end = nullptr;
-  double value = std::strtod(begin, &end);
-  if (end == begin || !std::isfinite(value)) return std::nullopt;
-
-  std::string suffix = lower(std::string(end));
-  for (char c : suffix) {
-    if (!std::isalpha(static_cast<unsigned char>(c))) return std::nullopt;
-  }
-  if (suffix.empty()) return value;
-  if (suffix.rfind("meg", 0) == 0) return value * 1e6;
-  static const std::map<char, double> scales = {
-      {'f', 1e-15}, {'p', 1e-12}, {'n', 1e-9}, {'u', 1e-6},
-      {'m', 1e-3},  {'k', 1e3},   {'g', 1e9},  {'t', 1e12}};
-  auto scale = scales.find(suffix.front());
-  return scale == scales.end() ? value : value * scale->second;
 }
 
 std::string format_number(double value) {

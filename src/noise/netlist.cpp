@@ -7,6 +7,8 @@
 #include <set>
 #include <sstream>
 
+#include "spice/number.h"
+
 namespace fawave::noise {
 
 namespace {
@@ -32,24 +34,10 @@ std::string lower(std::string text) {
 
 [[noreturn]] void fail(const std::string& where, const std::string& message) { throw NoiseError(where + ": " + message); }
 
-// SPICE number with an optional scale suffix and unit letters after it (10k, 1pF, 2.2meg)
 double number(const std::string& text, const std::string& where) {
-  const char* start = text.c_str();
-  char* end = nullptr;
-  double value = std::strtod(start, &end);
-  if (end == start) fail(where, "not a number: '" + text + "'");
-  std::string rest = lower(end);
-  static const std::vector<std::pair<std::string, double>> scales = {
-      {"meg", 1e6}, {"t", 1e12}, {"g", 1e9}, {"k", 1e3}, {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
-  for (const auto& [suffix, scale] : scales)
-    if (rest.compare(0, suffix.size(), suffix) == 0) {
-      value *= scale;
-      rest = rest.substr(suffix.size());
-      break;
-    }
-  if (!std::all_of(rest.begin(), rest.end(), ::isalpha) || !std::isfinite(value))
-    fail(where, "not a number: '" + text + "'");
-  return value;
+  auto value = spice::spice_number(text);
+  if (!value) fail(where, "not a number: '" + text + "'");
+  return *value;
 }
 
 // key=value pairs, with the spaces around '=' and the brackets of a .model already removed
