@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <string>
 #include <vector>
 
@@ -34,6 +36,7 @@ TEST(NgspiceCrossCheck, CommonSourceNoiseParts) {
       if (ours.names[position] == name) return static_cast<int>(position);
     return -1;
   };
+  double worst = 0;
   for (auto [part, source] : {std::pair<std::string, std::string>{"total", ""}, {"channel", "m1 thermal"},
                               {"flicker", "m1 flicker"}, {"resistor", "rd thermal"}}) {
     int share = source.empty() ? -1 : index(source);
@@ -41,8 +44,10 @@ TEST(NgspiceCrossCheck, CommonSourceNoiseParts) {
     for (size_t position = 0; position < points.size(); ++position) {
       double theirs = run.values.at(part + "_" + std::to_string(points[position]));
       double mine = share < 0 ? ours.total[position] : ours.shares[position][share];
+      worst = std::max(worst, std::fabs(mine / theirs - 1));
       EXPECT_LT(std::fabs(mine / theirs - 1), 1e-3)
           << part << " at " << frequencies[position] << " Hz: ngspice " << theirs << ", ours " << mine << " V^2/Hz";
     }
   }
+  std::printf("ngspice against ours, worst part or total: %.2e relative\n", worst);
 }

@@ -22,7 +22,7 @@ Independent and controlled sources are noiseless. Constants are the exact SI val
 
 ## Band integration
 
-`band_power` integrates a density over [fmin, fmax] as a power law between neighbouring grid points, so a flat segment and a 1/f^EF segment are integrated exactly. The band must lie inside the grid and every density must be positive, otherwise it fails. `log_grid` gives fmin, fmax and the decade-aligned points between them. A single pole is not a power law: at 20 points per decade, over eight decades around the pole, the integral comes out 5.52e-4 low in power (Band.SinglePoleWithinItsMeasuredError). That is 2.8e-4 in RMS noise, below a tenth of the 5 % jitter bound. Input-referred density is the output density divided by the squared gain from the input source, frequency by frequency.
+`band_power` integrates a density over [fmin, fmax] as a power law between neighbouring grid points, so a flat segment and a 1/f^EF segment are integrated exactly. The band must lie inside the grid and every density must be positive, otherwise it fails. `log_grid` gives fmin, fmax and the decade-aligned points between them. A single pole is not a power law: at 20 points per decade, over eight decades around the pole, the integral comes out 5.52e-4 low in power (Band.SinglePoleWithinItsMeasuredError, run in doc/reports/solver.md). That is 2.8e-4 in RMS noise, below a tenth of the 5 % jitter bound. Input-referred density is the output density divided by the squared gain from the input source, frequency by frequency.
 
 ## Netlist reader
 
@@ -48,8 +48,8 @@ The solver tests (build/fawave_noise_tests, run by ctest) recompute the cases of
 | diode from 1 µA to 1 mA | 2qI / gd^2, and 0.463 nV/√Hz at 1 mA | 1e-9 | Solver.DiodeShotNoise |
 | 40 random networks, seed 81 | direct sum | 1e-10 | Solver.AdjointEqualsDirectSumOnRandomNetworks |
 
-The table fixture tests/fixtures/noise/common_source_table.csv is written from the reference document by tests/fixtures/noise/read_table.sh. The random networks are drawn with std::mt19937, whose sequence the C++ standard fixes, so they are not the document's own 40 networks. On ours the adjoint and the direct sum agree to 3.8e-15 at worst, and Y in place of its transpose misses by more than 0.1 % on 36 of the 40 (the document counted 33). The test requires more than 20.
+The table fixture tests/fixtures/noise/common_source_table.csv is written from the reference document by tests/fixtures/noise/read_table.sh. The random networks are drawn with std::mt19937, whose sequence the C++ standard fixes, so they are not the document's own 40 networks. On ours the adjoint and the direct sum agree to 3.78e-15 at worst, and Y in place of its transpose misses by more than 0.1 % on 36 of the 40, where the document counted 33 (run in doc/reports/solver.md). The test requires more than 20.
 
-NgspiceCrossCheck.CommonSourceNoiseParts is the second simulation. It runs ngspice 45 .noise (with `set sqrnoise`) on tests/cases/noise/common_source.cir and holds our total, channel thermal, flicker and RD shares at 1 Hz, 100 kHz, 10 MHz and 1 GHz to 0.1 %. ngspice's own constants (k = 1.38064852e-23) put the measured difference near 5e-7.
+NgspiceCrossCheck.CommonSourceNoiseParts is the second simulation. It runs ngspice 45 .noise (with `set sqrnoise`) on tests/cases/noise/common_source.cir and holds our total, channel thermal, flicker and RD shares at 1 Hz, 100 kHz, 10 MHz and 1 GHz to 0.1 %. ngspice's own Boltzmann constant (1.38064852e-23) puts the measured difference at 4.49e-7 (doc/reports/solver.md).
 
 The planted fault tests/faults/transpose_to_y.patch makes the solver factor Y in place of its transpose. It is the [[fault]] transpose_to_y of signoff/hdll.toml, whose command tests/faults/solver_check.sh rebuilds the solver tests in the fault copy and runs them. Solver.AdjointEqualsDirectSumOnRandomNetworks catches it. The common-source cases cannot, because every source there injects at the output node, where Y and its transpose give the same transfer.
