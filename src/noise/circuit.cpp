@@ -73,11 +73,9 @@ MosfetState level1(const Level1& device, double drain, double gate, double sourc
   return state;
 }
 
-Circuit::Circuit(double temperature_kelvin) { set_temperature(temperature_kelvin); }
-
-void Circuit::set_temperature(double kelvin) {
-  if (!(kelvin > 0) || !std::isfinite(kelvin)) throw NoiseError("temperature must be above 0 K, not " + std::to_string(kelvin));
-  temperature_ = kelvin;
+Circuit::Circuit(double temperature_kelvin) : temperature_(temperature_kelvin) {
+  if (!(temperature_kelvin > 0) || !std::isfinite(temperature_kelvin))
+    throw NoiseError("temperature must be above 0 K, not " + std::to_string(temperature_kelvin));
 }
 
 int Circuit::node(const std::string& name) {
@@ -98,13 +96,6 @@ int Circuit::find_node(const std::string& name) const {
   auto found = nodes_.find(lower);
   if (found == nodes_.end()) throw NoiseError("no node named '" + name + "'");
   return found->second;
-}
-
-const std::string& Circuit::node_name(int node) const {
-  static const std::string ground = "0";
-  if (node == 0) return ground;
-  check_node(node, "node_name");
-  return node_names_[node - 1];
 }
 
 void Circuit::check_node(int node, const std::string& name) const {
@@ -166,13 +157,6 @@ void Circuit::mosfet(const std::string& name, int drain, int gate, int source, c
   Element element{'M', name, {drain, gate, source}};
   element.device = device;
   add(element);
-}
-
-int Circuit::branch_of(const std::string& name) const {
-  auto found = by_name_.find(name);
-  if (found == by_name_.end() || elements_[found->second].branch < 0)
-    throw NoiseError(name + ": no voltage source or inductor of that name");
-  return node_count() + elements_[found->second].branch;
 }
 
 void Circuit::evaluate(const Eigen::VectorXd& x, Eigen::VectorXd* residual, Triplets* jacobian,

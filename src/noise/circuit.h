@@ -61,8 +61,6 @@ class Circuit {
   int node_count() const { return static_cast<int>(node_names_.size()); }
   int size() const { return node_count() + branch_count_; }
   double temperature() const { return temperature_; }
-  void set_temperature(double kelvin);
-  const std::string& node_name(int node) const;
 
   void resistor(const std::string& name, int a, int b, double ohms, bool noisy = true);
   void capacitor(const std::string& name, int a, int b, double farads);
@@ -80,8 +78,6 @@ class Circuit {
   std::vector<NoiseSource> noise_sources(const Eigen::VectorXd& solution) const;
   Eigen::VectorXd ac_excitation() const;  // right side of the AC magnitudes of the sources
   Eigen::VectorXd node_output(int node) const;
-
-  int branch_of(const std::string& name) const;  // MNA index of a source's or inductor's current
 
  private:
   struct Element {

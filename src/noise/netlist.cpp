@@ -101,22 +101,23 @@ double parameter(const Model& model, const std::string& key, double fallback) {
   return found == model.parameters.end() ? fallback : found->second;
 }
 
-// a source card's values: [DC] value and AC magnitude, in any order
+// a source card's values: an optional bare DC value first, then DC and AC keywords once each.
+// A number after the AC magnitude would be SPICE's AC phase, which is refused rather than taken as DC
 std::pair<double, double> source_values(const Card& card) {
   double dc = 0, ac = 0;
-  bool dc_seen = false;
+  std::set<std::string> seen;
   const auto& tokens = card.tokens;
   for (size_t index = 3; index < tokens.size(); ++index) {
     std::string word = lower(tokens[index]);
-    if (word == "dc" || word == "ac") {
+    if (index == 3 && word != "dc" && word != "ac") {
+      dc = number(tokens[index], card.where);
+      seen.insert("dc");
+    } else if ((word == "dc" || word == "ac") && !seen.count(word)) {
       if (index + 1 >= tokens.size()) fail(card.where, word + " without a value");
       (word == "dc" ? dc : ac) = number(tokens[++index], card.where);
-      if (word == "dc") dc_seen = true;
-    } else if (!dc_seen) {
-      dc = number(tokens[index], card.where);
-      dc_seen = true;
+      seen.insert(word);
     } else {
-      fail(card.where, "unexpected '" + tokens[index] + "'");
+      fail(card.where, "unexpected '" + tokens[index] + "' (a DC value, DC and AC once each; no AC phase)");
     }
   }
   return {dc, ac};

@@ -420,5 +420,9 @@ TEST(Netlist, GarbledAndMissingInputsFailNamingTheLine) {
       << message("tests/cases/noise/flicker_without_nlev.cir");
   EXPECT_NE(message("tests/cases/noise/temp_not_tnom.cir").find("differs from TNOM"), std::string::npos)
       << message("tests/cases/noise/temp_not_tnom.cir");
+  EXPECT_NE(message("tests/cases/noise/ac_phase.cir").find("ac_phase.cir:2: unexpected '0.8'"), std::string::npos)
+      << message("tests/cases/noise/ac_phase.cir");
+  EXPECT_NE(message("tests/cases/noise/dc_twice.cir").find("dc_twice.cir:2: unexpected 'DC'"), std::string::npos)
+      << message("tests/cases/noise/dc_twice.cir");
   EXPECT_NE(message("tests/cases/noise/nofile.cir").find("cannot be read"), std::string::npos);
 }
