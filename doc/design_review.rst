@@ -73,7 +73,7 @@ Status is "covered" where the named test or run exists in this repository and pa
      - The band integrator gives kT/C 5.5e-4 low in power at 20 points per decade, where the reference document's own test holds 1e-9.
      - low
      - Recompute the document's cases with its own substitution, and test the integrator apart against closed forms.
-     - Solver.KtOverCForEveryResistance (substitution, 64 midpoints, 1e-9); Band.ExactOnAFlatSegmentAndPowerLaws (1e-12); Band.SinglePoleWithinItsMeasuredError (measured -5.52e-4 in power, bound -6e-4)
+     - Solver.KtOverCForEveryResistance (substitution, 64 midpoints, 1e-9); Band.ExactOnAFlatSegmentAndPowerLaws (1e-12); Band.SinglePoleWithinItsMeasuredError (measured -5.52e-4 in power at commit 05c05b4, doc/reports/solver.md; bound -6e-4)
      - covered
    * - C1
      - Playback drives only receiver input capacitance (at most about 20 fF), so ECSM waveforms in the upper load columns are never read, and a writer fault there would pass every playback row.
