@@ -19,9 +19,14 @@ space := $(empty) $(empty)
 
 all: lib
 
+# Every compile goes through ccache, kept in build/ccache with paths taken relative to the project,
+# so that a copy of the project (a planted fault's) compiles only the files its patch touches.
+CCACHE_ENV := CCACHE_DIR=$(CURDIR)/$(BUILD)/ccache CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1
+
 build:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD) -j $(JOBS)
+	@command -v ccache > /dev/null || { echo "build: ccache is missing (apt-get install ccache)" >&2; exit 1; }
+	$(CCACHE_ENV) cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
+	$(CCACHE_ENV) cmake --build $(BUILD) -j $(JOBS)
 
 extract:
 	extract/run.sh hd $(CELLS)

@@ -6,6 +6,7 @@
 
 #include "char/characterise.h"
 #include "kit/kit.h"
+#include "liberty/compare.h"
 #include "liberty/merge.h"
 #include "report/histogram.h"
 #include "spice/pool.h"
@@ -62,10 +63,41 @@ int main(int argc, char** argv) {
   merge->add_option("files", inputs, "per-cell Liberty files")->required()->check(CLI::ExistingFile);
   merge->add_option("-o,--output", output, "merged library")->required();
 
+  // POINT
+  // one cell at a few points in one session, no cache: the figures a table holds, to rerun by hand
+  characterise::Options point_options;
+  std::string point_cell, point_library, point_corner;
+  std::vector<double> point_slews, point_loads;
+  auto* point = app.add_subcommand("point", "simulate one cell's edge arcs at given points, one session");
+  point->add_option("--kit", point_options.kit_root, "kit root");
+  point->add_option("--cell", point_cell, "base name, e.g. xnor2_1")->required();
+  point->add_option("--library", point_library, "hd or hdll")->required()->check(CLI::IsMember({"hd", "hdll"}));
+  point->add_option("--corner", point_corner, "corner name, e.g. tt_025C_1v80")->required();
+  point->add_option("--slew", point_slews, "input slew in the library's time unit (repeatable)")->required();
+  point->add_option("--load", point_loads, "load in the library's capacitance unit, one per --slew")->required();
+  point->add_option("--netlist", point_options.netlist, "extracted or plain")->check(CLI::IsMember({"extracted", "plain"}));
+  point->add_option("--step-scale", point_options.max_step_scale, "divide every largest time step by this")
+      ->check(CLI::PositiveNumber);
+  point->add_option("--work", point_options.work_dir, "run folder")->default_val("build/point");
+  point->callback([&] {
+    point_options.cells = {point_cell};
+    point_options.libraries = {point_library};
+    point_options.corners = {point_corner};
+  });
+
   // HISTOGRAM
   std::vector<std::string> references;
   auto* histogram = app.add_subcommand("histogram", "errors against the kit's tables, from signoff's reference CSV");
   histogram->add_option("files", references, "models/reference.CORNER.csv of a signoff run")->required();
+
+  // COMPARE
+  std::string old_library, new_library;
+  liberty::Bound bound;
+  auto* compare = app.add_subcommand("compare", "differences of two fawave Liberty files at their common grid points");
+  compare->add_option("old", old_library, "Liberty file before the change")->required();
+  compare->add_option("new", new_library, "Liberty file after the change")->required();
+  compare->add_option("--ps", bound.ps, "bound in ps")->capture_default_str()->check(CLI::NonNegativeNumber);
+  compare->add_option("--pct", bound.percent, "bound in percent of the new value")->capture_default_str()->check(CLI::NonNegativeNumber);
 
   CLI11_PARSE(app, argc, argv);
 
@@ -100,9 +132,36 @@ int main(int argc, char** argv) {
       return 0;
     }
 
+    if (*point) {
+      if (point_options.kit_root.empty()) point_options.kit_root = kit::default_kit_root();
+      if (point_slews.size() != point_loads.size())
+        throw std::runtime_error("give as many --load as --slew (" + std::to_string(point_slews.size()) + " and " +
+                                 std::to_string(point_loads.size()) + ")");
+      std::vector<std::pair<double, double>> points;
+      for (size_t i = 0; i < point_slews.size(); ++i) points.emplace_back(point_slews[i], point_loads[i]);
+      point_options.cache_dir.clear();
+      point_options.fresh = true;
+      auto run = characterise::simulate_points(point_options, points);
+      std::cout << characterise::format_points(run, points);
+      return 0;
+    }
+
     if (*histogram) {
       for (const auto& file : references) std::cout << report::histogram(report::read_reference(file));
       return 0;
+    }
+
+    // Errors exit with 2 so that a comparison over its bound (1) can be told from one that could not be made
+    if (*compare) {
+      liberty::Comparison comparison;
+      try {
+        comparison = liberty::compare_files(old_library, new_library, bound);
+      } catch (const std::exception& error) {
+        std::cerr << "fawave: " << error.what() << "\n";
+        return 2;
+      }
+      std::cout << liberty::format_comparison(comparison);
+      return comparison.passed() ? 0 : 1;
     }
 
     if (*merge) {

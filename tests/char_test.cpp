@@ -1,8 +1,11 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+
+#include <unistd.h>
 
 #include "char/arcs.h"
 #include "char/characterise.h"
@@ -10,6 +13,7 @@
 #include "char/table.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "spice/pool.h"
 #include "spice/session.h"
 
 using namespace fawave;
@@ -29,7 +33,8 @@ characterise::Options point_options(const std::string& library, const std::strin
   options.corners = {"tt_025C_1v80"};
   options.libraries = {library};
   options.cells = {cell};
-  options.work_dir = (fs::temp_directory_path() / folder).string();
+  // ctest runs tests in processes of their own at once: each keeps to its own folder
+  options.work_dir = (fs::temp_directory_path() / (folder + "_" + std::to_string(getpid()))).string();
   options.cache_dir.clear();
   return options;
 }
@@ -226,6 +231,36 @@ TEST(Session, EmptyMeasureFailsTheRun) {
   EXPECT_THROW(spice::read_log("t50 = \n", "log"), spice::SessionError);
 }
 
+// a transient ended by the deck's own "stop when" is not a failure; any other interruption is
+TEST(Session, StopConditionEndsTheRunWithoutFailing) {
+  auto result = spice::run_session("tests/cases/session/stop_when.sp", {"t50", "tend"});
+  EXPECT_NEAR(result.values.at("t50"), 1.7436e-9, 1e-12);
+  EXPECT_LT(result.values.at("tend"), 8e-9);  // stopped near 5.7 ns, well before the 20 ns asked for
+  const std::string stopped =
+      " Reference value :  0.0e+00\r1 : condition met: stop  when v(out) < 0.018\n"
+      "doAnalyses: pause requested\n\ntran simulation interrupted\nt50 = 1e-9\n";
+  EXPECT_EQ(spice::read_log(stopped, "log").at("t50"), 1e-9);
+  // from the tenth stop on, ngspice prints no space before the colon
+  EXPECT_EQ(spice::read_log("10: condition met: stop  when v(y) > 1.782\ndoAnalyses: pause requested\n\n"
+                            "tran simulation interrupted\nt50 = 2e-9\n", "log").at("t50"), 2e-9);
+}
+
+TEST(Session, InterruptionWithoutAStopConditionFails) {
+  EXPECT_THROW(spice::read_log("doAnalyses: pause requested\ntran simulation interrupted\nt50 = 1e-9\n", "log"),
+               spice::SessionError);
+  // the condition, but no pause before the interruption
+  EXPECT_THROW(spice::read_log("1 : condition met: stop  when v(out) < 0.018\ntran simulation interrupted\n", "log"),
+               spice::SessionError);
+  // the interruption one line past the four that may follow the condition
+  EXPECT_THROW(spice::read_log("1 : condition met: stop  when v(out) < 0.018\ndoAnalyses: pause requested\n\n\n\n"
+                               "tran simulation interrupted\n", "log"),
+               spice::SessionError);
+  // a second interruption after the one the condition explains
+  EXPECT_THROW(spice::read_log("1 : condition met: stop  when v(out) < 0.018\ndoAnalyses: pause requested\n"
+                               "tran simulation interrupted\ntran simulation interrupted\n", "log"),
+               spice::SessionError);
+}
+
 TEST(Session, FailedSecondTranFailsTheRun) {
   EXPECT_THROW(spice::run_session("tests/cases/session/second_tran.sp", {"t50_1", "t50_2"}), spice::SessionError);
 }
@@ -243,34 +278,260 @@ TEST(Session, TemplateFieldsMustMatch) {
 }
 
 // TIME STEP
-// Halving the largest time step must move the delay at one point by at most 0.5 ps or 0.5 %.
-TEST(TimeStep, HalvedStepMovesDelayLittle) {
-  auto options = point_options("hd", "xnor2_1", "fawave_time_step");
-  options.netlist = "plain";
-  std::vector<std::pair<double, double>> points{{0.4665270, 0.0011382400}, {0.0100000, 0.0305692000}};
-  auto coarse = characterise::simulate_points(options, points);
-  options.max_step_scale = 2.0;
-  auto fine = characterise::simulate_points(options, points);
-  for (size_t a = 0; a < coarse.results.size(); ++a) {
-    for (size_t p = 0; p < points.size(); ++p) {
-      double delay = coarse.results[a][p].delay, moved = std::fabs(fine.results[a][p].delay - delay);
-      EXPECT_LE(moved, std::max(0.0005, 0.005 * std::fabs(delay))) << coarse.arcs[a].label() << " point " << p;
-      double transition = coarse.results[a][p].transition;
-      EXPECT_LE(std::fabs(fine.results[a][p].transition - transition), std::max(0.0005, 0.005 * transition))
-          << coarse.arcs[a].label() << " point " << p;
+// Halving the largest time step must move the delay and slew at one point by at most 0.5 ps or 0.5 %,
+// and every ECSM crossing by at most 0.5 ps or 0.5 % of its time from the input threshold.
+class TimeStep : public ::testing::Test {
+ protected:
+  // a failure here is kept and fails each test, never a skip
+  static void SetUpTestSuite() {
+    try {
+      auto options = point_options("hd", "xnor2_1", "fawave_time_step");
+      options.netlist = "plain";
+      coarse_ = new characterise::PointRun(characterise::simulate_points(options, points()));
+      options.max_step_scale = 2.0;
+      fine_ = new characterise::PointRun(characterise::simulate_points(options, points()));
+    } catch (const std::exception& error) {
+      error_ = error.what();
+    }
+  }
+  void SetUp() override { ASSERT_TRUE(error_.empty() && coarse_ && fine_) << "simulation failed: " << error_; }
+  static void TearDownTestSuite() {
+    delete coarse_;
+    delete fine_;
+  }
+  static std::vector<std::pair<double, double>> points() { return {{0.4665270, 0.0011382400}, {0.0100000, 0.0305692000}}; }
+  static bool within(double moved, double reference) { return moved <= std::max(0.0005, 0.005 * std::fabs(reference)); }
+  static characterise::PointRun* coarse_;
+  static characterise::PointRun* fine_;
+  static std::string error_;
+};
+characterise::PointRun* TimeStep::coarse_ = nullptr;
+characterise::PointRun* TimeStep::fine_ = nullptr;
+std::string TimeStep::error_;
+
+TEST_F(TimeStep, HalvedStepMovesDelayLittle) {
+  for (size_t a = 0; a < coarse_->results.size(); ++a) {
+    for (size_t p = 0; p < points().size(); ++p) {
+      const auto &c = coarse_->results[a][p], &f = fine_->results[a][p];
+      EXPECT_TRUE(within(std::fabs(f.delay - c.delay), c.delay)) << coarse_->arcs[a].label() << " point " << p;
+      EXPECT_TRUE(within(std::fabs(f.transition - c.transition), c.transition))
+          << coarse_->arcs[a].label() << " point " << p;
     }
   }
 }
 
-// SESSION RETRY
-// On the extracted hdll nand2_8 at this point the fine run of B rising ends on
-// "Timestep too small" at its last step; the session must run again and succeed.
-TEST(SessionRetry, TimestepTooSmallAtTheLastStepRunsAgain) {
+TEST_F(TimeStep, HalvedStepMovesEcsmCrossingsLittle) {
+  size_t compared = 0;
+  for (size_t a = 0; a < coarse_->results.size(); ++a) {
+    for (size_t p = 0; p < points().size(); ++p) {
+      const auto &c = coarse_->results[a][p], &f = fine_->results[a][p];
+      ASSERT_EQ(c.ecsm.size(), characterise::ecsm_fractions().size());
+      ASSERT_EQ(f.ecsm.size(), c.ecsm.size());
+      for (size_t k = 0; k < c.ecsm.size(); ++k, ++compared)
+        EXPECT_TRUE(within(std::fabs(f.ecsm[k] - c.ecsm[k]), c.ecsm[k]))
+            << coarse_->arcs[a].label() << " point " << p << " fraction " << characterise::ecsm_fractions()[k] << ": "
+            << c.ecsm[k] << " against " << f.ecsm[k];
+    }
+  }
+  EXPECT_EQ(compared, 8u * 2u * 13u);
+}
+
+// On the extracted hdll nand2_8 at this point the second run of B rising once ended on "Timestep too
+// small" at its last step; the single run that stops where the output has passed 0.99 of its swing runs.
+TEST(LastStep, PointThatOnceEndedOnTimestepTooSmallRuns) {
   auto options = point_options("hdll", "nand2_8", "fawave_retry");
   auto run = characterise::simulate_points(options, {{0.2823110, 0.1259325}});
-  ASSERT_EQ(run.notes.size(), 1u);
-  EXPECT_NE(run.notes.front().find("Timestep too small"), std::string::npos) << run.notes.front();
   for (const auto& arc : run.results) EXPECT_GT(arc.front().delay, 0.0);
+}
+
+// STEP CHOICE
+// The sweep template on a follower: the output edge is 0.8 of the ramp exactly. The first point
+// expects the edge it is given; a later one takes its neighbour's measured edge.
+namespace {
+
+struct FollowerRun {
+  std::vector<double> edges, again, early;
+};
+
+FollowerRun run_follower(const std::string& folder_name, const std::vector<double>& ramps,
+                         const std::vector<int>& neighbours, const std::vector<double>& expected) {
+  auto number = [](double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return std::string(text);
+  };
+  std::string slews, loads, points, neighbour_list, expected_list;
+  for (size_t i = 0; i < ramps.size(); ++i) {
+    slews += number(ramps[i]) + " ";
+    loads += "1e-15 ";
+    points += std::to_string(i + 1) + " ";
+    neighbour_list += std::to_string(neighbours[i]) + " ";
+    expected_list += number(expected[i]) + " ";
+  }
+  std::string sweep = spice::render(spice::read_file("decks/sweep.sp"),
+                                    {{"label", "follower"}, {"prefix", "f"}, {"side", ""}, {"slews", slews},
+                                     {"loads", loads}, {"points", points}, {"neighbours", neighbour_list},
+                                     {"expected", expected_list}, {"ramp_per_slew", "1"}, {"start", "50e-12"},
+                                     {"source", "va"}, {"from", "0"}, {"to", "1.8"}, {"settle", "100e-12"},
+                                     {"settle_per_farad", "0"}, {"steps_per_ramp", "20"}, {"steps_per_run", "400"},
+                                     {"steps_per_edge", "40"}, {"output", "y"}, {"output_edge", "rise"},
+                                     {"probe_early", "0.18"}, {"probe_late", "1.62"},
+                                     {"stop", "  stop when v(y) > 1.782"}, {"measures", ""},
+                                     {"names", "f_edge_$i f_again_$i f_probe_early_$i"}},
+                                    "decks/sweep.sp");
+  fs::path folder = fs::temp_directory_path() / folder_name;
+  fs::create_directories(folder);
+  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  std::string deck = (folder / "follower.sp").string();
+  spice::write_file(deck, spice::render(spice::read_file("tests/cases/step/follower.sp"), {{"sweeps", sweep}},
+                                        "tests/cases/step/follower.sp"));
+  auto result = spice::run_session(deck, {});
+  FollowerRun out;
+  for (size_t i = 1; i <= ramps.size(); ++i) {
+    out.edges.push_back(result.values.at("f_edge_" + std::to_string(i)));
+    out.again.push_back(result.values.at("f_again_" + std::to_string(i)));
+    out.early.push_back(result.values.at("f_probe_early_" + std::to_string(i)));
+  }
+  return out;
+}
+
+}  // namespace
+
+// An edge expected 0.1 % longer than it is holds just under forty steps and runs again; 0.1 % shorter does not.
+TEST(StepChoice, EdgeJustUnderFortyStepsRunsAgain) {
+  const double ramp = 100e-12, edge = 0.8 * ramp;
+  auto under = run_follower("fawave_step_under", {ramp}, {0}, {edge * 1.001});
+  auto over = run_follower("fawave_step_over", {ramp}, {0}, {edge * 0.999});
+  EXPECT_NEAR(under.edges[0], edge, 1e-15);
+  EXPECT_NEAR(over.edges[0], edge, 1e-15);
+  EXPECT_EQ(under.again[0], 1);
+  EXPECT_EQ(over.again[0], 0);
+}
+
+// The neighbour's edge sets the step in both orders: from a shorter edge no second run, from a
+// longer one a second run; the figures are the same either way.
+TEST(StepChoice, NeighbouringEstimateInBothOrders) {
+  const double short_ramp = 60e-12, long_ramp = 300e-12;
+  auto upward = run_follower("fawave_step_upward", {short_ramp, long_ramp}, {0, 1}, {0.5 * 0.8 * short_ramp, 0});
+  auto downward = run_follower("fawave_step_downward", {long_ramp, short_ramp}, {0, 1}, {0.5 * 0.8 * long_ramp, 0});
+  EXPECT_EQ(upward.again[1], 0);    // a 48 ps edge sets the step of a 240 ps one
+  EXPECT_EQ(downward.again[1], 1);  // a 240 ps edge sets the step of a 48 ps one
+  EXPECT_NEAR(upward.edges[1], downward.edges[0], 1e-15);
+  EXPECT_NEAR(upward.edges[0], downward.edges[1], 1e-15);
+  EXPECT_NEAR(upward.early[1], downward.early[0], 1e-15);
+  EXPECT_NEAR(upward.early[0], downward.early[1], 1e-15);
+}
+
+// The plan: nearest point below, in the sweep or known from an earlier round; ties to the shorter known edge.
+TEST(StepChoice, PlanTakesTheNearestPointBelow) {
+  std::vector<std::pair<double, double>> points{{0.01, 0.001}, {0.01, 0.002}, {0.02, 0.001}, {0.02, 0.002}};
+  auto plan = characterise::plan_steps(points, {}, 4e-12);
+  // (0.02, 0.002) has two neighbours at the same distance, a slew ratio of 2 and a load ratio of 2: the earlier is kept
+  EXPECT_EQ(plan.neighbour, (std::vector<size_t>{0, 1, 1, 2}));
+  EXPECT_EQ(plan.expected[0], 4e-12);
+  // a known point nearer than any of the sweep's
+  auto known = characterise::plan_steps({{0.03, 0.003}}, {{{0.029, 0.003}, 7e-12}, {{0.01, 0.001}, 2e-12}}, 4e-12);
+  EXPECT_EQ(known.neighbour[0], 0u);
+  EXPECT_EQ(known.expected[0], 7e-12);
+  // a point above is never taken, even when nearer
+  auto above = characterise::plan_steps({{0.01, 0.001}}, {{{0.011, 0.001}, 9e-12}}, 4e-12);
+  EXPECT_EQ(above.expected[0], 4e-12);
+}
+
+TEST(StepChoice, EqualDistanceTakesTheShorterKnownEdgeInBothOrders) {
+  // (0.02, 0.001) and (0.01, 0.002) lie at the same distance below (0.02, 0.002)
+  auto first = characterise::plan_steps({{0.02, 0.002}}, {{{0.02, 0.001}, 5e-12}, {{0.01, 0.002}, 8e-12}}, 4e-12);
+  auto second = characterise::plan_steps({{0.02, 0.002}}, {{{0.02, 0.001}, 8e-12}, {{0.01, 0.002}, 5e-12}}, 4e-12);
+  EXPECT_EQ(first.expected[0], 5e-12);
+  EXPECT_EQ(second.expected[0], 5e-12);
+}
+
+TEST(StepChoice, BadPointsOrEdgesFail) {
+  EXPECT_THROW(characterise::plan_steps({{0.0, 0.001}}, {}, 4e-12), std::invalid_argument);
+  EXPECT_THROW(characterise::plan_steps({{0.01, -0.001}}, {}, 4e-12), std::invalid_argument);
+  EXPECT_THROW(characterise::plan_steps({{0.01, 0.001}}, {{{0.005, 0.001}, 0.0}}, 4e-12), std::invalid_argument);
+  EXPECT_THROW(characterise::plan_steps({{0.01, 0.001}}, {}, 0.0), std::invalid_argument);
+}
+
+// POINT RUNS
+// A point that is not positive, or no point at all, fails before any session; the printed lines carry every figure.
+TEST(PointRun, BadPointsFailBeforeAnyRun) {
+  auto options = point_options("hd", "inv_1", "fawave_bad_point");
+  EXPECT_THROW(characterise::simulate_points(options, {}), std::invalid_argument);
+  EXPECT_THROW(characterise::simulate_points(options, {{0.0, 0.001}}), std::invalid_argument);
+  EXPECT_THROW(characterise::simulate_points(options, {{0.01, -0.001}}), std::invalid_argument);
+  options.max_step_scale = 0;
+  EXPECT_THROW(characterise::simulate_points(options, {{0.01, 0.001}}), std::invalid_argument);
+  EXPECT_FALSE(fs::exists(options.work_dir));
+}
+
+TEST(PointRun, FormatHoldsEveryFigure) {
+  characterise::PointRun run;
+  run.arcs.resize(1);
+  run.arcs[0].input = "A";
+  run.arcs[0].output = "Y";
+  run.arcs[0].input_edge = arcs::Edge::rise;
+  run.arcs[0].output_edge = arcs::Edge::fall;
+  characterise::Measured m;
+  m.delay = 0.0123;
+  m.transition = 0.0456;
+  m.edge = 3.5e-11;
+  m.again = true;
+  m.ecsm.assign(characterise::ecsm_fractions().size(), 0.01);
+  run.results = {{m}};
+  auto text = characterise::format_points(run, {{0.01, 0.002}});
+  EXPECT_NE(text.find(run.arcs[0].label() + " 0.01 0.002 0.0123000 0.0456000 3.5e-11 1 0.0100000"), std::string::npos) << text;
+  EXPECT_THROW(characterise::format_points(run, {{0.01, 0.002}, {0.02, 0.002}}), std::invalid_argument);
+}
+
+// ROUND SPLIT
+TEST(RoundSplit, ArcsDealtOverTheSessions) {
+  EXPECT_EQ(characterise::split_arcs(8, 3),
+            (std::vector<std::vector<size_t>>{{0, 3, 6}, {1, 4, 7}, {2, 5}}));
+  EXPECT_EQ(characterise::split_arcs(2, 4), (std::vector<std::vector<size_t>>{{0}, {1}}));
+  EXPECT_EQ(characterise::split_arcs(3, 1), (std::vector<std::vector<size_t>>{{0, 1, 2}}));
+  EXPECT_THROW(characterise::split_arcs(0, 2), std::invalid_argument);
+  EXPECT_THROW(characterise::split_arcs(2, 0), std::invalid_argument);
+}
+
+TEST(RoundSplit, WorkersLentAndGivenBack) {
+  spice::Workers workers(3);
+  size_t own = workers.take();
+  auto extra = workers.take_free(5);
+  EXPECT_EQ(extra.size(), 2u);
+  EXPECT_TRUE(workers.take_free(1).empty());
+  workers.give(extra);
+  EXPECT_EQ(workers.take_free(1).size(), 1u);
+  EXPECT_THROW(workers.give(own + 7), std::logic_error);
+  workers.give(own);
+  EXPECT_THROW(workers.give(own), std::logic_error);
+}
+
+// Eight arcs of hd xnor2_1 on three sessions give the same figures as on one; a second run with the
+// cache reads every arc's sweep from it, whatever the split that wrote it.
+TEST(RoundSplit, EightArcsOnThreeWorkersAsOnOne) {
+  auto options = point_options("hd", "xnor2_1", "fawave_split");
+  options.netlist = "plain";
+  std::vector<std::pair<double, double>> points{{0.01, 0.0011382400}, {0.1224740, 0.0305692000}};
+  auto one = characterise::simulate_points(options, points, 1);
+  options.cache_dir = options.work_dir + "/cache";
+  fs::remove_all(options.cache_dir);
+  auto three = characterise::simulate_points(options, points, 3);
+  ASSERT_EQ(one.arcs.size(), 8u);
+  EXPECT_EQ(one.sessions, 1u);
+  EXPECT_EQ(three.sessions, 3u);
+  auto cached = characterise::simulate_points(options, points, 2);
+  EXPECT_EQ(cached.sessions, 0u);
+  EXPECT_EQ(cached.cached_units, 8u);
+  for (size_t a = 0; a < one.results.size(); ++a)
+    for (size_t p = 0; p < points.size(); ++p)
+      for (const auto* other : {&three, &cached}) {
+        const auto &x = one.results[a][p], &y = other->results[a][p];
+        EXPECT_EQ(x.delay, y.delay) << one.arcs[a].label() << " point " << p;
+        EXPECT_EQ(x.transition, y.transition) << one.arcs[a].label() << " point " << p;
+        EXPECT_EQ(x.ecsm, y.ecsm) << one.arcs[a].label() << " point " << p;
+        EXPECT_EQ(x.edge, y.edge) << one.arcs[a].label() << " point " << p;
+      }
 }
 
 // REFINEMENT AND WRITING DECISIONS

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Writes doc/reports/first-cells.md from one make check run.
+"""Writes doc/reports/first-cells.md from one .ci/run on a clean clone, run in that clone.
 
 usage: doc/reports/first_cells.py CI_LOG [OUTPUT]
 Reads build/char/report.CORNER.json, build/signoff/{hd,hdll}/report.json and the
-step times that tests/check.sh printed into CI_LOG.
+step times that tests/check.sh and .ci/run printed into CI_LOG.
 """
 import json
 import os
@@ -26,7 +26,9 @@ def main():
     steps = re.findall(r"^=== (\S+): done in (\d+) s", log, re.M)
     if not steps:
         sys.exit(f"{log_path}: no step times")
-    cores = re.search(r"on (\d+) cores", log)
+    cores = re.search(r"CI total (\d+) s on (\d+) cores", log)
+    if not cores:
+        sys.exit(f"{log_path}: no 'CI total' line")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             check=True).stdout.strip()
     date = datetime.fromtimestamp(os.path.getmtime(log_path), timezone.utc).strftime("%Y-%m-%d")
@@ -40,7 +42,7 @@ def main():
         for corner in CORNERS:
             medians[(library, corner)] = figures.get(f"kit_median_error_{corner}_extracted_pct")
 
-    run = f"make check at commit {commit}, {date}, {cores.group(1) if cores else '?'} cores"
+    run = f".ci/run on a clean clone at commit {commit}, {date}, {cores.group(2)} cores as nproc counts them"
     lines = [
         "# First cells",
         "",
@@ -66,39 +68,46 @@ def main():
             f"{entry['seconds']:.0f} |")
         cpu += entry["seconds"]
 
-    transients = sum(e["points"] * e["edge_arcs"] for e in cells)
-    sessions = sum(e["rounds"] for e in cells)
+    transients = sum(e["transients"] for e in cells)
+    edge_arcs = sum(e["edge_arcs"] for e in cells)
+    again = sum(e["run_again"] for e in cells)
+    sessions = sum(e["sessions"] for e in cells)
+    session_seconds = sum(e["session_seconds"] for e in cells)
     lines += [
         "",
         "## Budget",
         "",
-        "Counted from the same run. A transient is one point of one edge arc; each has a first run and, where the "
-        "output edge is short against the step, a second one.",
+        "Counted from the same run. A transient is one point of one edge arc, run once with its largest step chosen "
+        "from the edge at a neighbouring point, and a second time where its own edge proved shorter than forty steps. "
+        "Each session loads the models once. The planned figures are the plan's.",
         "",
         "| item | planned | measured |",
         "|---|---|---|",
         f"| cells, libraries x corners | 20 (with einvp_2) | {len(cells)} |",
-        f"| edge arcs over all of them | 88 (with einvp_2's 6) | {sum(e['edge_arcs'] for e in cells)} |",
+        f"| edge arcs over all of them | 88 (with einvp_2's 6) | {edge_arcs} |",
+        f"| transients per edge arc | about 153 (247 at the first landing) | {transients / edge_arcs:.0f} |",
         f"| transients | about 13,500 | {transients} |",
-        f"| sessions (one per cell, corner and round) | 60 | {sessions} |",
-        f"| run time of the sessions, model loads included | about 44 min (22 on 2 cores) | {cpu / 60:.1f} min |",
-        f"| run time per transient, model loads included | 0.15 s plus loads | {cpu / transients:.3f} s |",
+        f"| transients run a second time | | {again} ({100.0 * again / transients:.1f} %) |",
+        f"| sessions, each one model load | 60 | {sessions} |",
+        f"| run time of the sessions, one thread each, model loads included | about 44 min (22 on 2 cores) | "
+        f"{session_seconds / 60:.1f} min |",
+        f"| run time per transient, model loads included | 0.15 s plus loads | {session_seconds / transients:.3f} s |",
     ]
 
     lines += ["", "## CI steps", "", "| step | seconds |", "|---|---|"]
-    total = 0
     for name, seconds in steps:
         lines.append(f"| {name} | {seconds} |")
-        total += int(seconds)
+    lines.append(f"| whole .ci/run | {cores.group(1)} |")
     faults = re.search(r"^\S+\s+faults\s+.*?, (\d+) s$", log, re.M)
     if faults:
-        lines += ["", f"signoff-hdll includes its planted-fault runs, {faults.group(1)} s, each of which rebuilds fawave "
-                      "and writes hdll xnor2_1 again from its cached sessions in a copy of the project."]
+        lines += ["", f"signoff-hdll includes its planted-fault runs, {faults.group(1)} s. Each fault's copy compiles only "
+                      "what its patch touches (tests/faults/build.sh, through the compiler cache that the main build "
+                      "filled) and the ECSM faults write hdll xnor2_1 again with its arc sweeps from the session cache."]
+    char = dict(steps).get("char")
     lines += [
         "",
-        f"Each session runs on one thread, and the cells' session times add up to {cpu / 60:.0f} minutes. Spread "
-        f"over 2 cores that is about {cpu / 120:.0f} minutes for the char step, an estimate that no 2-core run has "
-        "checked.",
+        f"The sessions add up to {session_seconds / 60:.0f} minutes, one thread each; on this run's "
+        f"{cores.group(2)} cores the char step took {char} s.",
         "",
     ]
     open(output, "w").write("\n".join(lines))

@@ -28,6 +28,13 @@ const std::vector<double>& ecsm_fractions() {
   return fractions;
 }
 
+namespace {
+// the first point of a sweep, at its smallest slew and load, takes its step from this edge
+const double first_edge = 4e-12;
+// a timing run ends where its output has passed this fraction of the swing
+const double stop_fraction = 0.99;
+}  // namespace
+
 double ramp_per_slew(const kit::Header& header) {
   double rise = (header.slew_upper_rise - header.slew_lower_rise) / 100.0;
   double fall = (header.slew_upper_fall - header.slew_lower_fall) / 100.0;
@@ -41,6 +48,58 @@ void keep_worst(Unseen& worst, const Unseen& candidate) {
   size_t points = worst.points;
   if (candidate.ratio > worst.ratio) worst = candidate;
   worst.points = points;
+}
+
+StepPlan plan_steps(const std::vector<std::pair<double, double>>& points,
+                    const std::map<std::pair<double, double>, double>& known, double first_edge) {
+  if (!(first_edge > 0)) throw std::invalid_argument("plan_steps: the first point's edge must be positive");
+  auto check = [](double slew, double load) {
+    if (!(slew > 0) || !(load > 0))
+      throw std::invalid_argument("plan_steps: slew and load must be positive, not " + std::to_string(slew) + ", " +
+                                  std::to_string(load));
+  };
+  for (const auto& [at, edge] : known) {
+    check(at.first, at.second);
+    if (!(edge > 0)) throw std::invalid_argument("plan_steps: a known edge must be positive");
+  }
+  // below: slew and load both no larger; the distance, or a negative number when not below
+  auto distance = [](const std::pair<double, double>& from, const std::pair<double, double>& to) {
+    if (from.first > to.first || from.second > to.second) return -1.0;
+    return std::log(to.first / from.first) + std::log(to.second / from.second);
+  };
+  const double same = 1e-12;
+  StepPlan plan;
+  for (size_t i = 0; i < points.size(); ++i) {
+    check(points[i].first, points[i].second);
+    double best = -1, edge = first_edge;
+    size_t neighbour = 0;
+    for (const auto& [at, measured] : known) {
+      double d = distance(at, points[i]);
+      if (d < 0) continue;
+      if (best < 0 || d < best - same || (d < best + same && neighbour == 0 && measured < edge)) {
+        best = d;
+        edge = measured;
+        neighbour = 0;
+      }
+    }
+    for (size_t j = 0; j < i; ++j) {
+      double d = distance(points[j], points[i]);
+      if (d >= 0 && (best < 0 || d < best - same)) {
+        best = d;
+        neighbour = j + 1;
+      }
+    }
+    plan.neighbour.push_back(neighbour);
+    plan.expected.push_back(neighbour ? 0.0 : edge);
+  }
+  return plan;
+}
+
+std::vector<std::vector<size_t>> split_arcs(size_t arcs, size_t sessions) {
+  if (arcs == 0 || sessions == 0) throw std::invalid_argument("split_arcs: no arcs or no sessions");
+  std::vector<std::vector<size_t>> out(std::min(arcs, sessions));
+  for (size_t arc = 0; arc < arcs; ++arc) out[arc % out.size()].push_back(arc);
+  return out;
 }
 
 size_t slowest(const std::vector<double>& delays) {
@@ -149,29 +208,45 @@ struct CellJob {
 
 class CellRun {
  public:
-  CellRun(const Options& options, const CellJob& job, size_t worker)
-      : options_(options), job_(job), header_(job_.setting.header), worker_(worker) {}
+  // `workers` lends free run folders to a round; null runs every round as one session
+  CellRun(const Options& options, const CellJob& job, size_t worker, spice::Workers* workers = nullptr)
+      : options_(options), job_(job), header_(job_.setting.header), worker_(worker), workers_(workers) {}
 
   CellReport run();
-  std::vector<std::vector<Measured>> simulate(const std::vector<std::pair<double, double>>& points);
+  std::vector<std::vector<Measured>> simulate(const std::vector<std::pair<double, double>>& points, size_t sessions);
   const std::vector<arcs::EdgeArc>& edge_arcs() const { return arcs_; }
-  const std::vector<std::string>& notes() const { return notes_; }
+  size_t sessions() const { return sessions_; }
+  size_t cached_units() const { return cached_units_; }
 
  private:
   void load_shape();
   std::string netlist();
-  std::string deck(int round, const std::vector<std::pair<double, double>>& points, bool capacitance,
-                   std::vector<std::string>& expected);
-  void read(const spice::SessionResult& result, const std::vector<std::pair<double, double>>& points, bool capacitance);
+  // One arc's timing sweep, or every pin's capacitance sweeps: the part of a session that the
+  // cache keeps, keyed by the deck that would run it alone, so a hit needs no particular split
+  struct Unit {
+    std::string sweeps;
+    std::vector<std::string> names;   // every value it prints
+    std::vector<size_t> arcs;
+    bool capacitance = false;
+    std::string key;
+  };
+  std::string output() const;
+  std::string deck(int round, const std::string& sweeps) const;
+  std::vector<Unit> units(int round, const std::vector<std::pair<double, double>>& points, bool capacitance) const;
+  void read(const spice::SessionResult& result, const std::vector<std::pair<double, double>>& points, const Unit& unit);
+  void run_round(const std::string& name, int round, const std::vector<std::pair<double, double>>& points,
+                 bool capacitance, const std::vector<size_t>& workers);
+  std::map<std::pair<double, double>, double> known_edges(size_t arc) const;
   liberty::TimingTables tables(size_t group, const std::vector<double>& slews, const std::vector<double>& loads) const;
   const Measured& slowest_at(size_t group, Edge edge, double slew, double load) const;
   double supply(const std::string& pg_pin) const;
-  fs::path prepare_folder() const;
+  fs::path prepare_folder(size_t worker) const;
 
   const Options& options_;
   CellJob job_;
   const kit::Header& header_;
   size_t worker_;
+  spice::Workers* workers_;
   liberty::Group library_;
   const liberty::Group* kit_cell_ = nullptr;
   kit::CellShape shape_;
@@ -182,39 +257,20 @@ class CellRun {
   std::string netlist_;
   std::vector<std::string> ports_;
   std::pair<double, double> capacitance_point_;
-  double settle_fine_ = 20e-12;
-  std::vector<std::string> notes_;
-  size_t cached_sessions_ = 0;
+  size_t cached_units_ = 0, sessions_ = 0;
+  double session_seconds_ = 0;
 
-  spice::SessionResult session(const std::string& name, int round, const std::vector<std::pair<double, double>>& points,
-                               bool capacitance);
+  spice::SessionResult session(const std::string& name, size_t worker, const std::string& text,
+                               const std::vector<std::string>& expected) const;
 };
 
-// ngspice now and then ends a run on "Timestep too small" at its very last step. The
-// session is then run again whole with the fine runs ending a few picoseconds later,
-// twice at most. Only the end of the fine runs moves, so a failure earlier in a run
-// comes back and fails the session.
-spice::SessionResult CellRun::session(const std::string& name, int round,
-                                      const std::vector<std::pair<double, double>>& points, bool capacitance) {
-  fs::path folder = prepare_folder();
-  const double settle[] = {20e-12, 27e-12, 33e-12};
-  for (int attempt = 0;; ++attempt) {
-    settle_fine_ = settle[attempt];
-    std::vector<std::string> expected;
-    std::string deck_path = (folder / (name + (attempt ? ".retry" + std::to_string(attempt) : "") + ".sp")).string();
-    std::string text = deck(round, points, capacitance, expected);
-    spice::write_file(deck_path, text);
-    try {
-      bool hit = false;
-      auto result = spice::run_cached({options_.cache_dir, !options_.fresh}, deck_path,
-                                      spice::cache_key(text, netlist_), expected, &hit);
-      cached_sessions_ += hit;
-      return result;
-    } catch (const spice::SessionError& error) {
-      if (attempt == 2 || std::string(error.what()).find("Timestep too small") == std::string::npos) throw;
-      notes_.push_back(std::string("session run again: ") + error.what());
-    }
-  }
+// one session in the worker's own folder
+spice::SessionResult CellRun::session(const std::string& name, size_t worker, const std::string& text,
+                                      const std::vector<std::string>& expected) const {
+  fs::path folder = prepare_folder(worker);
+  std::string deck_path = (folder / (name + ".sp")).string();
+  spice::write_file(deck_path, text);
+  return spice::run_session(deck_path, expected);
 }
 
 double CellRun::supply(const std::string& pg_pin) const {
@@ -226,8 +282,8 @@ double CellRun::supply(const std::string& pg_pin) const {
 }
 
 // ngspice built with OpenMP runs two threads unless its init file says otherwise
-fs::path CellRun::prepare_folder() const {
-  fs::path folder = fs::path(options_.work_dir) / ("worker" + std::to_string(worker_));
+fs::path CellRun::prepare_folder(size_t worker) const {
+  fs::path folder = fs::path(options_.work_dir) / ("worker" + std::to_string(worker));
   fs::create_directories(folder);
   spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
   return folder;
@@ -256,14 +312,15 @@ std::string CellRun::netlist() {
   throw std::runtime_error("--netlist must be extracted or plain, not " + options_.netlist);
 }
 
-std::string CellRun::deck(int round, const std::vector<std::pair<double, double>>& points, bool capacitance,
-                          std::vector<std::string>& expected) {
+std::string CellRun::output() const {
+  std::string output = arcs_.front().output;
+  for (const auto& arc : arcs_)
+    if (arc.output != output) throw std::runtime_error(job_.cell + ": more than one timed output");
+  return output;
+}
+
+std::string CellRun::deck(int round, const std::string& sweeps) const {
   const auto& corner = job_.setting.corner;
-  double vdd = corner.voltage;
-  double per_slew = ramp_per_slew(header_);
-  auto fractions = measured_fractions(header_);
-  auto inputs = arcs::input_pins(shape_);
-  std::string sweep_template = spice::read_file(options_.deck_dir + "/sweep.sp");
 
   // PORTS AND SOURCES
   std::string supplies, sources, ports;
@@ -272,10 +329,34 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
     ports += (ports.empty() ? "" : " ") + port;
     if (pg.count(port)) supplies += "v" + port + " " + port + " 0 " + si(supply(port)) + "\n";
   }
-  for (const auto& pin : inputs) sources += "v" + pin + " " + pin + " 0 pwl(0 0 1e-9 0)\n";
-  std::string output = arcs_.front().output;
-  for (const auto& arc : arcs_)
-    if (arc.output != output) throw std::runtime_error(job_.cell + ": more than one timed output");
+  for (const auto& pin : arcs::input_pins(shape_)) sources += "v" + pin + " " + pin + " 0 pwl(0 0 1e-9 0)\n";
+
+  return spice::render(spice::read_file(options_.deck_dir + "/char.sp"),
+                       {{"cell", job_.cell},
+                        {"corner", corner.name},
+                        {"round", std::to_string(round)},
+                        {"models", job_.setting.models},
+                        {"process", corner.process},
+                        {"netlist", netlist_},
+                        {"temperature", si(corner.temperature)},
+                        {"options", "reltol=1e-4 nomod"},
+                        {"supplies", supplies},
+                        {"inputs", sources},
+                        {"ports", ports},
+                        {"output", output()},
+                        {"sweeps", sweeps}},
+                       options_.deck_dir + "/char.sp");
+}
+
+std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<std::pair<double, double>>& points,
+                                          bool capacitance) const {
+  double vdd = job_.setting.corner.voltage;
+  double per_slew = ramp_per_slew(header_);
+  auto fractions = measured_fractions(header_);
+  auto inputs = arcs::input_pins(shape_);
+  std::string sweep_template = spice::read_file(options_.deck_dir + "/sweep.sp");
+  std::string output = this->output();
+  std::vector<Unit> out;
 
   const double start = 50e-12;
   auto side_lines = [&](const logic::Assignment& side) {
@@ -293,14 +374,26 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
   };
 
   std::string sweeps;
+  std::vector<std::string> expected;
+  // a timing sweep ends each run where the output has passed the stop fraction of its swing; a
+  // capacitance sweep integrates its charge to the end of the run and has no plan (step from the ramp)
   auto add_sweep = [&](const std::string& label, const std::string& prefix, const std::string& side,
                        const std::string& pin, Edge edge, Edge output_edge, const std::vector<std::pair<double, double>>& at,
-                       const std::vector<std::string>& quantities, const std::string& measures) {
-    std::string slews, loads, names;
-    for (const auto& [slew, load] : at) {
-      slews += si(slew * header_.time_scale) + " ";
-      loads += si(load * header_.cap_scale) + " ";
+                       const StepPlan* plan, std::vector<std::string> quantities, const std::string& measures) {
+    std::string slews, loads, names, neighbours, guesses, stop;
+    for (size_t i = 0; i < at.size(); ++i) {
+      slews += si(at[i].first * header_.time_scale) + " ";
+      loads += si(at[i].second * header_.cap_scale) + " ";
+      neighbours += std::to_string(plan ? plan->neighbour.at(i) : 0) + " ";
+      guesses += si(plan ? plan->expected.at(i) : 1.0) + " ";
     }
+    if (plan) {
+      bool rise = output_edge == Edge::rise;
+      stop = "  stop when v(" + lower(output) + ") " + (rise ? "> " : "< ") +
+             si((rise ? stop_fraction : 1 - stop_fraction) * vdd);
+    }
+    quantities.push_back("edge");
+    quantities.push_back("again");
     for (const auto& quantity : quantities) names += prefix + "_" + quantity + "_$i ";
     for (size_t i = 1; i <= at.size(); ++i)
       for (const auto& quantity : quantities) expected.push_back(prefix + "_" + quantity + "_" + std::to_string(i));
@@ -312,6 +405,9 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
          {"side", side},
          {"slews", slews},
          {"loads", loads},
+         {"neighbours", neighbours},
+         {"expected", guesses},
+         {"stop", stop},
          {"points", point_list(at.size())},
          {"ramp_per_slew", si(per_slew)},
          {"start", si(start)},
@@ -323,7 +419,6 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
          {"steps_per_ramp", si(20 * options_.max_step_scale)},
          {"steps_per_run", si(400 * options_.max_step_scale)},
          {"steps_per_edge", si(40 * options_.max_step_scale)},
-         {"settle_fine", si(settle_fine_)},
          {"output", lower(output)},
          {"output_edge", output_edge == Edge::rise ? "rise" : "fall"},
          {"probe_early", si((output_edge == Edge::rise ? 0.1 : 0.9) * vdd)},
@@ -336,6 +431,9 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
   // TIMING ARCS
   for (size_t a = 0; a < arcs_.size() && !points.empty(); ++a) {
     const auto& arc = arcs_[a];
+    sweeps.clear();
+    expected.clear();
+    StepPlan plan = plan_steps(points, known_edges(a), first_edge);
     std::string prefix = "a" + std::to_string(a);
     bool in_rise = arc.input_edge == Edge::rise, out_rise = arc.output_edge == Edge::rise;
     double in_threshold = (in_rise ? header_.input_threshold_rise : header_.input_threshold_fall) / 100.0;
@@ -349,13 +447,16 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
                   si(fractions[k] * vdd) + (out_rise ? " rise=last\n" : " fall=last\n");
     }
     measures.pop_back();
-    add_sweep(arc.label(), prefix, side_lines(arc.side), arc.input, arc.input_edge, arc.output_edge, points, quantities,
-              measures);
+    add_sweep(arc.label(), prefix, side_lines(arc.side), arc.input, arc.input_edge, arc.output_edge, points, &plan,
+              quantities, measures);
+    out.push_back({sweeps, expected, {a}, false, ""});
   }
 
   // PIN CAPACITANCE
   // Charge over swing with the output free to switch, at the middle slew and the smallest load.
   if (capacitance) {
+    sweeps.clear();
+    expected.clear();
     for (const auto& pin : inputs) {
       const arcs::EdgeArc* arc = nullptr;
       for (const auto& candidate : arcs_)
@@ -366,45 +467,39 @@ std::string CellRun::deck(int round, const std::vector<std::pair<double, double>
         std::string prefix = "c" + lower(pin) + "_" + arcs::edge_name(edge);
         std::string measures = "  meas tran " + prefix + "_q_$i integ i(v" + lower(pin) + ") from=0 to=$&tstop";
         add_sweep("capacitance " + pin + " " + arcs::edge_name(edge), prefix, side_lines(arc->side), pin, edge,
-                  output_edge, {capacitance_point_}, {"q"}, measures);
+                  output_edge, {capacitance_point_}, nullptr, {"q"}, measures);
       }
     }
+    out.push_back({sweeps, expected, {}, true, ""});
   }
-
-  return spice::render(spice::read_file(options_.deck_dir + "/char.sp"),
-                       {{"cell", job_.cell},
-                        {"corner", corner.name},
-                        {"round", std::to_string(round)},
-                        {"models", job_.setting.models},
-                        {"process", corner.process},
-                        {"netlist", netlist_},
-                        {"temperature", si(corner.temperature)},
-                        {"options", "reltol=1e-4 nomod"},
-                        {"supplies", supplies},
-                        {"inputs", sources},
-                        {"ports", ports},
-                        {"output", output},
-                        {"sweeps", sweeps}},
-                       options_.deck_dir + "/char.sp");
+  for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_);
+  return out;
 }
 
 void CellRun::read(const spice::SessionResult& result, const std::vector<std::pair<double, double>>& points,
-                   bool capacitance) {
+                   const Unit& unit) {
+  const auto& part = unit.arcs;
+  bool capacitance = unit.capacitance;
   auto fractions = measured_fractions(header_);
   auto value = [&](const std::string& name) {
     auto found = result.values.find(name);
     if (found == result.values.end()) throw std::runtime_error(result.log + ": no value for " + name);
     return found->second;
   };
-  for (size_t a = 0; a < arcs_.size(); ++a) {
+  for (size_t a : part) {
     std::string prefix = "a" + std::to_string(a);
     for (size_t i = 0; i < points.size(); ++i) {
       std::string suffix = "_" + std::to_string(i + 1);
       std::vector<double> crossings;
       for (size_t k = 0; k < fractions.size(); ++k) crossings.push_back(value(prefix + "_y" + std::to_string(k) + suffix));
       try {
-        results_[{a, points[i].first, points[i].second}] =
-            measure(value(prefix + "_tin" + suffix), fractions, crossings, arcs_[a].output_edge, header_);
+        Measured measured = measure(value(prefix + "_tin" + suffix), fractions, crossings, arcs_[a].output_edge, header_);
+        measured.edge = value(prefix + "_edge" + suffix);
+        double again = value(prefix + "_again" + suffix);
+        if (again != 0 && again != 1) throw std::runtime_error("run-again flag is neither 0 nor 1");
+        if (!(measured.edge > 0)) throw std::runtime_error("output edge is not positive");
+        measured.again = again == 1;
+        results_[{a, points[i].first, points[i].second}] = measured;
       } catch (const std::exception& error) {
         throw std::runtime_error(result.log + ": " + arcs_[a].label() + " point " + std::to_string(i + 1) + ": " +
                                  error.what());
@@ -458,11 +553,70 @@ liberty::TimingTables CellRun::tables(size_t group, const std::vector<double>& s
   return out;
 }
 
-std::vector<std::vector<Measured>> CellRun::simulate(const std::vector<std::pair<double, double>>& points) {
+std::map<std::pair<double, double>, double> CellRun::known_edges(size_t arc) const {
+  std::map<std::pair<double, double>, double> known;
+  for (const auto& [key, measured] : results_)
+    if (key.arc == arc) known[{key.slew, key.load}] = measured.edge;
+  return known;
+}
+
+// One round: the units that the cache does not hold are split over the given workers' folders, a
+// session each, run at once. Which units share a session changes no figure: each arc's sweep plans
+// its steps from its own points. Each unit's entry is the log of the session that ran it.
+void CellRun::run_round(const std::string& name, int round, const std::vector<std::pair<double, double>>& points,
+                        bool capacitance, const std::vector<size_t>& workers) {
+  spice::Cache cache{options_.cache_dir, !options_.fresh};
+  auto all = units(round, points, capacitance);
+  std::vector<const Unit*> to_run;
+  for (const auto& unit : all) {
+    spice::SessionResult cached;
+    if (spice::read_cached(cache, unit.key, unit.names, cached)) {
+      read(cached, points, unit);
+      ++cached_units_;
+    } else {
+      to_run.push_back(&unit);
+    }
+  }
+  if (to_run.empty()) return;
+
+  auto parts = split_arcs(to_run.size(), workers.size());
+  std::vector<std::string> texts(parts.size());
+  std::vector<std::vector<std::string>> expected(parts.size());
+  for (size_t p = 0; p < parts.size(); ++p) {
+    std::string sweeps;
+    for (size_t u : parts[p]) {
+      sweeps += to_run[u]->sweeps;
+      expected[p].insert(expected[p].end(), to_run[u]->names.begin(), to_run[u]->names.end());
+    }
+    texts[p] = deck(round, sweeps);
+  }
+  std::vector<spice::SessionResult> results(parts.size());
+  std::vector<double> seconds(parts.size(), 0.0);
+  spice::run_pool(parts.size(), parts.size(), [&](size_t p, size_t) {
+    std::string part_name = parts.size() == 1 ? name : name + ".part" + std::to_string(p + 1);
+    auto started = std::chrono::steady_clock::now();
+    results[p] = session(part_name, workers[p], texts[p], expected[p]);
+    seconds[p] = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  });
+  for (double s : seconds) session_seconds_ += s;
+  for (size_t p = 0; p < parts.size(); ++p) {
+    for (size_t u : parts[p]) {
+      read(results[p], points, *to_run[u]);
+      spice::store(cache, to_run[u]->key, results[p]);
+    }
+  }
+  sessions_ += parts.size();
+}
+
+std::vector<std::vector<Measured>> CellRun::simulate(const std::vector<std::pair<double, double>>& points,
+                                                     size_t sessions) {
   load_shape();
   netlist_ = netlist();
   ports_ = subckt_ports(netlist_, job_.cell);
-  read(session(job_.cell + "." + job_.setting.corner.name + ".points", 0, points, false), points, false);
+  if (sessions == 0) throw std::invalid_argument("simulate: no sessions");
+  std::vector<size_t> workers;
+  for (size_t w = 0; w < sessions; ++w) workers.push_back(w);
+  run_round(job_.cell + "." + job_.setting.corner.name + ".points", 0, points, false, workers);
   std::vector<std::vector<Measured>> out(arcs_.size());
   for (size_t a = 0; a < arcs_.size(); ++a)
     for (const auto& [slew, load] : points) out[a].push_back(results_.at({a, slew, load}));
@@ -516,8 +670,21 @@ CellReport CellRun::run() {
       for (double load : load_mids) want(slew, load);
 
     if (!needed.empty() || round == 1) {
+      // each sweep runs from its smallest slew and load upward, so that a point's neighbour below has run
+      std::sort(needed.begin(), needed.end());
       std::string name = job_.cell + "." + job_.setting.corner.name + ".round" + std::to_string(round);
-      read(session(name, round, needed, round == 1), needed, round == 1);
+      std::vector<size_t> workers{worker_};
+      if (workers_) {
+        auto extra = workers_->take_free(arcs_.size() - 1);
+        workers.insert(workers.end(), extra.begin(), extra.end());
+      }
+      try {
+        run_round(name, round, needed, round == 1, workers);
+      } catch (...) {
+        if (workers_) workers_->give(std::vector<size_t>(workers.begin() + 1, workers.end()));
+        throw;
+      }
+      if (workers_) workers_->give(std::vector<size_t>(workers.begin() + 1, workers.end()));
       report.points += needed.size();
     }
 
@@ -567,8 +734,13 @@ CellReport CellRun::run() {
   }
   report.slews = slews;
   report.loads = loads;
-  report.notes = notes_;
-  report.cached_sessions = cached_sessions_;
+  report.cached_units = cached_units_;
+  report.sessions = sessions_;
+  report.session_seconds = session_seconds_;
+  for (const auto& [key, measured] : results_) {
+    ++report.transients;
+    report.run_again += measured.again;
+  }
 
   // LIBERTY
   std::string lib_name = job_.library_name + "__" + job_.setting.corner.name;
@@ -636,32 +808,69 @@ std::vector<CellJob> make_jobs(const Options& options) {
 
 }  // namespace
 
-PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points) {
+PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points,
+                         size_t sessions) {
+  if (points.empty()) throw std::invalid_argument("simulate_points: no points");
+  for (const auto& [slew, load] : points)
+    if (!(slew > 0) || !(load > 0))
+      throw std::invalid_argument("simulate_points: slew and load must be positive, not " + si(slew) + ", " + si(load));
+  if (!(options.max_step_scale > 0)) throw std::invalid_argument("simulate_points: the step scale must be positive");
   auto jobs = make_jobs(options);
   if (jobs.size() != 1) throw std::runtime_error("simulate_points: give exactly one library, corner and cell");
   CellRun run(options, jobs.front(), 0);
   PointRun out;
-  out.results = run.simulate(points);
+  out.results = run.simulate(points, sessions);
   out.arcs = run.edge_arcs();
-  out.notes = run.notes();
+  out.sessions = run.sessions();
+  out.cached_units = run.cached_units();
   out.header = jobs.front().setting.header;
   return out;
+}
+
+std::string format_points(const PointRun& run, const std::vector<std::pair<double, double>>& points) {
+  std::string text = "# arc slew load delay transition edge_s again ecsm(";
+  for (double fraction : ecsm_fractions()) text += " " + si(fraction);
+  text += " )\n";
+  for (size_t a = 0; a < run.arcs.size(); ++a) {
+    if (run.results.at(a).size() != points.size()) throw std::invalid_argument("format_points: points and results differ");
+    for (size_t p = 0; p < points.size(); ++p) {
+      const auto& m = run.results[a][p];
+      char line[160];
+      std::snprintf(line, sizeof line, "%s %.9g %.9g %.7f %.7f %.4g %d", run.arcs[a].label().c_str(), points[p].first,
+                    points[p].second, m.delay, m.transition, m.edge, m.again ? 1 : 0);
+      text += line;
+      for (double t : m.ecsm) {
+        std::snprintf(line, sizeof line, " %.7f", t);
+        text += line;
+      }
+      text += "\n";
+    }
+  }
+  return text;
 }
 
 std::vector<CellReport> run(const Options& options) {
   auto jobs = make_jobs(options);
   std::vector<CellReport> reports(jobs.size());
   std::mutex print;
-  spice::run_pool(jobs.size(), options.jobs, [&](size_t index, size_t worker) {
-    reports[index] = CellRun(options, jobs[index], worker).run();
+  spice::Workers workers(options.jobs);
+  spice::run_pool(jobs.size(), options.jobs, [&](size_t index, size_t) {
+    size_t worker = workers.take();
+    try {
+      reports[index] = CellRun(options, jobs[index], worker, &workers).run();
+    } catch (...) {
+      workers.give(worker);
+      throw;
+    }
+    workers.give(worker);
     std::lock_guard<std::mutex> guard(print);
     const auto& r = reports[index];
-    for (const auto& note : r.notes) std::cout << r.cell << " " << r.corner << ": " << note << "\n";
     std::cout << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, " << r.slews.size() << "x"
-              << r.loads.size() << " grid after " << r.rounds << " rounds, " << r.points << " points, unseen worst "
+              << r.loads.size() << " grid after " << r.rounds << " rounds, " << r.points << " points, "
+              << r.sessions << " sessions, " << r.run_again << " of " << r.transients << " transients run again, unseen worst "
               << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps) << " ps (" << si(r.unseen.ratio)
               << " of the bound), " << si(r.seconds) << " s"
-              << (r.cached_sessions ? ", " + std::to_string(r.cached_sessions) + " sessions from the cache" : "")
+              << (r.cached_units ? ", " + std::to_string(r.cached_units) + " sweeps from the cache" : "")
               << (r.written ? "" : ", LEFT OUT: " + r.reason) << std::endl;
   });
 
@@ -676,8 +885,9 @@ std::vector<CellReport> run(const Options& options) {
                        {"unseen_table", r.unseen.table}, {"unseen_slew", r.unseen.slew}, {"unseen_load", r.unseen.load},
                        {"unseen_interpolated", r.unseen.interpolated}, {"unseen_simulated", r.unseen.simulated},
                        {"written", r.written}, {"reason", r.reason},
-                       {"seconds", r.seconds}, {"file", r.file}, {"notes", r.notes},
-                       {"cached_sessions", r.cached_sessions}});
+                       {"seconds", r.seconds}, {"file", r.file},
+                       {"cached_sweeps", r.cached_units}, {"sessions", r.sessions}, {"session_seconds", r.session_seconds},
+                       {"transients", r.transients}, {"run_again", r.run_again}});
   }
   for (const auto& corner : options.corners) {
     nlohmann::json part = nlohmann::json::array();

@@ -36,7 +36,25 @@ struct Measured {
   double delay = 0;                          // library time unit
   double transition = 0;
   std::vector<double> ecsm;                  // at ecsm_fractions(), from the input threshold
+  double edge = 0;                           // seconds from 10 to 90 % of the supply, in the run kept
+  bool again = false;                        // run a second time: the edge held fewer than forty steps
 };
+
+// The output edge expected at each point of one arc's sweep, which sets the point's largest time
+// step before its run. Points are in run order. Each point takes the nearest point below it (slew
+// and load both no larger, distance the sum of the log ratios) among `known`, earlier rounds' points
+// with their measured edges, and the sweep's earlier points; at equal distance the shorter known
+// edge, then a known point before a point of the sweep, then the sweep's earlier point. A point with
+// none below expects `first_edge`.
+struct StepPlan {
+  std::vector<size_t> neighbour;             // 1-based point of this sweep whose edge is taken; 0: none
+  std::vector<double> expected;              // seconds, where neighbour is 0
+};
+StepPlan plan_steps(const std::vector<std::pair<double, double>>& points,
+                    const std::map<std::pair<double, double>, double>& known, double first_edge);
+
+// the session of each of `arcs` edge arcs when a round is split into `sessions`, arc k in session k mod n
+std::vector<std::vector<size_t>> split_arcs(size_t arcs, size_t sessions);
 
 struct Unseen {
   double ratio = 0;                          // worst error over its bound
@@ -56,12 +74,14 @@ void keep_worst(Unseen& worst, const Unseen& candidate);
 struct CellReport {
   std::string library, corner, cell;
   size_t edge_arcs = 0, groups = 0, rounds = 0, points = 0;
+  size_t transients = 0, run_again = 0;      // points times edge arcs, and how many ran a second time
+  size_t sessions = 0;                       // ngspice sessions, each loading the models once
+  double session_seconds = 0;                // their run times added, one thread each
   std::vector<double> slews, loads;
   Unseen unseen;
   bool written = false;
   std::string reason;                        // why a cell was left out
-  std::vector<std::string> notes;            // sessions run again, and why
-  size_t cached_sessions = 0;
+  size_t cached_units = 0;                   // arc sweeps and capacitance sweeps read from the cache
   double seconds = 0;
   std::string file;
 };
@@ -91,9 +111,16 @@ std::vector<CellReport> run(const Options& options);
 struct PointRun {
   std::vector<arcs::EdgeArc> arcs;
   std::vector<std::vector<Measured>> results;  // [arc][point]
-  std::vector<std::string> notes;
   kit::Header header;
+  size_t sessions = 0, cached_units = 0;
 };
-PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points);
+// `sessions` splits the arcs as a round's free workers would; a slew or load that is not positive fails
+// before any run
+PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points,
+                         size_t sessions = 1);
+
+// each arc and point of a run: delay, transition and ECSM times in the library's time unit, the edge
+// in seconds and whether the point ran a second time, one line each, for `fawave point`
+std::string format_points(const PointRun& run, const std::vector<std::pair<double, double>>& points);
 
 }  // namespace fawave::characterise

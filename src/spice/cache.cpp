@@ -34,21 +34,34 @@ std::string cache_key(const std::string& deck_text, const std::string& netlist_p
   return sha256(deck + "\n* NETLIST\n" + read_file(netlist_path));
 }
 
+bool read_cached(const Cache& cache, const std::string& key, const std::vector<std::string>& expected,
+                 SessionResult& out) {
+  if (cache.folder.empty() || !cache.read) return false;
+  std::string entry = (fs::path(cache.folder) / (key + ".log")).string();
+  if (!fs::exists(entry)) return false;
+  SessionResult result{"", entry, read_log(read_file(entry), entry)};
+  for (const auto& name : expected)
+    if (!result.values.count(name)) throw SessionError(entry + ": cached log has no value for " + name);
+  out = result;
+  return true;
+}
+
+void store(const Cache& cache, const std::string& key, const SessionResult& result) {
+  if (cache.folder.empty()) return;
+  write_file((fs::path(cache.folder) / (key + ".log")).string(), read_file(result.log));
+}
+
 SessionResult run_cached(const Cache& cache, const std::string& deck_path, const std::string& key,
                          const std::vector<std::string>& expected, bool* hit) {
   if (hit) *hit = false;
-  if (cache.folder.empty()) return run_session(deck_path, expected);
-  std::string entry = (fs::path(cache.folder) / (key + ".log")).string();
-
-  if (cache.read && fs::exists(entry)) {
-    SessionResult result{deck_path, entry, read_log(read_file(entry), entry)};
-    for (const auto& name : expected)
-      if (!result.values.count(name)) throw SessionError(entry + ": cached log has no value for " + name);
+  SessionResult result;
+  if (read_cached(cache, key, expected, result)) {
+    result.deck = deck_path;
     if (hit) *hit = true;
     return result;
   }
-  auto result = run_session(deck_path, expected);
-  write_file(entry, read_file(result.log));
+  result = run_session(deck_path, expected);
+  store(cache, key, result);
   return result;
 }
 

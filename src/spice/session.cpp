@@ -63,12 +63,35 @@ std::map<std::string, double> read_log(const std::string& text, const std::strin
   static const std::regex assignment(R"(^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S*)\s*$)");
   static const std::regex failure(
       R"((^|\W)(Error|ERROR|error:|failed|Fatal|fatal|TSTOP is invalid|interrupted|aborted|Timestep too small|singular matrix))");
+  // a transient that a deck's own "stop when" ends prints the condition, then "pause requested" and
+  // "interrupted" within the next lines; that interruption alone is the deck's intent
+  static const std::regex stop_condition(R"(\d+\s*: condition met: stop\s+when )");
+  static const std::regex stop_pause(R"(^doAnalyses: pause requested\s*$)");
+  static const std::regex stop_interrupt(R"(^tran simulation interrupted\s*$)");
+  const int stop_lines = 4;
   std::map<std::string, double> values;
   std::istringstream in(text);
   std::string line;
-  int number = 0;
+  int number = 0, stopped_at = -stop_lines - 1;
+  bool paused = false;
   while (std::getline(in, line)) {
     ++number;
+    if (std::regex_search(line, stop_condition)) {
+      stopped_at = number;
+      paused = false;
+      continue;
+    }
+    if (number - stopped_at <= stop_lines) {
+      if (!paused && std::regex_search(line, stop_pause)) {
+        paused = true;
+        continue;
+      }
+      if (paused && std::regex_search(line, stop_interrupt)) {
+        stopped_at = -stop_lines - 1;
+        paused = false;
+        continue;
+      }
+    }
     if (std::regex_search(line, failure))
       throw SessionError(log_name + ":" + std::to_string(number) + ": " + line);
     std::smatch match;

@@ -1,0 +1,167 @@
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "liberty/compare.h"
+
+using namespace fawave;
+
+namespace {
+
+const std::string cases = "tests/cases/compare/";
+
+liberty::Comparison compare(const std::string& old_file, const std::string& new_file) {
+  return liberty::compare_files(cases + old_file, cases + new_file);
+}
+
+std::string error_of(const std::string& old_file, const std::string& new_file) {
+  try {
+    compare(old_file, new_file);
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "";
+}
+
+// base text with one edit, as its own library
+liberty::Group edited(const std::string& from, const std::string& to) {
+  std::string text = liberty::read_text(cases + "base.lib");
+  const size_t at = text.find(from);
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  return liberty::parse_text(text, "edited.lib");
+}
+
+}  // namespace
+
+// identical files: every table and waveform point compared, nothing differs
+TEST(Compare, IdenticalFilesGiveWorstZero) {
+  const auto result = compare("base.lib", "base.lib");
+  EXPECT_TRUE(result.passed());
+  EXPECT_EQ(result.comparisons, 42u);
+  ASSERT_TRUE(result.worst);
+  EXPECT_EQ(result.worst->ratio, 0.0);
+  ASSERT_EQ(result.kinds.size(), 6u);
+  EXPECT_EQ(result.kinds[0].kind, "cell_rise");
+  EXPECT_EQ(result.kinds[0].comparisons, 9u);
+  EXPECT_EQ(result.kinds[4].kind, "rise_transition ecsm_waveform");
+  EXPECT_EQ(result.kinds[4].comparisons, 3u);
+  EXPECT_EQ(result.kinds[5].kind, "fall_transition ecsm_waveform");
+  const std::string text = liberty::format_comparison(result);
+  EXPECT_NE(text.find("worst = 0.0000"), std::string::npos) << text;
+  EXPECT_NE(text.find("comparisons = 42\n"), std::string::npos) << text;
+}
+
+// 0.51 ps off at 21 ps, where 0.5 % is only 0.11 ps, fails on the ps bound
+TEST(Compare, JustPastPsBoundFails) {
+  const auto result = compare("base.lib", "over_ps.lib");
+  EXPECT_FALSE(result.passed());
+  EXPECT_EQ(result.over, 1u);
+  ASSERT_TRUE(result.worst);
+  EXPECT_NEAR(result.worst->ratio, 1.02, 1e-6);
+  EXPECT_EQ(result.worst->table, "cell_rise");
+  EXPECT_NEAR(result.worst->old_value, 21e-12, 1e-18);
+  EXPECT_NEAR(result.worst->new_value, 21.51e-12, 1e-18);
+  EXPECT_NEAR(result.worst->slew, 10e-12, 1e-18);
+  EXPECT_NEAR(result.worst->load, 1e-15, 1e-21);
+  const std::string text = liberty::format_comparison(result);
+  EXPECT_NE(text.find("worst = 1.0200 at cell compare__inv_1, pin Y, related_pin A, when -, combinational negative_unate, "
+                      "cell_rise, slew 10 ps, load 1 fF: old 21.000 ps, new 21.510 ps"),
+            std::string::npos)
+      << text;
+}
+
+// 0.49 ps off at 21 ps passes
+TEST(Compare, JustInsidePsBoundPasses) {
+  const auto result = compare("base.lib", "inside_ps.lib");
+  EXPECT_TRUE(result.passed());
+  ASSERT_TRUE(result.worst);
+  EXPECT_NEAR(result.worst->ratio, 0.98, 1e-6);
+}
+
+// at 320 ps the bound is 0.5 % of the new value: 1.7 ps off fails and 1.5 ps off passes
+TEST(Compare, PercentBoundAtLargeValue) {
+  const auto over = compare("base.lib", "over_pct.lib");
+  EXPECT_FALSE(over.passed());
+  ASSERT_TRUE(over.worst);
+  EXPECT_NEAR(over.worst->ratio, 1.7 / (0.005 * 321.7), 1e-6);
+
+  const auto inside = compare("base.lib", "inside_pct.lib");
+  EXPECT_TRUE(inside.passed());
+  ASSERT_TRUE(inside.worst);
+  EXPECT_NEAR(inside.worst->ratio, 1.5 / (0.005 * 321.5), 1e-6);
+}
+
+// the larger of two differences is reported whichever point holds it
+TEST(Compare, WorstPickedInBothOrders) {
+  const auto table = compare("base.lib", "worst_table.lib");
+  EXPECT_TRUE(table.passed());
+  ASSERT_TRUE(table.worst);
+  EXPECT_EQ(table.worst->table, "cell_rise");
+  EXPECT_FALSE(table.worst->fraction);
+  EXPECT_NEAR(table.worst->ratio, 0.8, 1e-6);
+
+  const auto waveform = compare("base.lib", "worst_waveform.lib");
+  EXPECT_TRUE(waveform.passed());
+  ASSERT_TRUE(waveform.worst);
+  EXPECT_EQ(waveform.worst->table, "rise_transition ecsm_waveform");
+  ASSERT_TRUE(waveform.worst->fraction);
+  EXPECT_DOUBLE_EQ(*waveform.worst->fraction, 0.9);
+  EXPECT_NEAR(waveform.worst->slew, 100e-12, 1e-18);
+  EXPECT_NEAR(waveform.worst->load, 1e-15, 1e-21);
+  EXPECT_NEAR(waveform.worst->ratio, 0.8, 1e-6);
+  const std::string text = liberty::format_comparison(waveform);
+  EXPECT_NE(text.find("fraction 0.9: old 39.000 ps, new 39.400 ps"), std::string::npos) << text;
+}
+
+// a 4 x 2 grid shares 3 x 2 points with the 3 x 3 one and waveforms are placed by their own grid
+TEST(Compare, DifferentGridsCompareCommonPointsOnly) {
+  const auto result = compare("base.lib", "grid.lib");
+  EXPECT_TRUE(result.passed());
+  EXPECT_EQ(result.comparisons, 4u * 6u + 3u);
+  ASSERT_TRUE(result.worst);
+  EXPECT_EQ(result.worst->ratio, 0.0);
+  EXPECT_TRUE(result.unmatched.empty());
+}
+
+// times in ps and loads in fF compare equal to the same tables in ns and pF
+TEST(Compare, UnitsConverted) {
+  const auto result = compare("base.lib", "ps_unit.lib");
+  EXPECT_TRUE(result.passed());
+  EXPECT_EQ(result.comparisons, 42u);
+  ASSERT_TRUE(result.worst);
+  EXPECT_LT(result.worst->ratio, 1e-9);
+}
+
+// a timing group in one file only fails and is named with its file and line
+TEST(Compare, TimingGroupInOneFileFails) {
+  const auto result = compare("base.lib", "extra_timing.lib");
+  EXPECT_FALSE(result.passed());
+  EXPECT_EQ(result.over, 0u);
+  ASSERT_EQ(result.unmatched.size(), 1u);
+  EXPECT_NE(result.unmatched[0].find("extra_timing.lib:69: cell compare__inv_1, pin Y, timing (related_pin A, when B"),
+            std::string::npos)
+      << result.unmatched[0];
+}
+
+// a missing file, garbled Liberty, a short table and an unknown time unit are errors
+TEST(Compare, UnreadableFilesAreErrors) {
+  EXPECT_THROW(compare("base.lib", "none.lib"), std::exception);
+  EXPECT_NE(error_of("garbled.lib", "base.lib").find("garbled.lib:"), std::string::npos);
+  EXPECT_NE(error_of("base.lib", "short_values.lib").find("short_values.lib:50: cell_fall has 8 values for 3 x 3"),
+            std::string::npos)
+      << error_of("base.lib", "short_values.lib");
+  EXPECT_NE(error_of("base.lib", "bad_unit.lib").find("time_unit '1fortnight'"), std::string::npos);
+}
+
+// a missing time unit and a grid with no common point are errors
+TEST(Compare, NoTimeUnitOrNoCommonPointIsAnError) {
+  const liberty::Group base = liberty::parse_file(cases + "base.lib");
+  EXPECT_THROW(liberty::compare_libraries(base, edited("time_unit : \"1ns\";", "")), std::exception);
+
+  const std::string loads = "index_2 (\"0.001, 0.01, 0.1\")";
+  std::string text = liberty::read_text(cases + "base.lib");
+  for (size_t at = text.find(loads); at != std::string::npos; at = text.find(loads, at))
+    text.replace(at, loads.size(), "index_2 (\"0.002, 0.02, 0.2\")");
+  EXPECT_THROW(liberty::compare_libraries(base, liberty::parse_text(text, "shifted.lib")), liberty::CompareError);
+}

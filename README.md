@@ -20,6 +20,8 @@ The commands themselves:
 |---|---|
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (model corner x voltage x temperature), with extrapolations flagged |
 | `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--fresh]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each cell's grid and unseen-point error |
+| `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain]` | one session, no cache: each edge arc's delay, transition, edge and ECSM times at the given points (library units), with every largest time step divided by K |
+| `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds; exit 0 within, 1 over or unmatched, 2 when the files cannot be compared |
 | `fawave merge FILES -o OUT` | one library from per-cell files that share a header |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
 | `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/CELL.spice |
@@ -28,7 +30,7 @@ The adjoint noise solver in src/noise is built and tested on its own (doc/noise.
 
 lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), which signoff's rebuilt check compares with the one just written. doc/method.md describes the measurements, and doc/reports holds the reports of measured runs.
 
-Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. The deck templates are decks/char.sp and decks/sweep.sp.
+Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). A sweep read from the cache has its log in build/cache under the key of the deck that would run it alone. The deck templates are decks/char.sp and decks/sweep.sp.
 
 ## Sign-off
 
@@ -44,4 +46,4 @@ Each characterisation session leaves its deck and log in build/char/workerN/, an
 | Yosys with ABC | maps the comparator onto each merged library |
 | signoff | sign-off of the written libraries |
 
-The kit is taken from $PDK_ROOT, which must be set: sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages, which .ci/run installs. No package had to be replaced.
+The kit is taken from $PDK_ROOT, which must be set: sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, ccache, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages, which .ci/run installs. `make build` compiles through ccache, kept in build/ccache, so that the copy of the project that signoff makes for each planted fault compiles only what the fault's patch touches (tests/faults/build.sh). No package had to be replaced.
