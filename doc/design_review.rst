@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation.
 
 Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
 
@@ -87,3 +87,9 @@ Status is "covered" where the named test or run exists in this repository and pa
      - Keep each state's results, take the jitter slope from the noise bias's own state, and run playback and path references in the state that the table holds.
      - noise, playback and path benches on hd o22ai_2
      - pending
+   * - T1
+     - A second review of the refinement plan (every written table checked at cell centres) emulated it on two arcs of extracted hd xnor2_1 at tt_025C_1v80: the points per arc grew from 193 to 1,519, mostly for the 0.98, 0.95 and 0.9 ECSM fractions. At that growth the CI sample would outrun 60 minutes on 2 cores, because each point ran twice (the fine run started again at t = 0), a round was one session whatever the free workers, and each planted fault's copy compiled fawave from nothing.
+     - high
+     - One transient per point with its largest step set from the edge measured at a neighbouring point, and a second run only where the point's own edge proves shorter than forty steps; each timing run stops at 0.99 of the output swing. A round's arcs are dealt over the workers free at that moment, with a cache entry per arc sweep so a hit needs no particular split. Fault copies compile through ccache and build only what the patch touches. CI is timed on 2 cores with taskset. The index per timing group and the one-axis growth of a failing centre belong to the unseen-point repair.
+     - StepChoice.EdgeJustUnderFortyStepsRunsAgain, StepChoice.NeighbouringEstimateInBothOrders, TimeStep.HalvedStepMovesEcsmCrossingsLittle, RoundSplit.EightArcsOnThreeWorkersAsOnOne; the 2-core clean-clone run in doc/reports/first-cells.md; the speed-up and the fault builds in doc/reports/cost.md
+     - covered for the cost; the grid rules are pending with the unseen-point repair

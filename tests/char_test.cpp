@@ -278,8 +278,9 @@ TEST(Session, TemplateFieldsMustMatch) {
 }
 
 // TIME STEP
-// Halving the largest time step must move the delay and slew at one point by at most 0.5 ps or 0.5 %,
-// and every ECSM crossing by at most 0.5 ps or 0.5 % of its time from the input threshold.
+// Halving every largest time step must move the delay and slew at each of three points of hd xnor2_1 by
+// at most 0.5 ps or 0.5 %, and every ECSM crossing by at most 0.5 ps or 0.5 % of its time from the input
+// threshold.
 class TimeStep : public ::testing::Test {
  protected:
   // a failure here is kept and fails each test, never a skip
@@ -299,7 +300,10 @@ class TimeStep : public ::testing::Test {
     delete coarse_;
     delete fine_;
   }
-  static std::vector<std::pair<double, double>> points() { return {{0.4665270, 0.0011382400}, {0.0100000, 0.0305692000}}; }
+  // the first point lies below the other two, so they take their steps from its edge as in a sweep
+  static std::vector<std::pair<double, double>> points() {
+    return {{0.0100000, 0.0011382400}, {0.4665270, 0.0011382400}, {0.0100000, 0.0305692000}};
+  }
   static bool within(double moved, double reference) { return moved <= std::max(0.0005, 0.005 * std::fabs(reference)); }
   static characterise::PointRun* coarse_;
   static characterise::PointRun* fine_;
@@ -333,7 +337,7 @@ TEST_F(TimeStep, HalvedStepMovesEcsmCrossingsLittle) {
             << c.ecsm[k] << " against " << f.ecsm[k];
     }
   }
-  EXPECT_EQ(compared, 8u * 2u * 13u);
+  EXPECT_EQ(compared, 8u * 3u * 13u);
 }
 
 // On the extracted hdll nand2_8 at this point the second run of B rising once ended on "Timestep too

@@ -4,9 +4,9 @@ We characterise each cell on the netlist that signoff simulates, our C-only Magi
 
 ## Sessions
 
-One ngspice session runs per cell, corner and refinement round, so the models are loaded once for every arc and grid point of that round. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
+One ngspice session runs per cell, corner and refinement round, or one per worker where workers are free: a cell's thread holds one worker for its whole run and, at each round, borrows the workers that are free at that moment, and the round's edge arcs are dealt over them (arc k to session k mod n). So the last cells of a run, and a run of one cell, use every worker, and each session loads the models once. Each arc's sweep plans its steps from its own points only, so the tables do not depend on the split: hdll xnor2_1 at tt_100C_1v80 was written byte for byte the same with 1, 2 and 4 jobs (doc/reports/cost.md), and the unit test RoundSplit.EightArcsOnThreeWorkersAsOnOne holds eight arcs of hd xnor2_1 on three sessions to the figures of one. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
 
-Each successful session's log is kept in build/cache under the SHA-256 of its deck, with the netlist's path replaced by the netlist's text, so a deck that differs in any character or a changed netlist is simulated again. A failed session is never kept. A cached log is read back through the same checks as a fresh one. `--fresh` simulates every session again and replaces its entry, and make check characterises the CI sample that way.
+The cache keeps each arc's sweep, and round one's pin capacitance sweeps together, in build/cache under the SHA-256 of the deck that would run that sweep alone, with the netlist's path replaced by the netlist's text; the entry is the log of the session that ran it. A deck that differs in any character or a changed netlist is simulated again, and a hit needs no particular split of the round. A failed session is never kept. A cached log is read back through the same checks as a fresh one and must hold every value of its sweep. `--fresh` simulates every sweep again and replaces its entry, and make check characterises the CI sample that way.
 
 ## Arcs and side states
 
@@ -26,7 +26,11 @@ Output crossings use the last crossing in the edge's direction, which skips the 
 
 ## Time step
 
-Each point is first run with the largest step at a twentieth of the ramp, or a four-hundredth of the run where that is longer. Where the output's 10 to 90 % edge turns out shorter than forty steps, the point is run again with the step at a fortieth of that edge, up to four edge lengths past the 90 % crossing or just past the end of the input ramp, whichever is later. Without the second run the transitions of a slow ramp into a small load come out long: a run of extracted hd inv_1 at tt_025C_1v80 on 2026-12-19 (slew 0.467 ns, load 1.23 fF, output falling) gave 79.3 ps with the step at a twentieth of the ramp against 71.9 ps with it at a thousandth. The unit test TimeStep.HalvedStepMovesDelayLittle holds the delay and transition at two points of hd xnor2_1 to 0.5 ps or 0.5 % when the steps are halved.
+Each point runs once, with its largest step chosen before its run: a twentieth of the ramp, or a four-hundredth of the run where that is longer, and no more than a fortieth of the output edge expected there, so that the 10 to 90 % edge holds at least forty steps. The expected edge is the one measured at the nearest point below (slew and load both no larger, distance the sum of the log ratios) among the arc's points already run, in this session or an earlier round; at equal distance the shorter of two known edges. Each sweep runs its points in order of slew, then load, and its first point, at the smallest of both, has none below and expects a 4 ps edge (a 0.1 ps step). Where the measured edge proves shorter than forty of the steps taken, the point runs a second time with the step at a fortieth of it; build/char/report.CORNER.json counts these per cell (run_again). Without such a step the transitions of a slow ramp into a small load come out long: a run of extracted hd inv_1 at tt_025C_1v80 on 2026-12-19 (slew 0.467 ns, load 1.23 fF, output falling) gave 79.3 ps with the step at a twentieth of the ramp against 71.9 ps with it at a thousandth.
+
+A timing run ends where its output has passed 0.99 of its swing (ngspice's `stop when`, checked at every time point), or, if it never does, 1 ns past the ramp plus 80 ps per fF of load. The log reader accepts the interruption that follows such a stop condition within four lines and no other. A capacitance run integrates its charge to that end and has no stop.
+
+Unit tests: TimeStep.HalvedStepMovesDelayLittle and TimeStep.HalvedStepMovesEcsmCrossingsLittle hold the delay, the transition and every ECSM crossing at two points of hd xnor2_1 to 0.5 ps or 0.5 % when every step is halved; StepChoice.EdgeJustUnderFortyStepsRunsAgain runs the sweep template on a follower whose edge is exactly 0.8 of the ramp, with the expected edge 0.1 % long (a second run) and 0.1 % short (none); StepChoice.NeighbouringEstimateInBothOrders takes the neighbour's edge from a shorter and from a longer edge; the StepChoice plan tests pick the nearest point below, and the shorter known edge at equal distance in both orders.
 
 ## Grid refinement
 
@@ -50,7 +54,24 @@ signoff simulates the delay and slew tables again, on and between grid points, a
 | unseen-point figure | the reported worst midpoint | 0.25 ps plus 25 % |
 | pin capacitance of A, rise and fall | middle slew and smallest load of the shipped grid | 2 % |
 
-Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds fawave and writes the cell again, with its sessions read from the cache.
+Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds fawave and writes the cell again, with its arc sweeps read from the cache. A fault's copy compiles only what its patch touches: `make build` compiles through ccache with its cache in build/ccache and paths taken relative to the project (CCACHE_BASEDIR), and tests/faults/build.sh builds the copy in a folder at the same depth as build/ with the copied cache, so every other file is a cache hit. Only the unit tests carry the source tree's path in a define, so the product's compile lines are the same in any copy.
+
+## CI budget
+
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from the clean-clone run at f7417d0 held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME); doc/reports/first-cells.md has every step's time and doc/reports/cost.md the run before the change.
+
+| item | measured at f7417d0 |
+|---|---|
+| edge arcs, CI sample over 2 libraries and 2 corners | 64 |
+| transients per edge arc | 247 (the plan assumed about 153) |
+| transients | 15,810, of which 458 (2.9 %) ran a second time |
+| sessions, each one model load of 4.7 to 6.5 s | 35 |
+| session time, one thread each | 780 s, 0.049 s a transient with loads |
+| char step on 2 cores | 393 s |
+| planted-fault runs inside signoff-hdll | 65 s |
+| whole .ci/run on 2 cores | 721 s (12.0 min) |
+
+That leaves 48 minutes. The unseen-point repair is expected to multiply the points per arc by 3 to 8 (design review T1): at today's rate per transient that is about 20 to 52 minutes of char step on 2 cores, before einvp_2, the noise benches and playback, so it must keep its grid growth per timing group and per axis as that finding says. A step that outgrows its share is a finding.
 
 ## Rules for parts not built yet
 
