@@ -592,19 +592,17 @@ void CellRun::run_round(const std::string& name, int round, const std::vector<st
   }
   std::vector<spice::SessionResult> results(parts.size());
   std::vector<double> seconds(parts.size(), 0.0);
+  // a part that succeeds is kept in the cache at once, so a failure in another loses nothing of it
   spice::run_pool(parts.size(), parts.size(), [&](size_t p, size_t) {
     std::string part_name = parts.size() == 1 ? name : name + ".part" + std::to_string(p + 1);
     auto started = std::chrono::steady_clock::now();
     results[p] = session(part_name, workers[p], texts[p], expected[p]);
     seconds[p] = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    for (size_t u : parts[p]) spice::store(cache, to_run[u]->key, results[p]);
   });
   for (double s : seconds) session_seconds_ += s;
-  for (size_t p = 0; p < parts.size(); ++p) {
-    for (size_t u : parts[p]) {
-      read(results[p], points, *to_run[u]);
-      spice::store(cache, to_run[u]->key, results[p]);
-    }
-  }
+  for (size_t p = 0; p < parts.size(); ++p)
+    for (size_t u : parts[p]) read(results[p], points, *to_run[u]);
   sessions_ += parts.size();
 }
 
