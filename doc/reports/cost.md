@@ -22,6 +22,8 @@ Both runs: a clean clone, an empty HOME, `CI=true taskset -c 0,1 bash .ci/run` (
 | histograms | 0 | 0 |
 | whole .ci/run | 1406 (23.4 min) | 721 (12.0 min) |
 
+The same run at commit edefdd5, which beside the reports changes only the time-step tests (their points now take their steps from a neighbouring point, as in a sweep), took 656 s: unit tests 51 s, char 357 s, signoff-hdll 76 s with its faults 68 s.
+
 Both char steps ran the same 15,810 transients in 35 sessions (the refinement took the same points). Before, each point ran a coarse transient and, where its edge was short against the step, a second one from t = 0; the cells' times add up to 1,567 s. After, 458 transients (2.9 %) ran a second time, and the sessions add up to 780 s. No round was split in either 2-core run: both workers were busy until the last cell. The three planted-fault runs inside signoff-hdll took 392 s before, each compiling fawave or the noise solver from nothing, and 65 s after. The build step grew from 107 to 125 s because the first build fills the compiler cache, and the unit tests from 20 to 68 s with the new step and split tests, which run ngspice.
 
 A session's model load, timed alone: the deck of hdll xnor2_1 at tt_100C_1v80, round 1, cut at its control block to an operating point, `ngspice -b` on one core, took 4.7 to 6.5 s in three runs. The 35 sessions so spend about 3 of their 13 minutes loading models.
