@@ -140,7 +140,6 @@ int main(int argc, char** argv) {
       std::vector<std::pair<double, double>> points;
       for (size_t i = 0; i < point_slews.size(); ++i) points.emplace_back(point_slews[i], point_loads[i]);
       point_options.cache_dir.clear();
-      point_options.fresh = true;
       auto run = characterise::simulate_points(point_options, points);
       std::cout << characterise::format_points(run, points);
       return 0;

@@ -24,7 +24,6 @@ class Workers {
   std::vector<size_t> take_free(size_t most);      // up to `most` numbers that are free now
   void give(size_t number);
   void give(const std::vector<size_t>& numbers);
-  size_t count() const { return count_; }
 
  private:
   size_t count_;
