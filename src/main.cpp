@@ -50,7 +50,7 @@ int main(int argc, char** argv) {
   chars->add_option("--library", options.libraries, "hd, hdll or both")->delimiter(',');
   chars->add_option("--netlist", options.netlist, "extracted or plain")->check(CLI::IsMember({"extracted", "plain"}));
   chars->add_option("--jobs", options.jobs, "parallel ngspice sessions")->check(CLI::PositiveNumber);
-  chars->add_option("--rounds", options.max_rounds, "grid refinement rounds at most")->check(CLI::Range(1, 3));
+  chars->add_option("--rounds", options.max_rounds, "grid refinement rounds at most")->check(CLI::Range(1, 6));
   chars->add_option("--out", options.out_dir, "Liberty output folder");
   chars->add_option("--work", options.work_dir, "run folders");
   chars->add_option("--cache", options.cache_dir, "session cache folder (empty for none)");

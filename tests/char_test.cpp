@@ -70,6 +70,14 @@ TEST(Interpolation, LastIntervalInBothAxes) {
   EXPECT_NEAR(t.interpolate(0.02, 0.031), plane(0.02, 0.031), 1e-12);
 }
 
+TEST(Interpolation, CentreOfTheLastCell) {
+  // midway in the last slew interval and the last load interval at once
+  auto t = plane_table();
+  EXPECT_NEAR(t.interpolate(0.3, 0.03), plane(0.3, 0.03), 1e-12);
+  double corners = 0.25 * (t.at(1, 1) + t.at(1, 2) + t.at(2, 1) + t.at(2, 2));
+  EXPECT_NEAR(t.interpolate(0.3, 0.03), corners, 1e-12);
+}
+
 TEST(Interpolation, OnGridAndAtTheLastPoint) {
   auto t = plane_table();
   EXPECT_DOUBLE_EQ(t.interpolate(0.1, 0.01), plane(0.1, 0.01));
@@ -577,4 +585,152 @@ TEST(Measure, EcsmOutOfOrderFails) {
   EXPECT_NO_THROW(characterise::measure(0.9e-9, fractions, falling, arcs::Edge::fall, header));
   std::swap(falling[11], falling[12]);
   EXPECT_THROW(characterise::measure(0.9e-9, fractions, falling, arcs::Edge::fall, header), std::runtime_error);
+}
+
+// UNSEEN POINTS OF EVERY TABLE KIND
+namespace {
+
+// a quantity on plane_table's grid whose simulated values are the plane, so every unseen point
+// agrees exactly until a test moves one; values in ns
+characterise::Quantity plane_quantity(const std::string& kind, const std::string& table, double fraction = 0) {
+  characterise::Quantity q;
+  q.kind = kind;
+  q.table = table;
+  q.fraction = fraction;
+  q.written = plane_table();
+  for (const auto& [slew, load] : characterise::round_points(q.written.index_1, q.written.index_2)) q.simulated[{slew, load}] = plane(slew, load);
+  return q;
+}
+
+// moves the simulated value at a point by the given share of the bound, below the table
+void miss(characterise::Quantity& q, double slew, double load, double of_bound) {
+  table::Bound bound;
+  double truth = plane(slew, load) * 1e-9;
+  // value = truth + ratio * limit(truth') with truth' the moved value: solve for the moved value
+  double moved = truth;
+  for (int k = 0; k < 50; ++k) moved = truth + of_bound * bound.limit(moved);
+  q.simulated[{slew, load}] = moved / 1e-9;
+}
+
+// midpoints of plane_table's intervals as the check computes them
+const double s1 = 0.5 * (0.01 + 0.1), s2 = 0.5 * (0.1 + 0.5), l1 = 0.5 * (0.001 + 0.01), l2 = 0.5 * (0.01 + 0.05);
+
+characterise::Refinement check(const std::vector<characterise::Quantity>& quantities) {
+  auto t = plane_table();
+  return characterise::check_unseen(t.index_1, t.index_2, quantities, table::Bound(), 1e-9, 0, "A");
+}
+
+}  // namespace
+
+TEST(UnseenPoints, RoundRunsGridMidpointsAndCellCentres) {
+  auto points = characterise::round_points({0.01, 0.1, 0.5}, {0.001, 0.01});
+  ASSERT_EQ(points.size(), 15u);  // 5 slews by 3 loads
+  EXPECT_TRUE(std::is_sorted(points.begin(), points.end()));
+  EXPECT_NE(std::find(points.begin(), points.end(), std::make_pair(s2, l1)), points.end());  // a cell centre
+  EXPECT_THROW(characterise::round_points({0.01}, {0.001, 0.01}), std::invalid_argument);
+}
+
+TEST(UnseenPoints, EcsmFractionJustPastHalfTheBoundAtACellCentreJoinsTheIndex) {
+  auto q = plane_quantity("ecsm", "fall_transition", 0.98);
+  miss(q, s2, l2, 0.4999);
+  auto below = check({q});
+  EXPECT_TRUE(below.slews.empty());
+  EXPECT_TRUE(below.loads.empty());
+  EXPECT_NEAR(below.ecsm.ratio, 0.4999, 1e-6);
+  EXPECT_EQ(below.ecsm.kind, "ecsm");
+  EXPECT_DOUBLE_EQ(below.ecsm.fraction, 0.98);
+
+  miss(q, s2, l2, 0.5001);
+  auto past = check({q});
+  // neighbouring midpoints agree exactly on both axes: the slew axis takes it
+  EXPECT_EQ(past.slews, std::set<double>{s2});
+  EXPECT_TRUE(past.loads.empty());
+  EXPECT_NEAR(past.ecsm.ratio, 0.5001, 1e-6);
+  EXPECT_DOUBLE_EQ(past.ecsm.slew, s2);
+  EXPECT_DOUBLE_EQ(past.ecsm.load, l2);
+  EXPECT_NE(past.ecsm.where.find("fall_transition ecsm_waveform at 0.98"), std::string::npos) << past.ecsm.where;
+}
+
+TEST(UnseenPoints, FailingCentreAddsTheAxisWhoseMidpointsMissMoreInBothOrders) {
+  // the centre of the last cell misses; its load-axis neighbours (0.1, l2) and (0.5, l2) and its
+  // slew-axis neighbours (s2, 0.01) and (s2, 0.05) miss by less than half the bound, unequally
+  auto load_more = plane_quantity("delay", "cell_rise");
+  miss(load_more, s2, l2, 0.8);
+  miss(load_more, 0.5, l2, 0.3);
+  miss(load_more, s2, 0.05, 0.2);
+  auto first = check({load_more});
+  EXPECT_TRUE(first.slews.empty());
+  EXPECT_EQ(first.loads, std::set<double>{l2});
+
+  auto slew_more = plane_quantity("delay", "cell_rise");
+  miss(slew_more, s2, l2, 0.8);
+  miss(slew_more, 0.5, l2, 0.2);
+  miss(slew_more, s2, 0.05, 0.3);
+  auto second = check({slew_more});
+  EXPECT_EQ(second.slews, std::set<double>{s2});
+  EXPECT_TRUE(second.loads.empty());
+}
+
+TEST(UnseenPoints, SingleAxisMidpointJustPastHalfTheBoundJoinsItsAxis) {
+  auto q = plane_quantity("transition", "rise_transition");
+  miss(q, s1, 0.01, 0.5001);   // slew midpoint
+  miss(q, 0.1, l1, 0.4999);   // load midpoint, just under
+  auto r = check({q});
+  EXPECT_EQ(r.slews, std::set<double>{s1});
+  EXPECT_TRUE(r.loads.empty());
+}
+
+TEST(UnseenPoints, WorstPickAcrossKindsInBothOrders) {
+  auto delay = plane_quantity("delay", "cell_fall");
+  auto ecsm = plane_quantity("ecsm", "rise_transition", 0.02);
+  miss(delay, s1, 0.01, 0.3);
+  miss(ecsm, s2, l2, 0.7);
+  for (const auto& order : {std::vector<characterise::Quantity>{delay, ecsm}, std::vector<characterise::Quantity>{ecsm, delay}}) {
+    auto r = check(order);
+    EXPECT_NEAR(r.delay.ratio, 0.3, 1e-6);
+    EXPECT_NEAR(r.ecsm.ratio, 0.7, 1e-6);
+    EXPECT_EQ(r.worst().kind, "ecsm");
+    EXPECT_EQ(r.worst().points, r.delay.points + r.ecsm.points);
+  }
+  // the other way round
+  miss(delay, s1, 0.01, 0.9);
+  for (const auto& order : {std::vector<characterise::Quantity>{delay, ecsm}, std::vector<characterise::Quantity>{ecsm, delay}}) {
+    auto r = check(order);
+    EXPECT_EQ(r.worst().kind, "delay");
+    EXPECT_EQ(r.worst().table, "cell_fall");
+    EXPECT_DOUBLE_EQ(r.worst().slew, s1);
+  }
+}
+
+TEST(UnseenPoints, MissingValueUnknownKindOrOffGridTableFails) {
+  auto q = plane_quantity("ecsm", "rise_transition", 0.5);
+  q.simulated.erase({s2, l2});
+  EXPECT_THROW(check({q}), std::runtime_error);
+  auto r = plane_quantity("slope", "rise_transition");
+  EXPECT_THROW(check({r}), std::invalid_argument);
+  auto s = plane_quantity("delay", "cell_rise");
+  s.written.index_2.back() = 0.06;
+  EXPECT_THROW(check({s}), std::invalid_argument);
+  auto t = plane_quantity("delay", "cell_rise");
+  t.simulated[{s2, l2}] = std::nan("");
+  EXPECT_THROW(check({t}), std::runtime_error);
+}
+
+TEST(UnseenPoints, GarbledOrMissingEcsmRowFails) {
+  std::vector<double> slews{0.01, 0.1}, loads{0.001, 0.01};
+  std::vector<std::vector<double>> times{{0.1, 0.2, 0.3}, {0.2, 0.3, 0.4}, {0.3, 0.4, 0.5}, {0.4, 0.5, 0.6}};
+  auto good = characterise::fraction_table(slews, loads, times, 2, 3);
+  EXPECT_EQ(good.values, (std::vector<double>{0.3, 0.4, 0.5, 0.6}));
+  EXPECT_NEAR(good.interpolate(0.055, 0.0055), 0.45, 1e-12);
+
+  auto missing = times;
+  missing.pop_back();
+  EXPECT_THROW(characterise::fraction_table(slews, loads, missing, 2, 3), std::runtime_error);
+  auto short_row = times;
+  short_row[1].pop_back();
+  EXPECT_THROW(characterise::fraction_table(slews, loads, short_row, 0, 3), std::runtime_error);
+  auto not_finite = times;
+  not_finite[3][1] = std::nan("");
+  EXPECT_THROW(characterise::fraction_table(slews, loads, not_finite, 1, 3), std::runtime_error);
+  EXPECT_THROW(characterise::fraction_table(slews, loads, times, 3, 3), std::invalid_argument);
 }

@@ -144,7 +144,7 @@ TEST(Compare, TimingGroupInOneFileFails) {
       << result.unmatched[0];
 }
 
-// a missing file, garbled Liberty, a short table and an unknown time unit are errors
+// a missing file, garbled Liberty, a short table, an empty index and an unknown time unit are errors
 TEST(Compare, UnreadableFilesAreErrors) {
   EXPECT_THROW(compare("base.lib", "none.lib"), std::exception);
   EXPECT_NE(error_of("garbled.lib", "base.lib").find("garbled.lib:"), std::string::npos);
@@ -152,6 +152,9 @@ TEST(Compare, UnreadableFilesAreErrors) {
             std::string::npos)
       << error_of("base.lib", "short_values.lib");
   EXPECT_NE(error_of("base.lib", "bad_unit.lib").find("time_unit '1fortnight'"), std::string::npos);
+  EXPECT_NE(error_of("base.lib", "empty_index.lib").find("empty_index.lib:51: cell_fall has an empty index_1 or index_2"), std::string::npos)
+      << error_of("base.lib", "empty_index.lib");
+  EXPECT_EQ(error_of("base.lib", "empty_index.lib").find("18446744073709551615"), std::string::npos);
 }
 
 // a missing time unit and a grid with no common point are errors

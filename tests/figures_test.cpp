@@ -1,10 +1,13 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+
+#include <unistd.h>
 
 #include <nlohmann/json.hpp>
 
@@ -51,7 +54,7 @@ double crossing(const std::vector<double>& time, const std::vector<double>& valu
 // a second simulation: fixed 0.05 ps step, crossings found here from the written waveform
 Waveform simulate(const std::string& input, bool input_rising, const std::string& side, bool side_high, double slew_ns,
                   double load_pf, double derate) {
-  fs::path folder = fs::temp_directory_path() / "fawave_figures";
+  fs::path folder = fs::temp_directory_path() / ("fawave_figures_" + std::to_string(getpid()));
   fs::create_directories(folder);
   spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
   double ramp = slew_ns * 1e-9 * derate / 0.6, start = 50e-12;
@@ -166,22 +169,47 @@ TEST(Figures, UnseenFigureAgainstSecondSimulation) {
   auto report = nlohmann::json::parse(spice::read_file("build/char/report." + corner + ".json"));
   const nlohmann::json* entry = nullptr;
   for (const auto& item : report)
-    if (item["cell"] == cell && item["library"] == "hdll") entry = &item;
+    if (item.at("cell") == cell && item.at("library") == "hdll") entry = &item;
   ASSERT_NE(entry, nullptr) << "no report entry for " << cell;
+  ASSERT_TRUE(entry->contains("unseen_kind") && entry->at("unseen_kind").is_string()) << "report entry has no unseen_kind";
+  std::string kind = entry->at("unseen_kind");
+  ASSERT_TRUE(kind == "delay" || kind == "transition" || kind == "ecsm") << "unknown unseen_kind '" << kind << "'";
 
   auto library = liberty::parse_file(per_cell_file());
   double derate = library.number("slew_derate_from_library");
   auto groups = timing_groups(library);
-  size_t group = (*entry)["unseen_group"];
+  size_t group = entry->at("unseen_group");
   ASSERT_LT(group, groups.size());
   const auto& timing = *groups[group];
-  std::string table_name = (*entry)["unseen_table"];
-  double slew = (*entry)["unseen_slew"], load = (*entry)["unseen_load"];
+  std::string table_name = entry->at("unseen_table");
+  double slew = entry->at("unseen_slew"), load = entry->at("unseen_load");
+  ASSERT_EQ(table_name.rfind("cell_", 0) == 0, kind == "delay") << kind << " figure in " << table_name;
+  auto tables = timing.children(table_name);
+  ASSERT_EQ(tables.size(), 1u) << table_name;
 
   // table value, read back from the written Liberty
-  auto written = read_table(*timing.children(table_name).front());
+  double fraction = 0;
+  table::Table written;
+  if (kind == "ecsm") {
+    ASSERT_TRUE(entry->contains("unseen_fraction") && entry->at("unseen_fraction").is_number())
+        << "ecsm figure without a fraction";
+    fraction = entry->at("unseen_fraction");
+    written = liberty::read_ecsm(*tables.front()).crossing(fraction);
+  } else {
+    written = read_table(*tables.front());
+  }
   double interpolated = written.interpolate(slew, load);
-  EXPECT_NEAR(interpolated, (*entry)["unseen_interpolated"].get<double>(), 1e-6);
+  EXPECT_NEAR(interpolated, entry->at("unseen_interpolated").get<double>(), 1e-6);
+
+  // the group's own grid in the report is the one its tables carry
+  const auto& grid = entry->at("groups").at(group);
+  EXPECT_EQ(grid.at("related_pin").get<std::string>(), timing.value("related_pin"));
+  EXPECT_EQ(grid.at("when").get<std::string>(), timing.value_or("when", ""));
+  std::vector<double> slews = grid.at("slews"), loads = grid.at("loads");
+  ASSERT_EQ(slews.size(), written.index_1.size());
+  ASSERT_EQ(loads.size(), written.index_2.size());
+  for (size_t i = 0; i < slews.size(); ++i) EXPECT_NEAR(written.index_1[i], slews[i], 1e-9) << "slew " << i;
+  for (size_t j = 0; j < loads.size(); ++j) EXPECT_NEAR(written.index_2[j], loads[j], 1e-9) << "load " << j;
 
   // ngspice value, from the second simulation
   bool output_rising = table_name == "cell_rise" || table_name == "rise_transition";
@@ -189,21 +217,73 @@ TEST(Figures, UnseenFigureAgainstSecondSimulation) {
   bool input_rising = positive ? output_rising : !output_rising;
   auto [side, side_high] = side_of(timing);
   auto wave = simulate(timing.value("related_pin"), input_rising, side, side_high, slew, load, derate);
+  double input_crossing = crossing(wave.time, wave.input, 0.5 * vdd, input_rising);
   double simulated;
-  if (table_name.rfind("cell_", 0) == 0) {
-    simulated = (crossing(wave.time, wave.output, 0.5 * vdd, output_rising) -
-                 crossing(wave.time, wave.input, 0.5 * vdd, input_rising)) * 1e9;
-  } else {
+  if (kind == "delay") {
+    simulated = (crossing(wave.time, wave.output, 0.5 * vdd, output_rising) - input_crossing) * 1e9;
+  } else if (kind == "transition") {
     double t20 = crossing(wave.time, wave.output, 0.2 * vdd, output_rising);
     double t80 = crossing(wave.time, wave.output, 0.8 * vdd, output_rising);
     simulated = std::fabs(t80 - t20) / derate * 1e9;
+  } else {
+    simulated = (crossing(wave.time, wave.output, fraction * vdd, output_rising) - input_crossing) * 1e9;
   }
 
   double error_ps = std::fabs(interpolated - simulated) * 1e3;
-  double reported_ps = (*entry)["unseen_ps"];
+  double reported_ps = entry->at("unseen_ps");
   EXPECT_NEAR(error_ps, reported_ps, 0.25 + 0.25 * reported_ps)
-      << table_name << " at " << slew << " ns, " << load << " pF: table " << interpolated << ", second simulation "
-      << simulated;
+      << kind << " " << table_name << (kind == "ecsm" ? " fraction " + number(fraction) : "") << " at " << slew
+      << " ns, " << load << " pF: table " << interpolated << ", second simulation " << simulated;
+}
+
+// ECSM AT THE LAST CELL CENTRE
+// The centre of the last slew and load interval has the longest crossing times of any unseen point, and
+// the fraction is taken late in each edge, so a wrong scale or a swapped edge shows most there.
+TEST(Figures, EcsmAtLastCellCentreAgainstSecondSimulation) {
+  auto library = liberty::parse_file(per_cell_file());
+  double derate = library.number("slew_derate_from_library");
+  const auto& timing = *timing_groups(library).front();
+  auto [side, side_high] = side_of(timing);
+  bool positive = timing.value("timing_sense") == "positive_unate";
+
+  // The characterisation writes a table only when every cell centre is within the bound of its own
+  // simulation, and the written waveforms match this fixed-step run within 1 % (EcsmAgainstSecondSimulation).
+  // That 1 % is a fifth of the 5 % share that sets the bound at these times, so the tolerance is 1.2 times the bound.
+  const table::Bound bound;
+  const double margin = 1.2;
+
+  for (bool output_rising : {true, false}) {
+    const std::string name = output_rising ? "rise_transition" : "fall_transition";
+    const std::string other = output_rising ? "fall_transition" : "rise_transition";
+    auto tables = timing.children(name), others = timing.children(other);
+    ASSERT_FALSE(tables.empty() || others.empty()) << "no " << name << " or " << other;
+    auto ecsm = liberty::read_ecsm(*tables.front());
+    size_t rows = ecsm.index_1.size(), columns = ecsm.index_2.size();
+    ASSERT_GE(rows, 2u);
+    ASSERT_GE(columns, 2u);
+    double slew = 0.5 * (ecsm.index_1[rows - 2] + ecsm.index_1[rows - 1]);
+    double load = 0.5 * (ecsm.index_2[columns - 2] + ecsm.index_2[columns - 1]);
+    double fraction = output_rising ? 0.9 : 0.1;
+    double written = ecsm.crossing(fraction).interpolate(slew, load);
+    double swapped = liberty::read_ecsm(*others.front()).crossing(fraction).interpolate(slew, load);
+
+    bool input_rising = positive ? output_rising : !output_rising;
+    auto wave = simulate(timing.value("related_pin"), input_rising, side, side_high, slew, load, derate);
+    double simulated = (crossing(wave.time, wave.output, fraction * vdd, output_rising) -
+                        crossing(wave.time, wave.input, 0.5 * vdd, input_rising)) * 1e9;
+    double tolerance = margin * bound.limit(simulated * 1e-9) * 1e9;
+
+    std::printf("%s fraction %g at slew %.6g ns, load %.6g pF: table %.6g ns, second simulation %.6g ns, "
+                "tolerance %.4g ns; doubled %.6g ns, halved %.6g ns, %s %.6g ns\n",
+                name.c_str(), fraction, slew, load, written, simulated, tolerance, 2 * written, 0.5 * written,
+                other.c_str(), swapped);
+    EXPECT_NEAR(written, simulated, tolerance) << name << " fraction " << fraction;
+
+    // the same check catches times off by a factor of 2 and the other edge's waveform
+    EXPECT_GT(std::fabs(2 * written - simulated), tolerance) << name << " doubled";
+    EXPECT_GT(std::fabs(0.5 * written - simulated), tolerance) << name << " halved";
+    EXPECT_GT(std::fabs(swapped - simulated), tolerance) << name << " read from " << other;
+  }
 }
 
 // PIN CAPACITANCE

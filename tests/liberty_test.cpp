@@ -201,6 +201,80 @@ TEST(LibertyNumbers, GarbageFails) {
     EXPECT_THROW(numbers(garbage), ParseError) << garbage;
 }
 
+// ECSM WAVEFORMS
+const Group& rise_transition(const Group& library) {
+  return *library.child("cell", "ecsm__inv_1")->child("pin", "Y")->children("timing").front()->children("rise_transition").front();
+}
+
+// the ECSM case with one edit, made at the first match of from at or after anchor
+EcsmTable edited_ecsm(const std::string& anchor, const std::string& from, const std::string& to) {
+  std::string text = read_text(case_file("ecsm.lib"));
+  const size_t at = text.find(from, text.find(anchor));
+  EXPECT_NE(at, std::string::npos) << from;
+  if (at != std::string::npos) text.replace(at, from.size(), to);
+  const Group library = parse_text(text, "ecsm.lib");
+  return read_ecsm(rise_transition(library));
+}
+
+TEST(LibertyEcsm, ReadsWaveformOfEveryGridPoint) {
+  const Group library = parse_file(case_file("ecsm.lib"));
+  const EcsmTable ecsm = read_ecsm(rise_transition(library));
+  EXPECT_EQ(ecsm.index_1, (std::vector<double>{0.01, 0.1}));
+  EXPECT_EQ(ecsm.index_2, (std::vector<double>{0.001, 0.01, 0.1}));
+  EXPECT_EQ(ecsm.fractions, (std::vector<double>{0.1, 0.5, 0.9}));
+  ASSERT_EQ(ecsm.times.size(), 6u);
+  EXPECT_EQ(ecsm.times[0], (std::vector<double>{-0.004, 0.008, 0.02}));
+  EXPECT_DOUBLE_EQ(ecsm.times[5][1], 0.13);
+  EXPECT_TRUE(starts_with(ecsm.origin, case_file("ecsm.lib") + ":11: rise_transition (del_1_2_3)")) << ecsm.origin;
+
+  // Slew 0.04 is a third of the way along the slews and load 0.055 halfway between the last two loads,
+  // so the 0.9 crossing is the mean of 0.04 + (0.08 - 0.04) / 3 and 0.2 + (0.24 - 0.2) / 3
+  const table::Table late = ecsm.crossing(0.9);
+  EXPECT_EQ(late.values.size(), 6u);
+  EXPECT_NEAR(late.interpolate(0.04, 0.055), 0.4 / 3, 1e-12);
+}
+
+TEST(LibertyEcsm, BadWaveformsNameTheirLine) {
+  struct Case {
+    std::string anchor, from, to, expected;
+  };
+  const std::string table = "rise_transition (del_1_2_3)";
+  const std::vector<Case> cases = {
+      {"", "ecsm_waveform (\"4\")", "ecsm_note (\"4\")",
+       "ecsm.lib:11: " + table + " has no ecsm_waveform for grid point 4 of its 2 x 3 index"},
+      {"", "ecsm_waveform (\"5\")", "ecsm_waveform (\"4\")",
+       "ecsm.lib:36: ecsm_waveform (4) of " + table + " repeats the one at line 32"},
+      {"", "ecsm_waveform (\"5\")", "ecsm_waveform (\"6\")",
+       "ecsm.lib:36: ecsm_waveform (6) of " + table + " is not a grid point of its 2 x 3 index"},
+      {"", "ecsm_waveform (\"5\")", "ecsm_waveform (\"-1\")",
+       "ecsm.lib:36: ecsm_waveform (-1) of " + table + " is not a grid point of its 2 x 3 index"},
+      {"", "ecsm_waveform (\"5\")", "ecsm_waveform (\"five\")",
+       "ecsm.lib:36: ecsm_waveform (five) of " + table + " is not a grid point of its 2 x 3 index"},
+      {"ecsm_waveform (\"3\")", "0.9000000000\")", "0.8000000000\")",
+       "ecsm.lib:28: ecsm_waveform (3) of " + table +
+           " has index_1 0.1, 0.5, 0.8, which differs from that of ecsm_waveform (0) at line 16"},
+      {"ecsm_waveform (\"4\")", ", 0.0800000000\")", "\")",
+       "ecsm.lib:32: ecsm_waveform (4) of " + table + " has 2 values for 3 fractions"},
+      {"ecsm_waveform (\"5\")", "0.0450000000", "0.045o",
+       "ecsm.lib:38: attribute 'values' of ecsm_waveform (5): not a number: '0.045o'"},
+      {"ecsm_waveform (\"0\")", "0.5000000000", "0.9000000000",
+       "ecsm.lib:16: ecsm_waveform (0) of " + table + " has fractions not strictly increasing: 0.1, 0.9, 0.9"},
+  };
+  for (const Case& bad : cases) {
+    const std::string message = parse_error([&] { edited_ecsm(bad.anchor, bad.from, bad.to); });
+    EXPECT_TRUE(starts_with(message, bad.expected)) << "edit: " << bad.from << " -> " << bad.to << "\n" << message;
+  }
+}
+
+TEST(LibertyEcsm, FractionNotHeldFails) {
+  const Group library = parse_file(case_file("ecsm.lib"));
+  const EcsmTable ecsm = read_ecsm(rise_transition(library));
+  const std::string message = parse_error([&] { ecsm.crossing(0.3); });
+  EXPECT_TRUE(starts_with(message, case_file("ecsm.lib") + ":11: rise_transition (del_1_2_3) has no ecsm_waveform "
+                                                            "fraction 0.3 (its fractions are 0.1, 0.5, 0.9)"))
+      << message;
+}
+
 }  // namespace
 }  // namespace fawave::liberty
 

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <map>
 
 #include "kit/kit.h"
 #include "liberty/liberty.h"
@@ -147,4 +148,79 @@ TEST(Writer, TemplateIsAddedOnce) {
   std::string once = liberty::with_template(header, 9, 7);
   EXPECT_EQ(liberty::with_template(once, 9, 7), once);
   EXPECT_NE(once.find("lu_table_template (\"del_1_9_7\")"), std::string::npos);
+}
+
+namespace {
+
+liberty::TimingTables grid_tables(const std::vector<double>& slews, const std::vector<double>& loads, double base) {
+  liberty::TimingTables tables;
+  for (auto* t : {&tables.cell_rise, &tables.cell_fall, &tables.rise_transition, &tables.fall_transition}) {
+    t->index_1 = slews;
+    t->index_2 = loads;
+    for (size_t k = 0; k < slews.size() * loads.size(); ++k) t->values.push_back(base + 0.001 * k);
+  }
+  tables.rise.fractions = tables.fall.fractions = {0.1, 0.5, 0.9};
+  for (size_t k = 0; k < slews.size() * loads.size(); ++k) {
+    tables.rise.times.push_back({base, base + 0.01, base + 0.02 + 0.001 * k});
+    tables.fall.times.push_back({base, base + 0.02, base + 0.03 + 0.001 * k});
+  }
+  return tables;
+}
+
+}  // namespace
+
+TEST(Merge, TwoGroupsOnTheirOwnGridsReadBack) {
+  fs::path folder = fs::temp_directory_path() / "fawave_merge_group_grids";
+  fs::create_directories(folder);
+  std::string shipped = liberty::header_text(header_sample, "sample") +
+                        "    cell (\"c\") { area : 1; pin (\"A\") { direction : \"input\"; }\n"
+                        "        pin (\"B\") { direction : \"input\"; }\n"
+                        "        pin (\"Y\") { direction : \"output\"; function : \"!(A&B)\";\n"
+                        "            timing () { related_pin : \"A\"; timing_sense : \"negative_unate\"; }\n"
+                        "            timing () { related_pin : \"B\"; timing_sense : \"negative_unate\"; } } }\n}\n";
+  auto library = liberty::parse_text(shipped, "sample");
+  liberty::CellData data;
+  data.kit_cell = library.child("cell", "c");
+  data.capacitance["A"] = {0.002, 0.0021};
+  data.capacitance["B"] = {0.0022, 0.0023};
+  const std::vector<double> slews_a{0.01, 0.05, 0.1, 0.5}, loads_a{0.001, 0.01};
+  const std::vector<double> slews_b{0.01, 0.5}, loads_b{0.001, 0.004, 0.01};
+  data.timing = {grid_tables(slews_a, loads_a, 0.1), grid_tables(slews_b, loads_b, 0.2)};
+
+  std::string header = liberty::header_text(header_sample, "sample");
+  header = liberty::with_template(header, slews_a.size(), loads_a.size());
+  header = liberty::with_template(header, slews_b.size(), loads_b.size());
+  spice::write_file((folder / "c.lib").string(), liberty::library_text(header, {liberty::cell_text(data)}));
+  std::string other = liberty::with_template(liberty::header_text(header_sample, "sample"), 2, 3);
+  spice::write_file((folder / "d.lib").string(),
+                    liberty::library_text(other, {"    cell (\"d\") {\n        area : 2;\n    }\n"}));
+
+  auto merged = liberty::parse_text(
+      liberty::merge_files({(folder / "c.lib").string(), (folder / "d.lib").string()}), "merged");
+  std::map<std::string, const liberty::Group*> templates;
+  for (const auto* t : merged.children("lu_table_template")) templates[t->name()] = t;
+  EXPECT_EQ(templates.size(), 2u);
+  const auto* y = merged.child("cell", "c")->child("pin", "Y");
+  ASSERT_NE(y, nullptr);
+  auto timing = y->children("timing");
+  ASSERT_EQ(timing.size(), 2u);
+  for (size_t g = 0; g < 2; ++g) {
+    const auto& slews = g ? slews_b : slews_a;
+    const auto& loads = g ? loads_b : loads_a;
+    for (const char* kind : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+      const auto* table = timing[g]->children(kind).front();
+      EXPECT_EQ(liberty::numbers(table->value("index_1")), slews) << kind << " of group " << g;
+      EXPECT_EQ(liberty::numbers(table->value("index_2")), loads) << kind << " of group " << g;
+      ASSERT_EQ(table->find("values")->values.size(), slews.size()) << kind;
+      // the template it names has its sizes
+      ASSERT_EQ(templates.count(table->name()), 1u) << table->name();
+      EXPECT_EQ(liberty::numbers(templates[table->name()]->value("index_1")).size(), slews.size());
+      EXPECT_EQ(liberty::numbers(templates[table->name()]->value("index_2")).size(), loads.size());
+    }
+    auto waveforms = timing[g]->children("fall_transition").front()->children("ecsm_waveform");
+    ASSERT_EQ(waveforms.size(), slews.size() * loads.size());
+    double base = g ? 0.2 : 0.1;
+    EXPECT_NEAR(liberty::numbers(waveforms.back()->value("values"))[2],
+                base + 0.03 + 0.001 * (waveforms.size() - 1), 1e-9);
+  }
 }

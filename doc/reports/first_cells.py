@@ -50,22 +50,31 @@ def main():
         "",
         "## Cells",
         "",
-        "The grid is slews by loads after refinement, from the kit's 7 by 7. The unseen-point figure is the worst "
-        "error of the written tables at the midpoints that stayed out of them, against the specification's 5 % or 2 ps. "
-        "The kit median is signoff's median error of delays and slews against the kit's tables at that corner.",
+        "Each timing group has its own index, slews by loads after refinement from the kit's 7 by 7; the grids and "
+        "the points that each edge arc ran are listed in the timing groups' shipped order. The unseen points are the "
+        "midpoints of every interval along each axis and the centre of every grid cell that stayed out of a group's "
+        "index; each kind's figure is its worst error there against the specification's 5 % or 2 ps, as a share of "
+        "that bound: delay (cell_rise, cell_fall), transition, and ECSM (the crossing time of every supply fraction of "
+        "every waveform). The kit median is signoff's median error of delays and slews against the kit's tables at "
+        "that corner.",
         "",
-        "| library | corner | cell | edge arcs | grid | rounds | points | unseen worst | of bound | kit median | seconds |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| library | corner | cell | edge arcs | grids | points per edge arc | rounds | delay | transition | ECSM | "
+        "worst at | kit median | seconds |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     cpu = 0.0
     for entry in sorted(cells, key=lambda e: (e["library"], e["corner"], e["cell"])):
         median = medians[(entry["library"], entry["corner"])]
         median_text = f"{median:.2f} %" if median is not None else "no kit table"
+        grids = ", ".join(f"{len(g['slews'])} x {len(g['loads'])}" for g in entry["groups"])
+        points = ", ".join(str(g["points"]) for g in entry["groups"])
+        kinds = entry["unseen_by_kind"]
+        worst = (f"{entry['unseen_where']}: {entry['unseen_pct']:.2f} % / {entry['unseen_ps']:.2f} ps"
+                 if entry["written"] else f"LEFT OUT: {entry['reason']}")
         lines.append(
-            f"| {entry['library']} | {entry['corner']} | {entry['cell']} | {entry['edge_arcs']} | "
-            f"{len(entry['slews'])} x {len(entry['loads'])} | {entry['rounds']} | {entry['points']} | "
-            f"{entry['unseen_pct']:.2f} % / {entry['unseen_ps']:.2f} ps | {entry['unseen_ratio']:.2f} | {median_text} | "
-            f"{entry['seconds']:.0f} |")
+            f"| {entry['library']} | {entry['corner']} | {entry['cell']} | {entry['edge_arcs']} | {grids} | {points} | "
+            f"{entry['rounds']} | {kinds['delay']['ratio']:.2f} | {kinds['transition']['ratio']:.2f} | "
+            f"{kinds['ecsm']['ratio']:.2f} | {worst} | {median_text} | {entry['seconds']:.0f} |")
         cpu += entry["seconds"]
 
     transients = sum(e["transients"] for e in cells)

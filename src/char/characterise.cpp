@@ -29,6 +29,12 @@ const std::vector<double>& ecsm_fractions() {
 }
 
 namespace {
+std::string si(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
+}
+
 // the first point of a sweep, at its smallest slew and load, takes its step from this edge
 const double first_edge = 4e-12;
 // a timing run ends where its output has passed this fraction of the swing
@@ -48,6 +54,107 @@ void keep_worst(Unseen& worst, const Unseen& candidate) {
   size_t points = worst.points;
   if (candidate.ratio > worst.ratio) worst = candidate;
   worst.points = points;
+}
+
+std::vector<std::pair<double, double>> round_points(const std::vector<double>& slews, const std::vector<double>& loads) {
+  if (slews.size() < 2 || loads.size() < 2) throw std::invalid_argument("round_points: a grid needs two slews and two loads");
+  std::vector<double> all_slews = table::merge_index(slews, table::midpoints(slews));
+  std::vector<double> all_loads = table::merge_index(loads, table::midpoints(loads));
+  std::vector<std::pair<double, double>> out;
+  for (double slew : all_slews)
+    for (double load : all_loads) out.emplace_back(slew, load);
+  return out;
+}
+
+Unseen Refinement::worst() const {
+  Unseen out;
+  size_t points = delay.points + transition.points + ecsm.points;
+  for (const auto* kind : {&delay, &transition, &ecsm}) keep_worst(out, *kind);
+  out.points = points;
+  return out;
+}
+
+Refinement check_unseen(const std::vector<double>& slews, const std::vector<double>& loads,
+                        const std::vector<Quantity>& quantities, const table::Bound& bound, double time_scale,
+                        size_t group, const std::string& label) {
+  if (!(time_scale > 0)) throw std::invalid_argument("check_unseen: the time scale must be positive");
+  auto slew_mids = table::midpoints(slews), load_mids = table::midpoints(loads);
+  Refinement out;
+  for (const auto& quantity : quantities) {
+    Unseen* worst = quantity.kind == "delay" ? &out.delay
+                    : quantity.kind == "transition" ? &out.transition
+                    : quantity.kind == "ecsm" ? &out.ecsm
+                                              : nullptr;
+    if (!worst) throw std::invalid_argument("check_unseen: unknown kind '" + quantity.kind + "'");
+    if (quantity.written.index_1 != slews || quantity.written.index_2 != loads)
+      throw std::invalid_argument("check_unseen: " + quantity.table + " is not on the group's grid");
+    std::string name = quantity.kind == "ecsm"
+                           ? quantity.table + " ecsm_waveform at " + si(quantity.fraction) + " of the supply"
+                           : quantity.table;
+    auto ratio_at = [&](double slew, double load) {
+      auto found = quantity.simulated.find({slew, load});
+      if (found == quantity.simulated.end())
+        throw std::runtime_error("check_unseen: no simulated " + name + " at slew " + si(slew) + ", load " +
+                                 si(load));
+      double value = quantity.written.interpolate(slew, load) * time_scale, truth = found->second * time_scale;
+      if (!std::isfinite(value) || !std::isfinite(truth))
+        throw std::runtime_error("check_unseen: " + name + " is not finite at slew " + si(slew));
+      Unseen candidate;
+      candidate.ratio = bound.ratio(value, truth);
+      candidate.error_ps = std::fabs(value - truth) * 1e12;
+      candidate.error_pct = truth == 0 ? 0 : std::fabs(value - truth) / std::fabs(truth) * 100;
+      candidate.where = name + " of " + label + " at slew " + si(slew) + ", load " + si(load);
+      candidate.group = group;
+      candidate.kind = quantity.kind;
+      candidate.table = quantity.table;
+      candidate.fraction = quantity.fraction;
+      candidate.slew = slew;
+      candidate.load = load;
+      candidate.interpolated = value / time_scale;
+      candidate.simulated = truth / time_scale;
+      ++worst->points;
+      keep_worst(*worst, candidate);
+      return candidate.ratio;
+    };
+    // single-axis midpoints, kept for the cell centres beside them
+    std::vector<std::vector<double>> along_slew(slew_mids.size(), std::vector<double>(loads.size()));
+    std::vector<std::vector<double>> along_load(slews.size(), std::vector<double>(load_mids.size()));
+    for (size_t i = 0; i < slew_mids.size(); ++i)
+      for (size_t j = 0; j < loads.size(); ++j)
+        if (table::joins_index(along_slew[i][j] = ratio_at(slew_mids[i], loads[j]))) out.slews.insert(slew_mids[i]);
+    for (size_t i = 0; i < slews.size(); ++i)
+      for (size_t j = 0; j < load_mids.size(); ++j)
+        if (table::joins_index(along_load[i][j] = ratio_at(slews[i], load_mids[j]))) out.loads.insert(load_mids[j]);
+    for (size_t i = 0; i < slew_mids.size(); ++i)
+      for (size_t j = 0; j < load_mids.size(); ++j) {
+        if (!table::joins_index(ratio_at(slew_mids[i], load_mids[j]))) continue;
+        double slew_side = std::max(along_slew[i][j], along_slew[i][j + 1]);
+        double load_side = std::max(along_load[i][j], along_load[i + 1][j]);
+        if (load_side > slew_side) out.loads.insert(load_mids[j]);
+        else out.slews.insert(slew_mids[i]);
+      }
+  }
+  return out;
+}
+
+table::Table fraction_table(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                            const std::vector<std::vector<double>>& times, size_t fraction, size_t fractions) {
+  if (fraction >= fractions) throw std::invalid_argument("fraction_table: fraction " + std::to_string(fraction) + " of " + std::to_string(fractions));
+  if (times.size() != index_1.size() * index_2.size())
+    throw std::runtime_error("ECSM: " + std::to_string(times.size()) + " waveforms for " +
+                             std::to_string(index_1.size() * index_2.size()) + " grid points");
+  table::Table out;
+  out.index_1 = index_1;
+  out.index_2 = index_2;
+  for (size_t point = 0; point < times.size(); ++point) {
+    if (times[point].size() != fractions)
+      throw std::runtime_error("ECSM: waveform " + std::to_string(point) + " has " + std::to_string(times[point].size()) +
+                               " values for " + std::to_string(fractions) + " fractions");
+    double value = times[point][fraction];
+    if (!std::isfinite(value)) throw std::runtime_error("ECSM: waveform " + std::to_string(point) + " holds a value that is not finite");
+    out.values.push_back(value);
+  }
+  return out;
 }
 
 StepPlan plan_steps(const std::vector<std::pair<double, double>>& points,
@@ -169,12 +276,6 @@ struct PointKey {
   }
 };
 
-std::string si(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
 std::string lower(std::string text) {
   for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
@@ -232,10 +333,14 @@ class CellRun {
   };
   std::string output() const;
   std::string deck(int round, const std::string& sweeps) const;
-  std::vector<Unit> units(int round, const std::vector<std::pair<double, double>>& points, bool capacitance) const;
-  void read(const spice::SessionResult& result, const std::vector<std::pair<double, double>>& points, const Unit& unit);
-  void run_round(const std::string& name, int round, const std::vector<std::pair<double, double>>& points,
-                 bool capacitance, const std::vector<size_t>& workers);
+  using Points = std::vector<std::pair<double, double>>;
+  // points[a] are edge arc a's points; an arc with none has no sweep
+  std::vector<Unit> units(int round, const std::vector<Points>& points, bool capacitance) const;
+  void read(const spice::SessionResult& result, const std::vector<Points>& points, const Unit& unit);
+  void run_round(const std::string& name, int round, const std::vector<Points>& points, bool capacitance,
+                 const std::vector<size_t>& workers);
+  std::vector<Quantity> quantities(size_t group, const std::vector<double>& slews, const std::vector<double>& loads) const;
+  std::string group_label(size_t group) const;
   std::map<std::pair<double, double>, double> known_edges(size_t arc) const;
   liberty::TimingTables tables(size_t group, const std::vector<double>& slews, const std::vector<double>& loads) const;
   const Measured& slowest_at(size_t group, Edge edge, double slew, double load) const;
@@ -348,8 +453,8 @@ std::string CellRun::deck(int round, const std::string& sweeps) const {
                        options_.deck_dir + "/char.sp");
 }
 
-std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<std::pair<double, double>>& points,
-                                          bool capacitance) const {
+std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& points, bool capacitance) const {
+  if (points.size() != arcs_.size()) throw std::logic_error("units: points for " + std::to_string(points.size()) + " of " + std::to_string(arcs_.size()) + " arcs");
   double vdd = job_.setting.corner.voltage;
   double per_slew = ramp_per_slew(header_);
   auto fractions = measured_fractions(header_);
@@ -429,11 +534,12 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<std::pair
   };
 
   // TIMING ARCS
-  for (size_t a = 0; a < arcs_.size() && !points.empty(); ++a) {
+  for (size_t a = 0; a < arcs_.size(); ++a) {
+    if (points[a].empty()) continue;
     const auto& arc = arcs_[a];
     sweeps.clear();
     expected.clear();
-    StepPlan plan = plan_steps(points, known_edges(a), first_edge);
+    StepPlan plan = plan_steps(points[a], known_edges(a), first_edge);
     std::string prefix = "a" + std::to_string(a);
     bool in_rise = arc.input_edge == Edge::rise, out_rise = arc.output_edge == Edge::rise;
     double in_threshold = (in_rise ? header_.input_threshold_rise : header_.input_threshold_fall) / 100.0;
@@ -447,7 +553,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<std::pair
                   si(fractions[k] * vdd) + (out_rise ? " rise=last\n" : " fall=last\n");
     }
     measures.pop_back();
-    add_sweep(arc.label(), prefix, side_lines(arc.side), arc.input, arc.input_edge, arc.output_edge, points, &plan,
+    add_sweep(arc.label(), prefix, side_lines(arc.side), arc.input, arc.input_edge, arc.output_edge, points[a], &plan,
               quantities, measures);
     out.push_back({sweeps, expected, {a}, false, ""});
   }
@@ -476,8 +582,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<std::pair
   return out;
 }
 
-void CellRun::read(const spice::SessionResult& result, const std::vector<std::pair<double, double>>& points,
-                   const Unit& unit) {
+void CellRun::read(const spice::SessionResult& result, const std::vector<Points>& all_points, const Unit& unit) {
   const auto& part = unit.arcs;
   bool capacitance = unit.capacitance;
   auto fractions = measured_fractions(header_);
@@ -488,6 +593,7 @@ void CellRun::read(const spice::SessionResult& result, const std::vector<std::pa
   };
   for (size_t a : part) {
     std::string prefix = "a" + std::to_string(a);
+    const auto& points = all_points.at(a);
     for (size_t i = 0; i < points.size(); ++i) {
       std::string suffix = "_" + std::to_string(i + 1);
       std::vector<double> crossings;
@@ -563,8 +669,8 @@ std::map<std::pair<double, double>, double> CellRun::known_edges(size_t arc) con
 // One round: the units that the cache does not hold are split over the given workers' folders, a
 // session each, run at once. Which units share a session changes no figure: each arc's sweep plans
 // its steps from its own points. Each unit's entry is the log of the session that ran it.
-void CellRun::run_round(const std::string& name, int round, const std::vector<std::pair<double, double>>& points,
-                        bool capacitance, const std::vector<size_t>& workers) {
+void CellRun::run_round(const std::string& name, int round, const std::vector<Points>& points, bool capacitance,
+                        const std::vector<size_t>& workers) {
   spice::Cache cache{options_.cache_dir, !options_.fresh};
   auto all = units(round, points, capacitance);
   std::vector<const Unit*> to_run;
@@ -614,7 +720,8 @@ std::vector<std::vector<Measured>> CellRun::simulate(const std::vector<std::pair
   if (sessions == 0) throw std::invalid_argument("simulate: no sessions");
   std::vector<size_t> workers;
   for (size_t w = 0; w < sessions; ++w) workers.push_back(w);
-  run_round(job_.cell + "." + job_.setting.corner.name + ".points", 0, points, false, workers);
+  run_round(job_.cell + "." + job_.setting.corner.name + ".points", 0, std::vector<Points>(arcs_.size(), points), false,
+            workers);
   std::vector<std::vector<Measured>> out(arcs_.size());
   for (size_t a = 0; a < arcs_.size(); ++a)
     for (const auto& [slew, load] : points) out[a].push_back(results_.at({a, slew, load}));
@@ -634,46 +741,46 @@ CellReport CellRun::run() {
   report.edge_arcs = arcs_.size();
   report.groups = groups_.size();
 
-  std::vector<double> slews;
+  // every group starts from the shipped grid and grows its own index
+  std::vector<double> shipped_slews, shipped_loads;
   for (const auto& pin : shape_.pins)
     for (const auto& timing : pin.timing)
-      if (slews.empty()) {
-        slews = timing.index_1;
-        report.loads = timing.index_2;
-      } else if (timing.index_1 != slews || timing.index_2 != report.loads) {
+      if (shipped_slews.empty()) {
+        shipped_slews = timing.index_1;
+        shipped_loads = timing.index_2;
+      } else if (timing.index_1 != shipped_slews || timing.index_2 != shipped_loads) {
         throw std::runtime_error(job_.setting.header_file + ": " + job_.cell + " has tables on different grids");
       }
-  std::vector<double> loads = report.loads;
-  if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error(job_.cell + ": shipped grid is too small");
-  capacitance_point_ = {slews[slews.size() / 2], loads.front()};
-
-  const auto& bound = options_.bound;
+  if (shipped_slews.size() < 2 || shipped_loads.size() < 2)
+    throw std::runtime_error(job_.cell + ": shipped grid is too small");
+  capacitance_point_ = {shipped_slews[shipped_slews.size() / 2], shipped_loads.front()};
+  std::vector<GroupGrid> grids(groups_.size());
+  for (size_t g = 0; g < groups_.size(); ++g) {
+    grids[g].related_pin = groups_[g].related_pin;
+    grids[g].when = groups_[g].when;
+    grids[g].slews = shipped_slews;
+    grids[g].loads = shipped_loads;
+  }
 
   for (int round = 1; round <= options_.max_rounds; ++round) {
     report.rounds = round;
-    auto slew_mids = table::midpoints(slews), load_mids = table::midpoints(loads);
 
     // POINTS STILL TO RUN
-    std::vector<std::pair<double, double>> needed;
-    auto want = [&](double slew, double load) {
-      if (!results_.count({0, slew, load}) &&
-          std::find(needed.begin(), needed.end(), std::make_pair(slew, load)) == needed.end())
-        needed.emplace_back(slew, load);
-    };
-    for (double slew : slews)
-      for (double load : loads) want(slew, load);
-    for (double slew : slew_mids)
-      for (double load : loads) want(slew, load);
-    for (double slew : slews)
-      for (double load : load_mids) want(slew, load);
-
-    if (!needed.empty() || round == 1) {
-      // each sweep runs from its smallest slew and load upward, so that a point's neighbour below has run
-      std::sort(needed.begin(), needed.end());
+    // each arc runs its group's grid, single-axis midpoints and cell centres that it has not run yet,
+    // from its smallest slew and load upward, so that a point's neighbour below has run
+    std::vector<Points> needed(arcs_.size());
+    size_t arcs_to_run = 0;
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      const auto& grid = grids.at(arcs_[a].group);
+      for (const auto& point : round_points(grid.slews, grid.loads))
+        if (!results_.count({a, point.first, point.second})) needed[a].push_back(point);
+      arcs_to_run += !needed[a].empty();
+    }
+    if (arcs_to_run > 0 || round == 1) {
       std::string name = job_.cell + "." + job_.setting.corner.name + ".round" + std::to_string(round);
       std::vector<size_t> workers{worker_};
-      if (workers_) {
-        auto extra = workers_->take_free(arcs_.size() - 1);
+      if (workers_ && arcs_to_run > 1) {
+        auto extra = workers_->take_free(arcs_to_run - 1);
         workers.insert(workers.end(), extra.begin(), extra.end());
       }
       try {
@@ -683,55 +790,46 @@ CellReport CellRun::run() {
         throw;
       }
       if (workers_) workers_->give(std::vector<size_t>(workers.begin() + 1, workers.end()));
-      report.points += needed.size();
     }
 
-    // MIDPOINTS AGAINST THE TABLE
-    std::set<double> join_slews, join_loads;
-    Unseen worst;
+    // UNSEEN POINTS AGAINST THE TABLES
+    bool joined = false;
+    std::vector<Refinement> checks;
     for (size_t g = 0; g < groups_.size(); ++g) {
-      auto written = tables(g, slews, loads);
-      auto check = [&](double slew, double load, bool slew_mid) {
-        for (Edge edge : {Edge::rise, Edge::fall}) {
-          const auto& reference = slowest_at(g, edge, slew, load);
-          bool rise = edge == Edge::rise;
-          const auto& delay_table = rise ? written.cell_rise : written.cell_fall;
-          const auto& transition_table = rise ? written.rise_transition : written.fall_transition;
-          for (int kind = 0; kind < 2; ++kind) {
-            double value = (kind ? transition_table : delay_table).interpolate(slew, load) * header_.time_scale;
-            double truth = (kind ? reference.transition : reference.delay) * header_.time_scale;
-            double ratio = bound.ratio(value, truth);
-            ++worst.points;
-            if (table::joins_index(ratio)) (slew_mid ? join_slews : join_loads).insert(slew_mid ? slew : load);
-            Unseen candidate;
-            candidate.ratio = ratio;
-            candidate.error_ps = std::fabs(value - truth) * 1e12;
-            candidate.error_pct = std::fabs(value - truth) / std::fabs(truth) * 100;
-            candidate.table = kind ? (rise ? "rise_transition" : "fall_transition") : (rise ? "cell_rise" : "cell_fall");
-            candidate.where = candidate.table + " of " + groups_[g].related_pin +
-                              (groups_[g].when.empty() ? "" : " when " + groups_[g].when) + " at slew " + si(slew) +
-                              ", load " + si(load);
-            candidate.group = g;
-            candidate.slew = slew;
-            candidate.load = load;
-            candidate.interpolated = value / header_.time_scale;
-            candidate.simulated = truth / header_.time_scale;
-            keep_worst(worst, candidate);
-          }
-        }
-      };
-      for (double slew : slew_mids)
-        for (double load : loads) check(slew, load, true);
-      for (double slew : slews)
-        for (double load : load_mids) check(slew, load, false);
+      checks.push_back(check_unseen(grids[g].slews, grids[g].loads, quantities(g, grids[g].slews, grids[g].loads),
+                                    options_.bound, header_.time_scale, g, group_label(g)));
+      joined = joined || !checks.back().slews.empty() || !checks.back().loads.empty();
     }
-    report.unseen = worst;
-    if ((join_slews.empty() && join_loads.empty()) || round == options_.max_rounds) break;
-    slews = table::merge_index(slews, {join_slews.begin(), join_slews.end()});
-    loads = table::merge_index(loads, {join_loads.begin(), join_loads.end()});
+    report.delay = report.transition = report.ecsm = Unseen();
+    for (const auto& check : checks) {
+      for (auto [total, part] : {std::make_pair(&report.delay, &check.delay),
+                                 std::make_pair(&report.transition, &check.transition),
+                                 std::make_pair(&report.ecsm, &check.ecsm)}) {
+        size_t points = total->points + part->points;
+        keep_worst(*total, *part);
+        total->points = points;
+      }
+    }
+    Refinement all;
+    all.delay = report.delay;
+    all.transition = report.transition;
+    all.ecsm = report.ecsm;
+    report.unseen = all.worst();
+    if (!joined || round == options_.max_rounds) break;
+    for (size_t g = 0; g < groups_.size(); ++g) {
+      grids[g].slews = table::merge_index(grids[g].slews, {checks[g].slews.begin(), checks[g].slews.end()});
+      grids[g].loads = table::merge_index(grids[g].loads, {checks[g].loads.begin(), checks[g].loads.end()});
+    }
   }
-  report.slews = slews;
-  report.loads = loads;
+  for (size_t g = 0; g < groups_.size(); ++g) {
+    for (size_t a = 0; a < arcs_.size(); ++a)
+      if (arcs_[a].group == g) {
+        grids[g].points = known_edges(a).size();
+        break;
+      }
+    report.points += grids[g].points;
+  }
+  report.grids = grids;
   report.cached_units = cached_units_;
   report.sessions = sessions_;
   report.session_seconds = session_seconds_;
@@ -745,24 +843,62 @@ CellReport CellRun::run() {
   fs::path out = fs::path(options_.out_dir) / job_.library_name / job_.setting.corner.name / (job_.cell + ".lib");
   report.file = out.string();
   if (!table::within_bound(report.unseen.ratio)) {
-    report.reason = "unseen midpoints miss the bound: " + si(report.unseen.error_pct) + " % (" + si(report.unseen.error_ps) +
-                    " ps) at " + report.unseen.where;
+    report.reason = "unseen points miss the bound: " + si(report.unseen.error_pct) + " % (" + si(report.unseen.error_ps) +
+                    " ps, " + si(report.unseen.ratio) + " of the bound) at " + report.unseen.where;
     fs::remove(out);
   } else {
     liberty::CellData data;
     data.kit_cell = kit_cell_;
-    for (size_t g = 0; g < groups_.size(); ++g) data.timing.push_back(tables(g, slews, loads));
+    for (size_t g = 0; g < groups_.size(); ++g) data.timing.push_back(tables(g, grids[g].slews, grids[g].loads));
     data.capacitance = capacitance_;
     data.notes.push_back("Generated by fawave char from ngspice runs on " + fs::path(netlist_).filename().string() +
                          "; do not edit.");
     std::string header = liberty::header_text(liberty::read_text(job_.setting.header_file), job_.setting.header_file);
     header = liberty::corner_header(header, job_.setting.corner, lib_name, header_.nom_voltage);
-    header = liberty::with_template(header, slews.size(), loads.size());
+    for (const auto& grid : grids) header = liberty::with_template(header, grid.slews.size(), grid.loads.size());
     spice::write_file(out.string(), liberty::library_text(header, {liberty::cell_text(data)}));
     report.written = true;
   }
   report.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   return report;
+}
+
+std::string CellRun::group_label(size_t group) const {
+  const auto& g = groups_.at(group);
+  return g.related_pin + (g.when.empty() ? "" : " when " + g.when);
+}
+
+// every table the writer writes for one group, with the slowest side state's value at each point
+std::vector<Quantity> CellRun::quantities(size_t group, const std::vector<double>& slews,
+                                          const std::vector<double>& loads) const {
+  auto written = tables(group, slews, loads);
+  std::vector<Quantity> out;
+  std::vector<std::pair<double, double>> unseen;
+  for (const auto& point : round_points(slews, loads))
+    if (!std::binary_search(slews.begin(), slews.end(), point.first) ||
+        !std::binary_search(loads.begin(), loads.end(), point.second))
+      unseen.push_back(point);
+  const auto& fractions = ecsm_fractions();
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    bool rise = edge == Edge::rise;
+    std::string transition = rise ? "rise_transition" : "fall_transition";
+    Quantity delay{"delay", rise ? "cell_rise" : "cell_fall", 0, rise ? written.cell_rise : written.cell_fall, {}};
+    Quantity slew{"transition", transition, 0, rise ? written.rise_transition : written.fall_transition, {}};
+    std::vector<Quantity> ecsm;
+    for (size_t k = 0; k < fractions.size(); ++k)
+      ecsm.push_back({"ecsm", transition, fractions[k],
+                      fraction_table(slews, loads, (rise ? written.rise : written.fall).times, k, fractions.size()), {}});
+    for (const auto& point : unseen) {
+      const auto& measured = slowest_at(group, edge, point.first, point.second);
+      delay.simulated[point] = measured.delay;
+      slew.simulated[point] = measured.transition;
+      for (size_t k = 0; k < fractions.size(); ++k) ecsm[k].simulated[point] = measured.ecsm.at(k);
+    }
+    out.push_back(delay);
+    out.push_back(slew);
+    out.insert(out.end(), ecsm.begin(), ecsm.end());
+  }
+  return out;
 }
 
 }  // namespace
@@ -863,25 +999,43 @@ std::vector<CellReport> run(const Options& options) {
     workers.give(worker);
     std::lock_guard<std::mutex> guard(print);
     const auto& r = reports[index];
-    std::cout << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, " << r.slews.size() << "x"
-              << r.loads.size() << " grid after " << r.rounds << " rounds, " << r.points << " points, "
-              << r.sessions << " sessions, " << r.run_again << " of " << r.transients << " transients run again, unseen worst "
-              << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps) << " ps (" << si(r.unseen.ratio)
-              << " of the bound), " << si(r.seconds) << " s"
+    std::string grids;
+    for (const auto& grid : r.grids)
+      grids += (grids.empty() ? "" : " ") + std::to_string(grid.slews.size()) + "x" + std::to_string(grid.loads.size());
+    std::cout << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, grids " << grids << " after "
+              << r.rounds << " rounds, " << r.points << " points over " << r.groups << " groups, " << r.sessions
+              << " sessions, " << r.run_again << " of " << r.transients << " transients run again, unseen worst "
+              << r.unseen.kind << " " << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps) << " ps ("
+              << si(r.unseen.ratio) << " of the bound), " << si(r.seconds) << " s"
               << (r.cached_units ? ", " + std::to_string(r.cached_units) + " sweeps from the cache" : "")
               << (r.written ? "" : ", LEFT OUT: " + r.reason) << std::endl;
   });
 
   // REPORT
+  auto unseen_json = [](const Unseen& u) {
+    return nlohmann::json{{"ratio", u.ratio}, {"pct", u.error_pct}, {"ps", u.error_ps}, {"where", u.where},
+                          {"group", u.group}, {"table", u.table},
+                          {"fraction", u.kind == "ecsm" ? nlohmann::json(u.fraction) : nlohmann::json()},
+                          {"slew", u.slew}, {"load", u.load}, {"interpolated", u.interpolated},
+                          {"simulated", u.simulated}, {"points", u.points}};
+  };
   nlohmann::json summary = nlohmann::json::array();
   for (const auto& r : reports) {
+    nlohmann::json grids = nlohmann::json::array();
+    for (size_t g = 0; g < r.grids.size(); ++g)
+      grids.push_back({{"group", g}, {"related_pin", r.grids[g].related_pin}, {"when", r.grids[g].when},
+                       {"slews", r.grids[g].slews}, {"loads", r.grids[g].loads}, {"points", r.grids[g].points}});
     summary.push_back({{"library", r.library}, {"corner", r.corner}, {"cell", r.cell}, {"edge_arcs", r.edge_arcs},
-                       {"groups", r.groups}, {"rounds", r.rounds}, {"points", r.points}, {"slews", r.slews},
-                       {"loads", r.loads}, {"unseen_ratio", r.unseen.ratio}, {"unseen_pct", r.unseen.error_pct},
+                       {"groups", grids}, {"rounds", r.rounds}, {"points", r.points},
+                       {"unseen_ratio", r.unseen.ratio}, {"unseen_pct", r.unseen.error_pct},
                        {"unseen_ps", r.unseen.error_ps}, {"unseen_where", r.unseen.where},
                        {"unseen_points", r.unseen.points}, {"unseen_group", r.unseen.group},
-                       {"unseen_table", r.unseen.table}, {"unseen_slew", r.unseen.slew}, {"unseen_load", r.unseen.load},
+                       {"unseen_kind", r.unseen.kind}, {"unseen_table", r.unseen.table},
+                       {"unseen_fraction", r.unseen.kind == "ecsm" ? nlohmann::json(r.unseen.fraction) : nlohmann::json()},
+                       {"unseen_slew", r.unseen.slew}, {"unseen_load", r.unseen.load},
                        {"unseen_interpolated", r.unseen.interpolated}, {"unseen_simulated", r.unseen.simulated},
+                       {"unseen_by_kind", {{"delay", unseen_json(r.delay)}, {"transition", unseen_json(r.transition)},
+                                           {"ecsm", unseen_json(r.ecsm)}}},
                        {"written", r.written}, {"reason", r.reason},
                        {"seconds", r.seconds}, {"file", r.file},
                        {"cached_sweeps", r.cached_units}, {"sessions", r.sessions}, {"session_seconds", r.session_seconds},

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -22,7 +23,7 @@ struct Options {
   std::string out_dir = "lib";
   std::string deck_dir = "decks";
   size_t jobs = 1;
-  int max_rounds = 3;
+  int max_rounds = 4;
   table::Bound bound;                        // the specification's 5 % or 2 ps
   double max_step_scale = 1.0;               // time step study only
   std::string cache_dir = "build/cache";     // empty: no cache
@@ -62,23 +63,65 @@ struct Unseen {
   double error_ps = 0;
   std::string where;                         // arc, table and point
   size_t group = 0;                          // timing group in shipped order
-  std::string table;                         // cell_rise, rise_transition ...
+  std::string kind;                          // delay, transition or ecsm
+  std::string table;                         // cell_rise, rise_transition ...; for ecsm the transition table
+  double fraction = 0;                       // of the supply, ecsm only
   double slew = 0, load = 0;                 // library units
   double interpolated = 0, simulated = 0;    // library time unit
-  size_t points = 0;
+  size_t points = 0;                         // comparisons made
 };
 
 // keeps the candidate where its error over the bound is larger
 void keep_worst(Unseen& worst, const Unseen& candidate);
 
+// One written quantity of a timing group: its table on the group's grid, and the simulated value at
+// each unseen point. ECSM waveforms give one quantity per supply fraction, the crossing time.
+struct Quantity {
+  std::string kind;                          // delay, transition or ecsm
+  std::string table;                         // cell_rise ...; for ecsm the transition table holding the waveforms
+  double fraction = 0;                       // ecsm only
+  table::Table written;
+  std::map<std::pair<double, double>, double> simulated;  // library time unit
+};
+
+// The points a round simulates for one grid: the grid, the midpoint of every interval along each
+// axis at each index value of the other, and the centre of every grid cell (both axes at once);
+// sorted by slew, then load
+std::vector<std::pair<double, double>> round_points(const std::vector<double>& slews, const std::vector<double>& loads);
+
+// The unseen points of one group against its written tables. A single-axis midpoint that misses by
+// more than half the bound joins its axis; a cell centre that does adds only the axis whose two
+// neighbouring single-axis midpoints (of the same quantity) miss more, the slew axis on a tie.
+struct Refinement {
+  std::set<double> slews, loads;             // joining the group's index
+  Unseen delay, transition, ecsm;            // worst of each kind
+  Unseen worst() const;                      // over the kinds
+};
+Refinement check_unseen(const std::vector<double>& slews, const std::vector<double>& loads,
+                        const std::vector<Quantity>& quantities, const table::Bound& bound, double time_scale,
+                        size_t group, const std::string& label);
+
+// the crossing-time table of one ECSM fraction: one waveform per grid point in index order; a
+// missing waveform, one of the wrong length or a value that is not finite fails
+table::Table fraction_table(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                            const std::vector<std::vector<double>>& times, size_t fraction, size_t fractions);
+
+// one timing group's own index after refinement
+struct GroupGrid {
+  std::string related_pin, when;
+  std::vector<double> slews, loads;
+  size_t points = 0;                         // simulated for each edge arc of the group
+};
+
 struct CellReport {
   std::string library, corner, cell;
-  size_t edge_arcs = 0, groups = 0, rounds = 0, points = 0;
+  size_t edge_arcs = 0, groups = 0, rounds = 0, points = 0;  // points: over the groups
   size_t transients = 0, run_again = 0;      // points times edge arcs, and how many ran a second time
   size_t sessions = 0;                       // ngspice sessions, each loading the models once
   double session_seconds = 0;                // their run times added, one thread each
-  std::vector<double> slews, loads;
-  Unseen unseen;
+  std::vector<GroupGrid> grids;              // in shipped order
+  Unseen unseen;                             // worst over the kinds
+  Unseen delay, transition, ecsm;
   bool written = false;
   std::string reason;                        // why a cell was left out
   size_t cached_units = 0;                   // arc sweeps and capacitance sweeps read from the cache

@@ -71,6 +71,7 @@ Table read_table(const Group& group, const Units& units) {
   table.loads = list(group, "index_2", units.capacitance);
   table.values = list(group, "values", units.time);
   const size_t points = table.slews.size() * table.loads.size();
+  if (points == 0) throw CompareError(at(group, group.line) + group.type + " has an empty index_1 or index_2");
   if (table.values.size() != points)
     throw CompareError(at(group, group.line) + group.type + " has " + std::to_string(table.values.size()) +
                        " values for " + std::to_string(table.slews.size()) + " x " +

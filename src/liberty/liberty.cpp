@@ -6,6 +6,7 @@
 #include <cerrno>
 #include <charconv>
 #include <cmath>
+#include <cstdio>
 #include <cstring>
 #include <filesystem>
 #include <fstream>
@@ -471,6 +472,97 @@ std::vector<double> numbers(const std::string& list) {
     if (comma == std::string_view::npos) return result;
     rest.remove_prefix(comma + 1);
   }
+}
+
+// ECSM WAVEFORMS
+namespace {
+
+std::vector<double> number_list(const Group& group, const std::string& name) {
+  const Attribute* attribute = group.find(name);
+  if (!attribute) throw ParseError(where(group, group.line) + label(group) + " has no attribute '" + name + "'");
+  std::vector<double> result;
+  try {
+    for (const std::string& text : attribute->values)
+      for (double value : numbers(text)) result.push_back(value);
+  } catch (const ParseError& error) {
+    throw ParseError(where(group, attribute->line) + "attribute '" + name + "' of " + label(group) + ": " + error.what());
+  }
+  return result;
+}
+
+std::string list_text(const std::vector<double>& values) {
+  std::string text;
+  for (double value : values) {
+    char number[32];
+    std::snprintf(number, sizeof number, "%g", value);
+    text += (text.empty() ? "" : ", ") + std::string(number);
+  }
+  return text;
+}
+
+}  // namespace
+
+EcsmTable read_ecsm(const Group& table) {
+  EcsmTable ecsm;
+  ecsm.origin = where(table, table.line) + label(table);
+  ecsm.index_1 = number_list(table, "index_1");
+  ecsm.index_2 = number_list(table, "index_2");
+  const size_t points = ecsm.index_1.size() * ecsm.index_2.size();
+  const std::string grid = std::to_string(ecsm.index_1.size()) + " x " + std::to_string(ecsm.index_2.size()) + " index";
+  ecsm.times.resize(points);
+
+  std::vector<const Group*> placed(points, nullptr);
+  const Group* first = nullptr;
+  for (const Group* waveform : table.children("ecsm_waveform")) {
+    const std::string name = waveform->name();
+    const std::string at = where(*waveform, waveform->line) + label(*waveform) + " of " + label(table);
+    size_t point = 0;
+    const auto [end, error] = std::from_chars(name.data(), name.data() + name.size(), point);
+    if (name.empty() || error != std::errc() || end != name.data() + name.size() || point >= points)
+      throw ParseError(at + " is not a grid point of its " + grid);
+    if (placed[point]) throw ParseError(at + " repeats the one at line " + std::to_string(placed[point]->line));
+
+    std::vector<double> fractions = number_list(*waveform, "index_1");
+    std::vector<double> times = number_list(*waveform, "values");
+    if (!first) {
+      if (fractions.empty()) throw ParseError(at + " has no fractions in its index_1");
+      for (size_t k = 1; k < fractions.size(); ++k)
+        if (!(fractions[k] > fractions[k - 1]))
+          throw ParseError(at + " has fractions not strictly increasing: " + list_text(fractions));
+      ecsm.fractions = std::move(fractions);
+      first = waveform;
+    } else if (fractions != ecsm.fractions) {
+      throw ParseError(at + " has index_1 " + list_text(fractions) + ", which differs from that of " + label(*first) +
+                       " at line " + std::to_string(first->line));
+    }
+    if (times.size() != ecsm.fractions.size())
+      throw ParseError(at + " has " + std::to_string(times.size()) + " values for " +
+                       std::to_string(ecsm.fractions.size()) + " fractions");
+    ecsm.times[point] = std::move(times);
+    placed[point] = waveform;
+  }
+
+  for (size_t point = 0; point < points; ++point)
+    if (!placed[point])
+      throw ParseError(ecsm.origin + " has no ecsm_waveform for grid point " + std::to_string(point) + " of its " + grid);
+  return ecsm;
+}
+
+table::Table EcsmTable::crossing(double fraction) const {
+  // Fractions are read back from text, so a match allows for rounding in the last written digit
+  size_t column = 0;
+  while (column < fractions.size() && std::fabs(fractions[column] - fraction) > 1e-9) ++column;
+  if (column == fractions.size()) {
+    char asked[32];
+    std::snprintf(asked, sizeof asked, "%g", fraction);
+    throw ParseError(origin + " has no ecsm_waveform fraction " + asked + " (its fractions are " + list_text(fractions) +
+                     ")");
+  }
+
+  table::Table result{index_1, index_2, {}};
+  result.values.reserve(times.size());
+  for (const std::vector<double>& point : times) result.values.push_back(point[column]);
+  return result;
 }
 
 }  // namespace fawave::liberty

@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "char/table.h"
+
 namespace fawave::liberty {
 
 struct ParseError : std::runtime_error {
@@ -50,5 +52,20 @@ std::vector<std::string> cell_names(const std::string& path);
 
 std::string read_text(const std::string& path);  // gunzips .gz
 std::vector<double> numbers(const std::string& list);  // "0.1, 0.2" -> {0.1, 0.2}; throws on garbage
+
+// ECSM waveforms of a rise_transition or fall_transition group, one per grid point
+struct EcsmTable {
+  std::vector<double> index_1;              // input slews, library time unit
+  std::vector<double> index_2;              // loads, library capacitance unit
+  std::vector<double> fractions;            // of the supply, increasing
+  std::vector<std::vector<double>> times;   // per grid point row by row, library time unit from the input's threshold crossing
+  std::string origin;                       // file, line and group, for messages
+
+  // crossing times of one fraction over the grid; throws ParseError when no waveform holds it
+  table::Table crossing(double fraction) const;
+};
+
+// every grid point needs its waveform, and every waveform the same fractions; throws ParseError naming the line
+EcsmTable read_ecsm(const Group& table);
 
 }  // namespace fawave::liberty

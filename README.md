@@ -19,7 +19,7 @@ The commands themselves:
 | command | output |
 |---|---|
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (model corner x voltage x temperature), with extrapolations flagged |
-| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--fresh]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each cell's grid and unseen-point error |
+| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--fresh]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each timing group's grid and points, and the unseen-point error per kind (delay, transition, ECSM) with its point |
 | `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain]` | one session, no cache: each edge arc's delay, transition, edge and ECSM times at the given points (library units), with every largest time step divided by K |
 | `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds; exit 0 within, 1 over or unmatched, 2 when the files cannot be compared |
 | `fawave merge FILES -o OUT` | one library from per-cell files that share a header |
