@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row.
 
 Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
 
@@ -92,4 +92,10 @@ Status is "covered" where the named test or run exists in this repository and pa
      - high
      - One transient per point with its largest step set from the edge measured at a neighbouring point, and a second run only where the point's own edge proves shorter than forty steps; each timing run stops at 0.99 of the output swing. A round's arcs are dealt over the workers free at that moment, with a cache entry per arc sweep so a hit needs no particular split. Fault copies compile through ccache and build only what the patch touches. CI is timed on 2 cores with taskset. The index per timing group and the one-axis growth of a failing centre belong to the unseen-point repair.
      - StepChoice.EdgeJustUnderFortyStepsRunsAgain, StepChoice.NeighbouringEstimateInBothOrders, TimeStep.HalvedStepMovesEcsmCrossingsLittle, RoundSplit.EightArcsOnThreeWorkersAsOnOne; the 2-core clean-clone run in doc/reports/first-cells.md; the speed-up and the fault builds in doc/reports/cost.md
-     - covered for the cost; the grid rules are pending with the unseen-point repair
+     - covered; the grid rules with T2
+   * - T2
+     - An outside probe of the CI libraries at c301157 (hdll, tt_100C_1v80) interpolated the written ECSM waveforms at points no table had seen and simulated them on a fine step. hdll xnor2_1 B rise, Y fall, A = 0 missed by 1.69 of the bound (slew 1.288 ns, load 33.8 fF, fraction 0.98: table 28.39 ps, direct 31.76 ps); xnor2_1 A rise and nand2_8 A rise missed by 1.47 and 1.34 in the last slew and load intervals. A random draw of 192 points over the CI sample found 33 of 5,760 comparisons over the bound, all ECSM crossings, worst 2.25 (hdll nand2_8 A rise, B = 1, slew 1.285 ns, load 309 fF, fraction 0.98: table -25.86 ps, direct -21.36 ps). Refinement and the unseen-point figure looked only at the delay and transition tables, at midpoints of one axis at a time.
+     - high
+     - Each timing group keeps its own index, carried by each of its tables. Refinement and the unseen-point figure cover every written table, the crossing time of each ECSM fraction included, at every single-axis midpoint and every cell centre; a failing centre adds only the axis whose neighbouring midpoints miss more. Four rounds at most. A cell whose figure misses the bound is left out.
+     - UnseenPoints.EcsmFractionJustPastHalfTheBoundAtACellCentreJoinsTheIndex, UnseenPoints.FailingCentreAddsTheAxisWhoseMidpointsMissMoreInBothOrders, UnseenPoints.WorstPickAcrossKindsInBothOrders, Merge.TwoGroupsOnTheirOwnGridsReadBack, Figures.EcsmAtLastCellCentreAgainstSecondSimulation; Figures.ProbePointsOfTheUnseenRepair holds the probe's two named points to the bound against a 0.05 ps fixed-step simulation (on a trial char run of this code, 2026-12-20: xnor2_1 31.400 ps against 31.677 ps, 0.14 of the bound; nand2_8 -21.753 ps against -21.359 ps, 0.20); the 2-core clean-clone run at 94094a1 in doc/reports/first-cells.md
+     - covered

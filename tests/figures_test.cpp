@@ -52,18 +52,19 @@ double crossing(const std::vector<double>& time, const std::vector<double>& valu
 }
 
 // a second simulation: fixed 0.05 ps step, crossings found here from the written waveform
+// of `of` (xnor2_1 unless named), run until the load has settled through `settle_ohms`
 Waveform simulate(const std::string& input, bool input_rising, const std::string& side, bool side_high, double slew_ns,
-                  double load_pf, double derate) {
+                  double load_pf, double derate, const std::string& of = cell, double settle_ohms = 60e3) {
   fs::path folder = fs::temp_directory_path() / ("fawave_figures_" + std::to_string(getpid()));
   fs::create_directories(folder);
   spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
   double ramp = slew_ns * 1e-9 * derate / 0.6, start = 50e-12;
-  double stop = start + ramp + 0.4e-9 + load_pf * 1e-12 * 60e3;
+  double stop = start + ramp + 0.4e-9 + load_pf * 1e-12 * settle_ohms;
   std::map<std::string, std::string> fields{
-      {"cell", cell},
+      {"cell", of},
       {"models", kit_root() + "/libs.tech/combined/sky130.lib.spice"},
       {"process", "tt"},
-      {"netlist", fs::absolute("build/extracted/hdll/" + cell + ".spice").string()},
+      {"netlist", fs::absolute("build/extracted/hdll/" + of + ".spice").string()},
       {"temperature", "100"},
       {"vdd", "1.8"},
       {"input", input},
@@ -121,7 +122,7 @@ table::Table read_table(const liberty::Group& group) {
   return t;
 }
 
-std::string per_cell_file() { return "lib/" + library_name + "/" + corner + "/" + cell + ".lib"; }
+std::string per_cell_file(const std::string& of = cell) { return "lib/" + library_name + "/" + corner + "/" + of + ".lib"; }
 
 // side pin and level from the hdll when, which names exactly one other pin
 std::pair<std::string, bool> side_of(const liberty::Group& timing) {
@@ -283,6 +284,52 @@ TEST(Figures, EcsmAtLastCellCentreAgainstSecondSimulation) {
     EXPECT_GT(std::fabs(2 * written - simulated), tolerance) << name << " doubled";
     EXPECT_GT(std::fabs(0.5 * written - simulated), tolerance) << name << " halved";
     EXPECT_GT(std::fabs(swapped - simulated), tolerance) << name << " read from " << other;
+  }
+}
+
+// THE POINTS OF THE UNSEEN-POINT REPAIR
+// An outside probe of the libraries at c301157 found these ECSM crossings early by more than the
+// specification's bound at points that no table had seen (design review T2). Each is interpolated
+// from the written waveforms and held to the bound against this fixed-step second simulation, the
+// kind of run the probe used.
+TEST(Figures, ProbePointsOfTheUnseenRepair) {
+  struct Probe {
+    std::string cell, related, side;
+    bool side_high;
+    double slew_ns, load_pf, fraction, settle_ohms;
+  };
+  const std::vector<Probe> probes{
+      {"sky130_fd_sc_hdll__xnor2_1", "B", "A", false, 1.288, 0.0338, 0.98, 60e3},  // B rise, Y fall, A = 0
+      {"sky130_fd_sc_hdll__nand2_8", "A", "B", true, 1.285, 0.309, 0.98, 10e3},    // A rise, Y fall, B = 1
+  };
+  const table::Bound bound;
+  for (const auto& probe : probes) {
+    auto library = liberty::parse_file(per_cell_file(probe.cell));
+    double derate = library.number("slew_derate_from_library");
+    const auto* found = library.child("cell", probe.cell);
+    ASSERT_NE(found, nullptr) << probe.cell;
+    const liberty::Group* timing = nullptr;
+    for (const auto* group : found->child("pin", "Y")->children("timing")) {
+      if (group->value("related_pin") != probe.related) continue;
+      // an hdll group names its side state; a group without `when` has one sensitising state
+      if (group->has("when") && side_of(*group) != std::make_pair(probe.side, probe.side_high)) continue;
+      timing = group;
+    }
+    ASSERT_NE(timing, nullptr) << probe.cell << " has no group for " << probe.related;
+    ASSERT_EQ(timing->value("timing_sense"), "negative_unate") << probe.cell;
+    double written = liberty::read_ecsm(*timing->children("fall_transition").front())
+                         .crossing(probe.fraction)
+                         .interpolate(probe.slew_ns, probe.load_pf);
+    auto wave = simulate(probe.related, true, probe.side, probe.side_high, probe.slew_ns, probe.load_pf, derate,
+                         probe.cell, probe.settle_ohms);
+    double simulated = (crossing(wave.time, wave.output, probe.fraction * vdd, false) -
+                        crossing(wave.time, wave.input, 0.5 * vdd, true)) * 1e9;
+    double ratio = bound.ratio(written * 1e-9, simulated * 1e-9);
+    std::printf("%s %s rise, Y fall, %s = %d, slew %g ns, load %g pF, fraction %g: table %.3f ps, second simulation "
+                "%.3f ps, %.2f of the bound\n",
+                probe.cell.c_str(), probe.related.c_str(), probe.side.c_str(), probe.side_high ? 1 : 0, probe.slew_ns,
+                probe.load_pf, probe.fraction, written * 1e3, simulated * 1e3, ratio);
+    EXPECT_LE(ratio, 1.0) << probe.cell << " " << probe.related << " rise";
   }
 }
 

@@ -259,6 +259,8 @@ TEST(LibertyEcsm, BadWaveformsNameTheirLine) {
        "ecsm.lib:38: attribute 'values' of ecsm_waveform (5): not a number: '0.045o'"},
       {"ecsm_waveform (\"0\")", "0.5000000000", "0.9000000000",
        "ecsm.lib:16: ecsm_waveform (0) of " + table + " has fractions not strictly increasing: 0.1, 0.9, 0.9"},
+      {"", "index_2 (\"0.0010000000, 0.0100000000, 0.1000000000\")", "index_2 (\"\")",
+       "ecsm.lib:11: " + table + " has an empty index_1 or index_2"},
   };
   for (const Case& bad : cases) {
     const std::string message = parse_error([&] { edited_ecsm(bad.anchor, bad.from, bad.to); });

@@ -508,6 +508,7 @@ EcsmTable read_ecsm(const Group& table) {
   ecsm.index_1 = number_list(table, "index_1");
   ecsm.index_2 = number_list(table, "index_2");
   const size_t points = ecsm.index_1.size() * ecsm.index_2.size();
+  if (points == 0) throw ParseError(ecsm.origin + " has an empty index_1 or index_2");
   const std::string grid = std::to_string(ecsm.index_1.size()) + " x " + std::to_string(ecsm.index_2.size()) + " index";
   ecsm.times.resize(points);
 

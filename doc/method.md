@@ -36,7 +36,7 @@ Unit tests: TimeStep.HalvedStepMovesDelayLittle and TimeStep.HalvedStepMovesEcsm
 
 Each timing group has its own index, and every table of the group (cell_rise, cell_fall, the transitions and the ECSM waveforms in them) carries it as its own index_1 and index_2, which Liberty allows in place of the template's; the header holds one lu_table_template per index size in use, because ABC needs a table's sizes to match its template's. Every group starts from the kit's grid. A round runs, for each edge arc of the group, the grid, the midpoint of every slew interval at every load and of every load interval at every slew, and the centre of every grid cell (both midpoints at once), that the arc has not run yet. A point that one group needs is run and written for that group's arcs only.
 
-Every written quantity is checked at those unseen points against bilinear interpolation of the table on the group's grid: the delays, the transitions, and the crossing time of each of the 13 supply fractions of the ECSM waveforms, rise and fall, each in the side state that the table holds there. The bound is the specification's 5 % or 2 ps of the simulated value. A single-axis midpoint that misses by more than half the bound joins its axis of the group's index. A cell centre that misses by more than half the bound adds one axis only: the one whose two neighbouring single-axis midpoints (of the same quantity) miss more, the slew axis on a tie. The round repeats, at most three rounds. The unseen points of the final grid are never table entries; the worst error there, over every kind, is the cell's unseen-point figure, and build/char/report.CORNER.json gives it per kind (delay, transition, ECSM) with its point, and each group's index and points. A cell whose figure exceeds the full bound is not written, and the char step prints it as LEFT OUT with its error.
+Every written quantity is checked at those unseen points against bilinear interpolation of the table on the group's grid: the delays, the transitions, and the crossing time of each of the 13 supply fractions of the ECSM waveforms, rise and fall, each in the side state that the table holds there. The bound is the specification's 5 % or 2 ps of the simulated value. A single-axis midpoint that misses by more than half the bound joins its axis of the group's index. A cell centre that misses by more than half the bound adds one axis only: the one whose two neighbouring single-axis midpoints (of the same quantity) miss more, the slew axis on a tie. The round repeats, at most four rounds: with three, hd nand2_8 at tt_100C_1v80 ended at 1.04 of the bound (the 0.98 crossing of a falling output at slew 0.969 ns, load 364 fF) in a trial char run of the CI sample on 2026-12-20, and with four it ended at 0.50. The unseen points of the final grid are never table entries; the worst error there, over every kind, is the cell's unseen-point figure, and build/char/report.CORNER.json gives it per kind (delay, transition, ECSM) with its point, and each group's index and points. A cell whose figure exceeds the full bound is not written, and the char step prints it as LEFT OUT with its error.
 
 ## Pin capacitance
 
@@ -48,13 +48,14 @@ Each cell file holds the header of the library at the nearest shipped corner of 
 
 ## Checks of written figures
 
-signoff simulates the delay and slew tables again, on and between grid points, and compares pin capacitance roughly. The figures it does not simulate are checked by build/fawave_figure_tests against a second simulation of hdll xnor2_1 at tt_100C_1v80, which tests/check.sh runs after characterisation. The second simulation uses a fixed 0.05 ps step and finds crossings and charge from the written waveform.
+signoff simulates the delay and slew tables again, on and between grid points, and compares pin capacitance roughly. The figures it does not simulate are checked by build/fawave_figure_tests against a second simulation of hdll xnor2_1 (and, for the probe points of design review T2, nand2_8) at tt_100C_1v80, which tests/check.sh runs after characterisation. The second simulation uses a fixed 0.05 ps step and finds crossings and charge from the written waveform.
 
 | figure | point | tolerance |
 |---|---|---|
 | ECSM crossing times, rise and fall | first timing group, grid point (3, 3) | 1 % or 0.5 ps |
 | unseen-point figure, whichever kind is worst (delay, transition or an ECSM fraction) | the reported worst unseen point | 0.25 ps plus 25 % |
 | ECSM crossing time interpolated from the written waveforms, 0.9 of a rising and 0.1 of a falling output | first timing group, centre of its last slew and last load interval | 1.2 times the specification's bound (the written waveforms match the second simulation within 1 %); the test also shows that doubled or halved times and the other edge's waveform miss it |
+| ECSM crossing time at 0.98 of a falling output, interpolated from the written waveforms | the two points that an outside probe found over the bound (design review T2) | the specification's bound |
 | pin capacitance of A, rise and fall | middle slew and smallest load of the shipped grid | 2 % |
 
 Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds fawave and writes the cell again, with its arc sweeps read from the cache. A fault's copy compiles only what its patch touches: `make build` compiles through ccache with its cache in build/ccache and paths taken relative to the project (CCACHE_BASEDIR), and tests/faults/build.sh builds the copy in a folder at the same depth as build/ with the copied cache, so every other file is a cache hit. Only the unit tests carry the source tree's path in a define, so the product's compile lines are the same in any copy.
