@@ -97,5 +97,5 @@ Status is "covered" where the named test or run exists in this repository and pa
      - An outside probe of the CI libraries at c301157 (hdll, tt_100C_1v80) interpolated the written ECSM waveforms at points no table had seen and simulated them on a fine step. hdll xnor2_1 B rise, Y fall, A = 0 missed by 1.69 of the bound (slew 1.288 ns, load 33.8 fF, fraction 0.98: table 28.39 ps, direct 31.76 ps); xnor2_1 A rise and nand2_8 A rise missed by 1.47 and 1.34 in the last slew and load intervals. A random draw of 192 points over the CI sample found 33 of 5,760 comparisons over the bound, all ECSM crossings, worst 2.25 (hdll nand2_8 A rise, B = 1, slew 1.285 ns, load 309 fF, fraction 0.98: table -25.86 ps, direct -21.36 ps). Refinement and the unseen-point figure looked only at the delay and transition tables, at midpoints of one axis at a time.
      - high
      - Each timing group keeps its own index, carried by each of its tables. Refinement and the unseen-point figure cover every written table, the crossing time of each ECSM fraction included, at every single-axis midpoint and every cell centre; a failing centre adds only the axis whose neighbouring midpoints miss more. Four rounds at most. A cell whose figure misses the bound is left out.
-     - UnseenPoints.EcsmFractionJustPastHalfTheBoundAtACellCentreJoinsTheIndex, UnseenPoints.FailingCentreAddsTheAxisWhoseMidpointsMissMoreInBothOrders, UnseenPoints.WorstPickAcrossKindsInBothOrders, Merge.TwoGroupsOnTheirOwnGridsReadBack, Figures.EcsmAtLastCellCentreAgainstSecondSimulation; Figures.ProbePointsOfTheUnseenRepair holds the probe's two named points to the bound against a 0.05 ps fixed-step simulation (on a trial char run of this code, 2026-12-20: xnor2_1 31.400 ps against 31.677 ps, 0.14 of the bound; nand2_8 -21.753 ps against -21.359 ps, 0.20); the 2-core clean-clone run at 94094a1 in doc/reports/first-cells.md
+     - UnseenPoints.EcsmFractionJustPastHalfTheBoundAtACellCentreJoinsTheIndex, UnseenPoints.FailingCentreAddsTheAxisWhoseMidpointsMissMoreInBothOrders, UnseenPoints.WorstPickAcrossKindsInBothOrders, Merge.TwoGroupsOnTheirOwnGridsReadBack, Figures.EcsmAtLastCellCentreAgainstSecondSimulation; Figures.ProbePointsOfTheUnseenRepair holds the probe's two named points to the bound against a 0.05 ps fixed-step simulation (on the libraries of the 2-core clean-clone run at 94094a1: xnor2_1 31.400 ps against 31.677 ps, 0.14 of the bound; nand2_8 -21.753 ps against -21.359 ps, 0.20); the 2-core clean-clone run at 94094a1 in doc/reports/first-cells.md
      - covered

@@ -62,20 +62,21 @@ Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall wa
 
 ## CI budget
 
-The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from the clean-clone run at f7417d0 held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME); doc/reports/first-cells.md has every step's time and doc/reports/cost.md the run before the change.
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, and at 94094a1, after; doc/reports/first-cells.md has every step's time of the second and doc/reports/cost.md the run before f7417d0.
 
-| item | measured at f7417d0 |
-|---|---|
-| edge arcs, CI sample over 2 libraries and 2 corners | 64 |
-| transients per edge arc | 247 (the plan assumed about 153) |
-| transients | 15,810, of which 458 (2.9 %) ran a second time |
-| sessions, each one model load of 4.7 to 6.5 s | 35 |
-| session time, one thread each | 780 s, 0.049 s a transient with loads |
-| char step on 2 cores | 393 s |
-| planted-fault runs inside signoff-hdll | 65 s |
-| whole .ci/run on 2 cores | 721 s (12.0 min) |
+| item | at f7417d0 | at 94094a1 |
+|---|---|---|
+| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 |
+| transients per edge arc | 247 (the plan assumed about 153) | 682 |
+| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) |
+| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 |
+| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s |
+| char step on 2 cores | 393 s | 926 s |
+| figures step | 35 s | 74 s |
+| planted-fault runs inside signoff-hdll | 65 s | 87 s |
+| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) |
 
-That leaves 48 minutes. The unseen-point repair is expected to multiply the points per arc by 3 to 8 (design review T1): at today's rate per transient that is about 20 to 52 minutes of char step on 2 cores, before einvp_2, the noise benches and playback, so it must keep its grid growth per timing group and per axis as that finding says. A step that outgrows its share is a finding.
+The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core. That leaves about 38 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
 
 ## Rules for parts not built yet
 
