@@ -719,18 +719,18 @@ TEST(UnseenPoints, MissingValueUnknownKindOrOffGridTableFails) {
 TEST(UnseenPoints, GarbledOrMissingEcsmRowFails) {
   std::vector<double> slews{0.01, 0.1}, loads{0.001, 0.01};
   std::vector<std::vector<double>> times{{0.1, 0.2, 0.3}, {0.2, 0.3, 0.4}, {0.3, 0.4, 0.5}, {0.4, 0.5, 0.6}};
-  auto good = characterise::fraction_table(slews, loads, times, 2, 3);
+  auto good = table::fraction_table(slews, loads, times, 2, 3);
   EXPECT_EQ(good.values, (std::vector<double>{0.3, 0.4, 0.5, 0.6}));
   EXPECT_NEAR(good.interpolate(0.055, 0.0055), 0.45, 1e-12);
 
   auto missing = times;
   missing.pop_back();
-  EXPECT_THROW(characterise::fraction_table(slews, loads, missing, 2, 3), std::runtime_error);
+  EXPECT_THROW(table::fraction_table(slews, loads, missing, 2, 3), std::runtime_error);
   auto short_row = times;
   short_row[1].pop_back();
-  EXPECT_THROW(characterise::fraction_table(slews, loads, short_row, 0, 3), std::runtime_error);
+  EXPECT_THROW(table::fraction_table(slews, loads, short_row, 0, 3), std::runtime_error);
   auto not_finite = times;
   not_finite[3][1] = std::nan("");
-  EXPECT_THROW(characterise::fraction_table(slews, loads, not_finite, 1, 3), std::runtime_error);
-  EXPECT_THROW(characterise::fraction_table(slews, loads, times, 3, 3), std::invalid_argument);
+  EXPECT_THROW(table::fraction_table(slews, loads, not_finite, 1, 3), std::runtime_error);
+  EXPECT_THROW(table::fraction_table(slews, loads, times, 3, 3), std::invalid_argument);
 }

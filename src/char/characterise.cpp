@@ -137,26 +137,6 @@ Refinement check_unseen(const std::vector<double>& slews, const std::vector<doub
   return out;
 }
 
-table::Table fraction_table(const std::vector<double>& index_1, const std::vector<double>& index_2,
-                            const std::vector<std::vector<double>>& times, size_t fraction, size_t fractions) {
-  if (fraction >= fractions) throw std::invalid_argument("fraction_table: fraction " + std::to_string(fraction) + " of " + std::to_string(fractions));
-  if (times.size() != index_1.size() * index_2.size())
-    throw std::runtime_error("ECSM: " + std::to_string(times.size()) + " waveforms for " +
-                             std::to_string(index_1.size() * index_2.size()) + " grid points");
-  table::Table out;
-  out.index_1 = index_1;
-  out.index_2 = index_2;
-  for (size_t point = 0; point < times.size(); ++point) {
-    if (times[point].size() != fractions)
-      throw std::runtime_error("ECSM: waveform " + std::to_string(point) + " has " + std::to_string(times[point].size()) +
-                               " values for " + std::to_string(fractions) + " fractions");
-    double value = times[point][fraction];
-    if (!std::isfinite(value)) throw std::runtime_error("ECSM: waveform " + std::to_string(point) + " holds a value that is not finite");
-    out.values.push_back(value);
-  }
-  return out;
-}
-
 StepPlan plan_steps(const std::vector<std::pair<double, double>>& points,
                     const std::map<std::pair<double, double>, double>& known, double first_edge) {
   if (!(first_edge > 0)) throw std::invalid_argument("plan_steps: the first point's edge must be positive");
@@ -887,7 +867,7 @@ std::vector<Quantity> CellRun::quantities(size_t group, const std::vector<double
     std::vector<Quantity> ecsm;
     for (size_t k = 0; k < fractions.size(); ++k)
       ecsm.push_back({"ecsm", transition, fractions[k],
-                      fraction_table(slews, loads, (rise ? written.rise : written.fall).times, k, fractions.size()), {}});
+                      table::fraction_table(slews, loads, (rise ? written.rise : written.fall).times, k, fractions.size()), {}});
     for (const auto& point : unseen) {
       const auto& measured = slowest_at(group, edge, point.first, point.second);
       delay.simulated[point] = measured.delay;

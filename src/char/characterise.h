@@ -101,11 +101,6 @@ Refinement check_unseen(const std::vector<double>& slews, const std::vector<doub
                         const std::vector<Quantity>& quantities, const table::Bound& bound, double time_scale,
                         size_t group, const std::string& label);
 
-// the crossing-time table of one ECSM fraction: one waveform per grid point in index order; a
-// missing waveform, one of the wrong length or a value that is not finite fails
-table::Table fraction_table(const std::vector<double>& index_1, const std::vector<double>& index_2,
-                            const std::vector<std::vector<double>>& times, size_t fraction, size_t fractions);
-
 // one timing group's own index after refinement
 struct GroupGrid {
   std::string related_pin, when;

@@ -47,4 +47,26 @@ std::vector<double> midpoints(const std::vector<double>& index) {
   return out;
 }
 
+Table fraction_table(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                     const std::vector<std::vector<double>>& times, size_t fraction, size_t fractions) {
+  if (fraction >= fractions)
+    throw std::invalid_argument("fraction_table: fraction " + std::to_string(fraction) + " of " + std::to_string(fractions));
+  if (times.size() != index_1.size() * index_2.size())
+    throw std::runtime_error("ECSM: " + std::to_string(times.size()) + " waveforms for " +
+                             std::to_string(index_1.size() * index_2.size()) + " grid points");
+  Table out;
+  out.index_1 = index_1;
+  out.index_2 = index_2;
+  for (size_t point = 0; point < times.size(); ++point) {
+    if (times[point].size() != fractions)
+      throw std::runtime_error("ECSM: waveform " + std::to_string(point) + " has " + std::to_string(times[point].size()) +
+                               " values for " + std::to_string(fractions) + " fractions");
+    double value = times[point][fraction];
+    if (!std::isfinite(value))
+      throw std::runtime_error("ECSM: waveform " + std::to_string(point) + " holds a value that is not finite");
+    out.values.push_back(value);
+  }
+  return out;
+}
+
 }  // namespace fawave::table

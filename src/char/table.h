@@ -35,4 +35,9 @@ bool within_bound(double ratio);
 std::vector<double> merge_index(const std::vector<double>& index, const std::vector<double>& joined);
 std::vector<double> midpoints(const std::vector<double>& index);
 
+// the crossing-time table of one ECSM fraction, from one waveform per grid point in index order; a
+// missing waveform, one of the wrong length or a value that is not finite fails
+Table fraction_table(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                     const std::vector<std::vector<double>>& times, size_t fraction, size_t fractions);
+
 }  // namespace fawave::table

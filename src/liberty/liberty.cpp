@@ -560,10 +560,7 @@ table::Table EcsmTable::crossing(double fraction) const {
                      ")");
   }
 
-  table::Table result{index_1, index_2, {}};
-  result.values.reserve(times.size());
-  for (const std::vector<double>& point : times) result.values.push_back(point[column]);
-  return result;
+  return table::fraction_table(index_1, index_2, times, column, fractions.size());
 }
 
 }  // namespace fawave::liberty
