@@ -702,6 +702,23 @@ TEST(UnseenPoints, WorstPickAcrossKindsInBothOrders) {
   }
 }
 
+TEST(UnseenPoints, GroupsAddUpInBothOrders) {
+  characterise::Unseen small, large;
+  small.ratio = 0.2;
+  small.points = 3;
+  small.where = "small";
+  large.ratio = 0.4;
+  large.points = 5;
+  large.where = "large";
+  for (const auto& [first, second] : {std::make_pair(small, large), std::make_pair(large, small)}) {
+    characterise::Unseen total;
+    characterise::add_unseen(total, first);
+    characterise::add_unseen(total, second);
+    EXPECT_EQ(total.where, "large");
+    EXPECT_EQ(total.points, 8u);
+  }
+}
+
 TEST(UnseenPoints, MissingValueUnknownKindOrOffGridTableFails) {
   auto q = plane_quantity("ecsm", "rise_transition", 0.5);
   q.simulated.erase({s2, l2});

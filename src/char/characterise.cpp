@@ -66,11 +66,15 @@ std::vector<std::pair<double, double>> round_points(const std::vector<double>& s
   return out;
 }
 
+void add_unseen(Unseen& total, const Unseen& part) {
+  size_t points = total.points + part.points;
+  keep_worst(total, part);
+  total.points = points;
+}
+
 Unseen Refinement::worst() const {
   Unseen out;
-  size_t points = delay.points + transition.points + ecsm.points;
-  for (const auto* kind : {&delay, &transition, &ecsm}) keep_worst(out, *kind);
-  out.points = points;
+  for (const auto* kind : {&delay, &transition, &ecsm}) add_unseen(out, *kind);
   return out;
 }
 
@@ -780,21 +784,16 @@ CellReport CellRun::run() {
                                     options_.bound, header_.time_scale, g, group_label(g)));
       joined = joined || !checks.back().slews.empty() || !checks.back().loads.empty();
     }
-    report.delay = report.transition = report.ecsm = Unseen();
+    Refinement total;
     for (const auto& check : checks) {
-      for (auto [total, part] : {std::make_pair(&report.delay, &check.delay),
-                                 std::make_pair(&report.transition, &check.transition),
-                                 std::make_pair(&report.ecsm, &check.ecsm)}) {
-        size_t points = total->points + part->points;
-        keep_worst(*total, *part);
-        total->points = points;
-      }
+      add_unseen(total.delay, check.delay);
+      add_unseen(total.transition, check.transition);
+      add_unseen(total.ecsm, check.ecsm);
     }
-    Refinement all;
-    all.delay = report.delay;
-    all.transition = report.transition;
-    all.ecsm = report.ecsm;
-    report.unseen = all.worst();
+    report.delay = total.delay;
+    report.transition = total.transition;
+    report.ecsm = total.ecsm;
+    report.unseen = total.worst();
     if (!joined || round == options_.max_rounds) break;
     for (size_t g = 0; g < groups_.size(); ++g) {
       grids[g].slews = table::merge_index(grids[g].slews, {checks[g].slews.begin(), checks[g].slews.end()});

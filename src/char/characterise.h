@@ -73,6 +73,8 @@ struct Unseen {
 
 // keeps the candidate where its error over the bound is larger
 void keep_worst(Unseen& worst, const Unseen& candidate);
+// the same, counting the comparisons of both
+void add_unseen(Unseen& total, const Unseen& part);
 
 // One written quantity of a timing group: its table on the group's grid, and the simulated value at
 // each unseen point. ECSM waveforms give one quantity per supply fraction, the crossing time.

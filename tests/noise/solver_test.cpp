@@ -406,23 +406,20 @@ TEST(Netlist, GarbledAndMissingInputsFailNamingTheLine) {
     }
     return std::string("no error");
   };
-  EXPECT_NE(message("tests/cases/noise/garbled_value.cir").find("garbled_value.cir:3: not a number: '4k7x1'"), std::string::npos)
-      << message("tests/cases/noise/garbled_value.cir");
-  EXPECT_NE(message("tests/cases/noise/missing_field.cir").find("missing_field.cir:2:"), std::string::npos)
-      << message("tests/cases/noise/missing_field.cir");
-  EXPECT_NE(message("tests/cases/noise/unknown_element.cir").find("not supported"), std::string::npos)
-      << message("tests/cases/noise/unknown_element.cir");
-  EXPECT_NE(message("tests/cases/noise/no_model.cir").find("no .model named"), std::string::npos)
-      << message("tests/cases/noise/no_model.cir");
-  EXPECT_NE(message("tests/cases/noise/level_3.cir").find("only level 1"), std::string::npos)
-      << message("tests/cases/noise/level_3.cir");
-  EXPECT_NE(message("tests/cases/noise/flicker_without_nlev.cir").find("must set NLEV=0"), std::string::npos)
-      << message("tests/cases/noise/flicker_without_nlev.cir");
-  EXPECT_NE(message("tests/cases/noise/temp_not_tnom.cir").find("differs from TNOM"), std::string::npos)
-      << message("tests/cases/noise/temp_not_tnom.cir");
-  EXPECT_NE(message("tests/cases/noise/ac_phase.cir").find("ac_phase.cir:2: unexpected '0.8'"), std::string::npos)
-      << message("tests/cases/noise/ac_phase.cir");
-  EXPECT_NE(message("tests/cases/noise/dc_twice.cir").find("dc_twice.cir:2: unexpected 'DC'"), std::string::npos)
-      << message("tests/cases/noise/dc_twice.cir");
+  const std::vector<std::pair<std::string, std::string>> cases{
+      {"garbled_value.cir", "garbled_value.cir:3: not a number: '4k7x1'"},
+      {"missing_field.cir", "missing_field.cir:2:"},
+      {"unknown_element.cir", "not supported"},
+      {"no_model.cir", "no .model named"},
+      {"level_3.cir", "only level 1"},
+      {"flicker_without_nlev.cir", "must set NLEV=0"},
+      {"temp_not_tnom.cir", "differs from TNOM"},
+      {"ac_phase.cir", "ac_phase.cir:2: unexpected '0.8'"},
+      {"dc_twice.cir", "dc_twice.cir:2: unexpected 'DC'"},
+  };
+  for (const auto& [file, expected] : cases) {
+    std::string text = message("tests/cases/noise/" + file);
+    EXPECT_NE(text.find(expected), std::string::npos) << file << ": " << text;
+  }
   EXPECT_NE(message("tests/cases/noise/nofile.cir").find("cannot be read"), std::string::npos);
 }
