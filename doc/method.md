@@ -36,7 +36,7 @@ Unit tests: TimeStep.HalvedStepMovesDelayLittle and TimeStep.HalvedStepMovesEcsm
 
 Each timing group has its own index, and every table of the group (cell_rise, cell_fall, the transitions and the ECSM waveforms in them) carries it as its own index_1 and index_2, which Liberty allows in place of the template's; the header holds one lu_table_template per index size in use, because ABC needs a table's sizes to match its template's. Every group starts from the kit's grid. A round runs, for each edge arc of the group, the grid, the midpoint of every slew interval at every load and of every load interval at every slew, and the centre of every grid cell (both midpoints at once), that the arc has not run yet. A point that one group needs is run and written for that group's arcs only.
 
-Every written quantity is checked at those unseen points against bilinear interpolation of the table on the group's grid: the delays, the transitions, and the crossing time of each of the 13 supply fractions of the ECSM waveforms, rise and fall, each in the side state that the table holds there. The bound is the specification's 5 % or 2 ps of the simulated value. A single-axis midpoint that misses by more than half the bound joins its axis of the group's index. A cell centre that misses by more than half the bound adds one axis only: the one whose two neighbouring single-axis midpoints (of the same quantity) miss more, the slew axis on a tie. The round repeats, at most four rounds: with three, hd nand2_8 at tt_100C_1v80 ended at 1.04 of the bound (the 0.98 crossing of a falling output at slew 0.969 ns, load 364 fF) in a trial char run of the CI sample on 2026-12-20, and with four it ended at 0.50. The unseen points of the final grid are never table entries; the worst error there, over every kind, is the cell's unseen-point figure, and build/char/report.CORNER.json gives it per kind (delay, transition, ECSM) with its point, and each group's index and points. A cell whose figure exceeds the full bound is not written, and the char step prints it as LEFT OUT with its error.
+Every written quantity is checked at those unseen points against bilinear interpolation of the table on the group's grid: the delays, the transitions, and the crossing time of each of the 13 supply fractions of the ECSM waveforms, rise and fall, each in the side state that the table holds there. The bound is the specification's 5 % or 2 ps of the simulated value. A single-axis midpoint that misses by more than half the bound joins its axis of the group's index. A cell centre that misses by more than half the bound adds one axis only: the one whose two neighbouring single-axis midpoints (of the same quantity) miss more, the slew axis on a tie. The round repeats, at most four rounds: with three, hd nand2_8 at tt_100C_1v80 ended at 1.04 of the bound (the 0.98 crossing of a falling output at slew 0.969 ns, load 364 fF) in a trial char run of the CI sample on 2026-12-20 (the sources of 94094a1 with three rounds, 4 jobs), and with four it ended at 0.50 (the clean-clone run at 94094a1). The unseen points of the final grid are never table entries; the worst error there, over every kind, is the cell's unseen-point figure, and build/char/report.CORNER.json gives it per kind (delay, transition, ECSM) with its point, and each group's index and points. A cell whose figure exceeds the full bound is not written, and the char step prints it as LEFT OUT with its error.
 
 ## Pin capacitance
 
@@ -76,7 +76,7 @@ The CI budget is counted for 2 cores, because a CI machine may have no more, and
 | planted-fault runs inside signoff-hdll | 65 s | 87 s |
 | whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) |
 
-The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core. That leaves about 38 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
+The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. That leaves about 38 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
 
 ## Rules for parts not built yet
 
