@@ -225,23 +225,37 @@ TEST(Arcs, HdGroupWithoutWhenKeepsEverySideState) {
 }
 
 // SESSION RUNNER (design review R2)
+namespace {
+
+// ctest runs tests in processes of their own at once, and a session writes its log beside its deck,
+// so each process runs a copy of the case in a folder of its own
+std::string session_case(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("fawave_session_" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  fs::path source = fs::path("tests/cases/session") / name;
+  if (fs::exists(source)) fs::copy_file(source, folder / name, fs::copy_options::overwrite_existing);
+  return (folder / name).string();
+}
+
+}  // namespace
+
 TEST(Session, CleanDeckGivesItsValues) {
-  auto result = spice::run_session("tests/cases/session/good.sp", {"t50"});
+  auto result = spice::run_session(session_case("good.sp"), {"t50"});
   EXPECT_NEAR(result.values.at("t50"), 1.7436e-9, 1e-12);
 }
 
 TEST(Session, ErrorLineFailsTheRun) {
-  EXPECT_THROW(spice::run_session("tests/cases/session/error_line.sp", {"t50"}), spice::SessionError);
+  EXPECT_THROW(spice::run_session(session_case("error_line.sp"), {"t50"}), spice::SessionError);
 }
 
 TEST(Session, EmptyMeasureFailsTheRun) {
-  EXPECT_THROW(spice::run_session("tests/cases/session/empty_meas.sp", {"t50"}), spice::SessionError);
+  EXPECT_THROW(spice::run_session(session_case("empty_meas.sp"), {"t50"}), spice::SessionError);
   EXPECT_THROW(spice::read_log("t50 = \n", "log"), spice::SessionError);
 }
 
 // a transient ended by the deck's own "stop when" is not a failure; any other interruption is
 TEST(Session, StopConditionEndsTheRunWithoutFailing) {
-  auto result = spice::run_session("tests/cases/session/stop_when.sp", {"t50", "tend"});
+  auto result = spice::run_session(session_case("stop_when.sp"), {"t50", "tend"});
   EXPECT_NEAR(result.values.at("t50"), 1.7436e-9, 1e-12);
   EXPECT_LT(result.values.at("tend"), 8e-9);  // stopped near 5.7 ns, well before the 20 ns asked for
   const std::string stopped =
@@ -270,12 +284,12 @@ TEST(Session, InterruptionWithoutAStopConditionFails) {
 }
 
 TEST(Session, FailedSecondTranFailsTheRun) {
-  EXPECT_THROW(spice::run_session("tests/cases/session/second_tran.sp", {"t50_1", "t50_2"}), spice::SessionError);
+  EXPECT_THROW(spice::run_session(session_case("second_tran.sp"), {"t50_1", "t50_2"}), spice::SessionError);
 }
 
 TEST(Session, MissingValueAndMissingDeckFail) {
-  EXPECT_THROW(spice::run_session("tests/cases/session/good.sp", {"t50", "t80"}), spice::SessionError);
-  EXPECT_THROW(spice::run_session("tests/cases/session/nodeck.sp", {"t50"}), spice::SessionError);
+  EXPECT_THROW(spice::run_session(session_case("good.sp"), {"t50", "t80"}), spice::SessionError);
+  EXPECT_THROW(spice::run_session(session_case("nodeck.sp"), {"t50"}), spice::SessionError);
 }
 
 TEST(Session, TemplateFieldsMustMatch) {

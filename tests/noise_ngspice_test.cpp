@@ -3,8 +3,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <string>
 #include <vector>
+
+#include <unistd.h>
 
 #include "noise/circuit.h"
 #include "noise/netlist.h"
@@ -12,6 +15,7 @@
 #include "spice/session.h"
 
 using namespace fawave;
+namespace fs = std::filesystem;
 
 // Second simulation of the solver: ngspice .noise on the same common-source netlist that our reader
 // takes, part by part. ngspice's Boltzmann constant and oxide permittivity differ from ours in the
@@ -22,7 +26,12 @@ TEST(NgspiceCrossCheck, CommonSourceNoiseParts) {
   for (int point : points)
     for (const char* part : {"frequency_", "total_", "channel_", "flicker_", "resistor_"})
       expected.push_back(part + std::to_string(point));
-  auto run = spice::run_session("tests/cases/noise/common_source_noise.sp", expected);
+  // a copy in a folder of its own, because the session writes its log beside the deck
+  fs::path folder = fs::temp_directory_path() / ("fawave_noise_" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  for (const char* name : {"common_source_noise.sp", "common_source.cir"})
+    fs::copy_file(fs::path("tests/cases/noise") / name, folder / name, fs::copy_options::overwrite_existing);
+  auto run = spice::run_session((folder / "common_source_noise.sp").string(), expected);
 
   noise::Circuit circuit = noise::read_netlist("tests/cases/noise/common_source.cir");
   std::vector<double> frequencies;
