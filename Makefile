@@ -24,7 +24,7 @@ all: lib
 CCACHE_ENV := CCACHE_DIR=$(CURDIR)/$(BUILD)/ccache CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1
 
 build:
-	@command -v ccache > /dev/null || { echo "build: ccache is missing (apt-get install ccache)" >&2; exit 1; }
+	@tools/packages.sh
 	$(CCACHE_ENV) cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 	$(CCACHE_ENV) cmake --build $(BUILD) -j $(JOBS)
 

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Installs the Debian packages that the build and the checks use, where any is missing.
+# The Makefile's build step and .ci/run both call it, so the list is kept here only.
+set -euo pipefail
+
+packages=(
+  cmake g++ make ccache
+  libeigen3-dev libgtest-dev zlib1g-dev libssl-dev libcli11-dev nlohmann-json3-dev
+  patch gawk
+)
+
+missing=()
+for package in "${packages[@]}"; do
+  status=$(dpkg-query -W -f '${db:Status-Status}' "$package" 2> /dev/null || true)
+  [ "$status" = installed ] || missing+=("$package")
+done
+[ ${#missing[@]} -eq 0 ] && exit 0
+
+echo "packages.sh: installing ${missing[*]}"
+if [ "$(id -u)" -ne 0 ]; then
+  echo "packages.sh: not root; run as root: apt-get install ${missing[*]}" >&2
+  exit 1
+fi
+export DEBIAN_FRONTEND=noninteractive
+apt-get update -qq
+apt-get install -y -qq --no-install-recommends "${missing[@]}" > /dev/null
