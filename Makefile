@@ -33,11 +33,17 @@ extract:
 	extract/run.sh hdll $(CELLS)
 
 # per-cell files of earlier runs are removed first, so nothing stale is merged;
-# CHAR_FLAGS=--fresh simulates every session again instead of reading build/cache
+# CHAR_FLAGS=--fresh simulates every session again instead of reading build/cache.
+# char exits 1 when it leaves a cell out; LISTED_IN=signoff/pending accepts that only where every
+# left-out cell stands in that list with its measured error (fawave left-out)
+LISTED_IN ?=
 char:
 	rm -rf $(addprefix lib/,$(LIBRARIES)) $(BUILD)/char
-	$(FAWAVE) char --pairs cells/pairs.txt --cells $(subst $(space),$(comma),$(CELLS)) \
-	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS) $(CHAR_FLAGS)
+	status=0; $(FAWAVE) char --pairs cells/pairs.txt --cells $(subst $(space),$(comma),$(CELLS)) \
+	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS) $(CHAR_FLAGS) || status=$$?; \
+	if [ $$status -eq 1 ] && [ -n "$(LISTED_IN)" ]; then \
+	  $(FAWAVE) left-out --pending $(LISTED_IN) $(addprefix $(BUILD)/char/report.,$(addsuffix .json,$(CORNERS))); \
+	else exit $$status; fi
 
 merge:
 	@for library in $(LIBRARIES); do for corner in $(CORNERS); do \

@@ -9,6 +9,7 @@
 #include "liberty/compare.h"
 #include "liberty/merge.h"
 #include "report/histogram.h"
+#include "report/left_out.h"
 #include "spice/pool.h"
 #include "spice/session.h"
 
@@ -17,10 +18,43 @@ using namespace fawave;
 
 namespace {
 
+// EXIT STATUSES
+const int done = 0;
+const int incomplete = 1;                    // ran, but a cell was left out or a figure is over its bound
+const int failed = 2;                        // could not run: bad command line, bad input, failed simulation
+
 // an unset PDK_ROOT is reported only when no --kit is given
 std::string default_kit() {
   const char* root = std::getenv("PDK_ROOT");
   return root && *root ? std::string(root) + "/sky130A" : std::string();
+}
+
+CLI::Validator whole_number(long least, long most) {
+  return CLI::Validator(
+      [least, most](std::string& text) -> std::string {
+        std::string range = most > 0 ? " from " + std::to_string(least) + " to " + std::to_string(most)
+                                     : " of " + std::to_string(least) + " or more";
+        size_t used = 0;
+        long value = 0;
+        try {
+          value = std::stol(text, &used);
+        } catch (const std::exception&) {
+          used = 0;
+        }
+        if (used != text.size() || text.empty() || value < least || (most > 0 && value > most))
+          return "must be a whole number" + range + ", not " + text;
+        return "";
+      },
+      most > 0 ? "INT in [" + std::to_string(least) + ", " + std::to_string(most) + "]" : "INT >= " + std::to_string(least));
+}
+
+// char and point read decks/ and build/extracted/ relative to the folder they run in
+void require_project_folder(const characterise::Options& options) {
+  fs::path deck = fs::path(options.deck_dir) / "char.sp";
+  if (!fs::exists(deck))
+    throw std::runtime_error(fs::absolute(deck).lexically_normal().string() +
+                             " is missing: run fawave from the project's top folder, the one that holds decks/, "
+                             "cells/ and build/extracted/");
 }
 
 }  // namespace
@@ -49,8 +83,8 @@ int main(int argc, char** argv) {
   chars->add_option("--cells", only, "only these base names from the pairs file")->delimiter(',');
   chars->add_option("--library", options.libraries, "hd, hdll or both")->delimiter(',');
   chars->add_option("--netlist", options.netlist, "extracted or plain")->check(CLI::IsMember({"extracted", "plain"}));
-  chars->add_option("--jobs", options.jobs, "parallel ngspice sessions")->check(CLI::PositiveNumber);
-  chars->add_option("--rounds", options.max_rounds, "grid refinement rounds at most")->check(CLI::Range(1, 6));
+  chars->add_option("--jobs", options.jobs, "parallel ngspice sessions, one thread each")->check(whole_number(1, 0));
+  chars->add_option("--rounds", options.max_rounds, "grid refinement rounds at most")->check(whole_number(1, 6));
   chars->add_option("--out", options.out_dir, "Liberty output folder");
   chars->add_option("--work", options.work_dir, "run folders");
   chars->add_option("--cache", options.cache_dir, "session cache folder (empty for none)");
@@ -99,18 +133,54 @@ int main(int argc, char** argv) {
   compare->add_option("--ps", bound.ps, "bound in ps")->capture_default_str()->check(CLI::NonNegativeNumber);
   compare->add_option("--pct", bound.percent, "bound in percent of the new value")->capture_default_str()->check(CLI::NonNegativeNumber);
 
-  CLI11_PARSE(app, argc, argv);
+  // COMMANDS NOT BUILT YET
+  // they take any argument, --help included, so that every call says what is missing
+  const std::vector<std::pair<std::string, std::string>> not_built = {{"noise", "fawave:noise:command"},
+                                                                      {"play", "fawave:play"}};
+  std::vector<CLI::App*> placeholders;
+  for (const auto& [name, row] : not_built) {
+    auto* command = app.add_subcommand(name, "not built yet (signoff/pending row " + row + ")");
+    command->set_help_flag();
+    command->allow_extras();
+    placeholders.push_back(command);
+  }
+
+  // LEFT-OUT CELLS AGAINST THE PENDING LIST
+  std::string pending_path = "signoff/pending";
+  std::vector<std::string> char_reports;
+  auto* left_out = app.add_subcommand("left-out", "check that every cell char left out stands in signoff/pending");
+  left_out->add_option("reports", char_reports, "build/char/report.CORNER.json of a char run")->required();
+  left_out->add_option("--pending", pending_path, "pending list")->capture_default_str();
 
   try {
+    app.parse(argc, argv);
+  } catch (const CLI::CallForHelp& help) {
+    return app.exit(help);
+  } catch (const CLI::CallForAllHelp& help) {
+    return app.exit(help);
+  } catch (const CLI::ParseError& error) {
+    std::cerr << "fawave: " << error.what() << " (fawave --help lists the commands)\n";
+    return failed;
+  }
+
+  try {
+    for (size_t i = 0; i < placeholders.size(); ++i)
+      if (*placeholders[i]) {
+        std::cerr << "fawave: " << not_built[i].first << " is not built yet (signoff/pending row " << not_built[i].second
+                  << ")\n";
+        return failed;
+      }
+
     if (*corners) {
       if (kit_root.empty()) kit_root = kit::default_kit_root();
       auto listing = kit::list_corners(kit::Kit::locate(kit_root));
       if (json) std::cout << kit::corners_json(listing).dump(2) << "\n";
       else std::cout << kit::format_corners(listing);
-      return 0;
+      return done;
     }
 
     if (*chars) {
+      require_project_folder(options);
       if (options.kit_root.empty()) options.kit_root = kit::default_kit_root();
       auto names = kit::read_pairs(pairs);
       if (only.empty()) {
@@ -124,15 +194,20 @@ int main(int argc, char** argv) {
       }
       auto twins = kit::check_twins(kit::Kit::locate(options.kit_root), options.cells);
       for (const auto& missing : twins.missing) std::cerr << "missing twin: " << missing << "\n";
-      if (!twins.missing.empty()) return 1;
+      if (!twins.missing.empty()) return failed;
       auto reports = characterise::run(options);
-      int left_out = 0;
-      for (const auto& report : reports) left_out += !report.written;
-      std::cout << reports.size() - left_out << " cells written, " << left_out << " left out\n";
-      return 0;
+      std::string left;
+      size_t written = 0;
+      for (const auto& report : reports) {
+        if (report.written) ++written;
+        else left += (left.empty() ? ": " : ", ") + report.cell + " at " + report.corner;
+      }
+      std::cout << written << " cells written, " << reports.size() - written << " left out" << left << "\n";
+      return written == reports.size() ? done : incomplete;
     }
 
     if (*point) {
+      require_project_folder(point_options);
       if (point_options.kit_root.empty()) point_options.kit_root = kit::default_kit_root();
       if (point_slews.size() != point_loads.size())
         throw std::runtime_error("give as many --load as --slew (" + std::to_string(point_slews.size()) + " and " +
@@ -142,35 +217,44 @@ int main(int argc, char** argv) {
       point_options.cache_dir.clear();
       auto run = characterise::simulate_points(point_options, points);
       std::cout << characterise::format_points(run, points);
-      return 0;
+      return done;
     }
 
     if (*histogram) {
       for (const auto& file : references) std::cout << report::histogram(report::read_reference(file));
-      return 0;
+      return done;
     }
 
-    // Errors exit with 2 so that a comparison over its bound (1) can be told from one that could not be made
     if (*compare) {
-      liberty::Comparison comparison;
-      try {
-        comparison = liberty::compare_files(old_library, new_library, bound);
-      } catch (const std::exception& error) {
-        std::cerr << "fawave: " << error.what() << "\n";
-        return 2;
-      }
+      auto comparison = liberty::compare_files(old_library, new_library, bound);
       std::cout << liberty::format_comparison(comparison);
-      return comparison.passed() ? 0 : 1;
+      return comparison.passed() ? done : incomplete;
+    }
+
+    if (*left_out) {
+      std::vector<report::LeftOut> cells;
+      for (const auto& file : char_reports) {
+        auto read = report::read_left_out(file);
+        cells.insert(cells.end(), read.begin(), read.end());
+      }
+      auto missing = report::unlisted(cells, pending_path);
+      for (const auto& cell : cells) {
+        bool listed = std::none_of(missing.begin(), missing.end(),
+                                   [&](const report::LeftOut& other) { return other.key() == cell.key(); });
+        std::cout << (listed ? "listed     " : "NOT LISTED ") << cell.key() << "  " << cell.error() << "\n";
+      }
+      std::cout << cells.size() << " cells left out, " << missing.size() << " not listed in " << pending_path << "\n";
+      return missing.empty() ? done : incomplete;
     }
 
     if (*merge) {
       spice::write_file(output, liberty::merge_files(inputs));
       std::cout << output << ": " << inputs.size() << " cells\n";
-      return 0;
+      return done;
     }
   } catch (const std::exception& error) {
     std::cerr << "fawave: " << error.what() << "\n";
-    return 1;
+    return failed;
   }
-  return 0;
+  return done;
 }

@@ -25,7 +25,7 @@ step build make --no-print-directory build JOBS="$JOBS"
 step extract make --no-print-directory extract SET="$SET"
 step unit-tests bash -c "cd build && ctest --output-on-failure -j $JOBS"
 step mapping-checker-tests tests/mapping_test.sh
-step char make --no-print-directory char SET="$SET" JOBS="$JOBS" CHAR_FLAGS=--fresh
+step char make --no-print-directory char SET="$SET" JOBS="$JOBS" CHAR_FLAGS=--fresh LISTED_IN=signoff/pending
 step merge make --no-print-directory merge SET="$SET"
 step figures build/fawave_figure_tests
 step mapping sta/check_libs.sh lib build/mapping

@@ -1,12 +1,16 @@
 #include "char/characterise.h"
 
+#include <unistd.h>
+
 #include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <iostream>
+#include <fstream>
 #include <mutex>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -351,7 +355,33 @@ class CellRun {
 
   spice::SessionResult session(const std::string& name, size_t worker, const std::string& text,
                                const std::vector<std::string>& expected) const;
+  std::string failure(const std::string& message, const std::vector<Points>& points) const;
 };
+
+// A session's error names the log line. Where a timing measure failed, the arc, point and supply
+// fraction are read back from the measure's name (a3_y6_17: arc 3, fraction 6, point 17).
+std::string CellRun::failure(const std::string& message, const std::vector<Points>& points) const {
+  static const std::regex measure_name(R"(measure\s+a(\d+)_(probe_early|probe_late|tin|y\d+)_(\d+)\b)");
+  const std::string where = job_.cell + " at " + job_.setting.corner.name;
+  std::smatch match;
+  if (!std::regex_search(message, match, measure_name)) return where + ": " + message;
+
+  const size_t a = std::stoul(match[1]), i = std::stoul(match[3]);
+  const std::string quantity = match[2];
+  if (a >= arcs_.size() || i == 0 || i > points.at(a).size()) return where + ": " + message;
+  const auto& arc = arcs_[a];
+  const auto& [slew, load] = points[a][i - 1];
+  std::string text = where + ": arc " + arc.label() + ", point " + std::to_string(i) + " (slew " +
+                     si(slew * header_.time_scale * 1e12) + " ps, load " + si(load * header_.cap_scale * 1e15) + " fF): ";
+  const bool rise = arc.output_edge == Edge::rise;
+  double fraction = 0;
+  if (quantity == "tin") return text + "the input " + arc.input + " never crossed its threshold (" + message + ")";
+  if (quantity == "probe_early") fraction = rise ? 0.1 : 0.9;
+  else if (quantity == "probe_late") fraction = rise ? 0.9 : 0.1;
+  else fraction = measured_fractions(header_).at(std::stoul(quantity.substr(1)));
+  return text + "the output " + arc.output + " never " + (rise ? "rose" : "fell") + " through " + si(fraction) +
+         " of the supply (" + si(fraction * job_.setting.corner.voltage) + " V) in the run (" + message + ")";
+}
 
 // one session in the worker's own folder
 spice::SessionResult CellRun::session(const std::string& name, size_t worker, const std::string& text,
@@ -390,7 +420,9 @@ void CellRun::load_shape() {
 std::string CellRun::netlist() {
   if (options_.netlist == "extracted") {
     std::string path = options_.extracted_dir + "/" + job_.library + "/" + job_.cell + ".spice";
-    if (!fs::exists(path)) throw std::runtime_error(path + ": no extracted netlist (run extract/run.sh first)");
+    if (!fs::exists(path))
+      throw std::runtime_error(fs::absolute(path).lexically_normal().string() + ": no extracted netlist (make extract, or extract/run.sh " +
+                               job_.library + " " + job_.base + ", writes it)");
     return fs::absolute(path).string();
   }
   if (options_.netlist == "plain") {
@@ -686,7 +718,11 @@ void CellRun::run_round(const std::string& name, int round, const std::vector<Po
   spice::run_pool(parts.size(), parts.size(), [&](size_t p, size_t) {
     std::string part_name = parts.size() == 1 ? name : name + ".part" + std::to_string(p + 1);
     auto started = std::chrono::steady_clock::now();
-    results[p] = session(part_name, workers[p], texts[p], expected[p]);
+    try {
+      results[p] = session(part_name, workers[p], texts[p], expected[p]);
+    } catch (const spice::SessionError& error) {
+      throw std::runtime_error(failure(error.what(), points));
+    }
     seconds[p] = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     for (size_t u : parts[p]) spice::store(cache, to_run[u]->key, results[p]);
   });
@@ -962,8 +998,32 @@ std::string format_points(const PointRun& run, const std::vector<std::pair<doubl
   return text;
 }
 
+namespace {
+
+// a file made and removed in the folder, so that a folder that cannot take the run's output
+// stops the run before its first session
+void require_writable(const fs::path& folder, const std::string& use) {
+  std::error_code error;
+  fs::create_directories(folder, error);
+  const fs::path probe = folder / (".fawave_write_check." + std::to_string(::getpid()));
+  if (!error) {
+    std::ofstream out(probe);
+    if (!out) error = std::make_error_code(std::errc::permission_denied);
+  }
+  if (error)
+    throw std::runtime_error(folder.string() + ": cannot be written (" + error.message() + "); char writes its " + use +
+                             " there");
+  fs::remove(probe);
+}
+
+}  // namespace
+
 std::vector<CellReport> run(const Options& options) {
   auto jobs = make_jobs(options);
+  for (const auto& job : jobs)
+    require_writable(fs::path(options.out_dir) / job.library_name / job.setting.corner.name, "libraries");
+  require_writable(options.work_dir, "decks, logs and reports");
+  if (!options.cache_dir.empty()) require_writable(options.cache_dir, "cached sessions");
   std::vector<CellReport> reports(jobs.size());
   std::mutex print;
   spice::Workers workers(options.jobs);

@@ -1,0 +1,135 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "cli.h"
+
+using fawave::cli_test::run_fawave;
+using fawave::cli_test::source_dir;
+namespace fs = std::filesystem;
+
+namespace {
+
+struct BadInput {
+  std::vector<std::string> arguments;
+  int status;
+  std::string words;
+};
+
+fs::path scratch(const std::string& name) {
+  fs::path folder = fs::temp_directory_path() / ("fawave_cli_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+}  // namespace
+
+// COMMAND LINE
+TEST(Cli, BadArgumentsExitTwoWithAPlainMessage) {
+  const std::vector<BadInput> cases = {
+      {{"char", "--corner", "tt_025C_1v80", "--jobs", "0"}, 2, "--jobs: must be a whole number of 1 or more, not 0"},
+      {{"char", "--corner", "tt_025C_1v80", "--jobs", "two"}, 2, "--jobs: must be a whole number of 1 or more, not two"},
+      {{"char", "--corner", "tt_025C_1v80", "--rounds", "0"}, 2, "--rounds: must be a whole number from 1 to 6, not 0"},
+      {{"char", "--corner", "tt_025C_1v80", "--rounds", "7"}, 2, "--rounds: must be a whole number from 1 to 6, not 7"},
+      {{"compare"}, 2, "old is required"},
+      {{}, 2, "A subcommand is required"},
+      {{"noise", "--cell", "sky130_fd_sc_hdll__xnor2_1"}, 2, "noise is not built yet"},
+      {{"noise", "--help"}, 2, "noise is not built yet"},
+      {{"play", "--cell", "sky130_fd_sc_hdll__xnor2_1"}, 2, "play is not built yet"},
+      {{"play", "--help"}, 2, "play is not built yet"},
+  };
+  for (const auto& bad : cases) {
+    auto run = run_fawave(bad.arguments);
+    std::string shown;
+    for (const auto& argument : bad.arguments) shown += argument + " ";
+    EXPECT_EQ(run.status, bad.status) << shown << run.output;
+    EXPECT_NE(run.output.find(bad.words), std::string::npos) << shown << run.output;
+  }
+}
+
+// one past the least of --jobs and --rounds is taken: the run goes on to the corner, which is refused
+TEST(Cli, LeastJobsAndRoundsAreTaken) {
+  auto run = run_fawave({"char", "--corner", "nokit_025C_1v80", "--jobs", "1", "--rounds", "1"});
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_EQ(run.output.find("--jobs"), std::string::npos) << run.output;
+  EXPECT_EQ(run.output.find("--rounds"), std::string::npos) << run.output;
+  EXPECT_NE(run.output.find("nokit"), std::string::npos) << run.output;
+}
+
+TEST(Cli, HelpExitsZero) {
+  auto run = run_fawave({"--help"});
+  EXPECT_EQ(run.status, 0) << run.output;
+  EXPECT_NE(run.output.find("left-out"), std::string::npos) << run.output;
+}
+
+// FOLDERS
+TEST(Cli, RunOutsideTheProjectNamesTheFolderExpected) {
+  fs::path folder = scratch("elsewhere");
+  auto run = run_fawave({"char", "--pairs", source_dir() + "/cells/pairs.txt", "--corner", "tt_025C_1v80", "--cells",
+                         "inv_1", "--library", "hdll"},
+                        folder.string());
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_NE(run.output.find((folder / "decks/char.sp").string() + " is missing: run fawave from the project's top folder"),
+            std::string::npos)
+      << run.output;
+  fs::remove_all(folder);
+}
+
+TEST(Cli, UnwritableOutputStopsBeforeTheFirstSession) {
+  fs::path work = scratch("unwritable");
+  auto run = run_fawave({"char", "--corner", "tt_025C_1v80", "--cells", "inv_1", "--library", "hdll", "--out",
+                         "tests/cases/cli/not_a_folder", "--work", work.string(), "--cache", ""});
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_NE(run.output.find("tests/cases/cli/not_a_folder/sky130_fd_sc_hdll/tt_025C_1v80: cannot be written"),
+            std::string::npos)
+      << run.output;
+  EXPECT_FALSE(fs::exists(work / "worker0")) << "a session ran";
+  fs::remove_all(work);
+}
+
+// SIMULATIONS
+// about 8 s on one core: the first session fails at its first point
+TEST(Cli, OutputThatNeverCrossesNamesCellArcPointAndCorner) {
+  fs::path work = scratch("never_crossed");
+  auto run = run_fawave({"char", "--corner", "tt_025C_0v10", "--cells", "inv_1", "--library", "hdll", "--rounds", "1",
+                         "--jobs", "1", "--out", (work / "lib").string(), "--work", (work / "char").string(),
+                         "--cache", ""});
+  EXPECT_EQ(run.status, 2) << run.output;
+  for (const char* words : {"sky130_fd_sc_hdll__inv_1 at tt_025C_0v10", "arc A_fall_Y_rise, point 1 (slew 10 ps, load 0.5 fF)",
+                            "the output Y never rose through 0.1 of the supply"})
+    EXPECT_NE(run.output.find(words), std::string::npos) << words << "\n" << run.output;
+  EXPECT_FALSE(fs::exists(work / "lib/sky130_fd_sc_hdll/tt_025C_0v10/sky130_fd_sc_hdll__inv_1.lib"));
+  fs::remove_all(work);
+}
+
+// about 12 s on one core: one round leaves hdll inv_1 over the bound, so the run exits 1, and
+// fawave left-out accepts it only where the pending list names the cell with its measured error
+TEST(Cli, LeftOutCellExitsOneAndMustBeListed) {
+  fs::path work = scratch("left_out");
+  auto run = run_fawave({"char", "--corner", "tt_025C_1v80", "--cells", "inv_1", "--library", "hdll", "--rounds", "1",
+                         "--jobs", "1", "--out", (work / "lib").string(), "--work", (work / "char").string(),
+                         "--cache", ""});
+  EXPECT_EQ(run.status, 1) << run.output;
+  EXPECT_NE(run.output.find("0 cells written, 1 left out: sky130_fd_sc_hdll__inv_1 at tt_025C_1v80"), std::string::npos)
+      << run.output;
+  const std::string report = (work / "char/report.tt_025C_1v80.json").string();
+  ASSERT_TRUE(fs::exists(report));
+
+  auto check = run_fawave({"left-out", "--pending", "tests/cases/left_out/pending_both", report});
+  EXPECT_EQ(check.status, 1) << check.output;
+  EXPECT_NE(check.output.find("NOT LISTED fawave:left_out:sky130_fd_sc_hdll__inv_1:tt_025C_1v80"), std::string::npos)
+      << check.output;
+
+  // a row with the cell's key and the error that the check printed
+  const std::string printed = check.output.substr(check.output.find("tt_025C_1v80  ") + 14, 17);
+  const fs::path pending = work / "pending";
+  std::ofstream(pending) << "fawave:left_out:sky130_fd_sc_hdll__inv_1:tt_025C_1v80  one round, unseen points at "
+                         << printed << "\n";
+  check = run_fawave({"left-out", "--pending", pending.string(), report});
+  EXPECT_EQ(check.status, 0) << printed << "\n" << check.output;
+  fs::remove_all(work);
+}
