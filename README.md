@@ -1,40 +1,58 @@
 # fawave
 
-fawave re-characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins at PVT corners where the kit ships no Liberty. Every number in the libraries it writes comes from our own ngspice 45 runs on the kit's device models and our Magic extraction of the kit layouts: NLDM delay and slew tables with ECSM voltage waveforms, one complete library per cell and corner. The users are EDA developers who need reference numbers they can rerun by hand.
+fawave re-characterises sky130_fd_sc_hdll cells beside their sky130_fd_sc_hd twins at PVT corners where the kit ships no Liberty. The timing in the libraries it writes comes from our own ngspice 45 runs on the kit's device models and our Magic extraction of the kit layouts: NLDM delay and slew tables with ECSM voltage waveforms, and pin capacitances, one complete library per cell and corner. Units, thresholds, slew derate and the operating conditions are read from the kit's own header and moved to the corner (doc/method.md, "Liberty", lists every numeric header attribute and its source). The users are EDA developers who need reference numbers they can rerun by hand.
 
 ## Set-up and use
 
-On a fresh machine with the tools below, two commands do everything:
+On a fresh Debian machine with the kit and the EDA tools below installed, two commands do everything, from the project's top folder:
 
 | command | what it does |
 |---|---|
-| `make lib` | builds fawave, extracts the cells, characterises them at both locked corners and merges lib/LIBRARY__CORNER.lib |
+| `make lib` | installs the Debian packages that are missing (tools/packages.sh, as root), builds build/fawave, extracts the cells, characterises them at both locked corners and merges lib/LIBRARY__CORNER.lib |
 | `make check` | the test command: unit tests, a fresh characterisation of the CI sample, the mapping check and both sign-off runs |
 | `make bench` | CPU time of the noise solver's adjoint and direct methods on three RC ladders (a benchmark, not a test) |
 
-`make lib SET=full` takes all eight cells of cells/pairs.txt instead of the CI sample (xnor2_1, nand2_8, inv_1, buf_1). The sign-off runs take the same switch as `-D set=full`. The three-state einvp_2 is not characterised yet, so a full run stops with an error on it after writing the other cells (see signoff/pending).
+The program is build/fawave. `make lib` takes the CI sample (xnor2_1, nand2_8, inv_1, buf_1) at tt_025C_1v80 and tt_100C_1v80. `make lib SET=full` takes all eight cells of cells/pairs.txt, and the CELLS and CORNERS overrides take any others, for example one cell at one corner:
 
-The commands themselves:
+    make lib CELLS=xnor2_1 CORNERS=tt_100C_1v80 JOBS=2
+
+Extraction comes before characterisation, and the Makefile runs it. By hand the same is `extract/run.sh hdll xnor2_1` followed by `build/fawave char --pairs cells/pairs.txt --cells xnor2_1 --library hdll --corner tt_100C_1v80 --jobs 2`. JOBS (and `--jobs`) defaults to every core of the machine, and each ngspice session runs on one thread. The sign-off runs take `-D set=full` for the full cell list. The three-state einvp_2 is not characterised yet, so a full run stops with an error on it after writing the other cells (see signoff/pending).
+
+fawave runs from the project's top folder, because it reads decks/ and build/extracted/ there. Run from another folder, it stops and names the file it expected.
+
+## Commands
 
 | command | output |
 |---|---|
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (model corner x voltage x temperature), with extrapolations flagged |
-| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--fresh]` | lib/LIBRARY/CORNER/CELL.lib, and build/char/report.CORNER.json with each timing group's grid and points, and the unseen-point error per kind (delay, transition, ECSM) with its point |
+| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, and the unseen-point error per kind (delay, transition, ECSM) with its point |
 | `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain]` | one session, no cache: each edge arc's delay, transition, edge and ECSM times at the given points (library units), with every largest time step divided by K |
-| `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds; exit 0 within, 1 over or unmatched, 2 when the files cannot be compared |
-| `fawave merge FILES -o OUT` | one library from per-cell files that share a header |
+| `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds |
+| `fawave merge FILES -o OUT` | one library from per-cell files of one library and corner |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
-| `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/CELL.spice |
+| `fawave left-out [--pending signoff/pending] REPORT...` | every cell that char left out, and whether signoff/pending lists it with its measured error |
+| `fawave noise`, `fawave play` | not built yet: they say so and exit 2 |
+| `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/LIBRARY__CELL.spice |
+
+Every fawave command exits with one of three statuses:
+
+| status | meaning |
+|---|---|
+| 0 | done |
+| 1 | ran to the end, but the result is incomplete or over its bound: char left a cell out (its unseen-point error missed the bound, and the run prints which), compare found a difference over its bound or an unmatched table, left-out found a cell that signoff/pending does not list |
+| 2 | could not run: a bad command line, a bad or missing input, an unwritable output folder, a failed ngspice session, or a command not built yet; one line names the cause |
+
+`make char` and so `make lib` fail on status 1 too. `make check` accepts it only where every left-out cell stands in signoff/pending with its measured error, as a row `fawave:left_out:CELL:CORNER` whose reason gives the error as `fawave left-out` prints it (for example "1.04 of the bound").
+
+Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). A sweep read from the cache was not run in this job, so its log is not in the worker folder: it is in build/cache, under the key of the deck that would run it alone. `--fresh` runs every sweep again. The deck templates are decks/char.sp and decks/sweep.sp.
 
 The adjoint noise solver in src/noise is built and tested on its own (doc/noise.md). It takes G, C, the noise sources and an output vector and gives the output density and every source's share, and its tests read small SPICE netlists (R, C, L, V, I, G, D and level-1 MOSFETs) that ngspice runs too. `fawave noise`, which puts it to work on the cells, is not built yet (see signoff/pending).
 
 lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), which signoff's rebuilt check compares with the one just written. doc/method.md describes the measurements, and doc/reports holds the reports of measured runs.
 
-Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). A sweep read from the cache has its log in build/cache under the key of the deck that would run it alone. The deck templates are decks/char.sp and decks/sweep.sp.
-
 ## Sign-off
 
-`signoff` is installed on the machine and is the project's sign-off. The configurations are signoff/hd.toml and signoff/hdll.toml, which include the locked limits files. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending, which `make check` prints.
+`signoff` is installed on the machine and is a tool this project needs: it is the project's sign-off. The configurations are signoff/hd.toml and signoff/hdll.toml, which include the locked limits files. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending, which `make check` prints.
 
 ## Tools and packages
 
@@ -46,4 +64,4 @@ Each characterisation session leaves its deck and log in build/char/workerN/, an
 | Yosys with ABC | maps the comparator onto each merged library |
 | signoff | sign-off of the written libraries |
 
-The kit is taken from $PDK_ROOT, which must be set: sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, ccache, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages, which .ci/run installs. `make build` compiles through ccache, kept in build/ccache, so that the copy of the project that signoff makes for each planted fault compiles only what the fault's patch touches (tests/faults/build.sh). No package had to be replaced.
+The kit is taken from $PDK_ROOT, which must be set: sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, ccache, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages. tools/packages.sh holds the list (with patch and gawk, which the planted-fault checks use) and installs what is missing; `make build` and .ci/run both call it. `make build` compiles through ccache, kept in build/ccache, so that the copy of the project that signoff makes for each planted fault compiles only what the fault's patch touches (tests/faults/build.sh). No package had to be replaced.
