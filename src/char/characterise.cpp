@@ -562,7 +562,8 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
     }
     out.push_back({sweeps, expected, {}, true, ""});
   }
-  for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_);
+  if (!options_.cache_dir.empty())
+    for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_);
   return out;
 }
 

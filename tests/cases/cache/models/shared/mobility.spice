@@ -1,0 +1,2 @@
+* cache key case: mobility factor
+.param mobility_factor=1

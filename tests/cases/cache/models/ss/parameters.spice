@@ -1,0 +1,2 @@
+* cache key case: slow parameters
+.param vth_shift=0.05

@@ -1,0 +1,3 @@
+* cache key case: typical parameters
+.param vth_shift=0
+.include "../shared/mobility.spice"

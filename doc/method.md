@@ -6,7 +6,16 @@ We characterise each cell on the netlist that signoff simulates, our C-only Magi
 
 One ngspice session runs per cell, corner and refinement round, or one per worker where workers are free: a cell's thread holds one worker for its whole run and, at each round, borrows the workers that are free at that moment, and the round's edge arcs are dealt over them (arc k to session k mod n). So the last cells of a run, and a run of one cell, use every worker, and each session loads the models once. Each arc's sweep plans its steps from its own points only, so the tables do not depend on the split: hdll xnor2_1 at tt_100C_1v80 was written byte for byte the same with 1, 2 and 4 jobs (doc/reports/cost.md), and the unit test RoundSplit.EightArcsOnThreeWorkersAsOnOne holds eight arcs of hd xnor2_1 on three sessions to the figures of one. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
 
-The cache keeps each arc's sweep, and round one's pin capacitance sweeps together, in build/cache under the SHA-256 of the deck that would run that sweep alone, with the netlist's path replaced by the netlist's text; the entry is the log of the session that ran it. A deck that differs in any character or a changed netlist is simulated again, and a hit needs no particular split of the round. A failed session is never kept. A cached log is read back through the same checks as a fresh one and must hold every value of its sweep. `--fresh` simulates every sweep again and replaces its entry, and make check characterises the CI sample that way.
+The cache keeps each arc's sweep, and round one's pin capacitance sweeps together, in build/cache under a SHA-256 key of the deck that would run that sweep alone. The key covers:
+
+- the deck text, with the netlist's path replaced, so the same cell hits in any copy of the project;
+- the netlist text;
+- the path, size and SHA-256 of every model file that the deck loads, which is the library file of its `.lib` line and every file that the named section pulls in by `.include` or `.lib`, followed down with each path taken relative to the file that names it (119 files for the tt section of the installed kit, some of them under libs.ref);
+- the line of `ngspice -v` that holds the version, run through $FAWAVE_NGSPICE where it is set.
+
+The model fingerprint and the version line are taken once per process and shared by every thread, so a kit or ngspice changed during a run is seen by the next run only. On the installed kit the walk and hash of the tt section take about 40 ms on one core with the files in the page cache, and `ngspice -v` takes about 6 ms. A model file that cannot be read, a section that its file lacks, a load line that does not parse or an ngspice that prints no version line fails the run whenever the cache is in use (a run with `--cache ""` takes no key).
+
+An entry is the log of the session that ran the sweep, after a first line `sha256 HASH`, where HASH is the SHA-256 of the key, a newline and the log. It is written to a temporary file and renamed into place. On a read the hash is checked first, so an edited value, a truncated entry, an entry without the hash line or an entry copied under another key fails with a message that names the entry and `--fresh`. The log is then read through the same checks as a fresh one and must hold every value of its sweep, or it fails the same way. A failed session is never kept, and a hit needs no particular split of the round. `--fresh` simulates every sweep again and replaces its entry, and make check characterises the CI sample that way.
 
 ## Arcs and side states
 
