@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <string>
@@ -107,12 +108,14 @@ TEST(Cli, OutputThatNeverCrossesNamesCellArcPointAndCorner) {
 }
 
 // about 12 s on one core: one round leaves hdll inv_1 over the bound, so the run exits 1, and
-// fawave left-out accepts it only where the pending list names the cell with its measured error
+// fawave left-out accepts it only where the pending list names the cell with its measured error.
+// The run's cache then has an entry cut short, and a second run refuses it.
 TEST(Cli, LeftOutCellExitsOneAndMustBeListed) {
   fs::path work = scratch("left_out");
-  auto run = run_fawave({"char", "--corner", "tt_025C_1v80", "--cells", "inv_1", "--library", "hdll", "--rounds", "1",
-                         "--jobs", "1", "--out", (work / "lib").string(), "--work", (work / "char").string(),
-                         "--cache", ""});
+  const std::vector<std::string> arguments = {"char", "--corner", "tt_025C_1v80", "--cells", "inv_1", "--library", "hdll",
+                                              "--rounds", "1", "--jobs", "1", "--out", (work / "lib").string(),
+                                              "--work", (work / "char").string(), "--cache", (work / "cache").string()};
+  auto run = run_fawave(arguments);
   EXPECT_EQ(run.status, 1) << run.output;
   EXPECT_NE(run.output.find("0 cells written, 1 left out: sky130_fd_sc_hdll__inv_1 at tt_025C_1v80"), std::string::npos)
       << run.output;
@@ -131,5 +134,17 @@ TEST(Cli, LeftOutCellExitsOneAndMustBeListed) {
                          << printed << "\n";
   check = run_fawave({"left-out", "--pending", pending.string(), report});
   EXPECT_EQ(check.status, 0) << printed << "\n" << check.output;
+
+  // TRUNCATED CACHE ENTRY
+  std::vector<fs::path> entries;
+  for (const auto& entry : fs::directory_iterator(work / "cache")) entries.push_back(entry.path());
+  ASSERT_FALSE(entries.empty());
+  std::sort(entries.begin(), entries.end());
+  fs::resize_file(entries.front(), fs::file_size(entries.front()) / 2);
+  run = run_fawave(arguments);
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_NE(run.output.find(entries.front().string() + ": cache entry does not match its hash"), std::string::npos)
+      << run.output;
+  EXPECT_NE(run.output.find("run again with --fresh"), std::string::npos) << run.output;
   fs::remove_all(work);
 }
