@@ -201,6 +201,26 @@ TEST(LibertyNumbers, GarbageFails) {
     EXPECT_THROW(numbers(garbage), ParseError) << garbage;
 }
 
+TEST(LibertyNumbers, TableRowNamesItsOwnLine) {
+  const Group library = parse_text(
+      "library (x) {\n"
+      "  t (\"del\") {\n"
+      "    values (\"0.1, 0.2\", \\\n"
+      "            \"0.3, 0.4\", \\\n"
+      "            \"0.5, 0.01235x9100\");\n"
+      "  }\n"
+      "}\n",
+      "rows.lib");
+  const Group& table = *library.children("t").front();
+  const Attribute& values = *table.find("values");
+  EXPECT_EQ(values.lines, (std::vector<int>{3, 4, 5}));
+  EXPECT_EQ(parse_error([&] { table_numbers(table, values); }),
+            "rows.lib:5: attribute 'values' of t (del): not a number: '0.01235x9100' in list \"0.5, 0.01235x9100\"");
+  const Group good = parse_text("library (x) {\n  t () {\n    index_1 (\"1, 2\");\n  }\n}\n", "good.lib");
+  const Group& row = *good.children("t").front();
+  EXPECT_EQ(table_numbers(row, *row.find("index_1")), (std::vector<double>{1, 2}));
+}
+
 // ECSM WAVEFORMS
 const Group& rise_transition(const Group& library) {
   return *library.child("cell", "ecsm__inv_1")->child("pin", "Y")->children("timing").front()->children("rise_transition").front();

@@ -1,7 +1,10 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <algorithm>
+#include <iterator>
 #include <map>
+#include <set>
 
 #include "kit/kit.h"
 #include "liberty/liberty.h"
@@ -31,6 +34,18 @@ const char* header_sample = R"(library ("sky130_fd_sc_hdll__tt_025C_1v80") {
     }
 }
 )";
+
+// message of the exception a call throws, or a failure when none is thrown
+template <typename Call>
+std::string error_of(Call call) {
+  try {
+    call();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << "no exception thrown";
+  return {};
+}
 
 }  // namespace
 
@@ -108,7 +123,25 @@ TEST(Merge, HeadersMustAgree) {
   std::string c = b;
   c.replace(c.find("time_unit : \"1ns\""), 17, "time_unit : \"1ps\"");
   spice::write_file((folder / "c.lib").string(), c);
-  EXPECT_THROW(liberty::merge_files({(folder / "a.lib").string(), (folder / "c.lib").string()}), std::runtime_error);
+  std::string message = error_of([&] { liberty::merge_files({(folder / "a.lib").string(), (folder / "c.lib").string()}); });
+  EXPECT_NE(message.find("time_unit is 1ns at " + (folder / "a.lib").string() + ":2 and 1ps at " +
+                         (folder / "c.lib").string() + ":2"),
+            std::string::npos)
+      << message;
+
+  // an attribute in one header only, in either order
+  std::string e = b;
+  e.replace(e.find("    nom_voltage"), 0, "    revision : 2;\n");
+  spice::write_file((folder / "e.lib").string(), e);
+  message = error_of([&] { liberty::merge_files({(folder / "a.lib").string(), (folder / "e.lib").string()}); });
+  EXPECT_NE(message.find("revision is at " + (folder / "e.lib").string() + ":12 and not in " + (folder / "a.lib").string()),
+            std::string::npos)
+      << message;
+  message = error_of([&] { liberty::merge_files({(folder / "e.lib").string(), (folder / "a.lib").string()}); });
+  EXPECT_NE(message.find("revision is at " + (folder / "e.lib").string() + ":12 and not in " + (folder / "a.lib").string()),
+            std::string::npos)
+      << message;
+
   spice::write_file((folder / "d.lib").string(), a.substr(0, a.size() / 2));
   EXPECT_THROW(liberty::merge_files({(folder / "d.lib").string()}), std::exception);
   EXPECT_THROW(liberty::merge_files({}), std::runtime_error);
@@ -124,8 +157,9 @@ TEST(Merge, RefinedGridTemplatesAreJoined) {
                     liberty::library_text(liberty::with_template(header, 10, 7), {cell_a}));
   spice::write_file((folder / "b.lib").string(),
                     liberty::library_text(liberty::with_template(header, 8, 12), {cell_b}));
+  std::string cell_c = "    cell (\"c\") {\n        area : 3;\n    }\n";
   spice::write_file((folder / "c.lib").string(),
-                    liberty::library_text(liberty::with_template(header, 10, 7), {cell_b}));
+                    liberty::library_text(liberty::with_template(header, 10, 7), {cell_c}));
   auto merged = liberty::parse_text(
       liberty::merge_files({(folder / "a.lib").string(), (folder / "b.lib").string(), (folder / "c.lib").string()}),
       "merged");
@@ -138,9 +172,16 @@ TEST(Merge, RefinedGridTemplatesAreJoined) {
 
   // one name, two bodies
   std::string clash = liberty::with_template(header, 10, 7);
-  clash.replace(clash.find("index_2 (\"1, 2, 3, 4, 5, 6, 7\")"), 30, "index_2 (\"1, 2, 3, 4, 5, 6, 8\")");
+  const std::string seven = "index_2 (\"1, 2, 3, 4, 5, 6, 7\")";
+  clash.replace(clash.find(seven), seven.size(), "index_2 (\"1, 2, 3, 4, 5, 6, 8\")");
   spice::write_file((folder / "d.lib").string(), liberty::library_text(clash, {cell_b}));
-  EXPECT_THROW(liberty::merge_files({(folder / "a.lib").string(), (folder / "d.lib").string()}), std::runtime_error);
+  std::string message = error_of([&] { liberty::merge_files({(folder / "a.lib").string(), (folder / "d.lib").string()}); });
+  EXPECT_NE(message.find((folder / "d.lib").string() + ": lu_table_template del_1_10_7 differs from " +
+                         (folder / "a.lib").string() + "'s:\n    index_2 of lu_table_template (del_1_10_7) is "
+                         "(\"1, 2, 3, 4, 5, 6, 7\") at "),
+            std::string::npos)
+      << message;
+  EXPECT_NE(message.find(" and (\"1, 2, 3, 4, 5, 6, 8\") at " + (folder / "d.lib").string()), std::string::npos) << message;
 }
 
 TEST(Writer, TemplateIsAddedOnce) {
@@ -223,4 +264,125 @@ TEST(Merge, TwoGroupsOnTheirOwnGridsReadBack) {
     EXPECT_NEAR(liberty::numbers(waveforms.back()->value("values"))[2],
                 base + 0.03 + 0.001 * (waveforms.size() - 1), 1e-9);
   }
+}
+
+// KIT HEADER THROUGH THE WRITER
+TEST(WriterHeader, KitHeaderLosesWireLoadOnly) {
+  auto kit = kit::Kit::locate(kit::default_kit_root());
+  for (const std::string id : {"hd", "hdll"}) {
+    const auto& files = kit.library(id);
+    const std::string path = files.liberty("tt_025C_1v80");
+    const std::string cell_name = files.name + "__buf_1";
+    const auto shipped = liberty::parse_file_cells(path, {cell_name});
+    std::string header = liberty::header_text(liberty::read_text(path), path);
+    ASSERT_NE(header.find("wire_load"), std::string::npos) << path;
+
+    // a grid that tops out at 1.2, below the kit's 1.5
+    liberty::CellData data;
+    data.kit_cell = shipped.child("cell", cell_name);
+    ASSERT_NE(data.kit_cell, nullptr) << cell_name;
+    data.capacitance["A"] = {0.0017, 0.0016};
+    data.timing = {grid_tables({0.01, 0.3, 1.2}, {0.0005, 0.01, 0.09}, 0.1)};
+    kit::Corner corner{"tt_100C_1v80", "tt", 100, 1.8};
+    std::string written = liberty::corner_header(header, corner, files.name + "__tt_100C_1v80", 1.8);
+    written = liberty::with_template(written, 3, 3);
+    written = liberty::library_text(written, {liberty::cell_text(data)});
+
+    EXPECT_EQ(written.find("wire_load"), std::string::npos) << id;
+    EXPECT_EQ(written.find("Wire load"), std::string::npos) << id;
+    const auto library = liberty::parse_text(written, id + " written");
+    EXPECT_EQ(library.value("default_max_transition"), "1.2000000000") << id;
+
+    // every other statement of the kit's header is still there
+    std::multiset<std::string> kit_names, written_names;
+    for (const auto& statement : liberty::header_statements(header))
+      if (!statement.name.empty() && !liberty::wire_load_statement(statement.name))
+        kit_names.insert(statement.name + " " +
+                         (statement.name == "operating_conditions" ? corner.name : statement.argument));
+    for (const auto& statement : liberty::header_statements(liberty::header_text(written, id)))
+      if (!statement.name.empty()) written_names.insert(statement.name + " " + statement.argument);
+    written_names.erase(written_names.find("lu_table_template del_1_3_3"));
+    std::vector<std::string> lost, gained;
+    std::set_difference(kit_names.begin(), kit_names.end(), written_names.begin(), written_names.end(),
+                        std::back_inserter(lost));
+    std::set_difference(written_names.begin(), written_names.end(), kit_names.begin(), kit_names.end(),
+                        std::back_inserter(gained));
+    EXPECT_TRUE(lost.empty()) << id << " lost " << lost.front();
+    EXPECT_TRUE(gained.empty()) << id << " gained " << gained.front();
+  }
+}
+
+// HEADER STATEMENTS
+TEST(WriterHeader, StatementsOfAnAwkwardHeader) {
+  const std::string header =
+      "library (x) {\n"
+      "    a : 1; b : \"}; {\";\n"
+      "    /* one { comment */\n"
+      "    c : top\n"
+      "    /* wire loads */\n"
+      "\n"
+      "    wire_load (\"Small\")\n"
+      "    {\n"
+      "        fanout_length (1, 2);\n"
+      "    }\n"
+      "    voltage_map (\"VPWR\", \\\n"
+      "                 1.8);\n"
+      "    group (\"g\") { inner : \"}\"; } ;\n";
+  auto statements = liberty::header_statements(header);
+  std::vector<std::string> names;
+  for (const auto& statement : statements) names.push_back(statement.name + "|" + statement.argument);
+  EXPECT_EQ(names, (std::vector<std::string>{"a|", "b|", "|", "c|", "|", "wire_load|Small", "voltage_map|VPWR", "group|g"}));
+  EXPECT_EQ(header.substr(statements[0].begin, statements[0].end - statements[0].begin), "    a : 1;");
+  EXPECT_EQ(header.substr(statements[1].begin, statements[1].end - statements[1].begin), "b : \"}; {\";\n");
+  EXPECT_EQ(header.substr(statements[7].begin), "    group (\"g\") { inner : \"}\"; } ;\n");
+
+  // the comment goes with the group below it
+  EXPECT_EQ(liberty::without_wire_load(header),
+            "library (x) {\n"
+            "    a : 1; b : \"}; {\";\n"
+            "    /* one { comment */\n"
+            "    c : top\n"
+            "    voltage_map (\"VPWR\", \\\n"
+            "                 1.8);\n"
+            "    group (\"g\") { inner : \"}\"; } ;\n");
+}
+
+TEST(WriterHeader, GarbledHeaderFails) {
+  EXPECT_THROW(liberty::header_statements("no library here"), std::runtime_error);
+  EXPECT_THROW(liberty::header_statements("library (x) {\n    wire_load (\"Small\") {\n        slope : 1;\n"),
+               std::runtime_error);
+  EXPECT_THROW(liberty::header_statements("library (x) {\n    a : \"open;\n"), std::runtime_error);
+  EXPECT_THROW(liberty::header_statements("library (x) {\n    /* open\n"), std::runtime_error);
+  EXPECT_THROW(liberty::header_statements("library (x) {\n    ) : 1;\n"), std::runtime_error);
+}
+
+// default_max_transition is the greatest slew over the cells, in either order
+TEST(WriterHeader, MaxTransitionIsOurLargestSlew) {
+  std::string header = liberty::header_text(header_sample, "sample");
+  header.insert(header.find("    nom_temperature"), "    default_max_transition : 1.5000000000;\n");
+  auto library = liberty::parse_text(R"(library (k) {
+    cell ("c") { pin ("A") { direction : "input"; }
+        pin ("Y") { direction : "output"; function : "!A"; timing () { related_pin : "A"; } } }
+})", "sample");
+  liberty::CellData data;
+  data.kit_cell = library.child("cell", "c");
+  data.capacitance["A"] = {0.002, 0.002};
+  data.timing = {grid_tables({0.01, 0.9}, {0.001, 0.01}, 0.1)};
+  const std::string low = liberty::cell_text(data);
+  data.timing = {grid_tables({0.01, 1.3}, {0.001, 0.01}, 0.1)};
+  const std::string high = liberty::cell_text(data);
+
+  for (const auto& cells : {std::vector<std::string>{low, high}, {high, low}}) {
+    auto written = liberty::parse_text(liberty::library_text(header, cells), "written");
+    EXPECT_EQ(written.value("default_max_transition"), "1.3000000000");
+    EXPECT_EQ(written.value("nom_temperature"), "25.000000000");
+  }
+  auto one = liberty::parse_text(liberty::library_text(header, {low}), "written");
+  EXPECT_EQ(one.value("default_max_transition"), "0.9000000000");
+
+  // with no tables there is no limit of ours to write
+  auto none = liberty::parse_text(liberty::library_text(header, {"    cell (\"d\") {\n        area : 2;\n    }\n"}), "written");
+  EXPECT_FALSE(none.has("default_max_transition"));
+  auto added = liberty::parse_text(liberty::library_text(liberty::header_text(header_sample, "sample"), {low}), "written");
+  EXPECT_EQ(added.value("default_max_transition"), "0.9000000000");
 }

@@ -249,13 +249,14 @@ class Parser {
   }
 
   // After '(' up to and including ')'
-  std::vector<std::string> arguments(const Token& name) {
+  std::vector<std::string> arguments(const Token& name, std::vector<int>* lines = nullptr) {
     std::vector<std::string> values;
     if (lexer_.peek().kind == Kind::Close) {
       take();
       return values;
     }
     for (;;) {
+      if (lines) lines->push_back(lexer_.peek().line);
       values.push_back(value_words(name, "in the arguments of"));
       Token separator = take();
       if (separator.kind == Kind::Close) return values;
@@ -299,7 +300,7 @@ class Parser {
 
       Token next = take();
       if (next.kind == Kind::Colon) {
-        Attribute attribute{name.text, {value_words(name, "after")}, false, name.line};
+        Attribute attribute{name.text, {value_words(name, "after")}, false, name.line, {name.line}};
         end_statement(name);
         group.attributes.push_back(std::move(attribute));
         continue;
@@ -307,10 +308,11 @@ class Parser {
       if (next.kind != Kind::Open)
         lexer_.fail(next.line, "expected ':' or '(' after '" + name.text + "', found " + describe(next));
 
-      std::vector<std::string> values = arguments(name);
+      std::vector<int> lines;
+      std::vector<std::string> values = arguments(name, &lines);
       if (lexer_.peek().kind != Kind::BraceOpen) {
         end_statement(name);
-        group.attributes.push_back(Attribute{name.text, std::move(values), true, name.line});
+        group.attributes.push_back(Attribute{name.text, std::move(values), true, name.line, std::move(lines)});
         continue;
       }
 
@@ -466,12 +468,29 @@ std::vector<double> numbers(const std::string& list) {
     const size_t comma = rest.find(',');
     const std::string_view item = rest.substr(0, comma);
     double value = 0;
-    if (!to_number(item, value))
-      throw ParseError("not a number: '" + std::string(item) + "' in list \"" + list + "\"");
+    if (!to_number(item, value)) {
+      std::string_view shown = item;
+      while (!shown.empty() && is_space(shown.front())) shown.remove_prefix(1);
+      while (!shown.empty() && is_space(shown.back())) shown.remove_suffix(1);
+      throw ParseError("not a number: '" + std::string(shown) + "' in list \"" + list + "\"");
+    }
     result.push_back(value);
     if (comma == std::string_view::npos) return result;
     rest.remove_prefix(comma + 1);
   }
+}
+
+std::vector<double> table_numbers(const Group& group, const Attribute& attribute) {
+  std::vector<double> result;
+  for (size_t row = 0; row < attribute.values.size(); ++row) {
+    try {
+      for (double value : numbers(attribute.values[row])) result.push_back(value);
+    } catch (const ParseError& error) {
+      const int line = row < attribute.lines.size() ? attribute.lines[row] : attribute.line;
+      throw ParseError(where(group, line) + "attribute '" + attribute.name + "' of " + label(group) + ": " + error.what());
+    }
+  }
+  return result;
 }
 
 // ECSM WAVEFORMS
@@ -480,14 +499,7 @@ namespace {
 std::vector<double> number_list(const Group& group, const std::string& name) {
   const Attribute* attribute = group.find(name);
   if (!attribute) throw ParseError(where(group, group.line) + label(group) + " has no attribute '" + name + "'");
-  std::vector<double> result;
-  try {
-    for (const std::string& text : attribute->values)
-      for (double value : numbers(text)) result.push_back(value);
-  } catch (const ParseError& error) {
-    throw ParseError(where(group, attribute->line) + "attribute '" + name + "' of " + label(group) + ": " + error.what());
-  }
-  return result;
+  return table_numbers(group, *attribute);
 }
 
 std::string list_text(const std::vector<double>& values) {

@@ -19,6 +19,7 @@ struct Attribute {
   std::vector<std::string> values;  // unquoted
   bool complex = false;
   int line = 0;
+  std::vector<int> lines;           // line of each value, where a table row starts
 };
 
 struct Group {
@@ -52,6 +53,10 @@ std::vector<std::string> cell_names(const std::string& path);
 
 std::string read_text(const std::string& path);  // gunzips .gz
 std::vector<double> numbers(const std::string& list);  // "0.1, 0.2" -> {0.1, 0.2}; throws on garbage
+
+// every number of a table attribute (values, index_1, index_2), rows in order; a value that is not
+// a number throws ParseError naming the file and the line of its row
+std::vector<double> table_numbers(const Group& group, const Attribute& attribute);
 
 // ECSM waveforms of a rise_transition or fall_transition group, one per grid point
 struct EcsmTable {

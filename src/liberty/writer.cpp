@@ -1,8 +1,10 @@
 #include "liberty/writer.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -237,10 +239,207 @@ std::string with_template(const std::string& header, size_t slews, size_t loads)
   return header + template_text(slews, loads);
 }
 
-std::string library_text(const std::string& header, const std::vector<std::string>& cells) {
+// HEADER STATEMENTS
+namespace {
+
+bool word_character(char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '.'; }
+
+int line_at(const std::string& text, size_t position) {
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + std::min(position, text.size()), '\n'));
+}
+
+// just past the string or comment that starts at position, or position itself
+size_t skip_string_or_comment(const std::string& text, size_t position) {
+  if (text[position] == '"') {
+    for (size_t i = position + 1; i < text.size(); ++i) {
+      if (text[i] == '\\') ++i;
+      else if (text[i] == '"') return i + 1;
+    }
+    throw std::runtime_error("library header: string at line " + std::to_string(line_at(text, position)) +
+                             " is not closed");
+  }
+  if (text.compare(position, 2, "/*") == 0) {
+    size_t end = text.find("*/", position + 2);
+    if (end == std::string::npos)
+      throw std::runtime_error("library header: comment at line " + std::to_string(line_at(text, position)) +
+                               " is not closed");
+    return end + 2;
+  }
+  if (text.compare(position, 2, "//") == 0) return std::min(text.find('\n', position), text.size());
+  return position;
+}
+
+// just past the '}' that closes the '{' at position
+size_t group_end(const std::string& text, size_t position) {
+  int depth = 0;
+  for (size_t i = position; i < text.size();) {
+    size_t skipped = skip_string_or_comment(text, i);
+    if (skipped != i) {
+      i = skipped;
+      continue;
+    }
+    if (text[i] == '{') ++depth;
+    else if (text[i] == '}' && --depth == 0) return i + 1;
+    ++i;
+  }
+  throw std::runtime_error("library header: group at line " + std::to_string(line_at(text, position)) + " is not closed");
+}
+
+std::string first_argument(const std::string& text, size_t open) {
+  size_t i = open + 1;
+  while (i < text.size() && std::isspace(static_cast<unsigned char>(text[i]))) ++i;
+  if (i < text.size() && text[i] == '"') {
+    size_t end = skip_string_or_comment(text, i);
+    return text.substr(i + 1, end - i - 2);
+  }
+  size_t end = text.find_first_of(",)", i);
+  if (end == std::string::npos) end = text.size();
+  while (end > i && std::isspace(static_cast<unsigned char>(text[end - 1]))) --end;
+  return text.substr(i, end - i);
+}
+
+// Ends at ';', at the '}' of a group, or at the end of a line outside parentheses,
+// because a statement may leave out its semicolon there.
+size_t statement_end(const std::string& text, size_t position, std::string& argument) {
+  int parens = 0;
+  bool argued = false;
+  for (size_t i = position; i < text.size();) {
+    size_t skipped = skip_string_or_comment(text, i);
+    if (skipped != i) {
+      i = skipped;
+      continue;
+    }
+    char c = text[i];
+    if (c == '(') {
+      if (parens++ == 0 && !argued) argument = first_argument(text, i), argued = true;
+    } else if (c == ')') {
+      --parens;
+    } else if (c == '\\') {
+      size_t next = text.find('\n', i);
+      i = next == std::string::npos ? text.size() : next + 1;
+      continue;
+    } else if (parens == 0 && c == ';') {
+      return i + 1;
+    } else if (parens == 0 && c == '{') {
+      size_t end = group_end(text, i);
+      size_t after = end;
+      while (after < text.size() && (text[after] == ' ' || text[after] == '\t')) ++after;
+      return after < text.size() && text[after] == ';' ? after + 1 : end;
+    } else if (parens == 0 && c == '\n') {
+      size_t next = text.find_first_not_of(" \t\r\n", i);
+      if (next == std::string::npos || text[next] != '{') return i;
+    }
+    ++i;
+  }
+  return text.size();
+}
+
+// widen a statement to its whole lines where nothing else stands on them
+void whole_lines(const std::string& text, HeaderStatement& statement) {
+  size_t begin = statement.begin;
+  while (begin > 0 && (text[begin - 1] == ' ' || text[begin - 1] == '\t')) --begin;
+  if (begin == 0 || text[begin - 1] == '\n') statement.begin = begin;
+  size_t end = statement.end;
+  while (end < text.size() && (text[end] == ' ' || text[end] == '\t' || text[end] == '\r')) ++end;
+  if (end < text.size() && text[end] == '\n') statement.end = end + 1;
+  else if (end == text.size()) statement.end = end;
+}
+
+// largest input slew of the delay and transition tables below a group
+void largest_slew(const Group& group, double& largest, bool& found) {
+  static const std::set<std::string> tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  if (tables.count(group.type))
+    if (const Attribute* index = group.find("index_1"))
+      for (double slew : table_numbers(group, *index)) {
+        largest = found ? std::max(largest, slew) : slew;
+        found = true;
+      }
+  for (const Group& child : group.groups) largest_slew(child, largest, found);
+}
+
+std::string with_max_transition(const std::string& header, const std::string& cells) {
+  double largest = 0;
+  bool found = false;
+  largest_slew(parse_text("library (cells) {\n" + cells + "}\n", "written cells"), largest, found);
+
   std::string text = header;
-  for (const auto& cell : cells) text += cell;
-  return text + "}\n";
+  auto statements = header_statements(text);
+  for (auto it = statements.rbegin(); it != statements.rend(); ++it) {
+    if (it->name != "default_max_transition") continue;
+    std::string old = text.substr(it->begin, it->end - it->begin);
+    std::string indent = old.substr(0, old.find_first_not_of(" \t"));
+    std::string line = found ? indent + "default_max_transition : " + format_number(largest) + ";\n" : "";
+    text.replace(it->begin, it->end - it->begin, line);
+    return text;
+  }
+  if (found) text += "    default_max_transition : " + format_number(largest) + ";\n";
+  return text;
+}
+
+}  // namespace
+
+std::vector<HeaderStatement> header_statements(const std::string& header) {
+  size_t i = 0;
+  for (;;) {
+    if (i >= header.size()) throw std::runtime_error("library header has no library group");
+    size_t skipped = skip_string_or_comment(header, i);
+    if (skipped != i) {
+      i = skipped;
+      continue;
+    }
+    if (header[i++] == '{') break;
+  }
+
+  std::vector<HeaderStatement> statements;
+  for (;;) {
+    while (i < header.size() && (std::isspace(static_cast<unsigned char>(header[i])) || header[i] == '\\')) ++i;
+    if (i >= header.size() || header[i] == '}') break;
+    HeaderStatement statement;
+    statement.begin = i;
+    if (header.compare(i, 2, "/*") == 0 || header.compare(i, 2, "//") == 0) {
+      i = skip_string_or_comment(header, i);
+    } else {
+      if (!word_character(header[i]))
+        throw std::runtime_error("library header: unexpected '" + std::string(1, header[i]) + "' at line " +
+                                 std::to_string(line_at(header, i)));
+      size_t start = i;
+      while (i < header.size() && word_character(header[i])) ++i;
+      statement.name = header.substr(start, i - start);
+      i = statement_end(header, i, statement.argument);
+    }
+    statement.end = i;
+    whole_lines(header, statement);
+    i = statement.end;
+    statements.push_back(statement);
+  }
+  return statements;
+}
+
+bool wire_load_statement(const std::string& name) {
+  return name.rfind("wire_load", 0) == 0 || name.rfind("default_wire_load", 0) == 0;
+}
+
+// A comment goes with the statement after it, so the kit's "Wire load tables" note leaves
+// with the groups; the blank lines up to the next statement leave too.
+std::string without_wire_load(const std::string& header) {
+  auto statements = header_statements(header);
+  std::string text;
+  size_t position = 0;
+  for (size_t k = 0; k < statements.size(); ++k) {
+    size_t next = k;
+    while (next < statements.size() && statements[next].name.empty()) ++next;
+    if (next == statements.size() || !wire_load_statement(statements[next].name)) continue;
+    size_t end = k + 1 < statements.size() ? statements[k + 1].begin : statements[k].end;
+    text += header.substr(position, statements[k].begin - position);
+    position = std::max(position, end);
+  }
+  return text + header.substr(position);
+}
+
+std::string library_text(const std::string& header, const std::vector<std::string>& cells) {
+  std::string joined;
+  for (const auto& cell : cells) joined += cell;
+  return with_max_transition(without_wire_load(header), joined) + joined + "}\n";
 }
 
 }  // namespace fawave::liberty

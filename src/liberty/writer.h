@@ -46,7 +46,24 @@ std::string cell_text(const CellData& cell);
 std::string table_template(size_t slews, size_t loads);
 std::string template_text(size_t slews, size_t loads);
 std::string with_template(const std::string& header, size_t slews, size_t loads);
+
+// The header loses the kit's wire-load models, and default_max_transition becomes the largest
+// input slew of the cells' delay and transition tables (left out when they hold none).
 std::string library_text(const std::string& header, const std::vector<std::string>& cells);
+
+// HEADER STATEMENTS
+// one attribute, group or comment at library level of a header
+struct HeaderStatement {
+  std::string name;            // empty for a comment
+  std::string argument;        // first argument of a group or complex attribute, unquoted
+  size_t begin = 0, end = 0;   // whole lines where the statement stands on its own
+};
+
+std::vector<HeaderStatement> header_statements(const std::string& header);
+
+// wire_load groups, default_wire_load and the like
+bool wire_load_statement(const std::string& name);
+std::string without_wire_load(const std::string& header);
 
 // number formatting as the writer uses it
 std::string format_number(double value);

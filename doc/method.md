@@ -46,6 +46,42 @@ Input capacitance is the charge drawn from the pin's source over one full ramp d
 
 Each cell file holds the header of the library at the nearest shipped corner of the same process, with the library name, operating conditions, nom_ values and the supplies at the shipped voltage moved to the corner, then one cell. The cell keeps the kit's cell, pin and pg_pin attributes and names, timing_sense, timing_type, `when` and template names, and carries our tables. Power and leakage groups are not written yet. The ECSM waveforms sit in rise_transition and fall_transition as ecsm_waveform groups, one per grid point in index order.
 
+The header is the kit's text with three changes: the corner moves in as above, the wire-load models are left out, and default_max_transition is rewritten. The table below lists every numeric attribute of a written header, read line by line from hdll buf_1 at tt_100C_1v80, whose header comes from the kit's hdll tt_025C_1v80 file. An hd header has no bus types and no snps_predriver_ratio, and adds normalized_driver_waveform with its template driver_waveform_template.
+
+| Attribute | Written (hdll, tt_100C_1v80) | Source |
+|---|---|---|
+| time_unit, voltage_unit, capacitive_load_unit | 1ns, 1V, (1, pf) | Read from the kit's header. Our measurements are scaled to these units. |
+| leakage_power_unit, current_unit, pulling_resistance_unit | 1nW, 1mA, 1kohm | Copied. No value we write is in these units. |
+| revision | 1.0 | Copied. It is the revision of the kit's library. |
+| default_cell_leakage_power, default_leakage_power_density | 0 | Copied. We write no leakage, so every cell reads as zero leakage. |
+| default_fanout_load | 1.0 | Copied. |
+| default_input_pin_cap, default_inout_pin_cap, default_output_pin_cap | 0 | Copied. Every input pin carries its measured capacitance. Output pins carry none, so they read as 0. |
+| default_max_transition | 1.5 | Ours: the largest input slew of the cells' delay and transition tables, written again at each merge. |
+| operating_conditions: voltage, temperature | 1.8, 100 | The corner. |
+| operating_conditions: process, and nom_process | 1.0 | Read from the kit's header of the same model corner. |
+| nom_voltage, nom_temperature | 1.8, 100 | The corner. |
+| voltage_map | VPWR and VPB 1.8, VGND and VNB 0 | A supply at the kit's nominal voltage moves to the corner's, the others are copied. |
+| input_threshold_pct, output_threshold_pct (rise, fall) | 50 | Read from the kit's header. Delays are measured at these thresholds. |
+| slew_lower_threshold_pct, slew_upper_threshold_pct (rise, fall) | 20, 80 | Read from the kit's header. Slews are measured between these thresholds. |
+| slew_derate_from_library | 0.75 (hd: 1.0) | Read from the kit's header. Measured slews are divided by it. |
+| lu_table_template del_1_N_M: index_1, index_2 | 1 to N, 1 to M | Ours for a refined grid. The kit's del_1_7_7 is copied. Both hold placeholders that every table's own index overrides. |
+| lu_table_template constraint_3_0_1 and vio_3_3_1, power_lut_template: index_1, index_2 | 1 to 3, 1 to 7 | Copied placeholders. No table we write names them. |
+| type bus4, bus8, bus16: bit_from, bit_to, bit_width | 3, 0, 4 and so on | Copied. No cell we write has a bus. |
+| snps_predriver_ratio (hdll only) | "0.5000000000" | Copied, with driver_model snps_predriver. Both describe the kit's input driver, not our ramp. |
+| normalized_driver_waveform and its driver_waveform_template (hd only): index_1, index_2, values | the kit's ramp table | Copied. It is a linear ramp whose full swing takes the slew divided by 0.6, which is the ramp our testbench applies for hd. |
+| wire_load Small, Medium, Large, Huge: capacitance, resistance, slope, fanout_length | | Dropped. These are the kit's tables. |
+| default_wire_load, default_wire_load_mode | | Dropped with the groups they name. |
+
+Other shipped headers that can be the nearest one carry more of the kit's numbers, and these are copied too: clk_width (hd ss corners), and input_voltage and output_voltage groups with noise levels at the kit's own supply (hd ff_n40C_1v95 and ss_n40C_1v60), which the cells' pins name. The default_max_transition of the hd ss headers is 5 or 10 ns while our grids end at the kit's tt_025C_1v80 slew of 1.5 ns, which is why it is ours.
+
+`fawave merge` joins per-cell files of one library and corner. It refuses:
+- a file that is missing or does not parse;
+- a table value (values, index_1, index_2, including ECSM waveforms) or a cell's area or capacitance that is not a number, naming the file and the line;
+- a cell that appears twice, naming both files and lines;
+- headers that differ, listing each attribute or group that differs with both values and both files' lines.
+
+Headers are compared after their lu_table_template groups, wire-load models and default_max_transition are set aside. Templates of the same name must agree and the others are joined, because a refined grid brings its own template.
+
 ## Checks of written figures
 
 signoff simulates the delay and slew tables again, on and between grid points, and compares pin capacitance roughly. The figures it does not simulate are checked by build/fawave_figure_tests against a second simulation of hdll xnor2_1 (and, for the probe points of design review T2, nand2_8) at tt_100C_1v80, which tests/check.sh runs after characterisation. The second simulation uses a fixed 0.05 ps step and finds crossings and charge from the written waveform.
