@@ -267,7 +267,7 @@ TEST(Merge, TwoGroupsOnTheirOwnGridsReadBack) {
 }
 
 // KIT HEADER THROUGH THE WRITER
-TEST(WriterHeader, KitHeaderLosesWireLoadOnly) {
+TEST(WriterHeader, KitHeaderLosesWireLoadAndPredriverOnly) {
   auto kit = kit::Kit::locate(kit::default_kit_root());
   for (const std::string id : {"hd", "hdll"}) {
     const auto& files = kit.library(id);
@@ -290,13 +290,15 @@ TEST(WriterHeader, KitHeaderLosesWireLoadOnly) {
 
     EXPECT_EQ(written.find("wire_load"), std::string::npos) << id;
     EXPECT_EQ(written.find("Wire load"), std::string::npos) << id;
+    EXPECT_EQ(written.find("snps_predriver\""), std::string::npos) << id;
+    EXPECT_EQ(written.find("snps_predriver_ratio :"), std::string::npos) << id;
     const auto library = liberty::parse_text(written, id + " written");
     EXPECT_EQ(library.value("default_max_transition"), "1.2000000000") << id;
 
     // every other statement of the kit's header is still there
     std::multiset<std::string> kit_names, written_names;
     for (const auto& statement : liberty::header_statements(header))
-      if (!statement.name.empty() && !liberty::wire_load_statement(statement.name))
+      if (!statement.name.empty() && !liberty::dropped_statement(statement.name))
         kit_names.insert(statement.name + " " +
                          (statement.name == "operating_conditions" ? corner.name : statement.argument));
     for (const auto& statement : liberty::header_statements(liberty::header_text(written, id)))
@@ -337,7 +339,7 @@ TEST(WriterHeader, StatementsOfAnAwkwardHeader) {
   EXPECT_EQ(header.substr(statements[7].begin), "    group (\"g\") { inner : \"}\"; } ;\n");
 
   // the comment goes with the group below it
-  EXPECT_EQ(liberty::without_wire_load(header),
+  EXPECT_EQ(liberty::without_dropped(header),
             "library (x) {\n"
             "    a : 1; b : \"}; {\";\n"
             "    /* one { comment */\n"

@@ -48,7 +48,7 @@ using Differences = std::vector<std::pair<int, std::string>>;  // line to sort b
 // default_max_transition is written afresh from the merged cells.
 bool compared(const std::string& name) {
   return name != "cell" && name != "lu_table_template" && name != "default_max_transition" &&
-         !wire_load_statement(name);
+         !dropped_statement(name);
 }
 
 // A name that occurs once in each group is its own key; a repeated one (define, voltage_map,

@@ -415,20 +415,23 @@ std::vector<HeaderStatement> header_statements(const std::string& header) {
   return statements;
 }
 
-bool wire_load_statement(const std::string& name) {
-  return name.rfind("wire_load", 0) == 0 || name.rfind("default_wire_load", 0) == 0;
+// The kit's predriver describes how its own tables were driven, and ours are driven by a straight
+// ramp, so it goes with the wire-load models, which are the kit's tables.
+bool dropped_statement(const std::string& name) {
+  return name.rfind("wire_load", 0) == 0 || name.rfind("default_wire_load", 0) == 0 || name == "driver_model" ||
+         name == "snps_predriver_ratio";
 }
 
 // A comment goes with the statement after it, so the kit's "Wire load tables" note leaves
 // with the groups; the blank lines up to the next statement leave too.
-std::string without_wire_load(const std::string& header) {
+std::string without_dropped(const std::string& header) {
   auto statements = header_statements(header);
   std::string text;
   size_t position = 0;
   for (size_t k = 0; k < statements.size(); ++k) {
     size_t next = k;
     while (next < statements.size() && statements[next].name.empty()) ++next;
-    if (next == statements.size() || !wire_load_statement(statements[next].name)) continue;
+    if (next == statements.size() || !dropped_statement(statements[next].name)) continue;
     size_t end = k + 1 < statements.size() ? statements[k + 1].begin : statements[k].end;
     text += header.substr(position, statements[k].begin - position);
     position = std::max(position, end);
@@ -439,7 +442,7 @@ std::string without_wire_load(const std::string& header) {
 std::string library_text(const std::string& header, const std::vector<std::string>& cells) {
   std::string joined;
   for (const auto& cell : cells) joined += cell;
-  return with_max_transition(without_wire_load(header), joined) + joined + "}\n";
+  return with_max_transition(without_dropped(header), joined) + joined + "}\n";
 }
 
 }  // namespace fawave::liberty

@@ -61,9 +61,10 @@ struct HeaderStatement {
 
 std::vector<HeaderStatement> header_statements(const std::string& header);
 
-// wire_load groups, default_wire_load and the like
-bool wire_load_statement(const std::string& name);
-std::string without_wire_load(const std::string& header);
+// what a written header leaves out of the kit's: wire_load groups, default_wire_load and the
+// like, and the predriver (driver_model, snps_predriver_ratio)
+bool dropped_statement(const std::string& name);
+std::string without_dropped(const std::string& header);
 
 // number formatting as the writer uses it
 std::string format_number(double value);

@@ -55,7 +55,7 @@ Input capacitance is the charge drawn from the pin's source over one full ramp d
 
 Each cell file holds the header of the library at the nearest shipped corner of the same process, with the library name, operating conditions, nom_ values and the supplies at the shipped voltage moved to the corner, then one cell. The cell keeps the kit's cell, pin and pg_pin attributes and names, timing_sense, timing_type, `when` and template names, and carries our tables. Power and leakage groups are not written yet. The ECSM waveforms sit in rise_transition and fall_transition as ecsm_waveform groups, one per grid point in index order.
 
-The header is the kit's text with three changes: the corner moves in as above, the wire-load models are left out, and default_max_transition is rewritten. The table below lists every numeric attribute of a written header, read line by line from hdll buf_1 at tt_100C_1v80, whose header comes from the kit's hdll tt_025C_1v80 file. An hd header has no bus types and no snps_predriver_ratio, and adds normalized_driver_waveform with its template driver_waveform_template.
+The header is the kit's text with three changes: the corner moves in as above, the wire-load models and the kit's predriver are left out, and default_max_transition is rewritten. The table below lists every numeric attribute of a written header, read line by line from hdll buf_1 at tt_100C_1v80, whose header comes from the kit's hdll tt_025C_1v80 file. An hd header has no bus types and no predriver, and adds normalized_driver_waveform with its template driver_waveform_template.
 
 | Attribute | Written (hdll, tt_100C_1v80) | Source |
 |---|---|---|
@@ -76,7 +76,7 @@ The header is the kit's text with three changes: the corner moves in as above, t
 | lu_table_template del_1_N_M: index_1, index_2 | 1 to N, 1 to M | Ours for a refined grid. The kit's del_1_7_7 is copied. Both hold placeholders that every table's own index overrides. |
 | lu_table_template constraint_3_0_1 and vio_3_3_1, power_lut_template: index_1, index_2 | 1 to 3, 1 to 7 | Copied placeholders. No table we write names them. |
 | type bus4, bus8, bus16: bit_from, bit_to, bit_width | 3, 0, 4 and so on | Copied. No cell we write has a bus. |
-| snps_predriver_ratio (hdll only) | "0.5000000000" | Copied, with driver_model snps_predriver. Both describe the kit's input driver, not our ramp. |
+| snps_predriver_ratio (hdll only) | | Dropped, with driver_model snps_predriver. Both describe the input driver of the kit's own runs, and ours use a straight ramp. |
 | normalized_driver_waveform and its driver_waveform_template (hd only): index_1, index_2, values | the kit's ramp table | Copied. It is a linear ramp whose full swing takes the slew divided by 0.6, which is the ramp our testbench applies for hd. |
 | wire_load Small, Medium, Large, Huge: capacitance, resistance, slope, fanout_length | | Dropped. These are the kit's tables. |
 | default_wire_load, default_wire_load_mode | | Dropped with the groups they name. |
