@@ -12,6 +12,9 @@
 
 #include <unistd.h>
 
+#include "char/characterise.h"
+#include "liberty/writer.h"
+
 namespace fawave::kit {
 namespace {
 
@@ -73,9 +76,16 @@ TEST(KitCorners, ParsesNames) {
 
 TEST(KitCorners, UnknownProcessFails) {
   const std::string message = kit_error([] { parse_corner("nokit_025C_1v80"); });
-  EXPECT_TRUE(contains(message, "nokit_025C_1v80")) << message;
-  EXPECT_TRUE(contains(message, "unknown process 'nokit'")) << message;
-  EXPECT_THROW(corner_name("nokit", 25, 1.8), KitError);
+  EXPECT_TRUE(contains(message, "corner 'nokit_025C_1v80': unknown process 'nokit'; " + char_processes())) << message;
+  EXPECT_EQ(char_processes(),
+            "char takes tt, ss and ff, the model corners that hd and hdll ship Liberty at; "
+            "sf and fs are model corners of the kit with no shipped library");
+  EXPECT_TRUE(contains(kit_error([] { corner_name("nokit", 25, 1.8); }), "unknown process 'nokit'; char takes tt, ss and ff"));
+}
+
+TEST(KitCorners, ProcessesThatCharTakes) {
+  for (const std::string process : {"tt", "ss", "ff"}) EXPECT_TRUE(shipped_process(process)) << process;
+  for (const std::string process : {"sf", "fs", "nokit", ""}) EXPECT_FALSE(shipped_process(process)) << process;
 }
 
 TEST(KitCorners, GarbledNamesFail) {
@@ -89,9 +99,18 @@ TEST(KitCorners, NamesRoundTrip) {
   EXPECT_EQ(corner_name("ss", -40, 1.44), "ss_n40C_1v44");
   EXPECT_EQ(corner_name("ff", 100, 1.95), "ff_100C_1v95");
   EXPECT_EQ(corner_name("ss", 0, 1.6), "ss_000C_1v60");
-  for (const std::string name : {"tt_025C_1v80", "ss_n40C_1v28", "ff_100C_1v56", "sf_125C_1v62"}) {
+  for (const std::string name : {"tt_025C_1v80", "ss_n40C_1v28", "ff_100C_1v56", "sf_125C_1v62", "tt_n100C_1v80"}) {
     const Corner corner = parse_corner(name);
     EXPECT_EQ(corner_name(corner.process, corner.temperature, corner.voltage), name);
+  }
+}
+
+// A second spelling of a point is refused with the one that corner_name writes
+TEST(KitCorners, NameThatDoesNotRoundTripFails) {
+  for (const auto& [name, written] : {std::pair{"tt_25C_1v80", "tt_025C_1v80"}, std::pair{"tt_n040C_1v80", "tt_n40C_1v80"},
+                                      std::pair{"ss_n00C_1v60", "ss_000C_1v60"}}) {
+    const std::string message = kit_error([&] { parse_corner(name); });
+    EXPECT_EQ(message, std::string("corner '") + name + "' does not round-trip: write it as " + written);
   }
 }
 
@@ -104,15 +123,44 @@ TEST(KitCorners, TemperatureLimits) {
 }
 
 TEST(KitCorners, ExtrapolationReasons) {
-  EXPECT_EQ(extrapolation_reason(parse_corner("ss_n40C_1v28"), 1.28, 1.76), "");
-  EXPECT_EQ(extrapolation_reason(parse_corner("ss_125C_1v76"), 1.28, 1.76), "");
-  EXPECT_EQ(extrapolation_reason(parse_corner("ss_n41C_1v44"), 1.28, 1.76), "temperature -41 C outside -40 to 125 C");
-  EXPECT_EQ(extrapolation_reason(parse_corner("ss_126C_1v44"), 1.28, 1.76), "temperature 126 C outside -40 to 125 C");
-  EXPECT_EQ(extrapolation_reason(parse_corner("ss_025C_1v27"), 1.28, 1.76),
-            "supply 1.27 V outside the shipped ss range 1.28 to 1.76 V");
-  EXPECT_TRUE(contains(extrapolation_reason(parse_corner("ss_025C_1v77"), 1.28, 1.76), "supply 1.77 V"));
-  EXPECT_EQ(extrapolation_reason(parse_corner("ff_n41C_1v97"), 1.56, 1.95),
-            "temperature -41 C outside -40 to 125 C and supply 1.97 V outside the shipped ff range 1.56 to 1.95 V");
+  const SupplySpan span{1.28, 1.95};
+  for (const std::string inside : {"ss_n40C_1v28", "ss_125C_1v95", "tt_025C_1v80", "ff_n40C_1v95", "tt_125C_1v28"})
+    EXPECT_EQ(extrapolation_reason(parse_corner(inside), span), "") << inside;
+  EXPECT_EQ(extrapolation_reason(parse_corner("ss_n41C_1v44"), span), "temperature -41 C outside -40 to 125 C");
+  EXPECT_EQ(extrapolation_reason(parse_corner("ss_126C_1v44"), span), "temperature 126 C outside -40 to 125 C");
+  EXPECT_EQ(extrapolation_reason(parse_corner("ss_025C_1v27"), span),
+            "supply 1.27 V outside 1.28 to 1.95 V, the supplies of the hd and hdll headers");
+  EXPECT_EQ(extrapolation_reason(parse_corner("ff_025C_1v96"), span),
+            "supply 1.96 V outside 1.28 to 1.95 V, the supplies of the hd and hdll headers");
+  EXPECT_EQ(extrapolation_reason(parse_corner("ff_n41C_1v97"), span),
+            "temperature -41 C outside -40 to 125 C and supply 1.97 V outside 1.28 to 1.95 V, the supplies of the hd and "
+            "hdll headers");
+}
+
+TEST(KitCorners, SupplyLimitTenPercentOverTheHighest) {
+  EXPECT_NEAR((SupplySpan{1.28, 1.95}.limit()), 2.145, 1e-12);
+  EXPECT_NEAR((SupplySpan{1.40, 1.80}.limit()), 1.98, 1e-12);
+}
+
+// MODEL FILE
+TEST(KitModels, TransistorSectionsInFileOrder) {
+  EXPECT_EQ(model_sections(case_file("kit/models_sections.spice")), (std::vector<std::string>{"tt", "sf", "ff", "ss", "fs"}));
+  EXPECT_EQ(model_sections(case_file("kit/models_tt_only.spice")), (std::vector<std::string>{"tt"}));
+}
+
+TEST(KitModels, FileWithoutSectionFails) {
+  const std::string none = case_file("kit/models_no_section.spice");
+  EXPECT_EQ(kit_error([&] { model_sections(none); }), none + ": no .lib section (expected model sections such as .lib tt)");
+
+  const std::string resistors = case_file("kit/models_no_transistor.spice");
+  EXPECT_EQ(kit_error([&] { model_sections(resistors); }),
+            resistors + ": no .lib section of transistor models (a name of two letters of t, s and f, such as tt)");
+
+  const std::string garbled = case_file("kit/models_garbled_lib.spice");
+  EXPECT_EQ(kit_error([&] { model_sections(garbled); }), garbled + ":6: garbled .lib line (expected .lib SECTION)");
+
+  const std::string missing = case_file("kit/no_such_models.spice");
+  EXPECT_EQ(kit_error([&] { model_sections(missing); }), missing + ": cannot open model file");
 }
 
 // HEADER ON TEST CASES
@@ -328,42 +376,135 @@ TEST(KitInstalled, Xnor2TimingGroups) {
   }
 }
 
+const CornerListing& installed_listing() {
+  static const CornerListing listing = list_corners(installed());
+  return listing;
+}
+
+std::set<std::string> inside_names(const std::vector<ListedCorner>& corners) {
+  std::set<std::string> result;
+  for (const ListedCorner& listed : corners)
+    if (listed.inside) result.insert(listed.corner.name);
+  return result;
+}
+
+// 3 model corners x 10 supplies x 3 temperatures named by the headers, less each library's own
 TEST(KitInstalled, CornerListing) {
-  const CornerListing listing = list_corners(installed());
+  const CornerListing& listing = installed_listing();
   const LibraryCorners& hd = listing.library("hd");
   const LibraryCorners& hdll = listing.library("hdll");
   EXPECT_EQ(hd.shipped.size(), 16u);
   EXPECT_EQ(names(hdll.shipped), (std::set<std::string>{"ff_100C_1v95", "ss_n40C_1v44", "tt_025C_1v80"}));
+  EXPECT_EQ(hd.missing.size(), 74u);
+  EXPECT_EQ(hdll.missing.size(), 87u);
+  EXPECT_DOUBLE_EQ(listing.supply.low, 1.28);
+  EXPECT_DOUBLE_EQ(listing.supply.high, 1.95);
 
-  const std::set<std::string> hdll_missing = {
+  const std::set<std::string> hdll_inside = {
       "tt_100C_1v80",
       "ss_n40C_1v28", "ss_n40C_1v35", "ss_n40C_1v40", "ss_n40C_1v60", "ss_n40C_1v76",
       "ss_100C_1v28", "ss_100C_1v35", "ss_100C_1v40", "ss_100C_1v44", "ss_100C_1v60", "ss_100C_1v76",
       "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95",
       "ff_100C_1v56", "ff_100C_1v65", "ff_100C_1v76"};
-  EXPECT_EQ(names(hdll.missing), hdll_missing);
-  const auto count = [&](const std::string& process) {
-    return std::count_if(hdll.missing.begin(), hdll.missing.end(),
-                         [&](const ListedCorner& listed) { return listed.corner.process == process; });
-  };
-  EXPECT_EQ(count("tt"), 1);
-  EXPECT_EQ(count("ss"), 11);
-  EXPECT_EQ(count("ff"), 7);
-
-  EXPECT_EQ(names(hd.missing), (std::set<std::string>{"ss_100C_1v28", "ss_100C_1v35", "ss_100C_1v44", "ss_100C_1v76",
-                                                      "ff_100C_1v56", "ff_100C_1v76"}));
-  for (const LibraryCorners* corners : {&hd, &hdll})
+  EXPECT_EQ(inside_names(hdll.missing), hdll_inside);
+  EXPECT_EQ(inside_names(hd.missing), (std::set<std::string>{"ss_100C_1v28", "ss_100C_1v35", "ss_100C_1v44",
+                                                             "ss_100C_1v76", "ff_100C_1v56", "ff_100C_1v76"}));
+  for (const LibraryCorners* corners : {&hd, &hdll}) {
+    for (const ListedCorner& listed : corners->shipped) EXPECT_TRUE(listed.inside) << listed.corner.name;
     for (const auto* list : {&corners->shipped, &corners->missing})
-      for (const ListedCorner& listed : *list) EXPECT_FALSE(listed.extrapolated) << listed.corner.name;
+      for (const ListedCorner& listed : *list) EXPECT_EQ(listed.corner.extrapolated, "") << listed.corner.name;
+  }
+  EXPECT_EQ(names(hd.missing).count("tt_n40C_1v28"), 1u);
+  EXPECT_EQ(names(hd.missing).count("tt_100C_1v80"), 0u);
+  EXPECT_EQ(names(hdll.missing).count("ff_100C_1v95"), 0u);
+
+  // sf and fs are transistor sections of the models that no header names
+  EXPECT_EQ(listing.model_sections, (std::vector<std::string>{"tt", "sf", "ff", "ss", "fs"}));
+  EXPECT_EQ(listing.unshipped, (std::vector<std::string>{"sf", "fs"}));
+  for (const std::string& process : listing.unshipped) EXPECT_FALSE(shipped_process(process)) << process;
 
   const std::string table = format_corners(listing);
-  EXPECT_TRUE(contains(table, "hdll: 3 shipped, 19 missing (0 extrapolated)")) << table;
+  EXPECT_TRUE(contains(table, "hd: 16 shipped, 74 missing, 6 inside and 68 outside the span of their model corner, 0 extrapolated"))
+      << table;
+  EXPECT_TRUE(contains(table, "hdll: 3 shipped, 87 missing, 19 inside and 68 outside the span of their model corner, 0 extrapolated"))
+      << table;
+  EXPECT_TRUE(contains(table, "model corners with no shipped library: sf and fs (sections of " + installed().models)) << table;
+  EXPECT_TRUE(contains(table, "supply outside 1.28 to 1.95 V; char refuses a supply above 2.145 V")) << table;
+  EXPECT_TRUE(contains(table, "hdll     missing  tt_100C_1v80   tt            100       1.80  inside\n")) << table;
+  EXPECT_TRUE(contains(table, "hdll     missing  tt_025C_1v28   tt             25       1.28  outside\n")) << table;
   EXPECT_LT(table.find("hdll     shipped  tt_025C_1v80"), table.find("hd       missing  ss_100C_1v28")) << table;
 
   const nlohmann::json json = corners_json(listing);
-  EXPECT_EQ(json["hdll"]["missing"].size(), 19u);
+  EXPECT_EQ(json["hdll"]["missing"].size(), 87u);
   EXPECT_EQ(json["hd"]["shipped"].size(), 16u);
-  EXPECT_EQ(json["hdll"]["missing"][0]["name"], "tt_100C_1v80");
+  size_t inside = 0;
+  for (const auto& entry : json["hdll"]["missing"]) inside += entry["inside"].get<bool>();
+  EXPECT_EQ(inside, 19u);
+  EXPECT_EQ(json["hdll"]["missing"][0]["name"], "tt_n40C_1v28");
+  EXPECT_EQ(json["hdll"]["missing"][0]["inside"], false);
+  EXPECT_EQ(json["hdll"]["missing"][0]["extrapolated"], "");
+  EXPECT_EQ(json["models"]["unshipped"], (nlohmann::json{"sf", "fs"}));
+  EXPECT_DOUBLE_EQ(json["supply"]["limit"].get<double>(), (SupplySpan{1.28, 1.95}.limit()));
+}
+
+// char's corners: flags just past each limit of the kit, the supply limit on both sides, refusals
+TEST(KitInstalled, CharCorners) {
+  const CornerListing& listing = installed_listing();
+  for (const std::string inside : {"tt_125C_1v80", "tt_n40C_1v80", "ss_025C_1v28", "ff_025C_1v95", "ss_100C_1v60"})
+    EXPECT_EQ(char_corner(inside, listing).extrapolated, "") << inside;
+  const std::string span = " outside 1.28 to 1.95 V, the supplies of the hd and hdll headers";
+  EXPECT_EQ(char_corner("tt_126C_1v80", listing).extrapolated, "temperature 126 C outside -40 to 125 C");
+  EXPECT_EQ(char_corner("tt_n41C_1v80", listing).extrapolated, "temperature -41 C outside -40 to 125 C");
+  EXPECT_EQ(char_corner("ss_025C_1v27", listing).extrapolated, "supply 1.27 V" + span);
+  EXPECT_EQ(char_corner("ff_025C_1v96", listing).extrapolated, "supply 1.96 V" + span);
+  EXPECT_EQ(char_corner("tt_025C_2v14", listing).extrapolated, "supply 2.14 V" + span);
+  EXPECT_EQ(char_corner("tt_025C_0v10", listing).extrapolated, "supply 0.10 V" + span);
+  EXPECT_EQ(char_corner("tt_150C_1v80", listing).extrapolated, "temperature 150 C outside -40 to 125 C");
+
+  for (const std::string name : {"tt_025C_2v15", "tt_025C_9v99"}) {
+    const std::string message = kit_error([&] { char_corner(name, listing); });
+    EXPECT_TRUE(contains(message, "corner '" + name + "': supply " + name.substr(8, 1) + "." + name.substr(10) +
+                                      " V is more than 10 % above 1.95 V, the largest supply of the hd and hdll headers "
+                                      "(limit 2.145 V)"))
+        << message;
+  }
+  for (const std::string process : {"sf", "fs"}) {
+    const std::string message = kit_error([&] { char_corner(process + "_025C_1v80", listing); });
+    EXPECT_EQ(message, "corner '" + process + "_025C_1v80': " + process +
+                           " is a model corner of the kit with no shipped library, so no header gives its thresholds "
+                           "and grids; " + char_processes());
+  }
+  EXPECT_TRUE(contains(kit_error([&] { char_corner("tt_25C_1v80", listing); }), "write it as tt_025C_1v80"));
+  EXPECT_TRUE(contains(kit_error([&] { char_corner("nokit_025C_1v80", listing); }), "unknown process 'nokit'"));
+}
+
+// The written header at tt_150C_1v80 carries the reason above its operating conditions, and so does the report
+TEST(KitInstalled, ExtrapolatedCornerInHeaderAndReport) {
+  const std::string path = installed().hdll.liberty("tt_025C_1v80");
+  const std::string shipped = liberty::header_text(liberty::read_text(path), path);
+  const Corner hot = char_corner("tt_150C_1v80", installed_listing());
+  const std::string header = liberty::corner_header(shipped, hot, "sky130_fd_sc_hdll__tt_150C_1v80", 1.8);
+
+  const std::string comment =
+      "/* tt_150C_1v80 is an extrapolation of the kit's models: temperature 150 C outside -40 to 125 C */";
+  ASSERT_TRUE(contains(header, comment)) << header;
+  EXPECT_LT(header.find("library (\"sky130_fd_sc_hdll__tt_150C_1v80\")"), header.find(comment));
+  EXPECT_LT(header.find(comment), header.find("default_operating_conditions : \"tt_150C_1v80\""));
+  const std::string line = header.substr(header.rfind('\n', header.find(comment)) + 1, comment.size() + 4);
+  EXPECT_EQ(line, "    " + comment);
+  const liberty::Group library = liberty::parse_text(header + "}\n", "written.lib");
+  EXPECT_EQ(library.name(), "sky130_fd_sc_hdll__tt_150C_1v80");
+  EXPECT_EQ(read_header(library, "written.lib").operating_conditions, "tt_150C_1v80");
+
+  const Corner typical = char_corner("tt_100C_1v80", installed_listing());
+  EXPECT_FALSE(contains(liberty::corner_header(shipped, typical, "sky130_fd_sc_hdll__tt_100C_1v80", 1.8), "extrapolation"));
+
+  characterise::CellReport report;
+  report.library = "sky130_fd_sc_hdll";
+  report.corner = "tt_150C_1v80";
+  report.cell = "sky130_fd_sc_hdll__inv_1";
+  EXPECT_EQ(characterise::report_entry(report, hot)["extrapolated"], "temperature 150 C outside -40 to 125 C");
+  EXPECT_EQ(characterise::report_entry(report, typical)["extrapolated"], "");
 }
 
 TEST(KitInstalled, TwinsOfThePairs) {
@@ -384,9 +525,9 @@ class MadeKit : public ::testing::Test {
     const fs::path hdll = base_ / "sky130_fd_sc_hdll";
     for (const fs::path& file : {hd / "cdl" / "sky130_fd_sc_hd.cdl", hd / "gds" / "sky130_fd_sc_hd.gds",
                                  hd / "spice" / "sky130_fd_sc_hd.spice", hdll / "cdl" / "sky130_fd_sc_hdll.cdl",
-                                 hdll / "gds" / "sky130_fd_sc_hdll.gds", root() / "libs.tech" / "combined" / "sky130.lib.spice",
-                                 root() / "libs.tech" / "magic" / "sky130A.magicrc"})
+                                 hdll / "gds" / "sky130_fd_sc_hdll.gds", root() / "libs.tech" / "magic" / "sky130A.magicrc"})
       write(file, "");
+    models("kit/models_sections.spice");
     fs::create_directories(hd / "mag");
     fs::create_directories(hdll / "nldm");
 
@@ -401,6 +542,12 @@ class MadeKit : public ::testing::Test {
   void TearDown() override { fs::remove_all(base_); }
 
   fs::path root() const { return base_ / "sky130A"; }
+  fs::path models_file() const { return root() / "libs.tech" / "combined" / "sky130.lib.spice"; }
+
+  void models(const std::string& name) const {
+    fs::create_directories(models_file().parent_path());
+    fs::copy_file(case_file(name), models_file(), fs::copy_options::overwrite_existing);
+  }
 
   static void write(const fs::path& path, const std::string& text) {
     fs::create_directories(path.parent_path());
@@ -436,25 +583,83 @@ class MadeKit : public ::testing::Test {
   fs::path base_;
 };
 
+// Headers name tt and ss, 1.40, 1.60 and 1.80 V, -40, 25, 100 and 150 C: 2 x 3 x 4 = 24 points, 21 missing
+// in each library. Inside the span: tt at 1.80 V and 25 or 150 C, ss at 1.40 or 1.60 V and -40 or 100 C.
 TEST_F(MadeKit, MissingCornersByHand) {
   const CornerListing listing = list_corners(Kit::locate(root().string()));
   const LibraryCorners& hd = listing.library("hd");
   const LibraryCorners& hdll = listing.library("hdll");
   EXPECT_EQ(names(hd.shipped), (std::set<std::string>{"tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60"}));
-  EXPECT_EQ(names(hd.missing), (std::set<std::string>{"tt_150C_1v80", "ss_n40C_1v40", "ss_100C_1v40"}));
-  EXPECT_EQ(names(hdll.missing), (std::set<std::string>{"ss_n40C_1v60", "ss_100C_1v40", "ss_100C_1v60"}));
+  EXPECT_EQ(hd.missing.size(), 21u);
+  EXPECT_EQ(hdll.missing.size(), 21u);
+  EXPECT_EQ(inside_names(hd.missing), (std::set<std::string>{"tt_150C_1v80", "ss_n40C_1v40", "ss_100C_1v40"}));
+  EXPECT_EQ(inside_names(hdll.missing), (std::set<std::string>{"ss_n40C_1v60", "ss_100C_1v40", "ss_100C_1v60"}));
+  EXPECT_EQ(names(hd.missing).count("tt_n40C_1v40"), 1u);
+  EXPECT_EQ(names(hd.missing).count("ss_025C_1v80"), 1u);
+  EXPECT_EQ(names(hdll.missing).count("tt_150C_1v80"), 0u);
+  EXPECT_DOUBLE_EQ(listing.supply.low, 1.40);
+  EXPECT_DOUBLE_EQ(listing.supply.high, 1.80);
 
-  // 150 C lies outside -40 to 125 C, shipped or not
+  // ff has a section but no header
+  EXPECT_EQ(listing.unshipped, (std::vector<std::string>{"sf", "ff", "fs"}));
+
+  // 150 C lies outside -40 to 125 C, shipped or not: 6 points, of which hdll ships one
+  std::set<std::string> hot;
   for (const auto* list : {&hd.missing, &hdll.shipped})
-    for (const ListedCorner& listed : *list)
-      EXPECT_EQ(listed.extrapolated, listed.corner.name == "tt_150C_1v80") << listed.corner.name;
+    for (const ListedCorner& listed : *list) {
+      EXPECT_EQ(listed.corner.extrapolated.empty(), listed.corner.temperature != 150) << listed.corner.name;
+      if (!listed.corner.extrapolated.empty()) hot.insert(listed.corner.name);
+    }
+  EXPECT_EQ(hot, (std::set<std::string>{"tt_150C_1v40", "tt_150C_1v60", "tt_150C_1v80", "ss_150C_1v40", "ss_150C_1v60",
+                                        "ss_150C_1v80"}));
   const std::string table = format_corners(listing);
+  EXPECT_TRUE(contains(table, "hd: 3 shipped, 21 missing, 3 inside and 18 outside the span of their model corner, 6 extrapolated"))
+      << table;
+  EXPECT_TRUE(contains(table, "hdll: 3 shipped, 21 missing, 3 inside and 18 outside the span of their model corner, 5 extrapolated"))
+      << table;
+  EXPECT_TRUE(contains(table, "model corners with no shipped library: sf, ff and fs")) << table;
   const size_t row = table.find("hd       missing  tt_150C_1v80");
   ASSERT_NE(row, std::string::npos) << table;
-  const std::string line = table.substr(row, table.find('\n', row) - row);
-  const std::string note = "1.80  extrapolated: temperature 150 C outside -40 to 125 C";
-  EXPECT_EQ(line.substr(line.size() - note.size()), note) << table;
-  EXPECT_EQ(corners_json(listing)["hd"]["missing"][0]["reason"], "temperature 150 C outside -40 to 125 C");
+  EXPECT_EQ(table.substr(row, table.find('\n', row) - row),
+            "hd       missing  tt_150C_1v80   tt            150       1.80  inside   extrapolated: temperature 150 C "
+            "outside -40 to 125 C");
+
+  const nlohmann::json json = corners_json(listing);
+  for (const auto& entry : json["hd"]["missing"])
+    if (entry["name"] == "tt_150C_1v80") {
+      EXPECT_EQ(entry["extrapolated"], "temperature 150 C outside -40 to 125 C");
+      EXPECT_EQ(entry["inside"], true);
+    }
+  EXPECT_EQ(json["models"]["unshipped"], (nlohmann::json{"sf", "ff", "fs"}));
+}
+
+// The limit follows the headers: 1.80 V plus 10 % is 1.98 V
+TEST_F(MadeKit, SupplyLimitFromTheHeaders) {
+  const CornerListing listing = list_corners(Kit::locate(root().string()));
+  EXPECT_EQ(char_corner("ss_025C_1v98", listing).extrapolated,
+            "supply 1.98 V outside 1.40 to 1.80 V, the supplies of the hd and hdll headers");
+  EXPECT_EQ(char_corner("ss_025C_1v80", listing).extrapolated, "");
+  EXPECT_TRUE(contains(kit_error([&] { char_corner("ss_025C_1v99", listing); }), "(limit 1.980 V)"));
+}
+
+TEST_F(MadeKit, ModelFileWithoutSectionFails) {
+  models("kit/models_no_section.spice");
+  EXPECT_EQ(kit_error([&] { list_corners(Kit::locate(root().string())); }),
+            models_file().string() + ": no .lib section (expected model sections such as .lib tt)");
+}
+
+TEST_F(MadeKit, HeaderProcessMissingFromModelsFails) {
+  models("kit/models_tt_only.spice");
+  const std::string message = kit_error([&] { list_corners(Kit::locate(root().string())); });
+  EXPECT_EQ(message.rfind(models_file().string() + ": no .lib section 'ss', which ", 0), 0u) << message;
+  EXPECT_TRUE(contains(message, "sky130_fd_sc_hd__ss_100C_1v60.lib names")) << message;
+}
+
+TEST_F(MadeKit, HeaderAtModelCornerWithoutLibraryFails) {
+  header("hd", "sf_025C_1v80", "sf_025C_1v80", 25, 1.8);
+  const std::string message = kit_error([&] { list_corners(Kit::locate(root().string())); });
+  EXPECT_TRUE(contains(message, "sky130_fd_sc_hd__sf_025C_1v80.lib: header names model corner sf; char takes tt, ss and ff"))
+      << message;
 }
 
 TEST_F(MadeKit, HeaderDisagreeingWithFileNameFails) {

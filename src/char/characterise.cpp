@@ -922,10 +922,14 @@ namespace {
 
 std::vector<CellJob> make_jobs(const Options& options) {
   kit::Kit kit = kit::Kit::locate(options.kit_root);
-  std::vector<CellJob> jobs;
+  const kit::CornerListing listing = kit::list_corners(kit);
+  std::vector<kit::Corner> corners;
+  for (const auto& corner_name : options.corners) corners.push_back(kit::char_corner(corner_name, listing));
 
-  for (const auto& corner_name : options.corners) {
-    kit::Corner corner = kit::parse_corner(corner_name);
+  std::vector<CellJob> jobs;
+  for (const auto& corner : corners) {
+    if (!corner.extrapolated.empty())
+      std::cout << corner.name << " is an extrapolation: " << corner.extrapolated << std::endl;
     for (const auto& library : options.libraries) {
       const auto& files = kit.library(library);
 
@@ -998,6 +1002,36 @@ std::string format_points(const PointRun& run, const std::vector<std::pair<doubl
   return text;
 }
 
+nlohmann::json report_entry(const CellReport& r, const kit::Corner& corner) {
+  auto unseen_json = [](const Unseen& u) {
+    return nlohmann::json{{"ratio", u.ratio}, {"pct", u.error_pct}, {"ps", u.error_ps}, {"where", u.where},
+                          {"group", u.group}, {"table", u.table},
+                          {"fraction", u.kind == "ecsm" ? nlohmann::json(u.fraction) : nlohmann::json()},
+                          {"slew", u.slew}, {"load", u.load}, {"interpolated", u.interpolated},
+                          {"simulated", u.simulated}, {"points", u.points}};
+  };
+  nlohmann::json grids = nlohmann::json::array();
+  for (size_t g = 0; g < r.grids.size(); ++g)
+    grids.push_back({{"group", g}, {"related_pin", r.grids[g].related_pin}, {"when", r.grids[g].when},
+                     {"slews", r.grids[g].slews}, {"loads", r.grids[g].loads}, {"points", r.grids[g].points}});
+  return {{"library", r.library}, {"corner", r.corner}, {"cell", r.cell}, {"edge_arcs", r.edge_arcs},
+          {"groups", grids}, {"rounds", r.rounds}, {"points", r.points},
+          {"unseen_ratio", r.unseen.ratio}, {"unseen_pct", r.unseen.error_pct},
+          {"unseen_ps", r.unseen.error_ps}, {"unseen_where", r.unseen.where},
+          {"unseen_points", r.unseen.points}, {"unseen_group", r.unseen.group},
+          {"unseen_kind", r.unseen.kind}, {"unseen_table", r.unseen.table},
+          {"unseen_fraction", r.unseen.kind == "ecsm" ? nlohmann::json(r.unseen.fraction) : nlohmann::json()},
+          {"unseen_slew", r.unseen.slew}, {"unseen_load", r.unseen.load},
+          {"unseen_interpolated", r.unseen.interpolated}, {"unseen_simulated", r.unseen.simulated},
+          {"unseen_by_kind", {{"delay", unseen_json(r.delay)}, {"transition", unseen_json(r.transition)},
+                              {"ecsm", unseen_json(r.ecsm)}}},
+          {"written", r.written}, {"reason", r.reason},
+          {"seconds", r.seconds}, {"file", r.file},
+          {"cached_sweeps", r.cached_units}, {"sessions", r.sessions}, {"session_seconds", r.session_seconds},
+          {"transients", r.transients}, {"run_again", r.run_again},
+          {"extrapolated", corner.extrapolated}};
+}
+
 namespace {
 
 // a file made and removed in the folder, so that a folder that cannot take the run's output
@@ -1051,35 +1085,9 @@ std::vector<CellReport> run(const Options& options) {
   });
 
   // REPORT
-  auto unseen_json = [](const Unseen& u) {
-    return nlohmann::json{{"ratio", u.ratio}, {"pct", u.error_pct}, {"ps", u.error_ps}, {"where", u.where},
-                          {"group", u.group}, {"table", u.table},
-                          {"fraction", u.kind == "ecsm" ? nlohmann::json(u.fraction) : nlohmann::json()},
-                          {"slew", u.slew}, {"load", u.load}, {"interpolated", u.interpolated},
-                          {"simulated", u.simulated}, {"points", u.points}};
-  };
   nlohmann::json summary = nlohmann::json::array();
-  for (const auto& r : reports) {
-    nlohmann::json grids = nlohmann::json::array();
-    for (size_t g = 0; g < r.grids.size(); ++g)
-      grids.push_back({{"group", g}, {"related_pin", r.grids[g].related_pin}, {"when", r.grids[g].when},
-                       {"slews", r.grids[g].slews}, {"loads", r.grids[g].loads}, {"points", r.grids[g].points}});
-    summary.push_back({{"library", r.library}, {"corner", r.corner}, {"cell", r.cell}, {"edge_arcs", r.edge_arcs},
-                       {"groups", grids}, {"rounds", r.rounds}, {"points", r.points},
-                       {"unseen_ratio", r.unseen.ratio}, {"unseen_pct", r.unseen.error_pct},
-                       {"unseen_ps", r.unseen.error_ps}, {"unseen_where", r.unseen.where},
-                       {"unseen_points", r.unseen.points}, {"unseen_group", r.unseen.group},
-                       {"unseen_kind", r.unseen.kind}, {"unseen_table", r.unseen.table},
-                       {"unseen_fraction", r.unseen.kind == "ecsm" ? nlohmann::json(r.unseen.fraction) : nlohmann::json()},
-                       {"unseen_slew", r.unseen.slew}, {"unseen_load", r.unseen.load},
-                       {"unseen_interpolated", r.unseen.interpolated}, {"unseen_simulated", r.unseen.simulated},
-                       {"unseen_by_kind", {{"delay", unseen_json(r.delay)}, {"transition", unseen_json(r.transition)},
-                                           {"ecsm", unseen_json(r.ecsm)}}},
-                       {"written", r.written}, {"reason", r.reason},
-                       {"seconds", r.seconds}, {"file", r.file},
-                       {"cached_sweeps", r.cached_units}, {"sessions", r.sessions}, {"session_seconds", r.session_seconds},
-                       {"transients", r.transients}, {"run_again", r.run_again}});
-  }
+  for (size_t index = 0; index < reports.size(); ++index)
+    summary.push_back(report_entry(reports[index], jobs[index].setting.corner));
   for (const auto& corner : options.corners) {
     nlohmann::json part = nlohmann::json::array();
     for (const auto& entry : summary)

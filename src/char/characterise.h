@@ -147,6 +147,9 @@ size_t slowest(const std::vector<double>& delays);
 
 std::vector<CellReport> run(const Options& options);
 
+// one cell's entry of build/char/report.CORNER.json; "extrapolated" holds the corner's reason, empty inside
+nlohmann::json report_entry(const CellReport& report, const kit::Corner& corner);
+
 // one session over some points of every edge arc of one cell, for tests and hand checks
 struct PointRun {
   std::vector<arcs::EdgeArc> arcs;

@@ -4,6 +4,7 @@
 #include <optional>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include <nlohmann/json.hpp>
@@ -51,16 +52,39 @@ struct Corner {
   std::string process;       // tt, ss, ff, sf, fs
   double temperature = 0;    // C
   double voltage = 0;        // V
+  std::string extrapolated;  // why the corner lies outside what the kit ships; empty inside
+
+  Corner() = default;
+  Corner(std::string name, std::string process, double temperature, double voltage, std::string extrapolated = "")
+      : name(std::move(name)), process(std::move(process)), temperature(temperature), voltage(voltage),
+        extrapolated(std::move(extrapolated)) {}
 };
 
-// tt_025C_1v80, ss_n40C_1v44; throws KitError on an unknown process or a garbled name
+// tt_025C_1v80, ss_n40C_1v44; throws KitError on an unknown process, a garbled name or a name that
+// corner_name would write otherwise (tt_25C_1v80)
 Corner parse_corner(const std::string& name);
 std::string corner_name(const std::string& process, double temperature, double voltage);
+
+// PROCESSES
+// hd and hdll ship Liberty at tt, ss and ff; sf and fs are model sections with no library
+bool shipped_process(const std::string& process);
+std::string char_processes();        // which processes char takes and why, for messages
+
+// transistor sections of a combined model file (.lib names of two letters of t, s and f), in file
+// order; throws KitError naming the file when it has no .lib section or a garbled one
+std::vector<std::string> model_sections(const std::string& path);
+
+// EXTRAPOLATION
 bool temperature_extrapolated(double temperature);  // outside -40 to 125 C
 
-// why a corner is an extrapolation (temperature outside -40 to 125 C, or voltage
-// outside the range shipped for its process); empty when it is not
-std::string extrapolation_reason(const Corner& corner, double shipped_voltage_min, double shipped_voltage_max);
+struct SupplySpan {
+  double low = 0, high = 0;          // V, over every hd and hdll header
+  double limit() const;              // char refuses a supply above this
+};
+
+// why a corner is an extrapolation (temperature outside -40 to 125 C, or supply outside the span);
+// empty when it is not
+std::string extrapolation_reason(const Corner& corner, const SupplySpan& span);
 
 // HEADER
 struct Header {
@@ -129,26 +153,34 @@ std::vector<std::string> read_pairs(const std::string& path);
 
 // CORNER LISTING
 struct ListedCorner {
-  Corner corner;
+  Corner corner;                       // with its extrapolation reason
   std::string file;                    // shipped Liberty; empty for a missing corner
-  bool extrapolated = false;
-  std::string reason;                  // set when extrapolated
+  bool inside = false;                 // supply and temperature both shipped for its model corner
 };
 
 struct LibraryCorners {
   std::string id;                      // hd, hdll
   std::vector<ListedCorner> shipped;   // read from each shipped header
-  std::vector<ListedCorner> missing;   // per process: every shipped voltage x temperature, less this library's own
+  std::vector<ListedCorner> missing;   // model corner x supply x temperature over both libraries' headers, less its own
 };
 
 struct CornerListing {
   std::vector<LibraryCorners> libraries;  // hd, hdll
+  SupplySpan supply;
+  std::string models;                  // combined model file
+  std::vector<std::string> model_sections;  // its transistor sections
+  std::vector<std::string> unshipped;  // of those, the ones no header names
   const LibraryCorners& library(const std::string& id) const;
 };
 
-// reads every shipped header; a header that disagrees with its file name throws KitError
+// reads every shipped header and the model file; a header that disagrees with its file name, or names
+// a process that char does not take or the models lack, throws KitError
 CornerListing list_corners(const Kit& kit);
 std::string format_corners(const CornerListing& listing);
 nlohmann::json corners_json(const CornerListing& listing);
+
+// a corner for char: parse_corner, a process with a shipped library and a supply no higher than the
+// limit, else KitError; its extrapolation reason is set
+Corner char_corner(const std::string& name, const CornerListing& listing);
 
 }  // namespace fawave::kit

@@ -152,6 +152,14 @@ std::string corner_header(const std::string& header, const kit::Corner& corner, 
     position = match.position() + match.length();
   }
   out += text.substr(position);
+
+  // extrapolation note above the operating conditions
+  if (!corner.extrapolated.empty()) {
+    std::smatch match;
+    std::regex_search(out, match, std::regex(R"(([ \t]*)default_operating_conditions\s*:)"));
+    out.insert(match.position(), match[1].str() + "/* " + corner.name + " is an extrapolation of the kit's models: " +
+                                     corner.extrapolated + " */\n");
+  }
   return out;
 }
 

@@ -35,7 +35,8 @@ struct CellData {
 // the text of a library's header (everything before its first cell)
 std::string header_text(const std::string& library_text, const std::string& source);
 
-// the header at another corner: library name, operating conditions, nom_ values and voltage_map
+// the header at another corner: library name, operating conditions, nom_ values and voltage_map, with a
+// comment above the operating conditions where the corner is an extrapolation
 std::string corner_header(const std::string& header, const kit::Corner& corner, const std::string& library_name,
                           double shipped_voltage);
 

@@ -2,6 +2,20 @@
 
 We characterise each cell on the netlist that signoff simulates, our C-only Magic extraction of the kit layout (build/extracted/LIBRARY/CELL.spice), with the kit's combined device models at the corner's model section, supply and temperature. `--netlist plain` takes the kit's CDL instead, converted to SPICE.
 
+## Corners
+
+A corner name has the form PROCESS_TEMPC_VvMV (tt_025C_1v80, ss_n40C_1v44), where the process selects a section of the kit's combined models and the supply goes on VPWR and VPB. A name must be spelled exactly as fawave writes it, so tt_25C_1v80 is refused with tt_025C_1v80 as the name expected. Otherwise one point could be simulated and filed under two names.
+
+`fawave corners` reads every shipped hd and hdll header. The missing points of a library are the cross product of every model corner, supply and temperature that the headers name, less the points that the library ships. The kit's headers name 3 model corners (tt, ss, ff), 10 supplies from 1.28 to 1.95 V and 3 temperatures (-40, 25 and 100 C), so of the 90 points hd misses 74 and hdll 87. The span column marks a point inside where its supply and its temperature are both among those the headers ship for its model corner (ss: 1.28, 1.35, 1.40, 1.44, 1.60 and 1.76 V at -40 and 100 C). These are the usual points to build first, 6 for hd and 19 for hdll. `--json` carries the same flag as `inside`.
+
+The transistor sections of the model file (.lib names of two letters of t, s and f) that no header names, sf and fs, are listed apart as model corners with no shipped library. The others (ll, hh, hl, lh, the _mm sections and mc) vary resistors and capacitors or add mismatch and are not corners. `char` takes its thresholds, derate and grids from a shipped header of the same process, so it takes tt, ss and ff only and refuses sf and fs for that reason. The corner parser names the same three for an unknown process, from the same table.
+
+A corner is an extrapolation where its temperature lies outside -40 to 125 C or its supply outside the span of supplies that the hd and hdll headers ship over every model corner (1.28 to 1.95 V, read from the headers). `corners` gives the reason beside the point. `char` prints it before its first session, puts it in every cell entry of build/char/report.CORNER.json (`extrapolated`, empty for a corner inside), and writes it as a comment above the operating conditions of each library it writes at that corner.
+
+`char` refuses, before any session, a supply more than 10 % above the largest supply the headers ship, that is above 2.145 V. The kit's thin-oxide 1.8 V devices are rated to 1.95 V and their models are not fitted beyond it. So tt_025C_2v14 runs with the flag and tt_025C_2v15 is refused. A low supply stays allowed, because a near-threshold point either measures or fails with a message that names the output that never crossed.
+
+Unit tests: KitInstalled.CornerListing counts the listing on the installed kit and MadeKit.MissingCornersByHand on a kit small enough to count by hand; KitInstalled.CharCorners holds the flags at 125 and 126 C, -40 and -41 C, 1.28 and 1.27 V, 1.95 and 1.96 V and the limit at 2.14 and 2.15 V; KitInstalled.ExtrapolatedCornerInHeaderAndReport holds the header comment and the report field. CornersCli runs the program on the refused corners and on one round of hdll inv_1 at tt_150C_1v80.
+
 ## Sessions
 
 One ngspice session runs per cell, corner and refinement round, or one per worker where workers are free: a cell's thread holds one worker for its whole run and, at each round, borrows the workers that are free at that moment, and the round's edge arcs are dealt over them (arc k to session k mod n). So the last cells of a run, and a run of one cell, use every worker, and each session loads the models once. Each arc's sweep plans its steps from its own points only, so the tables do not depend on the split: hdll xnor2_1 at tt_100C_1v80 was written byte for byte the same with 1, 2 and 4 jobs (doc/reports/cost.md), and the unit test RoundSplit.EightArcsOnThreeWorkersAsOnOne holds eight arcs of hd xnor2_1 on three sessions to the figures of one. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
