@@ -690,3 +690,51 @@ TEST_F(MadeKit, UnrecognisedLibertyFileFails) {
 
 }  // namespace
 }  // namespace fawave::kit
+
+
+namespace fawave {
+// HEADERS OF ONE LIBRARY AGREE
+TEST(KitHeader, DisagreementNamesAttributeValuesAndFilesInBothOrders) {
+  kit::Header first, second;
+  first.file = "first.lib";
+  second.file = "second.lib";
+  first.voltage_unit = second.voltage_unit = "1V";
+  EXPECT_EQ(kit::header_disagreement(first, second), "");
+
+  second.slew_derate = 0.75;
+  EXPECT_EQ(kit::header_disagreement(first, second),
+            "slew_derate_from_library is 1 in first.lib but 0.75 in second.lib");
+  EXPECT_EQ(kit::header_disagreement(second, first),
+            "slew_derate_from_library is 0.75 in second.lib but 1 in first.lib");
+
+  second = first;
+  second.file = "second.lib";
+  second.output_threshold_fall = 50.001;
+  EXPECT_NE(kit::header_disagreement(first, second).find("output_threshold_pct_fall is 50 in first.lib but 50.001"),
+            std::string::npos);
+
+  second = first;
+  second.file = "second.lib";
+  second.time_scale = 1e-12;
+  EXPECT_NE(kit::header_disagreement(first, second).find("time_unit"), std::string::npos);
+
+  second = first;
+  second.file = "second.lib";
+  second.voltage_unit = "1mV";
+  EXPECT_EQ(kit::header_disagreement(first, second), "voltage_unit is 1V in first.lib but 1mV in second.lib");
+}
+
+TEST(KitInstalled, HeadersOfEachLibraryAgree) {
+  const kit::Kit kit = kit::Kit::locate(kit::default_kit_root());
+  const auto listing = kit::list_corners(kit);
+  for (const char* id : {"hd", "hdll"}) {
+    const auto& shipped = listing.library(id).shipped;
+    ASSERT_GE(shipped.size(), 3u) << id;
+    const auto first = kit::read_header(liberty::parse_file_cells(shipped.front().file, {}), shipped.front().file);
+    for (const auto& other : shipped)
+      EXPECT_EQ(kit::header_disagreement(first, kit::read_header(liberty::parse_file_cells(other.file, {}), other.file)), "")
+          << id;
+  }
+}
+
+}  // namespace fawave

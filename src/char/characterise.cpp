@@ -953,6 +953,13 @@ std::vector<CellJob> make_jobs(const Options& options) {
       setting.models = fs::absolute(kit.models).string();
       auto header_group = liberty::parse_file_cells(setting.header_file, {});
       setting.header = kit::read_header(header_group, setting.header_file);
+
+      // HEADERS OF THE LIBRARY AGREE
+      for (const auto& shipped : listing.library(library).shipped) {
+        const auto other = kit::read_header(liberty::parse_file_cells(shipped.file, {}), shipped.file);
+        const std::string disagreement = kit::header_disagreement(setting.header, other);
+        if (!disagreement.empty()) throw std::runtime_error(files.name + " headers disagree: " + disagreement);
+      }
       for (const auto& base : options.cells)
         jobs.push_back({library, base, files.name + "__" + base, files.name, files.cdl, setting});
     }

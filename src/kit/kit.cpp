@@ -1,11 +1,14 @@
 #include "kit/kit.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 #include <set>
+#include <sstream>
+#include <tuple>
 
 namespace fawave::kit {
 
@@ -178,6 +181,31 @@ const std::map<std::string, double> capacitance_units = {{"nf", 1e-9}, {"pf", 1e
 const std::map<std::string, double> voltage_units = {{"v", 1}, {"mv", 1e-3}};
 
 }  // namespace
+
+std::string header_disagreement(const Header& first, const Header& second) {
+  const std::vector<std::tuple<const char*, double, double>> values = {
+      {"time_unit", first.time_scale, second.time_scale},
+      {"capacitive_load_unit", first.cap_scale, second.cap_scale},
+      {"input_threshold_pct_rise", first.input_threshold_rise, second.input_threshold_rise},
+      {"input_threshold_pct_fall", first.input_threshold_fall, second.input_threshold_fall},
+      {"output_threshold_pct_rise", first.output_threshold_rise, second.output_threshold_rise},
+      {"output_threshold_pct_fall", first.output_threshold_fall, second.output_threshold_fall},
+      {"slew_lower_threshold_pct_rise", first.slew_lower_rise, second.slew_lower_rise},
+      {"slew_lower_threshold_pct_fall", first.slew_lower_fall, second.slew_lower_fall},
+      {"slew_upper_threshold_pct_rise", first.slew_upper_rise, second.slew_upper_rise},
+      {"slew_upper_threshold_pct_fall", first.slew_upper_fall, second.slew_upper_fall},
+      {"slew_derate_from_library", first.slew_derate, second.slew_derate}};
+  for (const auto& [name, a, b] : values)
+    if (std::fabs(a - b) > 1e-9 * std::max(std::fabs(a), std::fabs(b))) {
+      std::ostringstream text;
+      text << name << " is " << a << " in " << first.file << " but " << b << " in " << second.file;
+      return text.str();
+    }
+  if (first.voltage_unit != second.voltage_unit)
+    return "voltage_unit is " + first.voltage_unit + " in " + first.file + " but " + second.voltage_unit + " in " +
+           second.file;
+  return "";
+}
 
 Header read_header(const liberty::Group& library, const std::string& file) {
   const Reader read(library, file);

@@ -109,6 +109,11 @@ struct Header {
 // reads the library group header of a shipped Liberty file; throws KitError naming the file and the reason
 Header read_header(const liberty::Group& library, const std::string& file);
 
+// The first of the units, thresholds and slew derate in which two headers of one library differ,
+// with both values and files; empty where they agree. A missing corner takes these from the
+// nearest shipped header, so every header of the library must agree on them.
+std::string header_disagreement(const Header& first, const Header& second);
+
 // CELL TEMPLATE FROM THE SHIPPED LIBRARY
 struct TimingGroupShape {
   std::string related_pin;
