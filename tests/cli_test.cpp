@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include <nlohmann/json.hpp>
+
 #include "cli.h"
 
 using fawave::cli_test::run_fawave;
@@ -107,30 +109,43 @@ TEST(Cli, OutputThatNeverCrossesNamesCellArcPointAndCorner) {
   fs::remove_all(work);
 }
 
-// about 12 s on one core: one round leaves hdll inv_1 over the bound, so the run exits 1, and
-// fawave left-out accepts it only where the pending list names the cell with its measured error.
-// The run's cache then has an entry cut short, and a second run refuses it.
-TEST(Cli, LeftOutCellExitsOneAndMustBeListed) {
+// About 13 s on one core. One round of hdll inv_1 at 150 C: the extrapolation flag is printed before
+// the first session and stands in the report; the cell is left out over the bound, so the run exits 1,
+// and fawave left-out accepts it only where the pending list names the cell with its measured error.
+// The run's cache then has an entry cut short, and a second run refuses it. The flag in a written
+// header is held by KitInstalled.ExtrapolatedCornerInHeaderAndReport.
+TEST(Cli, ExtrapolatedLeftOutCellExitsOneAndMustBeListed) {
   fs::path work = scratch("left_out");
-  const std::vector<std::string> arguments = {"char", "--corner", "tt_025C_1v80", "--cells", "inv_1", "--library", "hdll",
+  const std::vector<std::string> arguments = {"char", "--corner", "tt_150C_1v80", "--cells", "inv_1", "--library", "hdll",
                                               "--rounds", "1", "--jobs", "1", "--out", (work / "lib").string(),
                                               "--work", (work / "char").string(), "--cache", (work / "cache").string()};
   auto run = run_fawave(arguments);
   EXPECT_EQ(run.status, 1) << run.output;
-  EXPECT_NE(run.output.find("0 cells written, 1 left out: sky130_fd_sc_hdll__inv_1 at tt_025C_1v80"), std::string::npos)
+  const std::string flag = "tt_150C_1v80 is an extrapolation: temperature 150 C outside -40 to 125 C";
+  const size_t flag_at = run.output.find(flag);
+  ASSERT_NE(flag_at, std::string::npos) << run.output;
+  EXPECT_LT(flag_at, run.output.find("sky130_fd_sc_hdll__inv_1 tt_150C_1v80:")) << run.output;
+  EXPECT_NE(run.output.find("0 cells written, 1 left out: sky130_fd_sc_hdll__inv_1 at tt_150C_1v80"), std::string::npos)
       << run.output;
-  const std::string report = (work / "char/report.tt_025C_1v80.json").string();
-  ASSERT_TRUE(fs::exists(report));
+  EXPECT_FALSE(fs::exists(work / "lib/sky130_fd_sc_hdll/tt_150C_1v80/sky130_fd_sc_hdll__inv_1.lib"));
+
+  const std::string report = (work / "char/report.tt_150C_1v80.json").string();
+  std::ifstream in(report);
+  ASSERT_TRUE(in) << "no report";
+  const nlohmann::json cells = nlohmann::json::parse(in);
+  ASSERT_EQ(cells.size(), 1u);
+  EXPECT_EQ(cells[0]["extrapolated"], "temperature 150 C outside -40 to 125 C");
+  EXPECT_EQ(cells[0]["written"], false);
 
   auto check = run_fawave({"left-out", "--pending", "tests/cases/left_out/pending_both", report});
   EXPECT_EQ(check.status, 1) << check.output;
-  EXPECT_NE(check.output.find("NOT LISTED fawave:left_out:sky130_fd_sc_hdll__inv_1:tt_025C_1v80"), std::string::npos)
+  EXPECT_NE(check.output.find("NOT LISTED fawave:left_out:sky130_fd_sc_hdll__inv_1:tt_150C_1v80"), std::string::npos)
       << check.output;
 
   // a row with the cell's key and the error that the check printed
-  const std::string printed = check.output.substr(check.output.find("tt_025C_1v80  ") + 14, 17);
+  const std::string printed = check.output.substr(check.output.find("tt_150C_1v80  ") + 14, 17);
   const fs::path pending = work / "pending";
-  std::ofstream(pending) << "fawave:left_out:sky130_fd_sc_hdll__inv_1:tt_025C_1v80  one round, unseen points at "
+  std::ofstream(pending) << "fawave:left_out:sky130_fd_sc_hdll__inv_1:tt_150C_1v80  one round, unseen points at "
                          << printed << "\n";
   check = run_fawave({"left-out", "--pending", pending.string(), report});
   EXPECT_EQ(check.status, 0) << printed << "\n" << check.output;

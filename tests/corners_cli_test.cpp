@@ -82,38 +82,4 @@ TEST(CornersCli, OneRefusedCornerStopsTheRun) {
   fs::remove_all(work);
 }
 
-// EXTRAPOLATED CORNER
-// One round of hdll inv_1 at 150 C: the flag is printed before the first session and every report entry
-// carries it. One round may leave the cell out (exit 1); the written header is tested in kit_test.cpp.
-TEST(CornersCli, ExtrapolatedCornerFlaggedOnScreenAndInReport) {
-  const fs::path work = scratch("hot");
-  auto run = run_fawave({"char", "--corner", "tt_150C_1v80", "--cells", "inv_1", "--library", "hdll", "--rounds", "1",
-                         "--jobs", "1", "--out", (work / "lib").string(), "--work", (work / "char").string(),
-                         "--cache", ""});
-  EXPECT_TRUE(run.status == 0 || run.status == 1) << run.output;
-  const std::string flag = "tt_150C_1v80 is an extrapolation: temperature 150 C outside -40 to 125 C";
-  const size_t printed = run.output.find(flag);
-  ASSERT_NE(printed, std::string::npos) << run.output;
-  EXPECT_LT(printed, run.output.find("sky130_fd_sc_hdll__inv_1 tt_150C_1v80:")) << run.output;
-
-  std::ifstream in(work / "char/report.tt_150C_1v80.json");
-  ASSERT_TRUE(in) << "no report";
-  const nlohmann::json report = nlohmann::json::parse(in);
-  ASSERT_EQ(report.size(), 1u);
-  EXPECT_EQ(report[0]["extrapolated"], "temperature 150 C outside -40 to 125 C");
-
-  const fs::path library = work / "lib/sky130_fd_sc_hdll/tt_150C_1v80/sky130_fd_sc_hdll__inv_1.lib";
-  if (run.status == 0) {
-    std::ifstream text(library);
-    const std::string written((std::istreambuf_iterator<char>(text)), std::istreambuf_iterator<char>());
-    EXPECT_TRUE(contains(written, "/* tt_150C_1v80 is an extrapolation of the kit's models: temperature 150 C outside -40 to "
-                                  "125 C */"))
-        << written;
-  } else {
-    EXPECT_TRUE(contains(run.output, "LEFT OUT")) << run.output;
-    EXPECT_FALSE(fs::exists(library));
-  }
-  fs::remove_all(work);
-}
-
 }  // namespace

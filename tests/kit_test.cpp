@@ -472,7 +472,7 @@ TEST(KitInstalled, CharCorners) {
     const std::string message = kit_error([&] { char_corner(process + "_025C_1v80", listing); });
     EXPECT_EQ(message, "corner '" + process + "_025C_1v80': " + process +
                            " is a model corner of the kit with no shipped library, so no header gives its thresholds "
-                           "and grids; " + char_processes());
+                           "and grids; " + char_processes(false));
   }
   EXPECT_TRUE(contains(kit_error([&] { char_corner("tt_25C_1v80", listing); }), "write it as tt_025C_1v80"));
   EXPECT_TRUE(contains(kit_error([&] { char_corner("nokit_025C_1v80", listing); }), "unknown process 'nokit'"));

@@ -95,11 +95,11 @@ bool shipped_process(const std::string& process) {
                      [&](const auto& entry) { return entry.first == process && entry.second; });
 }
 
-std::string char_processes() {
+std::string char_processes(bool with_unshipped) {
   std::vector<std::string> shipped, models;
   for (const auto& [process, has_library] : processes) (has_library ? shipped : models).push_back(process);
-  return "char takes " + spoken(shipped) + ", the model corners that hd and hdll ship Liberty at; " + spoken(models) +
-         " are model corners of the kit with no shipped library";
+  return "char takes " + spoken(shipped) + ", the model corners that hd and hdll ship Liberty at" +
+         (with_unshipped ? "; " + spoken(models) + " are model corners of the kit with no shipped library" : "");
 }
 
 std::vector<std::string> model_sections(const std::string& path) {
@@ -157,7 +157,7 @@ Corner char_corner(const std::string& name, const CornerListing& listing) {
   if (!shipped_process(corner.process))
     throw KitError("corner '" + name + "': " + corner.process +
                    " is a model corner of the kit with no shipped library, so no header gives its thresholds and grids; " +
-                   char_processes());
+                   char_processes(false));
   if (corner.voltage > listing.supply.limit() + 1e-9)
     throw KitError("corner '" + name + "': supply " + fixed(corner.voltage, 2) + " V is more than " +
                    fixed(supply_margin * 100, 0) + " % above " + fixed(listing.supply.high, 2) +

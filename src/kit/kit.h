@@ -68,7 +68,8 @@ std::string corner_name(const std::string& process, double temperature, double v
 // PROCESSES
 // hd and hdll ship Liberty at tt, ss and ff; sf and fs are model sections with no library
 bool shipped_process(const std::string& process);
-std::string char_processes();        // which processes char takes and why, for messages
+// which processes char takes and why, for messages; with the model corners it refuses unless told not to
+std::string char_processes(bool with_unshipped = true);
 
 // transistor sections of a combined model file (.lib names of two letters of t, s and f), in file
 // order; throws KitError naming the file when it has no .lib section or a garbled one

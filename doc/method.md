@@ -16,7 +16,7 @@ A corner is an extrapolation where its temperature lies outside -40 to 125 C or 
 
 A missing corner takes its units, thresholds and slew derate from the nearest shipped header of its process, so `char` first holds every shipped header of the library to the one it takes and stops where any of these differ, naming the attribute, both values and both files. On this kit the 16 hd headers agree, and so do the 3 hdll ones.
 
-Unit tests: KitInstalled.CornerListing counts the listing on the installed kit and MadeKit.MissingCornersByHand on a kit small enough to count by hand; KitInstalled.CharCorners holds the flags at 125 and 126 C, -40 and -41 C, 1.28 and 1.27 V, 1.95 and 1.96 V and the limit at 2.14 and 2.15 V; KitInstalled.ExtrapolatedCornerInHeaderAndReport holds the header comment and the report field. KitHeader.DisagreementNamesAttributeValuesAndFilesInBothOrders and KitInstalled.HeadersOfEachLibraryAgree hold the header check. CornersCli runs the program on the refused corners and on one round of hdll inv_1 at tt_150C_1v80.
+Unit tests: KitInstalled.CornerListing counts the listing on the installed kit and MadeKit.MissingCornersByHand on a kit small enough to count by hand; KitInstalled.CharCorners holds the flags at 125 and 126 C, -40 and -41 C, 1.28 and 1.27 V, 1.95 and 1.96 V and the limit at 2.14 and 2.15 V; KitInstalled.ExtrapolatedCornerInHeaderAndReport holds the header comment and the report field. KitHeader.DisagreementNamesAttributeValuesAndFilesInBothOrders and KitInstalled.HeadersOfEachLibraryAgree hold the header check. CornersCli runs the program on the refused corners, and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed on one round of hdll inv_1 at tt_150C_1v80.
 
 ## Sessions
 
