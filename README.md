@@ -18,13 +18,13 @@ The program is build/fawave. `make lib` takes the CI sample (xnor2_1, nand2_8, i
 
 Extraction comes before characterisation, and the Makefile runs it. By hand the same is `extract/run.sh hdll xnor2_1` followed by `build/fawave char --pairs cells/pairs.txt --cells xnor2_1 --library hdll --corner tt_100C_1v80 --jobs 2`. JOBS (and `--jobs`) defaults to every core of the machine, and each ngspice session runs on one thread. The sign-off runs take `-D set=full` for the full cell list. The three-state einvp_2 is not characterised yet, so a full run stops with an error on it after writing the other cells (see signoff/pending).
 
-fawave runs from the project's top folder, because it reads decks/ and build/extracted/ there. Run from another folder, it stops and names the file it expected.
+fawave runs from the project's top folder, because it reads decks/ and build/extracted/ there. Run from another folder, it stops and names the file it expected. A corner name must be written as fawave writes it (tt_025C_1v80, ss_n40C_1v44). `char` flags a corner outside -40 to 125 C or outside the supplies the kit ships (1.28 to 1.95 V) as an extrapolation, on screen, in its report and in the written header, and refuses sf, fs and a supply more than 10 % above 1.95 V (doc/method.md, "Corners").
 
 ## Commands
 
 | command | output |
 |---|---|
-| `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (model corner x voltage x temperature), with extrapolations flagged |
+| `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (every model corner x supply x temperature that the headers name), each marked inside or outside the span the kit ships for its model corner and flagged where it is an extrapolation, and the kit's model corners with no shipped library (sf, fs) |
 | `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, and the unseen-point error per kind (delay, transition, ECSM) with its point |
 | `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain]` | one session, no cache: each edge arc's delay, transition, edge and ECSM times at the given points (library units), with every largest time step divided by K |
 | `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds |
