@@ -54,6 +54,29 @@ TEST(Cli, BadArgumentsExitTwoWithAPlainMessage) {
   }
 }
 
+TEST(Cli, BadMergeInputsExitTwoNamingTheCause) {
+  const std::string cases = "tests/cases/merge/";
+  const std::string out = (fs::temp_directory_path() / ("fawave_cli_merge_" + std::to_string(::getpid()) + ".lib")).string();
+  const std::vector<BadInput> bad = {
+      {{"merge", cases + "inv_1.lib", cases + "inv_1.lib", "-o", out}, 2,
+       "cell small__inv_1 is in tests/cases/merge/inv_1.lib (line 47) and again in tests/cases/merge/inv_1.lib (line 47)"},
+      {{"merge", cases + "inv_1.lib", cases + "bad_values.lib", "-o", out}, 2, "not a number: '0.01235x9100'"},
+      {{"merge", cases + "inv_1.lib", cases + "other_temperature.lib", "-o", out}, 2,
+       "nom_temperature is 100.0000000000 at tests/cases/merge/inv_1.lib:38 and 25.0000000000 at "
+       "tests/cases/merge/other_temperature.lib:38"},
+      {{"merge", cases + "inv_1.lib", cases + "absent.lib", "-o", out}, 2, "absent.lib"},
+  };
+  for (const auto& input : bad) {
+    auto run = run_fawave(input.arguments);
+    EXPECT_EQ(run.status, input.status) << input.words << "\n" << run.output;
+    EXPECT_NE(run.output.find(input.words), std::string::npos) << run.output;
+    EXPECT_FALSE(fs::exists(out)) << input.words;
+  }
+  auto run = run_fawave({"merge", cases + "inv_1.lib", cases + "buf_1.lib", "-o", out});
+  EXPECT_EQ(run.status, 0) << run.output;
+  fs::remove(out);
+}
+
 // one past the least of --jobs and --rounds is taken: the run goes on to the corner, which is refused
 TEST(Cli, LeastJobsAndRoundsAreTaken) {
   auto run = run_fawave({"char", "--corner", "nokit_025C_1v80", "--jobs", "1", "--rounds", "1"});

@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
-# Installs the Debian packages that the build and the checks use, where any is missing.
-# The Makefile's build step and .ci/run both call it, so the list is kept here only.
 set -euo pipefail
 
+# PACKAGES OF THE BUILD AND THE PLANTED-FAULT CHECKS
 packages=(
   cmake g++ make ccache
   libeigen3-dev libgtest-dev zlib1g-dev libssl-dev libcli11-dev nlohmann-json3-dev
