@@ -22,7 +22,7 @@ all: lib
 # Every compile goes through ccache, kept in build/ccache with paths taken relative to the project,
 # so that a copy of the project (a planted fault's) compiles only the files its patch touches.
 # ccache hashes the locale, so both builds set it rather than take the caller's.
-CCACHE_ENV := CCACHE_DIR=$(CURDIR)/$(BUILD)/ccache CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1 LC_ALL=C
+CCACHE_ENV := CCACHE_DIR=$(CURDIR)/$(BUILD)/ccache CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=1 LANG=C LC_ALL=C LC_CTYPE=C LC_MESSAGES=C
 
 build:
 	@tools/packages.sh

@@ -13,7 +13,7 @@ case $folder in
   */* | "" | build) echo "build.sh: FOLDER must be one name at the top level, not '$folder'" >&2; exit 2 ;;
 esac
 command -v ccache > /dev/null || { echo "build.sh: ccache is missing" >&2; exit 1; }
-export CCACHE_DIR=$PWD/build/ccache CCACHE_BASEDIR=$PWD CCACHE_NOHASHDIR=1 LC_ALL=C
+export CCACHE_DIR=$PWD/build/ccache CCACHE_BASEDIR=$PWD CCACHE_NOHASHDIR=1 LANG=C LC_ALL=C LC_CTYPE=C LC_MESSAGES=C
 rm -rf "$folder"
 mkdir -p "$folder"
 cmake -S . -B "$folder" -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > "$folder/cmake.out"
