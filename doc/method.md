@@ -119,7 +119,7 @@ signoff simulates the delay and slew tables again, on and between grid points, a
 | ECSM crossing time at 0.98 of a falling output, interpolated from the written waveforms | the two points that an outside probe found over the bound (design review T2) | the specification's bound |
 | pin capacitance of A, rise and fall | middle slew and smallest load of the shipped grid | 2 % |
 
-Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds fawave and writes the cell again, with its arc sweeps read from the cache. A fault's copy compiles only what its patch touches: `make build` compiles through ccache with its cache in build/ccache and paths taken relative to the project (CCACHE_BASEDIR), and tests/faults/build.sh builds the copy in a folder at the same depth as build/ with the copied cache, so every other file is a cache hit. Only the unit tests carry the source tree's path in a define, so the product's compile lines are the same in any copy.
+Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds fawave and writes the cell again, with its arc sweeps read from the cache. A fault's copy compiles only what its patch touches: `make build` compiles through ccache with its cache in build/ccache and paths taken relative to the project (CCACHE_BASEDIR), and tests/faults/build.sh builds the copy in a folder at the same depth as build/ with the copied cache, so every other file is a cache hit. Only the unit tests carry the source tree's path in a define, so the product's compile lines are the same in any copy. ccache also hashes the locale variables (LANG, LC_ALL, LC_CTYPE, LC_MESSAGES), and signoff runs a fault's command in another environment than CI's build, so both builds set all four to C: in a 2-core CI run at f7bfb90 started with `env -i`, whose build had no LANG and whose fault copies had one, every fault build compiled all 22 files again and the fault runs took 785 s.
 
 ## CI budget
 
