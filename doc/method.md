@@ -123,21 +123,25 @@ Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall wa
 
 ## CI budget
 
-The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, and at 94094a1, after; doc/reports/first-cells.md has every step's time of the second and doc/reports/cost.md the run before f7417d0.
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, and at 4fae4d8, after the command-line and cache tests (started with `env -i`, nothing else running on the machine); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
 
-| item | at f7417d0 | at 94094a1 |
-|---|---|---|
-| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 |
-| transients per edge arc | 247 (the plan assumed about 153) | 682 |
-| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) |
-| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 |
-| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s |
-| char step on 2 cores | 393 s | 926 s |
-| figures step | 35 s | 74 s |
-| planted-fault runs inside signoff-hdll | 65 s | 87 s |
-| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) |
+| item | at f7417d0 | at 94094a1 | at 4fae4d8 |
+|---|---|---|---|
+| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 |
+| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 |
+| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 |
+| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 |
+| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s |
+| build step | | | 282 s |
+| unit tests | | | 104 s |
+| char step on 2 cores | 393 s | 926 s | 1,260 s |
+| figures step | 35 s | 74 s | 166 s |
+| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s |
+| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) |
 
-The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. That leaves about 38 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
+The run at 4fae4d8 simulated the same 43,628 transients in the same 54 sessions as the run at 94094a1, with the same decks, and its ngspice sessions took 35 % longer for them, so a repeat of one CI run can differ by a third on this kind of machine. The budget is therefore counted from the slower run. The command-line tests added at 4fae4d8 run the program on bad inputs, and two of them run ngspice (Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed, 15 and 20 s on one core with the other cores loaded); with the other new tests they add about 47 s of one core to the unit tests.
+
+The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. At the slower rate that leaves about 27 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
 
 ## Rules for parts not built yet
 
