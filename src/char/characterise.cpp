@@ -7,8 +7,8 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
-#include <iostream>
 #include <fstream>
+#include <iostream>
 #include <mutex>
 #include <regex>
 #include <set>
@@ -935,29 +935,27 @@ std::vector<CellJob> make_jobs(const Options& options) {
       const auto& files = kit.library(library);
 
       // NEAREST SHIPPED CORNER OF THE SAME PROCESS
-      std::string chosen;
+      const auto& shipped = listing.library(library).shipped;
+      const kit::ListedCorner* chosen = nullptr;
       double distance = 1e300;
-      for (const auto& shipped : files.shipped_corners()) {
-        kit::Corner candidate = kit::parse_corner(shipped);
-        if (candidate.process != corner.process) continue;
-        double d = std::fabs(candidate.temperature - corner.temperature) / 100.0 + std::fabs(candidate.voltage - corner.voltage);
-        if (d < distance) distance = d, chosen = shipped;
+      for (const auto& candidate : shipped) {
+        if (candidate.corner.process != corner.process) continue;
+        double d = std::fabs(candidate.corner.temperature - corner.temperature) / 100.0 +
+                   std::fabs(candidate.corner.voltage - corner.voltage);
+        if (d < distance) distance = d, chosen = &candidate;
       }
-      if (chosen.empty())
-        throw std::runtime_error(files.name + " ships no " + corner.process + " corner to take its header from");
+      if (!chosen) throw std::runtime_error(files.name + " ships no " + corner.process + " corner to take its header from");
 
       Setting setting;
       setting.library = library;
       setting.corner = corner;
-      setting.header_file = files.liberty(chosen);
+      setting.header_file = chosen->file;
+      setting.header = chosen->header;
       setting.models = fs::absolute(kit.models).string();
-      auto header_group = liberty::parse_file_cells(setting.header_file, {});
-      setting.header = kit::read_header(header_group, setting.header_file);
 
       // HEADERS OF THE LIBRARY AGREE
-      for (const auto& shipped : listing.library(library).shipped) {
-        const auto other = kit::read_header(liberty::parse_file_cells(shipped.file, {}), shipped.file);
-        const std::string disagreement = kit::header_disagreement(setting.header, other);
+      for (const auto& other : shipped) {
+        const std::string disagreement = kit::header_disagreement(setting.header, other.header);
         if (!disagreement.empty()) throw std::runtime_error(files.name + " headers disagree: " + disagreement);
       }
       for (const auto& base : options.cells)

@@ -188,9 +188,8 @@ bool same(const Corner& a, const Corner& b) {
 }
 
 // Corner of one shipped file, from its header, checked against the file name
-Corner shipped_corner(const LibraryFiles& files, const std::string& corner, const std::string& path) {
+Corner shipped_corner(const LibraryFiles& files, const std::string& corner, const std::string& path, Header& header) {
   liberty::Group library;
-  Header header;
   double conditions_voltage = 0, conditions_temperature = 0;
   try {
     library = liberty::parse_file_cells(path, {});
@@ -244,7 +243,7 @@ CornerListing list_corners(const Kit& kit) {
     for (const std::string& name : files->shipped_corners()) {
       const std::string path = files->liberty(name);
       ListedCorner listed;
-      listed.corner = shipped_corner(*files, name, path);
+      listed.corner = shipped_corner(*files, name, path, listed.header);
       listed.file = path;
       const std::string& process = listed.corner.process;
       if (!shipped_process(process)) throw KitError(path + ": header names model corner " + process + "; " + char_processes());

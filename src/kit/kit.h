@@ -161,6 +161,7 @@ std::vector<std::string> read_pairs(const std::string& path);
 struct ListedCorner {
   Corner corner;                       // with its extrapolation reason
   std::string file;                    // shipped Liberty; empty for a missing corner
+  Header header;                       // read from the shipped file; empty for a missing corner
   bool inside = false;                 // supply and temperature both shipped for its model corner
 };
 

@@ -29,7 +29,7 @@ The cache keeps each arc's sweep, and round one's pin capacitance sweeps togethe
 - the path, size and SHA-256 of every model file that the deck loads, which is the library file of its `.lib` line and every file that the named section pulls in by `.include` or `.lib`, followed down with each path taken relative to the file that names it (119 files for the tt section of the installed kit, some of them under libs.ref);
 - the line of `ngspice -v` that holds the version, run through $FAWAVE_NGSPICE where it is set.
 
-The model fingerprint and the version line are taken once per process and shared by every thread, so a kit or ngspice changed during a run is seen by the next run only. On the installed kit the walk and hash of the tt section take about 40 ms on one core with the files in the page cache, and `ngspice -v` takes about 6 ms. A model file that cannot be read, a section that its file lacks, a load line that does not parse or an ngspice that prints no version line fails the run whenever the cache is in use (a run with `--cache ""` takes no key).
+The model fingerprint and the version line are taken once per process and shared by every thread, so a kit or ngspice changed during a run is seen by the next run only. On the installed kit the tt section loads 119 files (2.9 MB), and a timing of model_files and ngspice_version built against the sources of this section's commit (two runs on one core, files in the page cache, 2026-12-20) gave 31 to 47 ms for the walk and hash and 7 to 13 ms for `ngspice -v`. A model file that cannot be read, a section that its file lacks, a load line that does not parse or an ngspice that prints no version line fails the run whenever the cache is in use (a run with `--cache ""` takes no key).
 
 An entry is the log of the session that ran the sweep, after a first line `sha256 HASH`, where HASH is the SHA-256 of the key, a newline and the log. It is written to a temporary file and renamed into place. On a read the hash is checked first, so an edited value, a truncated entry, an entry without the hash line or an entry copied under another key fails with a message that names the entry and `--fresh`. The log is then read through the same checks as a fresh one and must hold every value of its sweep, or it fails the same way. A failed session is never kept, and a hit needs no particular split of the round. `--fresh` simulates every sweep again and replaces its entry, and make check characterises the CI sample that way.
 
