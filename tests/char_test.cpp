@@ -397,12 +397,14 @@ FollowerRun run_follower(const std::string& folder_name, const std::vector<doubl
   std::string sweep = spice::render(spice::read_file("decks/sweep.sp"),
                                     {{"label", "follower"}, {"prefix", "f"}, {"side", ""}, {"slews", slews},
                                      {"loads", loads}, {"points", points}, {"neighbours", neighbour_list},
-                                     {"expected", expected_list}, {"ramp_per_slew", "1"}, {"start", "50e-12"},
+                                     {"expected", expected_list}, {"offset", "0"}, {"max_points", "900"},
+                                     {"ramp_per_slew", "1"}, {"start", "50e-12"},
                                      {"source", "va"}, {"from", "0"}, {"to", "1.8"}, {"settle", "100e-12"},
                                      {"settle_per_farad", "0"}, {"steps_per_ramp", "20"}, {"steps_per_run", "400"},
                                      {"steps_per_edge", "40"}, {"output", "y"}, {"output_edge", "rise"},
                                      {"probe_early", "0.18"}, {"probe_late", "1.62"},
-                                     {"stop", "  stop when v(y) > 1.782"}, {"measures", ""},
+                                     {"last_level", "1.764"}, {"short_of", "<"}, {"longer_runs", "3"},
+                                     {"stop", "  stop when v(y) > 1.782 when time < $before_end"}, {"measures", ""},
                                      {"names", "f_edge_$i f_again_$i f_probe_early_$i"}},
                                     "decks/sweep.sp");
   fs::path folder = fs::temp_directory_path() / folder_name;
@@ -503,10 +505,11 @@ TEST(PointRun, FormatHoldsEveryFigure) {
   m.transition = 0.0456;
   m.edge = 3.5e-11;
   m.again = true;
+  m.longer = 2;
   m.ecsm.assign(characterise::ecsm_fractions().size(), 0.01);
   run.results = {{m}};
   auto text = characterise::format_points(run, {{0.01, 0.002}});
-  EXPECT_NE(text.find(run.arcs[0].label() + " 0.01 0.002 0.0123000 0.0456000 3.5e-11 1 0.0100000"), std::string::npos) << text;
+  EXPECT_NE(text.find(run.arcs[0].label() + " 0.01 0.002 0.0123000 0.0456000 3.5e-11 1 2 0.0100000"), std::string::npos) << text;
   EXPECT_THROW(characterise::format_points(run, {{0.01, 0.002}, {0.02, 0.002}}), std::invalid_argument);
 }
 

@@ -10,6 +10,7 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <optional>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -197,12 +198,28 @@ std::vector<std::vector<size_t>> split_arcs(size_t arcs, size_t sessions) {
   return out;
 }
 
+std::vector<std::pair<size_t, size_t>> split_sweeps(size_t points) {
+  if (points == 0) throw std::invalid_argument("split_sweeps: no points");
+  std::vector<std::pair<size_t, size_t>> out;
+  for (size_t first = 0; first < points; first += max_sweep_points)
+    out.push_back({first, std::min(max_sweep_points, points - first)});
+  return out;
+}
+
 size_t slowest(const std::vector<double>& delays) {
   if (delays.empty()) throw std::invalid_argument("slowest: no side states");
   return static_cast<size_t>(std::max_element(delays.begin(), delays.end()) - delays.begin());
 }
 
 namespace {
+
+// the count of longer runs a sweep printed for one point
+size_t longer_count(double value) {
+  if (!(value >= 0 && value <= double(max_longer_runs) && value == std::floor(value)))
+    throw std::runtime_error("count of longer runs " + si(value) + " is not a whole number from 0 to " +
+                             std::to_string(max_longer_runs));
+  return static_cast<size_t>(value);
+}
 
 double crossing_at(const std::vector<double>& fractions, const std::vector<double>& crossings, double fraction) {
   for (size_t i = 0; i < fractions.size(); ++i)
@@ -350,7 +367,8 @@ class CellRun {
   std::string netlist_;
   std::vector<std::string> ports_;
   std::pair<double, double> capacitance_point_;
-  size_t cached_units_ = 0, sessions_ = 0;
+  size_t cached_units_ = 0, sessions_ = 0, capacitance_longer_runs_ = 0;
+  size_t largest_sweep_ = 0, split_sweeps_ = 0;
   double session_seconds_ = 0;
 
   spice::SessionResult session(const std::string& name, size_t worker, const std::string& text,
@@ -359,15 +377,29 @@ class CellRun {
 };
 
 // A session's error names the log line. Where a timing measure failed, the arc, point and supply
-// fraction are read back from the measure's name (a3_y6_17: arc 3, fraction 6, point 17).
+// fraction are read back from the measure's name (a3_y6_17: arc 3, fraction 6, point 17); where a
+// point's output ended short after its longer runs, the arc, point and stop times from the sweep's
+// own error line (a3_stop_17: ... at stop times 1E-09 2E-09 4E-09 8E-09 s).
 std::string CellRun::failure(const std::string& message, const std::vector<Points>& points) const {
   static const std::regex measure_name(R"(measure\s+a(\d+)_(probe_early|probe_late|tin|y\d+)_(\d+)\b)");
+  static const std::regex stop_name(R"(Error: a(\d+)_stop_(\d+): .* at stop times ((\S+ )+)s)");
   const std::string where = job_.cell + " at " + job_.setting.corner.name;
   std::smatch match;
-  if (!std::regex_search(message, match, measure_name)) return where + ": " + message;
+  std::string quantity, stops;
+  size_t a = 0, i = 0;
+  if (std::regex_search(message, match, stop_name)) {
+    a = std::stoul(match[1]);
+    i = std::stoul(match[2]);
+    quantity = "stop";
+    stops = match[3];
+  } else if (std::regex_search(message, match, measure_name)) {
+    a = std::stoul(match[1]);
+    i = std::stoul(match[3]);
+    quantity = match[2];
+  } else {
+    return where + ": " + message;
+  }
 
-  const size_t a = std::stoul(match[1]), i = std::stoul(match[3]);
-  const std::string quantity = match[2];
   if (a >= arcs_.size() || i == 0 || i > points.at(a).size()) return where + ": " + message;
   const auto& arc = arcs_[a];
   const auto& [slew, load] = points[a][i - 1];
@@ -376,6 +408,16 @@ std::string CellRun::failure(const std::string& message, const std::vector<Point
   const bool rise = arc.output_edge == Edge::rise;
   double fraction = 0;
   if (quantity == "tin") return text + "the input " + arc.input + " never crossed its threshold (" + message + ")";
+  if (quantity == "stop") {
+    std::istringstream list(stops);
+    std::string stop, tried;
+    size_t runs = 0;
+    for (; list >> stop; ++runs) tried += (tried.empty() ? "" : ", ") + si(std::stod(stop) * 1e9);
+    const double last = rise ? measured_fractions(header_).back() : measured_fractions(header_).front();
+    return text + "the output " + arc.output + " ended short of " + si(last) + " of the supply (" +
+           si(last * job_.setting.corner.voltage) + " V) in " + std::to_string(runs) + " runs to " + tried +
+           " ns, each twice as long as the one before (" + message + ")";
+  }
   if (quantity == "probe_early") fraction = rise ? 0.1 : 0.9;
   else if (quantity == "probe_late") fraction = rise ? 0.9 : 0.1;
   else fraction = measured_fractions(header_).at(std::stoul(quantity.substr(1)));
@@ -488,65 +530,81 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
     }
     return text;
   };
-  auto point_list = [&](size_t count) {
-    std::string text;
-    for (size_t i = 1; i <= count; ++i) text += (i > 1 ? " " : "") + std::to_string(i);
-    return text;
-  };
 
   std::string sweeps;
   std::vector<std::string> expected;
-  // a timing sweep ends each run where the output has passed the stop fraction of its swing; a
-  // capacitance sweep integrates its charge to the end of the run and has no plan (step from the ramp)
+  // A timing sweep ends each run where the output has passed the stop fraction of its swing; a
+  // capacitance sweep integrates its charge to the end of the run and has no plan (step from the
+  // ramp). Either runs a point again with twice the stop time where its output ended short of the
+  // last ECSM fraction. `at` holds all of one arc's points; each sweep of at most max_sweep_points
+  // plans its steps from its own points, and its measures keep the arc's point numbers.
+  const double last_fraction = fractions.back(), first_fraction = fractions.front();
   auto add_sweep = [&](const std::string& label, const std::string& prefix, const std::string& side,
                        const std::string& pin, Edge edge, Edge output_edge, const std::vector<std::pair<double, double>>& at,
-                       const StepPlan* plan, std::vector<std::string> quantities, const std::string& measures) {
-    std::string slews, loads, names, neighbours, guesses, stop;
-    for (size_t i = 0; i < at.size(); ++i) {
-      slews += si(at[i].first * header_.time_scale) + " ";
-      loads += si(at[i].second * header_.cap_scale) + " ";
-      neighbours += std::to_string(plan ? plan->neighbour.at(i) : 0) + " ";
-      guesses += si(plan ? plan->expected.at(i) : 1.0) + " ";
-    }
-    if (plan) {
-      bool rise = output_edge == Edge::rise;
-      stop = "  stop when v(" + lower(output) + ") " + (rise ? "> " : "< ") +
-             si((rise ? stop_fraction : 1 - stop_fraction) * vdd);
-    }
+                       const std::map<std::pair<double, double>, double>* known, std::vector<std::string> quantities,
+                       const std::string& measures) {
     quantities.push_back("edge");
     quantities.push_back("again");
+    quantities.push_back("longer");
+    std::string names;
     for (const auto& quantity : quantities) names += prefix + "_" + quantity + "_$i ";
     for (size_t i = 1; i <= at.size(); ++i)
       for (const auto& quantity : quantities) expected.push_back(prefix + "_" + quantity + "_" + std::to_string(i));
-    bool rising = edge == Edge::rise;
-    sweeps += spice::render(
-        sweep_template,
-        {{"label", label},
-         {"prefix", prefix},
-         {"side", side},
-         {"slews", slews},
-         {"loads", loads},
-         {"neighbours", neighbours},
-         {"expected", guesses},
-         {"stop", stop},
-         {"points", point_list(at.size())},
-         {"ramp_per_slew", si(per_slew)},
-         {"start", si(start)},
-         {"source", "v" + lower(pin)},
-         {"from", rising ? "0" : si(vdd)},
-         {"to", rising ? si(vdd) : "0"},
-         {"settle", si(1e-9)},
-         {"settle_per_farad", si(80e3)},
-         {"steps_per_ramp", si(20 * options_.max_step_scale)},
-         {"steps_per_run", si(400 * options_.max_step_scale)},
-         {"steps_per_edge", si(40 * options_.max_step_scale)},
-         {"output", lower(output)},
-         {"output_edge", output_edge == Edge::rise ? "rise" : "fall"},
-         {"probe_early", si((output_edge == Edge::rise ? 0.1 : 0.9) * vdd)},
-         {"probe_late", si((output_edge == Edge::rise ? 0.9 : 0.1) * vdd)},
-         {"measures", measures},
-         {"names", names}},
-        options_.deck_dir + "/sweep.sp");
+    const bool rising = edge == Edge::rise, out_rise = output_edge == Edge::rise;
+    const auto parts = split_sweeps(at.size());
+    for (const auto& [first, count] : parts) {
+      const std::vector<std::pair<double, double>> part(at.begin() + first, at.begin() + first + count);
+      std::string slews, loads, neighbours, guesses, stop, numbers;
+      std::optional<StepPlan> plan;
+      if (known) plan = plan_steps(part, *known, first_edge);
+      for (size_t i = 0; i < part.size(); ++i) {
+        slews += si(part[i].first * header_.time_scale) + " ";
+        loads += si(part[i].second * header_.cap_scale) + " ";
+        neighbours += std::to_string(plan ? plan->neighbour.at(i) : 0) + " ";
+        guesses += si(plan ? plan->expected.at(i) : 1.0) + " ";
+        numbers += (i > 0 ? " " : "") + std::to_string(first + i + 1);
+      }
+      if (plan)
+        stop = "  stop when v(" + lower(output) + ") " + (out_rise ? "> " : "< ") +
+               si((out_rise ? stop_fraction : 1 - stop_fraction) * vdd) + " when time < $before_end";
+      std::string part_label = label;
+      if (parts.size() > 1)
+        part_label += " (points " + std::to_string(first + 1) + " to " + std::to_string(first + count) + " of " +
+                      std::to_string(at.size()) + ")";
+      sweeps += spice::render(
+          sweep_template,
+          {{"label", part_label},
+           {"prefix", prefix},
+           {"side", side},
+           {"slews", slews},
+           {"loads", loads},
+           {"neighbours", neighbours},
+           {"expected", guesses},
+           {"stop", stop},
+           {"points", numbers},
+           {"offset", std::to_string(first)},
+           {"max_points", std::to_string(max_sweep_points)},
+           {"ramp_per_slew", si(per_slew)},
+           {"start", si(start)},
+           {"source", "v" + lower(pin)},
+           {"from", rising ? "0" : si(vdd)},
+           {"to", rising ? si(vdd) : "0"},
+           {"settle", si(1e-9)},
+           {"settle_per_farad", si(80e3)},
+           {"steps_per_ramp", si(20 * options_.max_step_scale)},
+           {"steps_per_run", si(400 * options_.max_step_scale)},
+           {"steps_per_edge", si(40 * options_.max_step_scale)},
+           {"last_level", si((out_rise ? last_fraction : first_fraction) * vdd)},
+           {"short_of", out_rise ? "<" : ">"},
+           {"longer_runs", std::to_string(max_longer_runs)},
+           {"output", lower(output)},
+           {"output_edge", out_rise ? "rise" : "fall"},
+           {"probe_early", si((out_rise ? 0.1 : 0.9) * vdd)},
+           {"probe_late", si((out_rise ? 0.9 : 0.1) * vdd)},
+           {"measures", measures},
+           {"names", names}},
+          options_.deck_dir + "/sweep.sp");
+    }
   };
 
   // TIMING ARCS
@@ -555,7 +613,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
     const auto& arc = arcs_[a];
     sweeps.clear();
     expected.clear();
-    StepPlan plan = plan_steps(points[a], known_edges(a), first_edge);
+    const auto known = known_edges(a);
     std::string prefix = "a" + std::to_string(a);
     bool in_rise = arc.input_edge == Edge::rise, out_rise = arc.output_edge == Edge::rise;
     double in_threshold = (in_rise ? header_.input_threshold_rise : header_.input_threshold_fall) / 100.0;
@@ -569,7 +627,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
                   si(fractions[k] * vdd) + (out_rise ? " rise=last\n" : " fall=last\n");
     }
     measures.pop_back();
-    add_sweep(arc.label(), prefix, side_lines(arc.side), arc.input, arc.input_edge, arc.output_edge, points[a], &plan,
+    add_sweep(arc.label(), prefix, side_lines(arc.side), arc.input, arc.input_edge, arc.output_edge, points[a], &known,
               quantities, measures);
     out.push_back({sweeps, expected, {a}, false, ""});
   }
@@ -587,7 +645,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
       for (Edge edge : {Edge::rise, Edge::fall}) {
         Edge output_edge = edge == arc->input_edge ? arc->output_edge : arcs::opposite(arc->output_edge);
         std::string prefix = "c" + lower(pin) + "_" + arcs::edge_name(edge);
-        std::string measures = "  meas tran " + prefix + "_q_$i integ i(v" + lower(pin) + ") from=0 to=$&tstop";
+        std::string measures = "  meas tran " + prefix + "_q_$i integ i(v" + lower(pin) + ") from=0 to=$tstop";
         add_sweep("capacitance " + pin + " " + arcs::edge_name(edge), prefix, side_lines(arc->side), pin, edge,
                   output_edge, {capacitance_point_}, nullptr, {"q"}, measures);
       }
@@ -622,6 +680,7 @@ void CellRun::read(const spice::SessionResult& result, const std::vector<Points>
         if (again != 0 && again != 1) throw std::runtime_error("run-again flag is neither 0 nor 1");
         if (!(measured.edge > 0)) throw std::runtime_error("output edge is not positive");
         measured.again = again == 1;
+        measured.longer = longer_count(value(prefix + "_longer" + suffix));
         results_[{a, points[i].first, points[i].second}] = measured;
       } catch (const std::exception& error) {
         throw std::runtime_error(result.log + ": " + arcs_[a].label() + " point " + std::to_string(i + 1) + ": " +
@@ -633,7 +692,13 @@ void CellRun::read(const spice::SessionResult& result, const std::vector<Points>
   double vdd = job_.setting.corner.voltage;
   for (const auto& pin : arcs::input_pins(shape_)) {
     auto charge = [&](Edge edge) {
-      return std::fabs(value("c" + lower(pin) + "_" + arcs::edge_name(edge) + "_q_1")) / vdd / header_.cap_scale;
+      const std::string prefix = "c" + lower(pin) + "_" + arcs::edge_name(edge);
+      try {
+        capacitance_longer_runs_ += longer_count(value(prefix + "_longer_1"));
+      } catch (const std::runtime_error& error) {
+        throw std::runtime_error(result.log + ": capacitance " + pin + " " + arcs::edge_name(edge) + ": " + error.what());
+      }
+      return std::fabs(value(prefix + "_q_1")) / vdd / header_.cap_scale;
     };
     capacitance_[pin] = {charge(Edge::rise), charge(Edge::fall)};
   }
@@ -689,6 +754,10 @@ std::map<std::pair<double, double>, double> CellRun::known_edges(size_t arc) con
 void CellRun::run_round(const std::string& name, int round, const std::vector<Points>& points, bool capacitance,
                         const std::vector<size_t>& workers) {
   spice::Cache cache{options_.cache_dir, !options_.fresh};
+  for (const auto& arc_points : points) {
+    largest_sweep_ = std::max(largest_sweep_, arc_points.size());
+    split_sweeps_ += arc_points.size() > max_sweep_points;
+  }
   auto all = units(round, points, capacitance);
   std::vector<const Unit*> to_run;
   for (const auto& unit : all) {
@@ -852,6 +921,18 @@ CellReport CellRun::run() {
   for (const auto& [key, measured] : results_) {
     ++report.transients;
     report.run_again += measured.again;
+    report.run_longer += measured.longer > 0;
+    report.longer_runs += measured.longer;
+  }
+  report.capacitance_longer_runs = capacitance_longer_runs_;
+  report.largest_arc_round = largest_sweep_;
+  report.split_arc_rounds = split_sweeps_;
+  // a written transition above the largest slew of the index sends the next stage's lookup past it
+  for (size_t g = 0; g < groups_.size(); ++g) {
+    report.largest_slew = std::max(report.largest_slew, grids[g].slews.back());
+    const auto written = tables(g, grids[g].slews, grids[g].loads);
+    for (const auto* table : {&written.rise_transition, &written.fall_transition})
+      for (double value : table->values) report.largest_transition = std::max(report.largest_transition, value);
   }
 
   // LIBERTY
@@ -987,7 +1068,7 @@ PointRun simulate_points(const Options& options, const std::vector<std::pair<dou
 }
 
 std::string format_points(const PointRun& run, const std::vector<std::pair<double, double>>& points) {
-  std::string text = "# arc slew load delay transition edge_s again ecsm(";
+  std::string text = "# arc slew load delay transition edge_s again longer ecsm(";
   for (double fraction : ecsm_fractions()) text += " " + si(fraction);
   text += " )\n";
   for (size_t a = 0; a < run.arcs.size(); ++a) {
@@ -995,8 +1076,8 @@ std::string format_points(const PointRun& run, const std::vector<std::pair<doubl
     for (size_t p = 0; p < points.size(); ++p) {
       const auto& m = run.results[a][p];
       char line[160];
-      std::snprintf(line, sizeof line, "%s %.9g %.9g %.7f %.7f %.4g %d", run.arcs[a].label().c_str(), points[p].first,
-                    points[p].second, m.delay, m.transition, m.edge, m.again ? 1 : 0);
+      std::snprintf(line, sizeof line, "%s %.9g %.9g %.7f %.7f %.4g %d %zu", run.arcs[a].label().c_str(),
+                    points[p].first, points[p].second, m.delay, m.transition, m.edge, m.again ? 1 : 0, m.longer);
       text += line;
       for (double t : m.ecsm) {
         std::snprintf(line, sizeof line, " %.7f", t);
@@ -1035,6 +1116,10 @@ nlohmann::json report_entry(const CellReport& r, const kit::Corner& corner) {
           {"seconds", r.seconds}, {"file", r.file},
           {"cached_sweeps", r.cached_units}, {"sessions", r.sessions}, {"session_seconds", r.session_seconds},
           {"transients", r.transients}, {"run_again", r.run_again},
+          {"run_longer", r.run_longer}, {"longer_runs", r.longer_runs},
+          {"capacitance_longer_runs", r.capacitance_longer_runs},
+          {"largest_transition", r.largest_transition}, {"largest_slew", r.largest_slew},
+          {"largest_arc_round", r.largest_arc_round}, {"split_arc_rounds", r.split_arc_rounds},
           {"extrapolated", corner.extrapolated}};
 }
 
@@ -1083,7 +1168,16 @@ std::vector<CellReport> run(const Options& options) {
       grids += (grids.empty() ? "" : " ") + std::to_string(grid.slews.size()) + "x" + std::to_string(grid.loads.size());
     std::cout << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, grids " << grids << " after "
               << r.rounds << " rounds, " << r.points << " points over " << r.groups << " groups, " << r.sessions
-              << " sessions, " << r.run_again << " of " << r.transients << " transients run again, unseen worst "
+              << " sessions, " << r.run_again << " of " << r.transients << " transients run again"
+              << (r.run_longer + r.capacitance_longer_runs
+                      ? " (" + std::to_string(r.run_longer) + " with longer stop times, " +
+                            std::to_string(r.longer_runs + r.capacitance_longer_runs) + " longer runs)"
+                      : "")
+              << (r.largest_transition > r.largest_slew
+                      ? ", written transitions up to " + si(r.largest_transition) + " above the largest slew " +
+                            si(r.largest_slew)
+                      : "")
+              << ", unseen worst "
               << r.unseen.kind << " " << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps) << " ps ("
               << si(r.unseen.ratio) << " of the bound), " << si(r.seconds) << " s"
               << (r.cached_units ? ", " + std::to_string(r.cached_units) + " sweeps from the cache" : "")

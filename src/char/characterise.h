@@ -39,7 +39,20 @@ struct Measured {
   std::vector<double> ecsm;                  // at ecsm_fractions(), from the input threshold
   double edge = 0;                           // seconds from 10 to 90 % of the supply, in the run kept
   bool again = false;                        // run a second time: the edge held fewer than forty steps
+  size_t longer = 0;                         // runs again with twice the stop time: the output had ended short
+                                             // of the last ECSM fraction
 };
+
+// ngspice's `set` takes at most 998 words, so one sweep of a deck holds at most this many points, and
+// an arc with more is split into several sweeps of the same session
+const size_t max_sweep_points = 900;
+// a point whose output ends short of the last ECSM fraction runs again with twice the stop time, at
+// most this many times, before its session fails
+const size_t max_longer_runs = 3;
+
+// the sweeps of one arc's `points`: the first point (0-based) and the count of each, in order, each
+// holding max_sweep_points but the last
+std::vector<std::pair<size_t, size_t>> split_sweeps(size_t points);
 
 // The output edge expected at each point of one arc's sweep, which sets the point's largest time
 // step before its run. Points are in run order. Each point takes the nearest point below it (slew
@@ -114,6 +127,12 @@ struct CellReport {
   std::string library, corner, cell;
   size_t edge_arcs = 0, groups = 0, rounds = 0, points = 0;  // points: over the groups
   size_t transients = 0, run_again = 0;      // points times edge arcs, and how many ran a second time
+  size_t run_longer = 0, longer_runs = 0;    // transients run again for their stop time, and those runs
+  size_t capacitance_longer_runs = 0;        // the same runs of the capacitance sweeps
+  double largest_transition = 0;             // over the written transition tables, library time unit
+  double largest_slew = 0;                   // the largest slew of the cell's grids
+  size_t largest_arc_round = 0;              // the most points one edge arc ran in one round
+  size_t split_arc_rounds = 0;               // arc rounds of more than max_sweep_points, run as several sweeps
   size_t sessions = 0;                       // ngspice sessions, each loading the models once
   double session_seconds = 0;                // their run times added, one thread each
   std::vector<GroupGrid> grids;              // in shipped order

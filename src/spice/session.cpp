@@ -62,7 +62,7 @@ std::string render(const std::string& text, const std::map<std::string, std::str
 std::map<std::string, double> read_log(const std::string& text, const std::string& log_name) {
   static const std::regex assignment(R"(^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S*)\s*$)");
   static const std::regex failure(
-      R"((^|\W)(Error|ERROR|error:|failed|Fatal|fatal|TSTOP is invalid|interrupted|aborted|Timestep too small|singular matrix))");
+      R"((^|\W)(Error|ERROR|error:|failed|Fatal|fatal|TSTOP is invalid|interrupted|aborted|Timestep too small|singular matrix|too many args))");
   // a transient that a deck's own "stop when" ends prints the condition, then "pause requested" and
   // "interrupted" within the next lines; that interruption alone is the deck's intent
   static const std::regex stop_condition(R"(\d+\s*: condition met: stop\s+when )");

@@ -23,7 +23,7 @@ std::string render(const std::string& text, const std::map<std::string, std::str
 std::string read_file(const std::string& path);
 void write_file(const std::string& path, const std::string& text);
 
-// reads an ngspice batch log; any "Error" line, a failed measure, a failed or
+// reads an ngspice batch log; any "Error" line, a failed measure, a list too long for `set`, a failed or
 // interrupted analysis, or an empty value throws, naming the log and the line
 std::map<std::string, double> read_log(const std::string& text, const std::string& log_name);
 

@@ -20,7 +20,7 @@ Unit tests: KitInstalled.CornerListing counts the listing on the installed kit a
 
 ## Sessions
 
-One ngspice session runs per cell, corner and refinement round, or one per worker where workers are free: a cell's thread holds one worker for its whole run and, at each round, borrows the workers that are free at that moment, and the round's edge arcs are dealt over them (arc k to session k mod n). So the last cells of a run, and a run of one cell, use every worker, and each session loads the models once. Each arc's sweep plans its steps from its own points only, so the tables do not depend on the split: hdll xnor2_1 at tt_100C_1v80 was written byte for byte the same with 1, 2 and 4 jobs (doc/reports/cost.md), and the unit test RoundSplit.EightArcsOnThreeWorkersAsOnOne holds eight arcs of hd xnor2_1 on three sessions to the figures of one. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
+One ngspice session runs per cell, corner and refinement round, or one per worker where workers are free: a cell's thread holds one worker for its whole run and, at each round, borrows the workers that are free at that moment, and the round's edge arcs are dealt over them (arc k to session k mod n). So the last cells of a run, and a run of one cell, use every worker, and each session loads the models once. Each arc's sweep plans its steps from its own points only, so the tables do not depend on the split: hdll xnor2_1 at tt_100C_1v80 was written byte for byte the same with 1, 2 and 4 jobs (doc/reports/cost.md), and the unit test RoundSplit.EightArcsOnThreeWorkersAsOnOne holds eight arcs of hd xnor2_1 on three sessions to the figures of one. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. ngspice's `set` takes at most 998 words. A list of 999 prints "set: too many args." and leaves the variable undefined, so the log reader fails a session on that line. A sweep's lists hold one word a point: the slews, the loads, the planned neighbours and expected edges, and the measured edges that it grows point by point. So a sweep holds at most 900 points, and an arc with more in one round runs as several sweeps of the same session, each planning its steps from its own points, with measurements that keep the arc's point numbers. The report gives per cell the most points one edge arc ran in one round (largest_arc_round) and how many arc rounds were split (split_arc_rounds). Unit tests: SweepSplit.NineHundredPointsHoldOneSweepAndNineHundredAndOneTwo holds the split at 900 and 901; SweepSplit.ListPastWhatSetTakesFailsTheSession runs lists of 998 and 999 words in ngspice; SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession runs 999 points of both arcs of the stand-in (1 ohm, so the output follows the input) in one session of sweeps of 900 and 99, and holds every output transition to its input slew. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
 
 The cache keeps each arc's sweep, and round one's pin capacitance sweeps together, in build/cache under a SHA-256 key of the deck that would run that sweep alone. The key covers:
 
@@ -53,7 +53,11 @@ Output crossings use the last crossing in the edge's direction, which skips the 
 
 Each point runs once, with its largest step chosen before its run: a twentieth of the ramp, or a four-hundredth of the run where that is longer, and no more than a fortieth of the output edge expected there, so that the 10 to 90 % edge holds at least forty steps. The expected edge is the one measured at the nearest point below (slew and load both no larger, distance the sum of the log ratios) among the arc's points already run, in this session or an earlier round; at equal distance the shorter of two known edges. Each sweep runs its points in order of slew, then load, and its first point, at the smallest of both, has none below and expects a 4 ps edge (a 0.1 ps step). Where the measured edge proves shorter than forty of the steps taken, the point runs a second time with the step at a fortieth of it; build/char/report.CORNER.json counts these per cell (run_again). Without such a step the transitions of a slow ramp into a small load come out long: a run of extracted hd inv_1 at tt_025C_1v80 on 2026-12-19 (slew 0.467 ns, load 1.23 fF, output falling) gave 79.3 ps with the step at a twentieth of the ramp against 71.9 ps with it at a thousandth.
 
-A timing run ends where its output has passed 0.99 of its swing (ngspice's `stop when`, checked at every time point), or, if it never does, 1 ns past the ramp plus 80 ps per fF of load. The log reader accepts the interruption that follows such a stop condition within four lines and no other. A capacitance run integrates its charge to that end and has no stop.
+A timing run ends where its output has passed 0.99 of its swing (ngspice's `stop when`), or, if it never does, at its stop time, 1 ns past the ramp plus 80 ps per fF of load. The log reader accepts the interruption that follows such a stop condition within four lines and no other. The condition holds only before the last thousandth of the run: one met at a run's last point leaves a pause pending, and the next run is interrupted at its first point. This was seen on hd buf_1 at ss_n40C_1v28 in a run of the sources of this section's commit, where the next point's run held one sample and its measures failed.
+
+Before a point is measured, its sweep checks that the output's last sample has passed the last ECSM fraction (0.98 of the supply for a rising output, 0.02 for a falling one). Where it has not, the point runs again with twice the stop time and the same largest step, at most three times. A point still short after that fails the session, and the error names the arc, the point, its slew and load, and the four stop times. Without this check the 0.98 crossing of hd buf_1 at ss_n40C_1v28 (slew 10 ps, load 9.39 fF) was missing at the first stop time, and the failed `meas` stopped the session. A capacitance run has no stop condition and integrates its charge to the end of its last run, and it is checked and run longer in the same way. build/char/report.CORNER.json counts per cell the timing points that ran longer (run_longer), their longer runs (longer_runs) and those of the capacitance sweeps (capacitance_longer_runs). The char step prints them where there are any. doc/reports/corners.md gives them for buf_1 and inv_1 at the 19 points that hdll lacks.
+
+Unit tests: LongerRuns.OneTwoAndThreeLongerRunsPass runs a stand-in for hd inv_1 (Y is VPWR less A through 1 Mohm, tests/cases/step/inv_1_standin.spice) at loads that need none, one, two and three longer runs. It holds the count of each, and holds each transition to ln 4 R C within 2 %, so the figures come from the longest run. LongerRuns.PointThatNeedsFourFailsWithItsNameAndStopTimes needs four and fails with the arc, the point and four stop times, each twice the one before.
 
 Unit tests: TimeStep.HalvedStepMovesDelayLittle and TimeStep.HalvedStepMovesEcsmCrossingsLittle hold the delay, the transition and every ECSM crossing at two points of hd xnor2_1 to 0.5 ps or 0.5 % when every step is halved; StepChoice.EdgeJustUnderFortyStepsRunsAgain runs the sweep template on a follower whose edge is exactly 0.8 of the ramp, with the expected edge 0.1 % long (a second run) and 0.1 % short (none); StepChoice.NeighbouringEstimateInBothOrders takes the neighbour's edge from a shorter and from a longer edge; the StepChoice plan tests pick the nearest point below, and the shorter known edge at equal distance in both orders.
 
