@@ -118,7 +118,7 @@ TEST(Cli, UnwritableOutputStopsBeforeTheFirstSession) {
 }
 
 // SIMULATIONS
-// about 8 s on one core: the first session fails at its first point
+// about 13 s on one core: the first session fails at its first point, after its three longer runs
 TEST(Cli, OutputThatNeverCrossesNamesCellArcPointAndCorner) {
   fs::path work = scratch("never_crossed");
   auto run = run_fawave({"char", "--corner", "tt_025C_0v10", "--cells", "inv_1", "--library", "hdll", "--rounds", "1",
@@ -126,7 +126,7 @@ TEST(Cli, OutputThatNeverCrossesNamesCellArcPointAndCorner) {
                          "--cache", ""});
   EXPECT_EQ(run.status, 2) << run.output;
   for (const char* words : {"sky130_fd_sc_hdll__inv_1 at tt_025C_0v10", "arc A_fall_Y_rise, point 1 (slew 10 ps, load 0.5 fF)",
-                            "the output Y never rose through 0.1 of the supply"})
+                            "the output Y ended short of 0.98 of the supply (0.098 V) in 4 runs to"})
     EXPECT_NE(run.output.find(words), std::string::npos) << words << "\n" << run.output;
   EXPECT_FALSE(fs::exists(work / "lib/sky130_fd_sc_hdll/tt_025C_0v10/sky130_fd_sc_hdll__inv_1.lib"));
   fs::remove_all(work);

@@ -25,8 +25,8 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 | command | output |
 |---|---|
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (every model corner x supply x temperature that the headers name), each marked inside or outside the span the kit ships for its model corner and flagged where it is an extrapolation, and the kit's model corners with no shipped library (sf, fs) |
-| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, and the unseen-point error per kind (delay, transition, ECSM) with its point |
-| `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain]` | one session, no cache: each edge arc's delay, transition, edge and ECSM times at the given points (library units), with every largest time step divided by K |
+| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, the unseen-point error per kind (delay, transition, ECSM) with its point, the points run again for their step or their stop time, and the largest written transition beside the largest slew |
+| `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points (library units), with every largest time step divided by K |
 | `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds |
 | `fawave merge FILES -o OUT` | one library from per-cell files of one library and corner |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
@@ -44,7 +44,7 @@ Every fawave command exits with one of three statuses:
 
 `make char` and so `make lib` fail on status 1 too. `make check` accepts it only where every left-out cell stands in signoff/pending with its measured error, as a row `fawave:left_out:CELL:CORNER` whose reason gives the error as `fawave left-out` prints it (for example "1.04 of the bound").
 
-Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). A sweep read from the cache was not run in this job, so its log is not in the worker folder: it is in build/cache, under the key of the deck that would run it alone. `--fresh` runs every sweep again. The deck templates are decks/char.sp and decks/sweep.sp.
+Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). An arc with more than 900 points in a round runs as several sweeps of the same deck, and a point whose output has not settled by its stop time runs again in the deck with twice that time, three times at most (doc/method.md, "Sessions" and "Time step"). A sweep read from the cache was not run in this job, so its log is not in the worker folder: it is in build/cache, under the key of the deck that would run it alone. `--fresh` runs every sweep again. The deck templates are decks/char.sp and decks/sweep.sp.
 
 The adjoint noise solver in src/noise is built and tested on its own (doc/noise.md). It takes G, C, the noise sources and an output vector and gives the output density and every source's share, and its tests read small SPICE netlists (R, C, L, V, I, G, D and level-1 MOSFETs) that ngspice runs too. `fawave noise`, which puts it to work on the cells, is not built yet (see signoff/pending).
 
