@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row. LIST-LIMIT, STOP-RETRY and GRID-SLOW come from a review of the plan for the corners off tt, run on the 52a2fe7 build; we repeated each failing case before the fix, and the figures that close them are from the run named in the row.
 
 Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
 
@@ -60,7 +60,7 @@ Status is "covered" where the named test or run exists in this repository and pa
    * - R8
      - The hdll CDL names nfet_01v8 on M cards with topography=normal, which ngspice rejects.
      - medium
-     - Convert the CDL to SPICE subcircuit calls with the sky130_fd_pr__ prefix and without the CDL-only parameters. The stress parameters sa, sb and sd are dropped too, because the kit's SPICE and the extraction leave them at the model default. Kept, they moved hd xnor2_1 into 5 fF at tt_025C_1v80 from 60.8 to 65.3 ps falling and from 144.3 to 125.7 ps rising (a run on 2026-12-19 against the kit's SPICE).
+     - Convert the CDL to SPICE subcircuit calls with the ``sky130_fd_pr__`` prefix and without the CDL-only parameters. The stress parameters sa, sb and sd are dropped too, because the kit's SPICE and the extraction leave them at the model default. Kept, they moved hd xnor2_1 into 5 fF at tt_025C_1v80 from 60.8 to 65.3 ps falling and from 144.3 to 125.7 ps rising (a run on 2026-12-19 against the kit's SPICE).
      - CDL unit tests (devices equal to the extraction, simulation of the converted hdll xnor2_1)
      - covered
    * - R9
@@ -98,4 +98,22 @@ Status is "covered" where the named test or run exists in this repository and pa
      - high
      - Each timing group keeps its own index, carried by each of its tables. Refinement and the unseen-point figure cover every written table, the crossing time of each ECSM fraction included, at every single-axis midpoint and every cell centre; a failing centre adds only the axis whose neighbouring midpoints miss more. Four rounds at most. A cell whose figure misses the bound is left out.
      - UnseenPoints.EcsmFractionJustPastHalfTheBoundAtACellCentreJoinsTheIndex, UnseenPoints.FailingCentreAddsTheAxisWhoseMidpointsMissMoreInBothOrders, UnseenPoints.WorstPickAcrossKindsInBothOrders, Merge.TwoGroupsOnTheirOwnGridsReadBack, Figures.EcsmAtLastCellCentreAgainstSecondSimulation; Figures.ProbePointsOfTheUnseenRepair holds the probe's two named points to the bound against a 0.05 ps fixed-step simulation (on the libraries of the 2-core clean-clone run at 94094a1: xnor2_1 31.400 ps against 31.677 ps, 0.14 of the bound; nand2_8 -21.753 ps against -21.359 ps, 0.20); the 2-core clean-clone run at 94094a1 in doc/reports/first-cells.md
+     - covered
+   * - LIST-LIMIT
+     - ngspice's ``set`` takes 998 words; a list of 999 prints "set: too many args." and leaves the variable undefined. At ss_100C_1v60 the refined rounds of hd inv_1 rendered two 1,016-point sweeps and the session failed with "loads[$i]: no such variable".
+     - high
+     - A sweep holds at most 900 points; an arc with more in a round runs as several sweeps of one session, each planning its steps from its own points, with the arc's point numbers kept. The log reader fails a session on "too many args".
+     - SweepSplit.NineHundredPointsHoldOneSweepAndNineHundredAndOneTwo, SweepSplit.ListPastWhatSetTakesFailsTheSession, SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession; char of buf_1 and inv_1 at the 19 points hdll lacks, doc/reports/corners.md
+     - covered
+   * - STOP-RETRY
+     - At ss_n40C_1v28 (hd) and ss_n40C_1v44 (hdll) the 0.98 crossing is not reached within the sweep's stop time; the failed ``meas`` writes an Error line and fails the session before any retry (hd buf_1, slew 10 ps, load 9.39 fF, repeated on our build of f641b30).
+     - medium
+     - Before measuring, check the output's last sample against the last ECSM fraction and run the point again with twice the stop time, three times at most; a point still short fails the session naming arc, point and stop times. The stop condition holds only before a run's last thousandth, because one met at the last point left a pause that interrupted the next run at its start (seen on hd buf_1 at ss_n40C_1v28 once the retry let the session go on).
+     - LongerRuns.OneTwoAndThreeLongerRunsPass, LongerRuns.PointThatNeedsFourFailsWithItsNameAndStopTimes, Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner; char of buf_1 and inv_1 at the 19 points hdll lacks, doc/reports/corners.md
+     - covered
+   * - GRID-SLOW
+     - Starting a missing point off tt on the tt_025C_1v80 grid (hdll xnor2_1 to 1.5 ns) while the cell at ss_100C_1v60 writes transitions up to 2.46 ns sends the next stage's lookup past the index.
+     - medium
+     - Take the groups and starting grid from the nearest shipped point of the same model section (the code's rule, stated in the plan), and report every written transition above the largest slew of the cell's index.
+     - largest_transition and largest_slew in build/char/report.CORNER.json and the char step's line; their columns in doc/reports/corners.md
      - covered

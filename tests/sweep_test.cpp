@@ -115,6 +115,14 @@ TEST(SweepSplit, NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession) {
 }
 
 // LONGER RUNS
+// the count a sweep prints: 0 to 3, and nothing past the limit or between whole numbers
+TEST(LongerRuns, CountReadBackOnlyAsAWholeNumberUpToTheLimit) {
+  EXPECT_EQ(characterise::longer_count(0), 0u);
+  EXPECT_EQ(characterise::longer_count(3), 3u);
+  for (double garbled : {4.0, 0.5, -1.0, std::nan("")})
+    EXPECT_THROW(characterise::longer_count(garbled), std::runtime_error) << garbled;
+}
+
 // Through 1 Mohm the output reaches the last ECSM fraction at about 58 ps + 3.9 R C, while a run
 // stops at 1.07 ns + 80 ps per fF of load (slew 10 ps, ramp 16.7 ps). At 0.1, 0.4, 0.8 and 2 fF
 // that is 0.4, 1.5, 2.8 and 6.4 times the first stop time, so the points need no, one, two and

@@ -206,20 +206,19 @@ std::vector<std::pair<size_t, size_t>> split_sweeps(size_t points) {
   return out;
 }
 
-size_t slowest(const std::vector<double>& delays) {
-  if (delays.empty()) throw std::invalid_argument("slowest: no side states");
-  return static_cast<size_t>(std::max_element(delays.begin(), delays.end()) - delays.begin());
-}
-
-namespace {
-
-// the count of longer runs a sweep printed for one point
 size_t longer_count(double value) {
   if (!(value >= 0 && value <= double(max_longer_runs) && value == std::floor(value)))
     throw std::runtime_error("count of longer runs " + si(value) + " is not a whole number from 0 to " +
                              std::to_string(max_longer_runs));
   return static_cast<size_t>(value);
 }
+
+size_t slowest(const std::vector<double>& delays) {
+  if (delays.empty()) throw std::invalid_argument("slowest: no side states");
+  return static_cast<size_t>(std::max_element(delays.begin(), delays.end()) - delays.begin());
+}
+
+namespace {
 
 double crossing_at(const std::vector<double>& fractions, const std::vector<double>& crossings, double fraction) {
   for (size_t i = 0; i < fractions.size(); ++i)

@@ -54,6 +54,10 @@ const size_t max_longer_runs = 3;
 // holding max_sweep_points but the last
 std::vector<std::pair<size_t, size_t>> split_sweeps(size_t points);
 
+// the count of longer runs that a sweep printed for one point: a whole number from 0 to
+// max_longer_runs, or it throws
+size_t longer_count(double value);
+
 // The output edge expected at each point of one arc's sweep, which sets the point's largest time
 // step before its run. Points are in run order. Each point takes the nearest point below it (slew
 // and load both no larger, distance the sum of the log ratios) among `known`, earlier rounds' points

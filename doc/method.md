@@ -14,6 +14,8 @@ A corner is an extrapolation where its temperature lies outside -40 to 125 C or 
 
 `char` refuses, before any session, a supply more than 10 % above the largest supply the headers ship, that is above 2.145 V. The kit's thin-oxide 1.8 V devices are rated to 1.95 V and their models are not fitted beyond it. So tt_025C_2v14 runs with the flag and tt_025C_2v15 is refused. A low supply stays allowed, because a near-threshold point either measures or fails with a message that names the output that never crossed.
 
+`char` runs at every point that `corners` lists. doc/reports/corners.md, from a run of buf_1 and inv_1 in both libraries at the 19 in-span points that hdll lacks (commit 44f6c54), gives per point the grids, points, longer runs, worst unseen-point figure, largest written transition and session time. In that run 73 of the 76 cells were written, and hd inv_1 was left out by the bound at ss_100C_1v35, ss_100C_1v40 and ss_100C_1v44 after four rounds. The slow points are what the longer runs and the split sweeps (below, "Sessions" and "Time step") were built for: 942 points ran longer, and 32 arc rounds of up to 1,820 points ran as several sweeps. No library of that run is kept.
+
 A missing corner takes its units, thresholds and slew derate from the nearest shipped header of its process, so `char` first holds every shipped header of the library to the one it takes and stops where any of these differ, naming the attribute, both values and both files. On this kit the 16 hd headers agree, and so do the 3 hdll ones.
 
 Unit tests: KitInstalled.CornerListing counts the listing on the installed kit and MadeKit.MissingCornersByHand on a kit small enough to count by hand; KitInstalled.CharCorners holds the flags at 125 and 126 C, -40 and -41 C, 1.28 and 1.27 V, 1.95 and 1.96 V and the limit at 2.14 and 2.15 V; KitInstalled.ExtrapolatedCornerInHeaderAndReport holds the header comment and the report field. KitHeader.DisagreementNamesAttributeValuesAndFilesInBothOrders and KitInstalled.HeadersOfEachLibraryAgree hold the header check. CornersCli runs the program on the refused corners, and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed on one round of hdll inv_1 at tt_150C_1v80.
@@ -57,7 +59,7 @@ A timing run ends where its output has passed 0.99 of its swing (ngspice's `stop
 
 Before a point is measured, its sweep checks that the output's last sample has passed the last ECSM fraction (0.98 of the supply for a rising output, 0.02 for a falling one). Where it has not, the point runs again with twice the stop time and the same largest step, at most three times. A point still short after that fails the session, and the error names the arc, the point, its slew and load, and the four stop times. Without this check the 0.98 crossing of hd buf_1 at ss_n40C_1v28 (slew 10 ps, load 9.39 fF) was missing at the first stop time, and the failed `meas` stopped the session. A capacitance run has no stop condition and integrates its charge to the end of its last run, and it is checked and run longer in the same way. build/char/report.CORNER.json counts per cell the timing points that ran longer (run_longer), their longer runs (longer_runs) and those of the capacitance sweeps (capacitance_longer_runs). The char step prints them where there are any. doc/reports/corners.md gives them for buf_1 and inv_1 at the 19 points that hdll lacks.
 
-Unit tests: LongerRuns.OneTwoAndThreeLongerRunsPass runs a stand-in for hd inv_1 (Y is VPWR less A through 1 Mohm, tests/cases/step/inv_1_standin.spice) at loads that need none, one, two and three longer runs. It holds the count of each, and holds each transition to ln 4 R C within 2 %, so the figures come from the longest run. LongerRuns.PointThatNeedsFourFailsWithItsNameAndStopTimes needs four and fails with the arc, the point and four stop times, each twice the one before.
+Unit tests: LongerRuns.OneTwoAndThreeLongerRunsPass runs a stand-in for hd inv_1 (Y is VPWR less A through 1 Mohm, tests/cases/step/inv_1_standin.spice) at loads that need none, one, two and three longer runs. It holds the count of each, and holds each transition to ln 4 R C within 2 %, so the figures come from the longest run. LongerRuns.PointThatNeedsFourFailsWithItsNameAndStopTimes needs four and fails with the arc, the point and four stop times, each twice the one before. LongerRuns.CountReadBackOnlyAsAWholeNumberUpToTheLimit reads the count back only as a whole number from 0 to 3.
 
 Unit tests: TimeStep.HalvedStepMovesDelayLittle and TimeStep.HalvedStepMovesEcsmCrossingsLittle hold the delay, the transition and every ECSM crossing at two points of hd xnor2_1 to 0.5 ps or 0.5 % when every step is halved; StepChoice.EdgeJustUnderFortyStepsRunsAgain runs the sweep template on a follower whose edge is exactly 0.8 of the ramp, with the expected edge 0.1 % long (a second run) and 0.1 % short (none); StepChoice.NeighbouringEstimateInBothOrders takes the neighbour's edge from a shorter and from a longer edge; the StepChoice plan tests pick the nearest point below, and the shorter known edge at equal distance in both orders.
 
@@ -127,25 +129,25 @@ Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall wa
 
 ## CI budget
 
-The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, and at 4fae4d8, after the command-line and cache tests (started with `env -i`, nothing else running on the machine); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, and at 2483a6b, after the longer runs and split sweeps (the last two started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run was held to the other six cores); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
 
-| item | at f7417d0 | at 94094a1 | at 4fae4d8 |
-|---|---|---|---|
-| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 |
-| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 |
-| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 |
-| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 |
-| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s |
-| build step | | | 282 s |
-| unit tests | | | 104 s |
-| char step on 2 cores | 393 s | 926 s | 1,260 s |
-| figures step | 35 s | 74 s | 166 s |
-| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s |
-| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) |
+| item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b |
+|---|---|---|---|---|
+| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 | 64 |
+| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 | 682 |
+| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 | 43,628, of which 1,005; none ran longer, and no arc round passed 804 points |
+| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 | 54 |
+| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s | 2,479 s, 0.057 s |
+| build step | | | 282 s | 236 s |
+| unit tests | | | 104 s | 123 s |
+| char step on 2 cores | 393 s | 926 s | 1,260 s | 1,255 s |
+| figures step | 35 s | 74 s | 166 s | 111 s |
+| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s | 95 s |
+| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) | 1,862 s (31.0 min) |
 
-The run at 4fae4d8 simulated the same 43,628 transients in the same 54 sessions as the run at 94094a1, with the same decks, and its ngspice sessions took 35 % longer for them, so a repeat of one CI run can differ by a third on this kind of machine. The budget is therefore counted from the slower run. The command-line tests added at 4fae4d8 run the program on bad inputs, and two of them run ngspice (Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed, 15 and 20 s on one core with the other cores loaded); with the other new tests they add about 47 s of one core to the unit tests.
+The run at 4fae4d8 simulated the same 43,628 transients in the same 54 sessions as the run at 94094a1, with the same decks, and its ngspice sessions took 35 % longer for them, so a repeat of one CI run can differ by a third on this kind of machine. The budget is therefore counted from the slower run. The command-line tests added at 4fae4d8 run the program on bad inputs, and two of them run ngspice (Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed, 15 and 20 s on one core with the other cores loaded); with the other new tests they add about 47 s of one core to the unit tests. The sweep tests added at 2483a6b run a stand-in cell in three sessions (SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession 34 s, the two LongerRuns runs 12 and 11 s, one core each in that run), 57 s of one core, and the unit-test step grew by 19 s. With the deck's new lines (the stop-time check and the sweep offset), session time over the same transients was 0.6 % above that of the run at 4fae4d8, well inside the third by which two runs can differ.
 
-The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. At the slower rate that leaves about 27 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
+The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. The run at 2483a6b leaves about 29 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
 
 ## Rules for parts not built yet
 
