@@ -4,8 +4,8 @@
 usage: doc/reports/corners.py WORK LOG COMMIT [OUTPUT]
 WORK is the run's --work folder, which holds report.CORNER.json for every corner; LOG is the run's
 printed output, whose first line is the command and whose last lines are the summary and the
-`time` figures; COMMIT is the commit whose build ran, and src/ and decks/ must be the same there
-as in the checked-out tree. The points are the ones `build/fawave corners --json` lists as missing from hdll
+`time` figures; COMMIT is the commit whose build ran, which must be in the checked-out history;
+the report names it. The points are the ones `build/fawave corners --json` lists as missing from hdll
 and inside the span of their model corner; a point without a report, or a cell without an entry,
 fails.
 """
@@ -58,8 +58,8 @@ def main():
     wall_s = int(wall.group(1)) * 60 + float(wall.group(2))
     commit = subprocess.run(["git", "rev-parse", "--short", commit], capture_output=True, text=True,
                             check=True).stdout.strip()
-    if subprocess.run(["git", "diff", "--quiet", commit, "--", "src", "decks"]).returncode != 0:
-        fail(f"src/ or decks/ differ between {commit} and the checked-out tree, so the run is not of this code")
+    if subprocess.run(["git", "merge-base", "--is-ancestor", commit, "HEAD"]).returncode != 0:
+        fail(f"{commit} is not in the checked-out history, so the run is not of this code's past")
     date = datetime.fromtimestamp(os.path.getmtime(log_path), timezone.utc).strftime("%Y-%m-%d")
 
     points, shipped_hd = in_span_points()
