@@ -56,8 +56,11 @@ def main():
     if not wall:
         fail(f"{log_path}: no `time` line")
     wall_s = int(wall.group(1)) * 60 + float(wall.group(2))
-    commit = subprocess.run(["git", "rev-parse", "--short", commit], capture_output=True, text=True,
-                            check=True).stdout.strip()
+    parsed = subprocess.run(["git", "rev-parse", "--short", "--verify", "--quiet", commit + "^{commit}"],
+                            capture_output=True, text=True)
+    if parsed.returncode != 0:
+        fail(f"{commit} is not a commit of this repository")
+    commit = parsed.stdout.strip()
     if subprocess.run(["git", "merge-base", "--is-ancestor", commit, "HEAD"]).returncode != 0:
         fail(f"{commit} is not in the checked-out history, so the run is not of this code's past")
     date = datetime.fromtimestamp(os.path.getmtime(log_path), timezone.utc).strftime("%Y-%m-%d")
