@@ -379,8 +379,12 @@ struct FollowerRun {
   std::vector<double> edges, again, early;
 };
 
+// the stop line the product renders for a rising output of 1.8 V
+const std::string follower_stop = "  stop when v(y) > 1.782 when time < $before_end";
+
 FollowerRun run_follower(const std::string& folder_name, const std::vector<double>& ramps,
-                         const std::vector<int>& neighbours, const std::vector<double>& expected) {
+                         const std::vector<int>& neighbours, const std::vector<double>& expected,
+                         const std::string& settle = "100e-12", const std::string& stop = follower_stop) {
   auto number = [](double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.12g", value);
@@ -399,12 +403,12 @@ FollowerRun run_follower(const std::string& folder_name, const std::vector<doubl
                                      {"loads", loads}, {"points", points}, {"neighbours", neighbour_list},
                                      {"expected", expected_list}, {"offset", "0"}, {"max_points", "900"},
                                      {"ramp_per_slew", "1"}, {"start", "50e-12"},
-                                     {"source", "va"}, {"from", "0"}, {"to", "1.8"}, {"settle", "100e-12"},
+                                     {"source", "va"}, {"from", "0"}, {"to", "1.8"}, {"settle", settle},
                                      {"settle_per_farad", "0"}, {"steps_per_ramp", "20"}, {"steps_per_run", "400"},
                                      {"steps_per_edge", "40"}, {"output", "y"}, {"output_edge", "rise"},
                                      {"probe_early", "0.18"}, {"probe_late", "1.62"},
                                      {"last_level", "1.764"}, {"short_of", "<"}, {"longer_runs", "3"},
-                                     {"stop", "  stop when v(y) > 1.782 when time < $before_end"}, {"measures", ""},
+                                     {"stop", stop}, {"measures", ""},
                                      {"names", "f_edge_$i f_again_$i f_probe_early_$i"}},
                                     "decks/sweep.sp");
   fs::path folder = fs::temp_directory_path() / folder_name;
@@ -448,6 +452,22 @@ TEST(StepChoice, NeighbouringEstimateInBothOrders) {
   EXPECT_NEAR(upward.edges[0], downward.edges[1], 1e-15);
   EXPECT_NEAR(upward.early[1], downward.early[0], 1e-15);
   EXPECT_NEAR(upward.early[0], downward.early[1], 1e-15);
+}
+
+// With no settling time the follower's output passes 1.7829 V only at the run's last point, where
+// the ramp ends (the point before lies at 149 ps, where the output is 1.782 V). A stop condition met
+// there leaves a pause pending that interrupts the next point's run at its start, so the product's
+// condition holds only before the last thousandth of the run: with that clause both points run
+// whole, without it the session fails.
+TEST(StepChoice, StopConditionAtTheLastPointLeavesTheNextRunWhole) {
+  const double ramp = 100e-12;
+  auto guarded = run_follower("fawave_stop_guarded", {ramp, ramp}, {0, 1}, {0.8 * ramp, 0}, "0",
+                              "  stop when v(y) > 1.7829 when time < $before_end");
+  EXPECT_NEAR(guarded.edges[0], 0.8 * ramp, 1e-15);
+  EXPECT_NEAR(guarded.edges[1], 0.8 * ramp, 1e-15);
+  EXPECT_THROW(run_follower("fawave_stop_unguarded", {ramp, ramp}, {0, 1}, {0.8 * ramp, 0}, "0",
+                            "  stop when v(y) > 1.7829"),
+               spice::SessionError);
 }
 
 // The plan: nearest point below, in the sweep or known from an earlier round; ties to the shorter known edge.

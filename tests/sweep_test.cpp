@@ -101,6 +101,8 @@ TEST(SweepSplit, NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession) {
     EXPECT_EQ(count(deck, "* " + arc.label() + " (points 901 to 999 of 999)\n"), 1u) << arc.label();
   }
   EXPECT_EQ(count(deck, "\nforeach i "), 4u);
+  // every sweep's stop condition holds only before the last thousandth of its run
+  EXPECT_EQ(count(deck, " when time < $before_end\n"), 3u * 4u);
   size_t checked = 0;
   for (size_t a = 0; a < run.results.size(); ++a) {
     ASSERT_EQ(run.results[a].size(), points.size());

@@ -55,9 +55,9 @@ Output crossings use the last crossing in the edge's direction, which skips the 
 
 Each point runs once, with its largest step chosen before its run: a twentieth of the ramp, or a four-hundredth of the run where that is longer, and no more than a fortieth of the output edge expected there, so that the 10 to 90 % edge holds at least forty steps. The expected edge is the one measured at the nearest point below (slew and load both no larger, distance the sum of the log ratios) among the arc's points already run, in this session or an earlier round; at equal distance the shorter of two known edges. Each sweep runs its points in order of slew, then load, and its first point, at the smallest of both, has none below and expects a 4 ps edge (a 0.1 ps step). Where the measured edge proves shorter than forty of the steps taken, the point runs a second time with the step at a fortieth of it; build/char/report.CORNER.json counts these per cell (run_again). Without such a step the transitions of a slow ramp into a small load come out long: a run of extracted hd inv_1 at tt_025C_1v80 on 2026-12-19 (slew 0.467 ns, load 1.23 fF, output falling) gave 79.3 ps with the step at a twentieth of the ramp against 71.9 ps with it at a thousandth.
 
-A timing run ends where its output has passed 0.99 of its swing (ngspice's `stop when`), or, if it never does, at its stop time, 1 ns past the ramp plus 80 ps per fF of load. The log reader accepts the interruption that follows such a stop condition within four lines and no other. The condition holds only before the last thousandth of the run: one met at a run's last point leaves a pause pending, and the next run is interrupted at its first point. This was seen on hd buf_1 at ss_n40C_1v28 in a run of the sources of this section's commit, where the next point's run held one sample and its measures failed.
+A timing run ends where its output has passed 0.99 of its swing (ngspice's `stop when`), or, if it never does, at its stop time, 1 ns past the ramp plus 80 ps per fF of load. The log reader accepts the interruption that follows such a stop condition within four lines and no other. The condition holds only before the last thousandth of the run: one met at a run's last point leaves a pause pending, and the next run is interrupted at its first point. This was seen on hd buf_1 at ss_n40C_1v28 in a run of the longer-run check built without that clause (2026-12-20), where the next point's run held one sample and its measures failed; StepChoice.StopConditionAtTheLastPointLeavesTheNextRunWhole runs the sweep template on a follower whose output passes its stop level only at the run's last point, and holds that the second point runs whole with the clause and fails without it.
 
-Before a point is measured, its sweep checks that the output's last sample has passed the last ECSM fraction (0.98 of the supply for a rising output, 0.02 for a falling one). Where it has not, the point runs again with twice the stop time and the same largest step, at most three times. A point still short after that fails the session, and the error names the arc, the point, its slew and load, and the four stop times. Without this check the 0.98 crossing of hd buf_1 at ss_n40C_1v28 (slew 10 ps, load 9.39 fF) was missing at the first stop time, and the failed `meas` stopped the session. A capacitance run has no stop condition and integrates its charge to the end of its last run, and it is checked and run longer in the same way. build/char/report.CORNER.json counts per cell the timing points that ran longer (run_longer), their longer runs (longer_runs) and those of the capacitance sweeps (capacitance_longer_runs). The char step prints them where there are any. doc/reports/corners.md gives them for buf_1 and inv_1 at the 19 points that hdll lacks.
+Before a point is measured, its sweep checks that the output's last sample has passed the last ECSM fraction (0.98 of the supply for a rising output, 0.02 for a falling one). Where it has not, the point runs again with twice the stop time and the same largest step, at most three times. A point still short after that fails the session, and the error names the arc, the point, its slew and load, and the four stop times. Without this check the 0.98 crossing of hd buf_1 at ss_n40C_1v28 (slew 10 ps, load 9.39 fF) was missing at the first stop time, and the failed `meas` stopped the session (a char run of our build of f641b30, 2026-12-20). A capacitance run has no stop condition and integrates its charge to the end of its last run, and it is checked and run longer in the same way. build/char/report.CORNER.json counts per cell the timing points that ran longer (run_longer), their longer runs (longer_runs) and those of the capacitance sweeps (capacitance_longer_runs). The char step prints them where there are any. doc/reports/corners.md gives them for buf_1 and inv_1 at the 19 points that hdll lacks.
 
 Unit tests: LongerRuns.OneTwoAndThreeLongerRunsPass runs a stand-in for hd inv_1 (Y is VPWR less A through 1 Mohm, tests/cases/step/inv_1_standin.spice) at loads that need none, one, two and three longer runs. It holds the count of each, and holds each transition to ln 4 R C within 2 %, so the figures come from the longest run. LongerRuns.PointThatNeedsFourFailsWithItsNameAndStopTimes needs four and fails with the arc, the point and four stop times, each twice the one before. LongerRuns.CountReadBackOnlyAsAWholeNumberUpToTheLimit reads the count back only as a whole number from 0 to 3.
 
