@@ -147,7 +147,7 @@ The CI budget is counted for 2 cores, because a CI machine may have no more, and
 
 The run at 4fae4d8 simulated the same 43,628 transients in the same 54 sessions as the run at 94094a1, with the same decks, and its ngspice sessions took 35 % longer for them, so a repeat of one CI run can differ by a third on this kind of machine. The budget is therefore counted from the slower run. The command-line tests added at 4fae4d8 run the program on bad inputs, and two of them run ngspice (Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed, 15 and 20 s on one core with the other cores loaded); with the other new tests they add about 47 s of one core to the unit tests. The sweep tests added at 2483a6b run a stand-in cell in three sessions (SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession 34 s, the two LongerRuns runs 12 and 11 s, one core each in that run), 57 s of one core, and the unit-test step grew by 19 s. With the deck's new lines (the stop-time check and the sweep offset), session time over the same transients was 0.6 % above that of the run at 4fae4d8, well inside the third by which two runs can differ.
 
-The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. The run at 2483a6b leaves about 29 minutes for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
+The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. Counted from the slowest run (4fae4d8, 1,988 s) with the 19 s that the tests of 2483a6b added to the unit-test step, about 26.5 minutes are left for einvp_2, the remaining pairs, the noise benches, playback and the path checks. A step that outgrows its share is a finding.
 
 ## Rules for parts not built yet
 
