@@ -8,6 +8,7 @@
 #include "kit/kit.h"
 #include "liberty/compare.h"
 #include "liberty/merge.h"
+#include "noise/cell.h"
 #include "report/histogram.h"
 #include "report/left_out.h"
 #include "spice/pool.h"
@@ -133,10 +134,32 @@ int main(int argc, char** argv) {
   compare->add_option("--ps", bound.ps, "bound in ps")->capture_default_str()->check(CLI::NonNegativeNumber);
   compare->add_option("--pct", bound.percent, "bound in percent of the new value")->capture_default_str()->check(CLI::NonNegativeNumber);
 
+  // NOISE
+  noise::NoiseOptions noise_options;
+  noise_options.kit_root = default_kit();
+  auto* noise = app.add_subcommand("noise", "output noise, device shares, input-referred noise and jitter of a cell at its switching bias");
+  noise->add_option("--kit", noise_options.kit_root, "kit root");
+  noise->add_option("--cell", noise_options.cell, "full name, e.g. sky130_fd_sc_hdll__xnor2_1")->required();
+  noise->add_option("--corner", noise_options.corner, "corner name, e.g. tt_100C_1v80")->required();
+  noise->add_option("--fmin", noise_options.fmin, "lower end of the band, Hz")->required()->check(CLI::PositiveNumber);
+  noise->add_option("--fmax", noise_options.fmax, "upper end of the band, Hz")->required()->check(CLI::PositiveNumber);
+  noise->add_option("--points", noise_options.points_per_decade, "frequencies a decade")->check(whole_number(1, 100));
+  noise->add_option("--pin", noise_options.pin, "input of the arc (default: the first in pin order)");
+  noise->add_option("--when", noise_options.when, "side inputs of the arc, e.g. B=0 (default: its first sensitising state)");
+  noise->add_option("--slew", noise_options.slew, "input slew in the library's time unit (default: middle of the kit's grid)")
+      ->check(CLI::PositiveNumber);
+  noise->add_option("--load", noise_options.load, "load in the library's capacitance unit (default: middle of the kit's grid)")
+      ->check(CLI::PositiveNumber);
+  noise->add_flag("--check", noise_options.check, "run ngspice .noise, .ac and a direct transient and print the errors");
+  noise->add_option("--netlist-file", noise_options.netlist_file, "netlist with the cell's .subckt (default: build/extracted)");
+  noise->add_option("--header", noise_options.header_file, "SPICE lines that load the models and set the temperature");
+  noise->add_option("--work", noise_options.work_dir, "run folder")->capture_default_str();
+  noise->add_option("--out", noise_options.out_dir, "report folder")->capture_default_str();
+  noise->add_option("--lib", noise_options.lib_dir, "folder of our per-cell Liberty, for the ECSM slope")->capture_default_str();
+
   // COMMANDS NOT BUILT YET
   // they take any argument, --help included, so that every call says what is missing
-  const std::vector<std::pair<std::string, std::string>> not_built = {{"noise", "fawave:noise:command"},
-                                                                      {"play", "fawave:play"}};
+  const std::vector<std::pair<std::string, std::string>> not_built = {{"play", "fawave:play"}};
   std::vector<CLI::App*> placeholders;
   for (const auto& [name, row] : not_built) {
     auto* command = app.add_subcommand(name, "not built yet (signoff/pending row " + row + ")");
@@ -170,6 +193,20 @@ int main(int argc, char** argv) {
                   << ")\n";
         return failed;
       }
+
+    if (*noise) {
+      if (!fs::exists(fs::path(noise_options.deck_dir) / "noise.sp"))
+        throw std::runtime_error(fs::absolute(fs::path(noise_options.deck_dir) / "noise.sp").lexically_normal().string() +
+                                 " is missing: run fawave from the project's top folder, the one that holds decks/");
+      if (noise_options.kit_root.empty()) noise_options.kit_root = kit::default_kit_root();
+      auto report = noise::run_noise(noise_options);
+      fs::create_directories(noise_options.out_dir);
+      std::string stem = noise_options.out_dir + "/" + report.cell + "." + report.corner;
+      spice::write_file(stem + ".csv", noise::report_csv(report));
+      spice::write_file(stem + ".json", noise::report_json(report).dump(2) + "\n");
+      std::cout << noise::format_report(report);
+      return done;
+    }
 
     if (*corners) {
       if (kit_root.empty()) kit_root = kit::default_kit_root();

@@ -318,6 +318,7 @@ class CellRun {
       : options_(options), job_(job), header_(job_.setting.header), worker_(worker), workers_(workers) {}
 
   CellReport run();
+  CellSetup describe();
   std::vector<std::vector<Measured>> simulate(const std::vector<std::pair<double, double>>& points, size_t sessions);
   const std::vector<arcs::EdgeArc>& edge_arcs() const { return arcs_; }
   size_t sessions() const { return sessions_; }
@@ -459,6 +460,10 @@ void CellRun::load_shape() {
 }
 
 std::string CellRun::netlist() {
+  if (!options_.netlist_file.empty()) {
+    if (!fs::exists(options_.netlist_file)) throw std::runtime_error(options_.netlist_file + ": no such netlist");
+    return fs::absolute(options_.netlist_file).string();
+  }
   if (options_.netlist == "extracted") {
     std::string path = options_.extracted_dir + "/" + job_.library + "/" + job_.cell + ".spice";
     if (!fs::exists(path))
@@ -801,6 +806,23 @@ void CellRun::run_round(const std::string& name, int round, const std::vector<Po
   sessions_ += parts.size();
 }
 
+CellSetup CellRun::describe() {
+  load_shape();
+  netlist_ = netlist();
+  ports_ = subckt_ports(netlist_, job_.cell);
+  CellSetup setup;
+  setup.setting = job_.setting;
+  setup.cell = job_.cell;
+  setup.shape = shape_;
+  setup.groups = groups_;
+  setup.arcs = arcs_;
+  setup.netlist = netlist_;
+  setup.ports = ports_;
+  setup.output = output();
+  for (const auto& pin : shape_.pg_pins) setup.supplies[pin] = supply(pin);
+  return setup;
+}
+
 std::vector<std::vector<Measured>> CellRun::simulate(const std::vector<std::pair<double, double>>& points,
                                                      size_t sessions) {
   load_shape();
@@ -1066,6 +1088,13 @@ PointRun simulate_points(const Options& options, const std::vector<std::pair<dou
   out.cached_units = run.cached_units();
   out.header = jobs.front().setting.header;
   return out;
+}
+
+CellSetup setup_cell(const Options& options) {
+  auto jobs = make_jobs(options);
+  if (jobs.size() != 1) throw std::runtime_error("setup_cell: give exactly one library, corner and cell");
+  CellRun run(options, jobs.front(), 0);
+  return run.describe();
 }
 
 std::string format_points(const PointRun& run, const std::vector<std::pair<double, double>>& points) {

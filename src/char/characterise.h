@@ -18,6 +18,7 @@ struct Options {
   std::vector<std::string> cells;            // base names, xnor2_1
   std::vector<std::string> libraries{"hd", "hdll"};
   std::string netlist = "extracted";         // or plain
+  std::string netlist_file;                  // in place of either, a netlist holding the cell's .subckt
   std::string extracted_dir = "build/extracted";
   std::string work_dir = "build/char";
   std::string out_dir = "lib";
@@ -184,6 +185,21 @@ struct PointRun {
 // before any run
 PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points,
                          size_t sessions = 1);
+
+// one cell as char sets it up, for the commands that simulate it otherwise (noise)
+struct CellSetup {
+  Setting setting;
+  std::string cell;                          // sky130_fd_sc_hdll__xnor2_1
+  kit::CellShape shape;
+  std::vector<arcs::ArcGroup> groups;
+  std::vector<arcs::EdgeArc> arcs;
+  std::string netlist;                       // absolute path
+  std::vector<std::string> ports;            // .subckt order
+  std::map<std::string, double> supplies;    // pg pin to volts at the corner
+  std::string output;
+};
+// exactly one library, corner and cell in `options`
+CellSetup setup_cell(const Options& options);
 
 // each arc and point of a run: delay, transition and ECSM times in the library's time unit, the edge
 // in seconds and whether the point ran a second time, one line each, for `fawave point`
