@@ -11,9 +11,11 @@
 
 #include <nlohmann/json.hpp>
 
+#include "char/arcs.h"
 #include "char/table.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "noise/slope.h"
 #include "spice/session.h"
 
 // These tests read what `fawave char` has just written for hdll xnor2_1 at the
@@ -351,5 +353,61 @@ TEST(Figures, PinCapacitanceAgainstSecondSimulation) {
     double capacitance_pf = std::fabs(charge) / vdd * 1e12;
     double written = pin->number(rising ? "rise_capacitance" : "fall_capacitance");
     EXPECT_NEAR(written, capacitance_pf, 0.02 * capacitance_pf) << (rising ? "rise" : "fall");
+  }
+}
+
+// JITTER SLOPE
+// The ECSM slope that fawave noise divides by, against the 0.4 and 0.6 crossings of Y in this fixed-step run,
+// for A with B low at the middle slew and load of the shipped tt_025C_1v80 grid of that group.
+TEST(Figures, JitterSlopeAgainstDirectTransient) {
+  const kit::Kit located = kit::Kit::locate(kit_root());
+  const std::string shipped_path = located.hdll.liberty("tt_025C_1v80");
+  const auto shipped = liberty::parse_file_cells(shipped_path, {cell});
+  const kit::CellShape shape = kit::read_cell_shape(shipped, cell, shipped_path);
+
+  // group for A with B low, and its grid
+  const auto groups = arcs::derive_groups(shape);
+  const arcs::ArcGroup* group = nullptr;
+  for (const auto& candidate : groups)
+    for (const auto& state : candidate.side_states)
+      if (candidate.output == "Y" && candidate.related_pin == "A" && state.at("B") == false) group = &candidate;
+  ASSERT_NE(group, nullptr) << shipped_path << " has no group for A with B low";
+  ASSERT_EQ(group->timing_sense, "negative_unate");
+  const kit::TimingGroupShape* grid = nullptr;
+  for (const auto& pin : shape.pins)
+    for (const auto& timing : pin.timing)
+      if (pin.name == "Y" && timing.related_pin == "A" && timing.when == group->when) grid = &timing;
+  ASSERT_NE(grid, nullptr);
+  ASSERT_FALSE(grid->index_1.empty() || grid->index_2.empty());
+  const double slew = grid->index_1[grid->index_1.size() / 2], load = grid->index_2[grid->index_2.size() / 2];
+
+  const auto library = liberty::parse_file(per_cell_file());
+  const double derate = library.number("slew_derate_from_library");
+
+  for (arcs::Edge output_edge : {arcs::Edge::fall, arcs::Edge::rise}) {
+    const bool output_rising = output_edge == arcs::Edge::rise;
+    const noise::EcsmSlope table =
+        noise::ecsm_slope(per_cell_file(), cell, "Y", *group, output_edge, slew, load, vdd);
+
+    auto wave = simulate("A", !output_rising, "B", false, slew, load, derate);
+    const double input_crossing = crossing(wave.time, wave.input, 0.5 * vdd, !output_rising);
+    const double t40 = crossing(wave.time, wave.output, 0.4 * vdd, output_rising) - input_crossing;
+    const double t60 = crossing(wave.time, wave.output, 0.6 * vdd, output_rising) - input_crossing;
+    const double simulated = 0.2 * vdd / std::fabs(t60 - t40);
+    const double difference = (table.volts_per_second - simulated) / simulated;
+
+    std::printf("A %s, Y %s, B = 0 (when %s) at slew %.6g ns, load %.6g pF: ECSM slope %.6g V/ns (t40 %.3f ps, "
+                "t60 %.3f ps), second simulation %.6g V/ns (t40 %.3f ps, t60 %.3f ps), difference %+.3f %%\n",
+                output_rising ? "fall" : "rise", arcs::edge_name(output_edge), group->when.c_str(), slew, load,
+                table.volts_per_second * 1e-9, table.t40 * 1e12, table.t60 * 1e12, simulated * 1e-9, t40 * 1e12,
+                t60 * 1e12, 100 * difference);
+    EXPECT_NEAR(table.volts_per_second, simulated, 0.02 * simulated) << "Y " << arcs::edge_name(output_edge);
+
+    // the bound tells a doubled slope and the other edge's apart
+    const double other =
+        noise::ecsm_slope(per_cell_file(), cell, "Y", *group, arcs::opposite(output_edge), slew, load, vdd)
+            .volts_per_second;
+    EXPECT_GT(std::fabs(other - simulated), 0.02 * simulated) << "Y " << arcs::edge_name(output_edge) << " other edge";
+    EXPECT_GT(std::fabs(2 * table.volts_per_second - simulated), 0.02 * simulated) << "Y " << arcs::edge_name(output_edge);
   }
 }
