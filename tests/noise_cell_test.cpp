@@ -40,7 +40,7 @@ struct OneTransistor : ::testing::Test {
   static inline CellNetlist netlist;
   static inline std::map<std::string, double> voltages;
   static inline std::vector<Columns> admittance;   // column j: every terminal current with terminal j at 1 V AC
-  static inline Columns device;
+  static inline Columns device;                    // after run_device_session
   static inline std::string dump_log;
   static inline const std::vector<std::string> terminals{"d", "g", "s", "b"};
 
@@ -62,7 +62,11 @@ struct OneTransistor : ::testing::Test {
     dump_log = spice::read_file(run.log);
     voltages = read_dump(dump_log, run.log, netlist);
     for (const auto& j : terminals) admittance.push_back(read_columns((folder / ("y" + j + ".txt")).string()));
+  }
 
+  // the device-level session, which only the density test needs: ctest runs every test in a process of its own
+  static void run_device_session() {
+    fs::path folder = scratch("one_transistor_device");
     const auto [devices, analyses] = device_lines(netlist, voltages, "dec 1 1e3 1e10", "one");
     std::string device_deck = "* one nfet_01v8 alone\n" + models() + devices +
                               "\n.control\nset noaskquit\nset numdgt=12\nset sqrnoise\nset wr_singlescale\nset wr_vecnames\n" +
@@ -122,6 +126,8 @@ struct OneTransistor : ::testing::Test {
 
 }  // namespace
 
+// design review R4: without the drain and source resistors the transconductance is 2.7 % high, so the
+// same comparison must fail on the transistor stamped without them
 TEST_F(OneTransistor, TerminalAdmittancesAgainstAc) {
   std::string where;
   double worst = worst_error(ours(netlist.transistors.front()), &where);
@@ -129,20 +135,18 @@ TEST_F(OneTransistor, TerminalAdmittancesAgainstAc) {
   EXPECT_LT(worst, 1.0) << where;
   double entry = worst_error(ours(netlist.transistors.front()), &where, true);
   std::cout << "worst error against each entry itself " << entry << " % (" << where << "), not gated\n";
-}
 
-// design review R4: without the drain and source resistors the transconductance is 2.7 % high
-TEST_F(OneTransistor, WithoutDrainAndSourceResistorsTheAdmittancesMiss) {
   Transistor bare = netlist.transistors.front();
   bare.sheet_resistance = 0;
-  std::string where;
-  double worst = worst_error(ours(bare), &where);
-  std::cout << "worst error without rsh " << worst << " % (" << where << ")\n";
-  EXPECT_GT(worst, 2.0) << where;
+  double without = worst_error(ours(bare), &where);
+  std::cout << "worst error without the drain and source resistors " << without << " % (" << where << ")\n";
+  EXPECT_GT(without, 2.0) << where;
 }
 
-// design review R7: a density read as an amplitude is about 4.5e11 times too large, and a factor of 2 leaves the range
+// design review R7: a density read as an amplitude is about 4.5e11 times too large, and a factor of 2 leaves
+// the range; the drain-side and body resistors must come out as 4kT/R
 TEST_F(OneTransistor, ChannelDensityBetweenOneAndThreeTimesFourKTgm) {
+  run_device_session();
   const auto& transistor = netlist.transistors.front();
   const auto grid = device.values("frequency");
   const auto densities = device_densities(transistor, 0, device, grid);
@@ -154,12 +158,7 @@ TEST_F(OneTransistor, ChannelDensityBetweenOneAndThreeTimesFourKTgm) {
   }
   std::cout << "channel density " << densities.at("id").back() << " A^2/Hz, " << densities.at("id").back() / four_kt_gm
             << " times 4kT gm (gm " << transistor.value("gm") << " S)\n";
-}
 
-TEST_F(OneTransistor, BodyAndDrainResistorsAreFourKTOverR) {
-  const auto& transistor = netlist.transistors.front();
-  const auto grid = device.values("frequency");
-  const auto densities = device_densities(transistor, 0, device, grid);
   for (const auto* name : {"rd", "rbps", "rbpd", "rbpb", "rbsb", "rbdb"}) {
     double ohms = std::string(name) == "rd" ? transistor.sheet_resistance * transistor.value("nrd") : transistor.value(name);
     double thermal = 4 * boltzmann * 300.15 / ohms;

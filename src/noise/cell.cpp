@@ -609,13 +609,13 @@ std::string format_report(const NoiseReport& r) {
                   arcs::edge_name(edge.output_edge), edge.slope);
     text += line;
   }
-  std::snprintf(line, sizeof line, "resistor_check_pct = %.4f\n", r.resistor_check_pct);
+  std::snprintf(line, sizeof line, "resistor_check_pct = %.6g\n", r.resistor_check_pct);
   text += line;
   text += "# 4kT/R against the device-level run, worst: " + r.resistor_check_where + "\n";
   if (r.checked) {
     std::snprintf(line, sizeof line,
-                  "density_error_pct = %.4f\nshare_error_pp = %.4f\ngain_error_pct = %.4f\njitter_error_ratio = %.4f\n"
-                  "jitter_error_pct = %.4f\njitter_error_fs = %.4f\ninput_referred_error_pct = %.4f\n"
+                  "density_error_pct = %.6g\nshare_error_pp = %.6g\ngain_error_pct = %.6g\njitter_error_ratio = %.6g\n"
+                  "jitter_error_pct = %.6g\njitter_error_fs = %.6g\ninput_referred_error_pct = %.6g\n"
                   "reference_rms_noise_v = %.6e\n",
                   r.density_error_pct, r.share_error_pp, r.gain_error_pct, r.jitter_bound_ratio, r.jitter_error_pct,
                   r.jitter_error_fs, r.input_referred_error_pct, r.reference_rms);
