@@ -37,8 +37,8 @@ Status is "covered" where the named test or run exists in this repository and pa
      - Without the drain and source resistors of rdsmod 0, nfet_01v8 at w = 0.65 um shows 172.8 uS against 168.07 uS from ngspice .ac, so the 1 % gain check fails.
      - high
      - Stamp the resistors from rsh, nrd and nrs with their internal nodes and thermal noise.
-     - one-transistor admittance test against ngspice .ac
-     - pending
+     - OneTransistor.TerminalAdmittancesAgainstAc: every terminal admittance within 1 % of the largest entry of its column from 1 kHz to 10 GHz (5.9e-5 % measured), and more than 2 % off without the resistors (2.90 %); the gain row of the noise benches (doc/reports/noise.md)
+     - covered
    * - R5
      - ABC cannot map onto a library without an inverter, or onto xnor2_1 and einvp_2 alone.
      - high
@@ -55,8 +55,8 @@ Status is "covered" where the named test or run exists in this repository and pa
      - ngspice .noise reports amplitudes unless ``set sqrnoise`` is given, so a channel density read as power is 4.5e11 times too large.
      - medium
      - ``set sqrnoise`` in every noise deck.
-     - one-transistor channel density between 1 and 3 times 4kT gm
-     - pending
+     - OneTransistor.ChannelDensityBetweenOneAndThreeTimesFourKTgm (1.42 times 4kT gm measured); the density row of the noise benches
+     - covered
    * - R8
      - The hdll CDL names nfet_01v8 on M cards with topography=normal, which ngspice rejects.
      - medium
@@ -85,7 +85,7 @@ Status is "covered" where the named test or run exists in this repository and pa
      - Where an hd group has no ``when`` it holds the slowest side state only, yet the noise bias, playback and path references may run another state. For hd o22ai_2 the states of A1 differ by up to 18.7 ps.
      - medium
      - Keep each state's results, take the jitter slope from the noise bias's own state, and run playback and path references in the state that the table holds.
-     - noise, playback and path benches on hd o22ai_2
+     - noise, playback and path benches on hd o22ai_2; ``fawave noise`` stops on an hd group without ``when`` that holds several states (doc/noise.md), which signoff/pending lists
      - pending
    * - T1
      - A second review of the refinement plan (every written table checked at cell centres) emulated it on two arcs of extracted hd xnor2_1 at tt_025C_1v80: the points per arc grew from 193 to 1,519, mostly for the 0.98, 0.95 and 0.9 ECSM fractions. At that growth the CI sample would outrun 60 minutes on 2 cores, because each point ran twice (the fine run started again at t = 0), a round was one session whatever the free workers, and each planted fault's copy compiled fawave from nothing.

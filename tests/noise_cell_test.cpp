@@ -3,7 +3,9 @@
 #include <cmath>
 #include <complex>
 #include <filesystem>
+#include <algorithm>
 #include <fstream>
+#include <sstream>
 
 #include <unistd.h>
 
@@ -159,6 +161,11 @@ TEST_F(OneTransistor, ChannelDensityBetweenOneAndThreeTimesFourKTgm) {
   std::cout << "channel density " << densities.at("id").back() << " A^2/Hz, " << densities.at("id").back() / four_kt_gm
             << " times 4kT gm (gm " << transistor.value("gm") << " S)\n";
 
+  // tnoimod 1 moves part of the channel noise onto the source-side resistor, so it is no 4kT/R
+  const double source_thermal = 4 * boltzmann * 300.15 / (transistor.sheet_resistance * transistor.value("nrs"));
+  std::cout << "source-side resistor " << densities.at("rs").back() / source_thermal << " times 4kT/R\n";
+  EXPECT_LT(densities.at("rs").back() / source_thermal, 0.5);
+
   for (const auto* name : {"rd", "rbps", "rbpd", "rbpb", "rbsb", "rbdb"}) {
     double ohms = std::string(name) == "rd" ? transistor.sheet_resistance * transistor.value("nrd") : transistor.value(name);
     double thermal = 4 * boltzmann * 300.15 / ohms;
@@ -310,4 +317,37 @@ TEST(NoiseFigures, JitterBoundIsFivePercentOrOneFemtosecond) {
   EXPECT_LT(jitter_ratio(10.99e-15, 10e-15), 1.0);
   EXPECT_GT(jitter_ratio(11.01e-15, 10e-15), 1.0);
   EXPECT_THROW(jitter_ratio(1e-15, 0), NoiseError);
+}
+
+// REPORTS
+TEST(NoiseReports, EveryCsvRowHoldsEveryColumn) {
+  NoiseReport report;
+  report.frequencies = {1e3, 1.122018454302e10};
+  report.density = {9.120911057e-09, 1.087702e-17};
+  report.input_referred = {2.268857058e-12, 3.960315e-16};
+  report.gain = {{-6.340383725e+01, 1.2345678e-03}, {0.165726, -2.5e-1}};
+  report.checked = true;
+  report.reference_density = {9.1209e-09, 1.0877e-17};
+  for (const auto* card : {"X0", "X1"}) {
+    DeviceNoise device;
+    device.card = card;
+    device.share = {0.25, 0.75};
+    device.reference_share = {0.5, 0.5};
+    report.devices.push_back(device);
+  }
+  fs::path path = scratch("csv") / "report.csv";
+  spice::write_file(path.string(), report_csv(report));
+  std::ifstream in(path);
+  std::string line;
+  std::getline(in, line);
+  const size_t fields = std::count(line.begin(), line.end(), ',') + 1;
+  EXPECT_EQ(fields, 5u + 2 + 1 + 2);
+  for (int row = 0; std::getline(in, line); ++row) {
+    EXPECT_EQ(static_cast<size_t>(std::count(line.begin(), line.end(), ',') + 1), fields) << line;
+    std::istringstream cells(line);
+    std::vector<double> values;
+    for (std::string cell; std::getline(cells, cell, ',');) values.push_back(std::stod(cell));
+    EXPECT_NEAR(values[3] / report.gain[row].real(), 1.0, 1e-9);
+    EXPECT_NEAR(values[4] / report.gain[row].imag(), 1.0, 1e-9);
+  }
 }

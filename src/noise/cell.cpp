@@ -353,7 +353,7 @@ NoiseReport run_noise(const NoiseOptions& options) {
     deck.after += "\n* REFERENCE RUNS\nac " + sweep(options) + "\nwrdata " + stem + ".ac.txt v(" + output + ")\n" +
                   "ac lin 1 " + si(centre) + " " + si(centre) + "\nwrdata " + stem + ".point.txt v(" + output + ")\n" +
                   "destroy all\nnoise v(" + output + ") v" + input + " " + sweep(options) + " 1\nsetplot noise1\nwrdata " +
-                  stem + ".noise.txt all\n";
+                  stem + ".noise.txt all\nsetplot noise2\nprint onoise_total\n";
   std::string deck_path = (folder / (stem + ".sp")).string();
   spice::write_file(deck_path, render_cell_deck(deck, options.deck_dir + "/noise.sp"));
   auto cell_run = spice::run_session(deck_path, {});
@@ -497,7 +497,11 @@ NoiseReport run_noise(const NoiseOptions& options) {
   const auto noise = read_columns((folder / (stem + ".noise.txt")).string());
   same_grid(grid, noise.values("frequency"), noise.file);
   report.reference_density = noise.values("onoise_spectrum");
-  report.reference_rms = std::sqrt(band_power(grid, report.reference_density, options.fmin, options.fmax));
+
+  // ngspice integrates its own output density over its whole sweep, which runs one point past fmax, so the
+  // jitter check compares ours over the same span
+  report.reference_rms = std::sqrt(value_of(cell_run.values, "onoise_total", cell_run.log));
+  report.check_rms = std::sqrt(band_power(grid, report.density, grid.front(), grid.back()));
   for (auto& device : report.devices) {
     auto total = noise.values("onoise." + device.instance);
     for (size_t f = 0; f < grid.size(); ++f) device.reference_share.push_back(total[f] / report.reference_density[f]);
@@ -555,11 +559,12 @@ NoiseReport run_noise(const NoiseOptions& options) {
     if (!(span > 0)) throw NoiseError(setup.cell + ": the direct run's 0.4 and 0.6 crossings coincide");
     edge.direct_slope = 0.2 * vdd / span;
     edge.reference_jitter = report.reference_rms / edge.direct_slope;
-    double ratio = jitter_ratio(edge.jitter, edge.reference_jitter);
+    edge.check_jitter = report.check_rms / edge.slope;
+    double ratio = jitter_ratio(edge.check_jitter, edge.reference_jitter);
     if (ratio > report.jitter_bound_ratio) {
       report.jitter_bound_ratio = ratio;
-      report.jitter_error_pct = std::fabs(edge.jitter / edge.reference_jitter - 1) * 100;
-      report.jitter_error_fs = std::fabs(edge.jitter - edge.reference_jitter) * 1e15;
+      report.jitter_error_pct = std::fabs(edge.check_jitter / edge.reference_jitter - 1) * 100;
+      report.jitter_error_fs = std::fabs(edge.check_jitter - edge.reference_jitter) * 1e15;
       report.jitter_where = std::string("output ") + arcs::edge_name(edge.output_edge);
     }
   }
@@ -616,12 +621,13 @@ std::string format_report(const NoiseReport& r) {
     std::snprintf(line, sizeof line,
                   "density_error_pct = %.6g\nshare_error_pp = %.6g\ngain_error_pct = %.6g\njitter_error_ratio = %.6g\n"
                   "jitter_error_pct = %.6g\njitter_error_fs = %.6g\ninput_referred_error_pct = %.6g\n"
-                  "reference_rms_noise_v = %.6e\n",
+                  "reference_rms_noise_v = %.6e\ncheck_rms_noise_v = %.6e\n",
                   r.density_error_pct, r.share_error_pp, r.gain_error_pct, r.jitter_bound_ratio, r.jitter_error_pct,
-                  r.jitter_error_fs, r.input_referred_error_pct, r.reference_rms);
+                  r.jitter_error_fs, r.input_referred_error_pct, r.reference_rms, r.check_rms);
     text += line;
     text += "# worst density at " + r.density_where + ", share " + r.share_where + ", gain at " + r.gain_where + ", jitter " +
-            r.jitter_where + ", input-referred at " + si(r.input_referred_frequency) + " Hz\n";
+            r.jitter_where + " (RMS noise over " + si(r.frequencies.front()) + " to " + si(r.frequencies.back()) +
+            " Hz, ngspice's own integral against ours), input-referred at " + si(r.input_referred_frequency) + " Hz\n";
   }
   return text;
 }
@@ -634,7 +640,7 @@ std::string report_csv(const NoiseReport& r) {
     for (const auto& device : r.devices) text += "," + device.card + "_reference_share";
   }
   text += "\n";
-  char cell[64];
+  char cell[256];
   for (size_t f = 0; f < r.frequencies.size(); ++f) {
     std::snprintf(cell, sizeof cell, "%.9e,%.9e,%.9e,%.9e,%.9e", r.frequencies[f], r.density[f], r.input_referred[f],
                   r.gain[f].real(), r.gain[f].imag());
@@ -663,7 +669,8 @@ nlohmann::json report_json(const NoiseReport& r) {
   for (const auto& e : r.edges)
     edges.push_back({{"output_edge", arcs::edge_name(e.output_edge)}, {"slope_v_per_s", e.slope}, {"jitter_s", e.jitter},
                      {"slope_from", e.slope_from}, {"direct_slope_v_per_s", r.checked ? nlohmann::json(e.direct_slope) : nlohmann::json()},
-                     {"reference_jitter_s", r.checked ? nlohmann::json(e.reference_jitter) : nlohmann::json()}});
+                     {"reference_jitter_s", r.checked ? nlohmann::json(e.reference_jitter) : nlohmann::json()},
+                     {"check_jitter_s", r.checked ? nlohmann::json(e.check_jitter) : nlohmann::json()}});
   nlohmann::json out{{"cell", r.cell}, {"library", r.library}, {"corner", r.corner}, {"vdd", r.vdd}, {"temperature", r.temperature},
                      {"pin", r.pin}, {"state", r.state}, {"arc", r.arc}, {"slew", r.slew}, {"load", r.load},
                      {"slew_s", r.slew_seconds}, {"load_f", r.load_farads}, {"fmin_hz", r.fmin}, {"fmax_hz", r.fmax},
@@ -678,7 +685,8 @@ nlohmann::json report_json(const NoiseReport& r) {
                     {"jitter_error_ratio", r.jitter_bound_ratio}, {"jitter_error_pct", r.jitter_error_pct},
                     {"jitter_error_fs", r.jitter_error_fs}, {"jitter_where", r.jitter_where},
                     {"input_referred_error_pct", r.input_referred_error_pct},
-                    {"input_referred_frequency_hz", r.input_referred_frequency}, {"reference_rms_noise_v", r.reference_rms}};
+                    {"input_referred_frequency_hz", r.input_referred_frequency}, {"reference_rms_noise_v", r.reference_rms},
+                    {"check_rms_noise_v", r.check_rms}, {"check_band_hz", {r.frequencies.front(), r.frequencies.back()}}};
   return out;
 }
 

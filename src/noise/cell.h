@@ -86,6 +86,7 @@ struct EdgeFigure {
   double jitter = 0;                             // s
   std::string slope_from;
   double direct_slope = 0, reference_jitter = 0; // with --check
+  double check_jitter = 0;                       // ours over the reference's span
 };
 
 struct NoiseReport {
@@ -113,7 +114,8 @@ struct NoiseReport {
   std::vector<double> ac_frequencies;            // of ngspice's ac sweep
   std::vector<std::complex<double>> ac_gain, reference_gain;  // ours and ngspice's there
   double input_referred_reference = 0;           // our output density over ngspice's gain squared
-  double reference_rms = 0;
+  double reference_rms = 0;                      // ngspice's own integral over its sweep, fmin to one point past fmax
+  double check_rms = 0;                          // ours over that span
   double density_error_pct = 0, share_error_pp = 0, gain_error_pct = 0;
   double jitter_error_pct = 0, jitter_error_fs = 0, jitter_bound_ratio = 0;
   double input_referred_error_pct = 0, input_referred_frequency = 0;

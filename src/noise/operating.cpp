@@ -194,7 +194,7 @@ std::map<std::string, double> read_dump(const std::string& log_text, const std::
     try {
       size_t used = 0;
       value = std::stod(match[5], &used);
-      if (used != match[5].length() || !std::isfinite(value)) throw std::invalid_argument("");
+      if (used != static_cast<size_t>(match[5].length()) || !std::isfinite(value)) throw std::invalid_argument("");
     } catch (const std::exception&) {
       garbled(log_name, number, "not a number: " + line);
     }

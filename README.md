@@ -31,7 +31,8 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 | `fawave merge FILES -o OUT` | one library from per-cell files of one library and corner |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
 | `fawave left-out [--pending signoff/pending] REPORT...` | every cell that char left out, and whether signoff/pending lists it with its measured error |
-| `fawave noise`, `fawave play` | not built yet: they say so and exit 2 |
+| `fawave noise --cell CELL --corner NAME --fmin F --fmax F [--pin P] [--when B=0] [--slew S] [--load L] [--points N] [--check]` | the cell's output noise density, each device's share, the input-referred density and the gain at every frequency of the grid, the RMS noise over the band and the jitter of each output edge, at the input voltage that puts the output at half the supply; reports/noise/CELL.CORNER.csv and .json. `--check` runs ngspice .noise, .ac and a direct transient at the same bias and load and prints the errors (doc/noise.md) |
+| `fawave play` | not built yet: it says so and exits 2 |
 | `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/LIBRARY__CELL.spice |
 
 Every fawave command exits with one of three statuses:
@@ -42,11 +43,17 @@ Every fawave command exits with one of three statuses:
 | 1 | ran to the end, but the result is incomplete or over its bound: char left a cell out (its unseen-point error missed the bound, and the run prints which), compare found a difference over its bound or an unmatched table, left-out found a cell that signoff/pending does not list |
 | 2 | could not run: a bad command line, a bad or missing input, an unwritable output folder, a failed ngspice session, or a command not built yet; one line names the cause |
 
+`fawave noise` exits 0 whenever its figures are computed, with `--check` too, because the noise bench's spec rows in signoff judge them.
+
 `make char` and so `make lib` fail on status 1 too. `make check` accepts it only where every left-out cell stands in signoff/pending with its measured error, as a row `fawave:left_out:CELL:CORNER` whose reason gives the error as `fawave left-out` prints it (for example "1.04 of the bound").
 
 Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). An arc with more than 900 points in a round runs as several sweeps of the same deck, and a point whose output has not settled by its stop time runs again in the deck with twice that time, three times at most (doc/method.md, "Sessions" and "Time step"). A sweep read from the cache was not run in this job, so its log is not in the worker folder: it is in build/cache, under the key of the deck that would run it alone. `--fresh` runs every sweep again. The deck templates are decks/char.sp and decks/sweep.sp.
 
-The adjoint noise solver in src/noise is built and tested on its own (doc/noise.md). It takes G, C, the noise sources and an output vector and gives the output density and every source's share, and its tests read small SPICE netlists (R, C, L, V, I, G, D and level-1 MOSFETs) that ngspice runs too. `fawave noise`, which puts it to work on the cells, is not built yet (see signoff/pending).
+The adjoint noise solver in src/noise takes G, C, the noise sources and an output vector and gives the output density and every source's share (doc/noise.md). `fawave noise` puts it to work on a cell: it finds the switching bias, stamps every transistor from its BSIM4 operating point with the drain, source and body networks, takes the channel noise from a device-level ngspice run of each transistor, and gives the jitter from the ECSM waveform of our Liberty, so the cell must be characterised at that corner first, for example:
+
+    build/fawave noise --cell sky130_fd_sc_hdll__xnor2_1 --corner tt_100C_1v80 --fmin 1e3 --fmax 1e10 --check
+
+Its decks and logs stay in build/noise. The noise benches of the signoff configurations run it with `--check` for xnor2_1 at both locked corners, and doc/reports/noise.md gives their figures.
 
 lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), which signoff's rebuilt check compares with the one just written. doc/method.md describes the measurements, and doc/reports holds the reports of measured runs.
 

@@ -152,4 +152,4 @@ The transients per edge arc grew 2.8 times, below the 3 to 8 that design review 
 ## Rules for parts not built yet
 
 - Playback must check ECSM waveforms in the upper load columns too. The direct and the playback run add a capacitor at the driver output and take it into the ECSM lookup, and the checked points include points off the grid in both axes and in the last slew and load intervals.
-- The jitter slope must come from the noise bias's own side state, and playback and whole-path references must run in the side state that the table holds. Every side state's results are kept for this.
+- Playback and whole-path references must run in the side state that the table holds. Every side state's results are kept for this. `fawave noise` takes its jitter slope only from a timing group that holds the bias's own side state (doc/noise.md).
