@@ -378,9 +378,8 @@ NoiseReport run_noise(const NoiseOptions& options) {
   // SMALL-SIGNAL MODEL OF THE CELL
   Network network;
   for (const auto& port : netlist.ports) network.node(port);
-  std::map<std::string, int> held;
-  for (const auto& [pin, volts] : setup.supplies) held[lower(pin)] = network.source("v" + pin, network.find(lower(pin)), 0);
-  for (const auto& [pin, high] : chosen.side) held[lower(pin)] = network.source("v" + pin, network.find(lower(pin)), 0);
+  for (const auto& supply : setup.supplies) network.source("v" + supply.first, network.find(lower(supply.first)), 0);
+  for (const auto& side : chosen.side) network.source("v" + side.first, network.find(lower(side.first)), 0);
   const int input_source = network.source("v" + chosen.pin, network.find(input), 0);
   std::vector<Stamped> stamped;
   for (const auto& t : netlist.transistors) stamped.push_back(stamp_transistor(network, t, ""));
