@@ -51,6 +51,10 @@ TEST(Cli, BadArgumentsExitTwoWithAPlainMessage) {
         "--when", "B=2"}, 2, "--when takes side inputs as PIN=0 or PIN=1"},
       {{"noise", "--cell", "sky130_fd_sc_hdll__xnor2_1", "--corner", "tt_025C_1v80", "--fmin", "1e3", "--fmax", "1e9",
         "--pin", "C"}, 2, "sky130_fd_sc_hdll__xnor2_1 has no input C"},
+      {{"noise", "--cell", "sky130_fd_sc_hd__xnor2_1", "--corner", "tt_025C_1v80", "--fmin", "1e3", "--fmax", "1e9", "--lib",
+        "tests/cases/noise/no_lib"}, 2, "no Liberty of sky130_fd_sc_hd__xnor2_1 at tt_025C_1v80, which the jitter needs"},
+      {{"noise", "--cell", "sky130_fd_sc_hd__a21oi_1", "--corner", "tt_025C_1v80", "--fmin", "1e3", "--fmax", "1e9", "--pin",
+        "B1", "--netlist-file", "tests/cases/noise/a21oi_1_ports.spice"}, 2, "has no `when` and holds 3 side states"},
       {{"play", "--cell", "sky130_fd_sc_hdll__xnor2_1"}, 2, "play is not built yet"},
       {{"play", "--help"}, 2, "play is not built yet"},
   };

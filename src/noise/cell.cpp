@@ -320,6 +320,12 @@ NoiseReport run_noise(const NoiseOptions& options) {
                      std::to_string(chosen.group->side_states.size()) +
                      " side states, so our Liberty does not give the slope of the bias's own state (design review C2)");
 
+  // the jitter needs our Liberty of the cell at this corner
+  const std::string liberty = options.lib_dir + "/sky130_fd_sc_" + library + "/" + corner.name + "/" + setup.cell + ".lib";
+  if (!fs::exists(liberty))
+    throw NoiseError(liberty + ": no Liberty of " + setup.cell + " at " + corner.name + ", which the jitter needs (fawave char --cells " +
+                     base + " --library " + library + " --corner " + corner.name + " writes it)");
+
   std::string models = options.header_file.empty()
                            ? ".lib \"" + setup.setting.models + "\" " + corner.process + "\n.temp " + si(corner.temperature)
                            : ".include \"" + fs::absolute(options.header_file).string() + "\"";
@@ -469,8 +475,6 @@ NoiseReport run_noise(const NoiseOptions& options) {
   }
 
   // JITTER FROM OUR LIBERTY
-  const std::string liberty =
-      options.lib_dir + "/sky130_fd_sc_" + library + "/" + corner.name + "/" + setup.cell + ".lib";
   for (const auto* arc : chosen.arcs) {
     EdgeFigure edge;
     edge.output_edge = arc->output_edge;
