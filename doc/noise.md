@@ -128,4 +128,4 @@ The planted fault tests/faults/thermal_doubled.patch doubles every channel therm
 
 Jitter is the RMS output noise divided by the slope of the output's ECSM waveform at the delay threshold. `noise::ecsm_slope` (src/noise/slope.cpp, in fawave_core because it reads Liberty) takes that slope from a fawave Liberty as 0.2 VDD over the time between the 0.4 and 0.6 supply crossings, each interpolated at the input slew and load. The timing group is the one whose related_pin, timing_sense and when equal those of the arc group, so an hdll cell gives the slope of the side state that its `when` names. rise_transition serves a rising output and fall_transition a falling one, and times are converted with the header's time_unit. A missing or doubled group, a waveform without 0.4 or 0.6, a garbled number, a non-positive slew, load or supply, and equal or reversed crossings all fail with the file named. Slews and loads beyond the grid are extrapolated linearly, as in every table lookup.
 
-The unit tests (EcsmSlope.*) use the Liberty files in tests/cases/slope, whose 3 by 4 table has distinct crossing times at every grid point, against bilinear values worked out in the test. Figures.JitterSlopeAgainstDirectTransient is the second simulation. For hdll xnor2_1 at tt_100C_1v80, A with B low, at the middle slew and load of the shipped tt_025C_1v80 grid (0.122474 ns, 0.0047966 pF), it compares the slope with the 0.4 and 0.6 crossings of a 0.05 ps fixed-step run and requires 2 %. On the library written by `fawave char` for that corner, the table gave 17.5885 V/ns against 17.5941 V/ns for Y fall (-0.032 %) and 6.23861 V/ns against 6.24025 V/ns for Y rise (-0.026 %).
+The unit tests (EcsmSlope.*) use the Liberty files in tests/cases/slope, whose 3 by 4 table has distinct crossing times at every grid point, against bilinear values worked out in the test. Figures.JitterSlopeAgainstDirectTransient is the second simulation. For hdll xnor2_1 at tt_100C_1v80, A with B low, at the middle slew and load of the shipped tt_025C_1v80 grid (0.122474 ns, 0.0047966 pF), it compares the slope with the 0.4 and 0.6 crossings of a 0.05 ps fixed-step run and requires 2 %. On the library that `fawave char` wrote for that corner in the 2-core clean-clone run at f2a0bae, the table gave 17.5885 V/ns against 17.5941 V/ns for Y fall (-0.032 %) and 6.23861 V/ns against 6.24025 V/ns for Y rise (-0.026 %).
