@@ -92,7 +92,7 @@ struct OneTransistor : ::testing::Test {
     std::vector<std::vector<std::complex<double>>> y(16);
     for (size_t i = 0; i < 4; ++i)
       for (size_t j = 0; j < 4; ++j)
-        y[i * 4 + j] = transfer(model, network.source_excitation(sources[j]), network.branch_vector(sources[i]), frequencies);
+        y[i * 4 + j] = transfer(model, network.branch_vector(sources[j]), network.branch_vector(sources[i]), frequencies);
     return y;
   }
 

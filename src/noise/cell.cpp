@@ -456,7 +456,7 @@ NoiseReport run_noise(const NoiseOptions& options) {
   // SOLVE
   const auto result = adjoint_noise(model, sources, network.node_vector(network.find(output)), grid);
   report.density = result.total;
-  report.gain = transfer(model, network.source_excitation(input_source), network.node_vector(network.find(output)), grid);
+  report.gain = transfer(model, network.branch_vector(input_source), network.node_vector(network.find(output)), grid);
   report.input_referred = input_referred(result, report.gain);
   report.rms = std::sqrt(band_power(grid, report.density, options.fmin, options.fmax));
   for (size_t k = 0; k < netlist.transistors.size(); ++k) {
@@ -496,7 +496,7 @@ NoiseReport run_noise(const NoiseOptions& options) {
   const auto real = ac.values("v(" + output + ")"), imaginary = ac.values("v(" + output + ")", 1);
   for (size_t f = 0; f < ac_grid.size(); ++f) report.reference_gain.emplace_back(real[f], imaginary[f]);
   report.ac_frequencies = ac_grid;
-  report.ac_gain = transfer(model, network.source_excitation(input_source), network.node_vector(network.find(output)), ac_grid);
+  report.ac_gain = transfer(model, network.branch_vector(input_source), network.node_vector(network.find(output)), ac_grid);
   const auto noise = read_columns((folder / (stem + ".noise.txt")).string());
   same_grid(grid, noise.values("frequency"), noise.file);
   report.reference_density = noise.values("onoise_spectrum");

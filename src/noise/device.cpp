@@ -97,8 +97,6 @@ Eigen::VectorXd Network::branch_vector(int source) const {
   return vector;
 }
 
-Eigen::VectorXd Network::source_excitation(int source) const { return branch_vector(source); }
-
 // TRANSISTOR
 const std::vector<std::string>& operating_quantities() {
   static const std::vector<std::string> quantities{

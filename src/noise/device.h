@@ -35,8 +35,9 @@ class Network {
 
   SmallSignal build() const;
   Eigen::VectorXd node_vector(int node) const;   // 1 at the node's voltage
-  Eigen::VectorXd branch_vector(int source) const;  // 1 at the source's branch current
-  Eigen::VectorXd source_excitation(int source) const;  // AC value 1 on the source
+  // 1 at the source's branch: as an output it selects the branch current, as an excitation it puts 1 V
+  // AC on the source
+  Eigen::VectorXd branch_vector(int source) const;
 
  private:
   struct Entry {

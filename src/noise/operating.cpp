@@ -22,6 +22,19 @@ std::string lower(std::string text) {
   throw NoiseError(file + ":" + std::to_string(line) + ": " + reason);
 }
 
+// a number as ngspice prints it with numdgt, with no scale letter; anything else is garbled
+double printed_number(const std::string& text, const std::string& file, int line) {
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used != text.size() || !std::isfinite(value)) garbled(file, line, "not a number: " + text);
+  return value;
+}
+
 double number(const std::string& text, const std::string& file, int line) {
   auto value = spice::spice_number(text);
   if (!value) garbled(file, line, "not a number: " + text);
@@ -190,14 +203,7 @@ std::map<std::string, double> read_dump(const std::string& log_text, const std::
       continue;
     }
     if (!std::regex_match(line, match, assignment)) continue;
-    double value = 0;
-    try {
-      size_t used = 0;
-      value = std::stod(match[5], &used);
-      if (used != static_cast<size_t>(match[5].length()) || !std::isfinite(value)) throw std::invalid_argument("");
-    } catch (const std::exception&) {
-      garbled(log_name, number, "not a number: " + line);
-    }
+    const double value = printed_number(match[5], log_name, number);
     if (match[2].matched) {
       size_t k = std::stoul(match[2]);
       if (k >= netlist.transistors.size()) garbled(log_name, number, "a transistor the cell does not have: " + line);
@@ -251,17 +257,7 @@ Columns read_columns(const std::string& path) {
   for (int number = 2; std::getline(in, line); ++number) {
     std::istringstream words(line);
     std::vector<double> row;
-    for (std::string word; words >> word;) {
-      size_t used = 0;
-      double value = 0;
-      try {
-        value = std::stod(word, &used);
-      } catch (const std::exception&) {
-        used = 0;
-      }
-      if (used != word.size() || !std::isfinite(value)) garbled(path, number, "not a number: " + word);
-      row.push_back(value);
-    }
+    for (std::string word; words >> word;) row.push_back(printed_number(word, path, number));
     if (row.empty()) continue;
     if (row.size() != columns.names.size())
       garbled(path, number, std::to_string(row.size()) + " values under " + std::to_string(columns.names.size()) + " names");
