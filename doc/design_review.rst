@@ -37,7 +37,7 @@ Status is "covered" where the named test or run exists in this repository and pa
      - Without the drain and source resistors of rdsmod 0, nfet_01v8 at w = 0.65 um shows 172.8 uS against 168.07 uS from ngspice .ac, so the 1 % gain check fails.
      - high
      - Stamp the resistors from rsh, nrd and nrs with their internal nodes and thermal noise.
-     - OneTransistor.TerminalAdmittancesAgainstAc: every terminal admittance within 1 % of the largest entry of its column from 1 kHz to 10 GHz (5.9e-5 % measured), and more than 2 % off without the resistors (2.90 %); the gain row of the noise benches (doc/reports/noise.md)
+     - OneTransistor.TerminalAdmittancesAgainstAc: every terminal admittance within 1 % of the largest entry of its column from 1 kHz to 10 GHz (5.9e-5 % in its run at 93ca4ea), and more than 2 % off without the resistors (2.90 % there); the gain row of the noise benches (doc/reports/noise.md)
      - covered
    * - R5
      - ABC cannot map onto a library without an inverter, or onto xnor2_1 and einvp_2 alone.
@@ -55,7 +55,7 @@ Status is "covered" where the named test or run exists in this repository and pa
      - ngspice .noise reports amplitudes unless ``set sqrnoise`` is given, so a channel density read as power is 4.5e11 times too large.
      - medium
      - ``set sqrnoise`` in every noise deck.
-     - OneTransistor.ChannelDensityBetweenOneAndThreeTimesFourKTgm (1.42 times 4kT gm measured); the density row of the noise benches
+     - OneTransistor.ChannelDensityBetweenOneAndThreeTimesFourKTgm (1.42 times 4kT gm in its run at 93ca4ea); the density row of the noise benches
      - covered
    * - R8
      - The hdll CDL names nfet_01v8 on M cards with topography=normal, which ngspice rejects.

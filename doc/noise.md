@@ -78,7 +78,7 @@ Each transistor is stamped from its dump in src/noise/device.cpp. The sky130 dev
 - the overlap capacitances cgdo, cgso and cgbo from the gate to the drain prime, source prime and body prime nodes;
 - gm, gds and gmbs, and the intrinsic capacitance matrix (the gate, drain and body rows as printed, the source row closing each column).
 
-Where vds is negative ngspice evaluates the device with drain and source swapped, so gm, gds, gmbs and the intrinsic matrix are stamped in that orientation while the overlap and junction parts stay where they are. Impact ionisation and GIDL are left out, because the operating point prints no conductance for them. For nfet_01v8 at Vgs = Vds = 0.9 V they show as 3.4e-12 S in the body-to-source admittance at 1 kHz (1e-8 of gm), which our stamp misses by 125 % of that entry, and nowhere else. The extracted wiring capacitances and the load are stamped beside the transistors, and the supplies, held inputs and input source are voltage sources, so their branches are AC grounds.
+Where vds is negative ngspice evaluates the device with drain and source swapped, so gm, gds, gmbs and the intrinsic matrix are stamped in that orientation while the overlap and junction parts stay where they are. Impact ionisation and GIDL are left out, because the operating point prints no conductance for them. For nfet_01v8 at Vgs = Vds = 0.9 V they show as 3.4e-12 S in the body-to-source admittance at 1 kHz (1e-8 of gm), which our stamp misses by 125 % of that entry, and nowhere else (OneTransistor.TerminalAdmittancesAgainstAc, run at 93ca4ea). The extracted wiring capacitances and the load are stamped beside the transistors, and the supplies, held inputs and input source are voltage sources, so their branches are AC grounds.
 
 ### Noise sources
 
@@ -90,9 +90,9 @@ Where vds is negative ngspice evaluates the device with drain and source swapped
 | drain-side resistor and the five body resistors | across each | 4kT/R (m times the conductance) |
 | gate shot (`igs`, `igd`, `igb`) | gate to source, drain and body prime | 2q\|I\|, zero here as igcmod and igbmod are 0 |
 
-A device-level run gives each source's contribution to the sensed drain current. Its density is that contribution over the squared transfer from the source's node pair to the drain current, which our own stamp of the transistor alone gives at the same frequency. BSIM4's tnoimod 1 moves part of the channel thermal noise onto the source-side resistor (ngspice divides that resistor's noise conductance by 1 + θ² gs / (Id/Vds)), so its density is taken from the device-level run with the channel's. For nfet_01v8 at Vgs = Vds = 0.9 V that density is 0.22 of 4kT/R (OneTransistor.ChannelDensityBetweenOneAndThreeTimesFourKTgm prints it and requires less than half). The other resistors are 4kT/R, and the device-level density of each is their second simulation at the top of the grid (`resistor_check_pct`).
+A device-level run gives each source's contribution to the sensed drain current. Its density is that contribution over the squared transfer from the source's node pair to the drain current, which our own stamp of the transistor alone gives at the same frequency. BSIM4's tnoimod 1 moves part of the channel thermal noise onto the source-side resistor (ngspice divides that resistor's noise conductance by 1 + θ² gs / (Id/Vds)), so its density is taken from the device-level run with the channel's. For nfet_01v8 at Vgs = Vds = 0.9 V that density is 0.22 of 4kT/R (OneTransistor.ChannelDensityBetweenOneAndThreeTimesFourKTgm prints it and requires less than half; 0.224 in its run at 93ca4ea). The other resistors are 4kT/R, and the device-level density of each is their second simulation at the top of the grid (`resistor_check_pct`).
 
-The grid is ngspice's decade sweep from fmin at `--points` a decade (20 by default), run one point past fmax so that the band lies inside it. ngspice's .ac steps its frequency by repeated multiplication and drifts from that grid (9.9918 GHz where .noise has 10 GHz), so the gain is compared at the .ac's own frequencies and the input-referred point takes a one-point .ac at exactly its frequency.
+The grid is ngspice's decade sweep from fmin at `--points` a decade (20 by default), run one point past fmax so that the band lies inside it. ngspice's .ac steps its frequency by repeated multiplication and drifts from that grid (9.9918 GHz where .noise has 10 GHz, in the hdll xnor2_1 check at tt_100C_1v80 run at 93ca4ea), so the gain is compared at the .ac's own frequencies and the input-referred point takes a one-point .ac at exactly its frequency.
 
 ### Output and check
 
@@ -115,7 +115,7 @@ An hd timing group without `when` that holds several side states keeps only the 
 | case | test |
 |---|---|
 | nfet_01v8, w = 0.65 um, Vgs = Vds = 0.9 V: every terminal admittance against ngspice .ac from 1 kHz to 10 GHz within 1 % of the largest entry of its column; the same stamp without the drain and source resistors misses by more than 2 % | OneTransistor.TerminalAdmittancesAgainstAc |
-| the same transistor's channel density between 1 and 3 times 4kT gm at every frequency (1.42 times), its source-side resistor below half of 4kT/R, and its drain-side and body resistors 4kT/R within 1e-4 | OneTransistor.ChannelDensityBetweenOneAndThreeTimesFourKTgm |
+| the same transistor's channel density between 1 and 3 times 4kT gm at every frequency (1.42 times in the run at 93ca4ea), its source-side resistor below half of 4kT/R, and its drain-side and body resistors 4kT/R within 1e-4 | OneTransistor.ChannelDensityBetweenOneAndThreeTimesFourKTgm |
 | a garbled, truncated or doubled operating-point dump fails naming the file | OneTransistor.GarbledOrTruncatedDumpFailsNamingTheFile |
 | an output that never crosses VDD/2 fails; an output that jumps across it runs exactly 60 steps and fails | BiasSearch.OutputThatNeverCrossesHalfTheSupplyFails, BiasSearch.StepLimitIsHitAtSixtyAndNoFurther |
 | 9.99 and 10.01 uV from VDD/2, either side, and 61 steps | BiasSearch.ToleranceAndStepLimitEdges |
