@@ -111,6 +111,8 @@ int main(int argc, char** argv) {
   point->add_option("--slew", point_slews, "input slew in the library's time unit (repeatable)")->required();
   point->add_option("--load", point_loads, "load in the library's capacitance unit, one per --slew")->required();
   point->add_option("--netlist", point_options.netlist, "extracted or plain")->check(CLI::IsMember({"extracted", "plain"}));
+  point->add_option("--models", point_options.models_file,
+                    "model file with a .lib section named after the corner's process (default: the kit's combined models)");
   point->add_option("--step-scale", point_options.max_step_scale, "divide every largest time step by this")
       ->check(CLI::PositiveNumber);
   point->add_option("--work", point_options.work_dir, "run folder")->default_val("build/point");

@@ -1,8 +1,10 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <string>
 #include <vector>
 
@@ -55,6 +57,14 @@ TEST(Cli, BadArgumentsExitTwoWithAPlainMessage) {
         "tests/cases/noise/no_lib"}, 2, "no Liberty of sky130_fd_sc_hd__xnor2_1 at tt_025C_1v80, which the jitter needs"},
       {{"noise", "--cell", "sky130_fd_sc_hd__a21oi_1", "--corner", "tt_025C_1v80", "--fmin", "1e3", "--fmax", "1e9", "--pin",
         "B1", "--netlist-file", "tests/cases/noise/a21oi_1_ports.spice"}, 2, "has no `when` and holds 3 side states"},
+      {{"point", "--cell", "inv_1", "--library", "hdll", "--corner", "ss_n40C_1v44", "--slew", "0.01", "--load", "0.0005",
+        "--models", "tests/cases/cli/models_tt_only.spice"}, 2,
+       "tests/cases/cli/models_tt_only.spice: no .lib section ss for ss_n40C_1v44"},
+      {{"point", "--cell", "inv_1", "--library", "hdll", "--corner", "tt_025C_1v80", "--slew", "0.01", "--load", "0.0005",
+        "--models", "tests/cases/cli/no_such_models.spice"}, 2, "tests/cases/cli/no_such_models.spice: no such model file"},
+      {{"point", "--cell", "inv_1", "--library", "hdll", "--corner", "tt_025C_1v80", "--slew", "0.01", "--load", "0.0005",
+        "--models", "tests/cases/cli/models_no_section.spice"}, 2,
+       "tests/cases/cli/models_no_section.spice: no .lib section (expected model sections such as .lib tt)"},
       {{"play", "--cell", "sky130_fd_sc_hdll__xnor2_1"}, 2, "play is not built yet"},
       {{"play", "--help"}, 2, "play is not built yet"},
   };
@@ -131,6 +141,30 @@ TEST(Cli, UnwritableOutputStopsBeforeTheFirstSession) {
 }
 
 // SIMULATIONS
+// About 8 s on one core: fawave point with a model file of our own that calls the kit's combined tt
+// section loads that file in its deck, and runs.
+TEST(Cli, PointLoadsTheModelFileGiven) {
+  fs::path work = scratch("models");
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_NE(root, nullptr) << "PDK_ROOT is not set";
+  const fs::path models = work / "wrapper.spice";
+  std::ofstream(models) << "* calls the kit's combined tt section\n.lib tt\n.lib \"" << root
+                        << "/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.endl tt\n";
+  auto run = run_fawave({"point", "--cell", "inv_1", "--library", "hdll", "--corner", "tt_025C_1v80", "--slew", "0.01",
+                         "--load", "0.0005", "--models", models.string(), "--work", (work / "point").string()});
+  EXPECT_EQ(run.status, 0) << run.output;
+  size_t decks = 0;
+  for (const auto& entry : fs::recursive_directory_iterator(work / "point")) {
+    if (entry.path().extension() != ".sp") continue;
+    std::ifstream in(entry.path());
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    EXPECT_NE(text.find(".lib \"" + models.string() + "\" tt"), std::string::npos) << entry.path();
+    ++decks;
+  }
+  EXPECT_GT(decks, 0u) << "no deck in " << (work / "point");
+  fs::remove_all(work);
+}
+
 // about 13 s on one core: the first session fails at its first point, after its three longer runs
 TEST(Cli, OutputThatNeverCrossesNamesCellArcPointAndCorner) {
   fs::path work = scratch("never_crossed");

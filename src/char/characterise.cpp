@@ -1056,6 +1056,13 @@ std::vector<CellJob> make_jobs(const Options& options) {
       setting.header_file = chosen->file;
       setting.header = chosen->header;
       setting.models = fs::absolute(kit.models).string();
+      if (!options.models_file.empty()) {
+        if (!fs::is_regular_file(options.models_file)) throw std::runtime_error(options.models_file + ": no such model file");
+        const auto sections = kit::model_sections(options.models_file);
+        if (std::find(sections.begin(), sections.end(), corner.process) == sections.end())
+          throw std::runtime_error(options.models_file + ": no .lib section " + corner.process + " for " + corner.name);
+        setting.models = fs::absolute(options.models_file).string();
+      }
 
       // HEADERS OF THE LIBRARY AGREE
       for (const auto& other : shipped) {

@@ -19,6 +19,8 @@ struct Options {
   std::vector<std::string> libraries{"hd", "hdll"};
   std::string netlist = "extracted";         // or plain
   std::string netlist_file;                  // in place of either, a netlist holding the cell's .subckt
+  std::string models_file;                   // in place of the kit's combined models, a model file with a
+                                             // .lib section named after the corner's process (fawave point)
   std::string extracted_dir = "build/extracted";
   std::string work_dir = "build/char";
   std::string out_dir = "lib";

@@ -1,0 +1,2 @@
+* A model file with no .lib section at all
+.param nothing=0
