@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """usage: doc/reports/kit_variants.py CELL LIBRARY CORNER VARIANT WORK [--summary CSV] [--cpu LIST] [--fawave ROOT]
+(from the project root, which is also the default ROOT)
 
 Runs `fawave point` at every grid point of the kit's timing tables of one cell and writes the error of
 each entry against the kit to WORK/VARIANT/entries.csv. VARIANT is one of baseline, binned, plain,
@@ -32,7 +33,7 @@ DERIVED = ["out40", "out60", "trans1090"]
 FRACTIONS_USED = [0.1, 0.4, 0.5, 0.6, 0.9]
 LONGEST_COMMAND = 4000
 SUMMARY_FIELDS = ["cell", "library", "corner", "variant", "kind", "median_signed_pct", "median_abs_pct", "entries",
-                  "failed", "status", "wall_s", "fawave_commit", "command", "script"]
+                  "failed", "status", "wall_s", "fawave_commit", "script"]
 
 
 class RunError(Exception):
@@ -44,9 +45,9 @@ class Incomplete(Exception):
 
 
 class SimulationFailed(RunError):
-    def __init__(self, message, commands, wall):
+    def __init__(self, message, wall):
         super().__init__(message)
-        self.commands, self.wall = commands, wall
+        self.wall = wall
 
 
 # LIBERTY READER
@@ -230,8 +231,7 @@ def simulate(arguments, points, pdk):
         result = subprocess.run(command, cwd=arguments.fawave, capture_output=True, text=True)
         if result.returncode != 0:
             last = (result.stderr.strip().splitlines() or ["no message"])[-1]
-            raise SimulationFailed(f"fawave point exited {result.returncode}: {last}", commands,
-                                   time.monotonic() - started)
+            raise SimulationFailed(f"fawave point exited {result.returncode}: {last}", time.monotonic() - started)
         printed.append((chunk, result.stdout))
     wall = time.monotonic() - started
 
@@ -357,12 +357,12 @@ def medians(entries):
     return rows
 
 
-def write_summary(path, arguments, rows, wall, commands, status):
+def write_summary(path, arguments, rows, wall, status):
     commit = subprocess.run(["git", "-C", arguments.fawave, "log", "-1", "--format=%h"], capture_output=True,
                             text=True)
     if commit.returncode != 0:
         raise RunError(f"git log in {arguments.fawave}: {commit.stderr.strip()}")
-    script = f"cd {shlex.quote(os.getcwd())} && " + shlex.join(["python3", sys.argv[0]] + sys.argv[1:])
+    script = shlex.join(["python3", sys.argv[0]] + sys.argv[1:])
     key = (arguments.cell, arguments.library, arguments.corner, arguments.variant)
     new = [{"cell": arguments.cell, "library": arguments.library, "corner": arguments.corner,
             "variant": arguments.variant, "kind": kind,
@@ -370,7 +370,7 @@ def write_summary(path, arguments, rows, wall, commands, status):
             "median_abs_pct": "" if math.isnan(absolute) else f"{absolute:.2f}",
             "entries": count, "failed": failed, "status": status,
             "wall_s": f"{wall:.0f}" if wall is not None else "",
-            "fawave_commit": commit.stdout.strip(), "command": " ; ".join(commands), "script": script}
+            "fawave_commit": commit.stdout.strip(), "script": script}
            for kind, signed, absolute, count, failed in rows]
 
     # Two runs can finish together, so the file is read and rewritten under one lock.
@@ -404,7 +404,7 @@ def main():
     parser.add_argument("work")
     parser.add_argument("--summary")
     parser.add_argument("--cpu", default="6")
-    parser.add_argument("--fawave", default="/work/main")
+    parser.add_argument("--fawave", default=".")
     arguments = parser.parse_args()
     arguments.work = os.path.abspath(arguments.work)
 
@@ -429,7 +429,7 @@ def main():
                 rows = [(kind, math.nan, math.nan, 0,
                          sum(len(t["slews"]) * len(t["loads"]) for t in tables if kind in ("all", t["kind"])))
                         for kind in KINDS + ["all"]]
-                write_summary(arguments.summary, arguments, rows, error.wall, error.commands, f"failed: {error}")
+                write_summary(arguments.summary, arguments, rows, error.wall, f"failed: {error}")
             raise
     entries = compare(arguments, tables, arcs, points)
 
@@ -450,7 +450,7 @@ def main():
         print(f"{kind:<24} {signed:9.2f} {absolute:8.2f} {count:8d} {failed:7d}")
     if arguments.summary:
         status = "done" if not any(failed for *_, failed in rows) else "incomplete"
-        write_summary(arguments.summary, arguments, rows, wall, commands, status)
+        write_summary(arguments.summary, arguments, rows, wall, status)
     if any(failed for *_, failed in rows):
         raise Incomplete(f"{sum(1 for e in entries if e['error_pct'] == '')} entries failed, see "
                          f"{os.path.join(folder, 'entries.csv')}")

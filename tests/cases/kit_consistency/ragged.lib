@@ -1,0 +1,14 @@
+library (stand_in) {
+    cell ("stand_in__inv_1") {
+        pin ("Y") {
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_1_2_2") {
+                    index_1 ("0.01, 0.2");
+                    index_2 ("0.001, 0.01");
+                    values ("0.0110, 0.0650", "0.0800");
+                }
+            }
+        }
+    }
+}

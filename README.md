@@ -26,7 +26,7 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 |---|---|
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (every model corner x supply x temperature that the headers name), each marked inside or outside the span the kit ships for its model corner and flagged where it is an extrapolation, and the kit's model corners with no shipped library (sf, fs) |
 | `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, the unseen-point error per kind (delay, transition, ECSM) with its point, the points run again for their step or their stop time, and the largest written transition beside the largest slew |
-| `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points (library units), with every largest time step divided by K |
+| `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain] [--models FILE]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points (library units), with every largest time step divided by K; `--models` loads FILE's `.lib` section named after the corner's process in place of the kit's combined models (for example the kit's binned libs.tech/ngspice/sky130.lib.spice) |
 | `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds |
 | `fawave merge FILES -o OUT` | one library from per-cell files of one library and corner |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
@@ -54,6 +54,8 @@ The adjoint noise solver in src/noise takes G, C, the noise sources and an outpu
     build/fawave noise --cell sky130_fd_sc_hdll__xnor2_1 --corner tt_100C_1v80 --fmin 1e3 --fmax 1e10 --check
 
 Its decks and logs stay in build/noise. The noise benches of the signoff configurations run it with `--check` for xnor2_1 at both locked corners, and doc/reports/noise.md gives their figures.
+
+`tools/kit_study.sh` runs the kit-consistency study: the CI sample at every point off tt that each library ships and at both tt points, characterised into build/kit/lib and held to the kit's tables by signoff's arcs and reference checks through signoff/kit/hd.toml and signoff/kit/hdll.toml (a partial run, not a sign-off). doc/reports/kit-consistency.md gives its figures.
 
 lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), which signoff's rebuilt check compares with the one just written. doc/method.md describes the measurements, and doc/reports holds the reports of measured runs.
 
