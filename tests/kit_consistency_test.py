@@ -16,47 +16,41 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-class Interpolation(unittest.TestCase):
-    def setUp(self):
-        self.table = study.timing_tables(case("ours.lib"), INVERTER)[GROUP]["cell_rise"]
+class Entries(unittest.TestCase):
+    def split(self, name):
+        ours = {INVERTER: study.timing_tables(case("ours.lib"), INVERTER)}
+        kits = {INVERTER: study.timing_tables(case("kit.lib"), INVERTER)}
+        return study.split_entries(study.read_reference(case(name)), ours, kits, name)
 
-    # corners 0.0100, 0.0700, 0.0750 and 0.1500 all differ
-    def test_centre_of_the_last_interval_in_both_axes(self):
-        self.assertAlmostEqual(study.bilinear(self.table, 0.15, 0.007), (0.064 + 0.110 + 0.100 + 0.150) / 4, places=12)
+    def test_kit_grid_and_between_by_hand(self):
+        grid, between, non_positive = self.split("kit-hd/models/reference.ss_100C_1v60.csv")
 
-    def test_unequal_weights_off_the_grid_in_both_axes(self):
-        # u = 0.75 along the slew, v = 0.25 along the load
-        expected = 0.25 * 0.75 * 0.064 + 0.75 * 0.75 * 0.100 + 0.25 * 0.25 * 0.110 + 0.75 * 0.25 * 0.150
-        self.assertAlmostEqual(study.bilinear(self.table, 0.175, 0.0055), expected, places=12)
-        self.assertAlmostEqual(expected, 0.10325, places=12)
+        # the kit's index holds slews 0.01 and 0.2 and loads 0.001 and 0.01, our rows 0 and 3, columns 0 and 2
+        expected_grid = [100 * (10 - 11) / 11, 100 * (70 - 65) / 65, 100 * (75 - 80) / 80, 100 * (150 - 140) / 140]
+        expected_between = [-25.0, 0.0, 100 * (42 - 45) / 45, 100 * (86 - 80) / 80, 100 * (40 - 45) / 45,
+                            100 * (64 - 62) / 62, 100 * (110 - 95) / 95, 0.0]
+        for found, expected in ((grid[(INVERTER, "cell_rise")], expected_grid),
+                                (between[(INVERTER, "cell_rise")], expected_between)):
+            self.assertEqual(len(found), len(expected))
+            for value, hand in zip(found, expected):
+                self.assertAlmostEqual(value, hand, places=9)
+        self.assertEqual(non_positive, 0)
 
-    def test_grid_point_and_upper_end(self):
-        self.assertAlmostEqual(study.bilinear(self.table, 0.05, 0.004), 0.042, places=12)
-        self.assertAlmostEqual(study.bilinear(self.table, 0.2, 0.01), 0.150, places=12)
+    def test_kit_value_at_zero_is_counted_apart(self):
+        grid, between, non_positive = self.split("kit_at_zero.csv")
+        self.assertEqual((len(grid[(INVERTER, "cell_rise")]), len(between[(INVERTER, "cell_rise")]), non_positive),
+                         (4, 7, 1))
 
-    def test_just_past_either_end_fails(self):
-        for slew, load in ((0.2001, 0.005), (0.0099, 0.005), (0.1, 0.0101), (0.1, 0.0009)):
-            with self.assertRaises(study.StudyError):
-                study.bilinear(self.table, slew, load)
+    def test_rows_that_do_not_follow_the_tables_fail(self):
+        for name in ("rows_out_of_order.csv", "kit_value_off.csv", "row_missing.csv"):
+            with self.assertRaises(study.StudyError, msg=name):
+                self.split(name)
 
-
-class Between(unittest.TestCase):
-    def test_centre_of_the_kit_cell(self):
-        ours = study.timing_tables(case("ours.lib"), INVERTER)
-        kit = study.timing_tables(case("kit.lib"), INVERTER)
-        errors = study.between_errors(ours, kit, INVERTER)
-
-        # kit (0.011 + 0.065 + 0.080 + 0.140) / 4 = 0.074 at slew 0.105, load 0.0055;
-        # ours 0.95 * 0.75 * 0.064 + 0.05 * 0.75 * 0.100 + 0.95 * 0.25 * 0.110 + 0.05 * 0.25 * 0.150 = 0.07735
-        self.assertEqual(len(errors["cell_rise"]), 1)
-        self.assertAlmostEqual(errors["cell_rise"][0], 100 * (0.07735 - 0.074) / 0.074, places=9)
-        self.assertEqual(errors["cell_fall"], [])
-
-    def test_groups_that_differ_fail(self):
-        ours = study.timing_tables(case("ours.lib"), INVERTER)
-        kit = {("Y", "B", "negative_unate", "", 0): study.timing_tables(case("kit.lib"), INVERTER)[GROUP]}
+    def test_arc_names(self):
+        self.assertEqual(study.arc_key("A-Y@(!B)", "here"), ("Y", "A", "!B"))
+        self.assertEqual(study.arc_key("A1-Y", "here"), ("Y", "A1", ""))
         with self.assertRaises(study.StudyError):
-            study.between_errors(ours, kit, INVERTER)
+            study.arc_key("A to Y", "here")
 
 
 class Liberty(unittest.TestCase):
@@ -74,11 +68,6 @@ class Liberty(unittest.TestCase):
 
 
 class Reference(unittest.TestCase):
-    def test_signed_errors_and_kit_values_at_zero(self):
-        errors, non_positive = study.read_reference(case("kit-hd/models/reference.ss_100C_1v60.csv"))
-        self.assertEqual(errors, {(INVERTER, "cell_rise"): [-10.0, 25.0]})
-        self.assertEqual(non_positive, 1)
-
     def test_missing_column_garbled_row_or_file_fails(self):
         for name in ("no_kit_column.csv", "garbled.csv", "no_such.csv"):
             with self.assertRaises(study.StudyError, msg=name):
@@ -90,7 +79,7 @@ class HandCheck(unittest.TestCase):
 
     def test_agreeing_figure_is_taken(self):
         _, found = study.check_hand(case("hand_right.md"), self.references)
-        self.assertAlmostEqual(found, 25.0, places=9)
+        self.assertAlmostEqual(found, -25.0, places=9)
 
     def test_swapped_sign_fails(self):
         with self.assertRaises(study.StudyError):

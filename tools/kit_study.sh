@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: tools/kit_study.sh [char|merge|signoff|all] [JOBS]
+# usage: tools/kit_study.sh [char|merge|signoff|all] [JOBS]   (from any folder; it runs in the project root)
 # The kit-consistency study: the CI sample at every point off tt that each library ships, and at both
 # tt points, characterised into build/kit/lib, merged, and held to the kit's tables by signoff's arcs
 # and reference checks (a partial run, not a sign-off). doc/reports/kit_consistency.py then writes
@@ -35,6 +35,16 @@ char() {
   return $status
 }
 
+# The char run of the report left cells out at four rounds; those runs again with six rounds from the
+# same cache, and xnor2_1 at ff_100C_1v95 stays out in both libraries (signoff/pending).
+more_rounds() {
+  local common=(--pairs cells/pairs.txt --rounds 6 --out build/kit/lib --cache build/kit/cache --jobs "$jobs")
+  build/fawave char "${common[@]}" --cells inv_1,nand2_8 --library hd --corner ss_100C_1v40 --work build/kit/hd6a
+  build/fawave char "${common[@]}" --cells nand2_8 --library hd --corner ss_100C_1v60 --work build/kit/hd6b
+}
+
+# A cell that char left out has no file, so the merge takes what is there and the configurations
+# name the cells of each point.
 merge() {
   for library in hd hdll; do
     for corner in $(corners_of $library); do
@@ -48,15 +58,15 @@ merge() {
 # signoff exits 1 where a check fails (a reference median over 10 % at a point off tt is a result of
 # the study), so its status is printed and the report's verdicts are read by the generator.
 signoff_runs() {
-  for library in hd hdll; do
-    signoff run signoff/kit/$library.toml --only arcs,reference || echo "kit_study.sh: signoff on $library exited $?"
+  for configuration in signoff/kit/*.toml; do
+    signoff run "$configuration" --only arcs,reference || echo "kit_study.sh: signoff on $configuration exited $?"
   done
 }
 
 case $step in
-  char) char ;;
+  char) char || more_rounds ;;
   merge) merge ;;
   signoff) signoff_runs ;;
-  all) char || echo "kit_study.sh: char left a cell out (status $?)"; merge; signoff_runs ;;
+  all) char || more_rounds; merge; signoff_runs ;;
   *) echo "kit_study.sh: unknown step $step (char, merge, signoff or all)" >&2; exit 2 ;;
 esac

@@ -10,6 +10,8 @@ commit whose build ran, RUN says in a few words which run it was. A missing file
 column, an unparsed line or a hand check that disagrees fails.
 """
 import csv
+import functools
+import glob
 import gzip
 import json
 import math
@@ -18,6 +20,7 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 
 KINDS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 CELLS = ["xnor2_1", "nand2_8", "inv_1", "buf_1"]
@@ -110,6 +113,7 @@ def parse_group(stream, where):
             raise StudyError(f"{where}: {name} is followed by {token[1]!r}")
 
 
+@functools.lru_cache(maxsize=4)
 def read_text(path):
     if not os.path.exists(path):
         raise StudyError(f"{path}: no such file")
@@ -185,70 +189,94 @@ def timing_tables(path, cell):
     return groups
 
 
-# INTERPOLATION
-def locate(index, value):
-    """The interval of a sorted index that holds value; the last interval for its upper end."""
-    if len(index) < 2 or value < index[0] or value > index[-1]:
-        raise StudyError(f"{value} lies outside the index {index[0]} to {index[-1]}")
-    for i in range(len(index) - 1):
-        if value <= index[i + 1]:
-            return i
-    return len(index) - 2
-
-
-def bilinear(table, slew, load):
-    index_1, index_2, rows = table
-    i, j = locate(index_1, slew), locate(index_2, load)
-    u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (load - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j] +
-            (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
-
-
-def between_errors(ours, kits, cell):
-    """Signed % of our table against the kit's, both interpolated, at the centre of every kit grid cell."""
-    errors = {kind: [] for kind in KINDS}
-    if set(ours) != set(kits):
-        raise StudyError(f"{cell}: timing groups differ from the kit's: ours {sorted(ours)}, kit {sorted(kits)}")
-    for key, tables in kits.items():
-        for kind, kit in tables.items():
-            if kind not in ours[key]:
-                raise StudyError(f"{cell}: our group {key} has no {kind}")
-            index_1, index_2, _ = kit
-            for i in range(len(index_1) - 1):
-                for j in range(len(index_2) - 1):
-                    slew, load = (index_1[i] + index_1[i + 1]) / 2, (index_2[j] + index_2[j + 1]) / 2
-                    kit_value = bilinear(kit, slew, load)
-                    if kit_value > 0:
-                        errors[kind].append(100.0 * (bilinear(ours[key][kind], slew, load) - kit_value) / kit_value)
-    return errors
-
-
-# SIGNOFF OUTPUT
+# SIGNOFF'S REFERENCE ENTRIES
+# models/reference.CORNER.csv holds one row for every entry of our tables, in our groups' order and on
+# our refined grid, with the kit's value interpolated there. A row whose slew and load are both
+# index values of the kit's own table is on the kit grid; every other row lies between its points.
 def read_reference(path):
-    """{(cell, kind): [signed %]} and the count of entries whose kit value is not above zero."""
     if not os.path.exists(path):
         raise StudyError(f"{path}: no such file")
-    errors, non_positive = {}, 0
+    rows = []
     with open(path, newline="") as file:
         reader = csv.DictReader(file)
-        for column in ("cell", "table", "own_ps", "kit_ps"):
+        for column in ("cell", "arc", "table", "index", "own_ps", "kit_ps"):
             if column not in (reader.fieldnames or []):
                 raise StudyError(f"{path}: no column {column}")
         for number, row in enumerate(reader, start=2):
             try:
+                i, j = (int(part) for part in row["index"].split())
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
             except (TypeError, ValueError):
                 raise StudyError(f"{path}:{number}: unreadable row {row}")
             if row["table"] not in KINDS:
                 raise StudyError(f"{path}:{number}: unknown table {row['table']!r}")
-            if kit <= 0:
+            rows.append({"cell": row["cell"], "arc": row["arc"], "table": row["table"], "index": (i, j),
+                         "own": own, "kit": kit, "line": number})
+    if not rows:
+        raise StudyError(f"{path}: no rows")
+    return rows
+
+
+def bare_when(text):
+    text = text.replace(" ", "")
+    while text.startswith("(") and text.endswith(")"):
+        text = text[1:-1]
+    return text
+
+
+def arc_key(arc, where):
+    match = re.fullmatch(r"(\w+)-(\w+)(?:@(.*))?", arc)
+    if not match:
+        raise StudyError(f"{where}: unreadable arc {arc!r}")
+    pin, output, when = match.groups()
+    return output, pin, bare_when(when or "")
+
+
+def on_index(value, index):
+    return any(math.isclose(value, other, rel_tol=1e-6) for other in index)
+
+
+def split_entries(rows, ours, kits, path):
+    """Signed % on the kit grid and between its points, {(cell, kind): [...]} each, and the count of
+    rows whose kit value is not above zero. ours and kits map each cell to timing_tables()."""
+    grid, between, non_positive = {}, {}, 0
+    streams = {}
+    for row in rows:
+        streams.setdefault((row["cell"], row["arc"], row["table"]), []).append(row)
+    for (cell, arc, kind), stream in streams.items():
+        if cell not in ours or cell not in kits:
+            raise StudyError(f"{path}: {cell} is not a cell of the study")
+        where = f"{path}:{stream[0]['line']}"
+        output, pin, when = arc_key(arc, where)
+        groups = [key for key in ours[cell]
+                  if (key[0], key[1], bare_when(key[3])) == (output, pin, when) and kind in ours[cell][key]]
+        expected = []
+        for key in groups:
+            if key not in kits[cell] or kind not in kits[cell][key]:
+                raise StudyError(f"{where}: the kit has no {kind} for our group {key}")
+            index_1, index_2, values = ours[cell][key][kind]
+            expected += [(key, i, j) for i in range(len(index_1)) for j in range(len(index_2))]
+        if len(expected) != len(stream):
+            raise StudyError(f"{where}: {len(stream)} rows of {cell} {arc} {kind}, our tables hold {len(expected)}")
+        for row, (key, i, j) in zip(stream, expected):
+            if row["index"] != (i, j):
+                raise StudyError(f"{path}:{row['line']}: index {row['index']} where our table has ({i}, {j})")
+            index_1, index_2, values = ours[cell][key][kind]
+            if not math.isclose(row["own"], 1000 * values[i][j], rel_tol=1e-4, abs_tol=1e-3):
+                raise StudyError(f"{path}:{row['line']}: {row['own']} ps where our table has {1000 * values[i][j]} ps")
+            kit_1, kit_2, kit_values = kits[cell][key][kind]
+            on_grid = on_index(index_1[i], kit_1) and on_index(index_2[j], kit_2)
+            if on_grid:
+                kit = 1000 * kit_values[kit_1.index(min(kit_1, key=lambda v: abs(v - index_1[i])))][
+                    kit_2.index(min(kit_2, key=lambda v: abs(v - index_2[j])))]
+                if not math.isclose(row["kit"], kit, rel_tol=1e-4, abs_tol=1e-3):
+                    raise StudyError(f"{path}:{row['line']}: kit {row['kit']} ps where the kit's table has {kit} ps")
+            if row["kit"] <= 0:
                 non_positive += 1
                 continue
-            errors.setdefault((row["cell"], row["table"]), []).append(100.0 * (own - kit) / kit)
-    if not errors:
-        raise StudyError(f"{path}: no rows")
-    return errors, non_positive
+            error = 100.0 * (row["own"] - row["kit"]) / row["kit"]
+            (grid if on_grid else between).setdefault((cell, kind), []).append(error)
+    return grid, between, non_positive
 
 
 def read_report(path):
@@ -301,6 +329,10 @@ def failed_items(failed):
 
 
 # FIGURES
+def every(point, cell, kind):
+    return point["grid"].get((cell, kind), []) + point["between"].get((cell, kind), [])
+
+
 def median(values):
     return statistics.median(values) if values else math.nan
 
@@ -339,30 +371,61 @@ def histogram(values):
     return lines
 
 
+def configurations(library):
+    """(name, cells, corners) of every study configuration of the library, from signoff/kit/*.toml."""
+    found = []
+    for path in sorted(glob.glob("signoff/kit/*.toml")):
+        with open(path, "rb") as file:
+            try:
+                configuration = tomllib.load(file)
+            except tomllib.TOMLDecodeError as error:
+                raise StudyError(f"{path}: {error}")
+        if configuration.get("kit") != f"sky130{library}":
+            continue
+        cells = [cell.split("__")[-1] for cell in configuration.get("library", {}).get("cells", [])]
+        corners = [corner["name"] for corner in configuration.get("corner", [])]
+        if not cells or not corners or "name" not in configuration:
+            raise StudyError(f"{path}: no name, cells or corners")
+        found.append((configuration["name"], cells, corners))
+    if not found:
+        raise StudyError(f"signoff/kit: no configuration of {library}")
+    return found
+
+
 def load_library(library):
     name = f"sky130_fd_sc_{library}"
-    folder = f"build/signoff/kit-{library}"
-    report_path = f"{folder}/report.json"
-    report = read_report(report_path)
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise StudyError("PDK_ROOT is not set")
     kit_folder = (f"{root}/sky130A/libs.ref/{name}/lib" if library == "hd" else f"{root}/{name}/nldm")
     points = {}
-    for corner in TYPICAL + POINTS[library]:
-        grid, non_positive = read_reference(f"{folder}/models/reference.{corner}.csv")
-        kit_path = f"{kit_folder}/{name}__{corner}.lib"
-        if not os.path.exists(kit_path) and os.path.exists(kit_path + ".gz"):
-            kit_path += ".gz"
-        ours_path = f"build/kit/lib/{name}__{corner}.lib"
-        between = {}
-        for cell in CELLS:
-            full = f"{name}__{cell}"
-            between[full] = between_errors(timing_tables(ours_path, full), timing_tables(kit_path, full), full)
-        arcs = arcs_verdicts(report, corner, report_path)
-        points[corner] = {"grid": grid, "non_positive": non_positive, "between": between, "arcs": arcs,
-                          "median": reference_median(report, corner, report_path), "kit": kit_path, "ours": ours_path}
-    return points
+    for configuration, cells, corners in configurations(library):
+        folder = f"build/signoff/{configuration}"
+        report_path = f"{folder}/report.json"
+        report = read_report(report_path)
+        for corner in corners:
+            if corner in points:
+                raise StudyError(f"{library} {corner} stands in two configurations")
+            kit_path = f"{kit_folder}/{name}__{corner}.lib"
+            if not os.path.exists(kit_path) and os.path.exists(kit_path + ".gz"):
+                kit_path += ".gz"
+            ours_path = f"build/kit/lib/{name}__{corner}.lib"
+            fulls = [f"{name}__{cell}" for cell in cells]
+            grid, between, non_positive = split_entries(
+                read_reference(f"{folder}/models/reference.{corner}.csv"),
+                {full: timing_tables(ours_path, full) for full in fulls},
+                {full: timing_tables(kit_path, full) for full in fulls}, f"{folder}/models/reference.{corner}.csv")
+            points[corner] = {"grid": grid, "non_positive": non_positive, "between": between, "cells": cells,
+                              "arcs": arcs_verdicts(report, corner, report_path),
+                              "median": reference_median(report, corner, report_path)}
+    missing = [corner for corner in POINTS[library] if corner not in points]
+    if missing:
+        raise StudyError(f"{library}: no configuration holds {', '.join(missing)}")
+    order = [corner for corner in TYPICAL if corner in points] + POINTS[library]
+    stray = [corner for corner in points if corner not in order]
+    if stray:
+        raise StudyError(f"{library}: {', '.join(stray)} is not a point of the study")
+    return {corner: points[corner] for corner in order}
 
 
 def check_hand(path, references="build/signoff/kit-{library}/models/reference.{corner}.csv"):
@@ -418,40 +481,46 @@ def main():
     out.append("")
     out.append(f"Generated by doc/reports/kit_consistency.py from {run} at commit {commit}; do not edit. "
                "The run is `tools/kit_study.sh`: char of xnor2_1, nand2_8, inv_1 and buf_1 at every point each "
-               "library ships (hd 14 off tt, hdll 2) and at both tt points, into build/kit/lib, then "
-               "`signoff run signoff/kit/LIBRARY.toml --only arcs,reference`, a partial run that is not a sign-off.")
+               "library ships (hd 14 off tt, hdll 2) and at the tt points, into build/kit/lib, then "
+               "`signoff run signoff/kit/NAME.toml --only arcs,reference` on each configuration there, a partial "
+               "run that is not a sign-off. hdll ships no tt_100C_1v80, so hdll has no second tt point to compare.")
     out.append("")
-    out.append("Errors are (ours - kit) / kit in percent. On the grid they are signoff's, read from "
-               "models/reference.CORNER.csv at the kit's own index. Between points they are ours, at the centre "
-               "of every cell of the kit's grid, with both tables interpolated bilinearly (our table on its own "
-               "refined grid). Entries whose kit value is not above zero have no percentage and are counted "
-               "apart. A median is of all entries of that kind over every arc of the cell.")
+    out.append("Errors are (ours - kit) / kit in percent, from signoff's models/reference.CORNER.csv, which holds "
+               "every entry of our tables on our refined grid with the kit's table interpolated there. An entry "
+               "whose slew and load are both index values of the kit's own table is on the kit grid. Every other "
+               "entry lies between the kit's points. Entries whose kit value is not above zero have no percentage "
+               "and are counted apart. A median is of all entries of that kind over every arc of the cell, and "
+               "signoff's reference median is the median absolute error over every entry of the point.")
 
     # SUMMARY BY POINT
     out.append("")
     out.append("## Median at each point")
     out.append("")
-    out.append("| library | point | reference median (signoff) | reference | signed median, grid | arcs check | "
-               "cells one-signed past 5 % |")
-    out.append("|---|---|---|---|---|---|---|")
+    out.append("| library | point | reference median (signoff) | reference | signed median, grid | signed median, "
+               "between | arcs check | cells one-signed past 5 % | not compared |")
+    out.append("|---|---|---|---|---|---|---|---|---|")
     decisions = []
     for library, points in libraries.items():
         for corner, point in points.items():
             value, status = point["median"]
             signed = median([error for errors in point["grid"].values() for error in errors])
+            signed_between = median([error for errors in point["between"].values() for error in errors])
             passed, total, failed = point["arcs"]
             offset_cells = []
-            for cell in CELLS:
+            for cell in point["cells"]:
                 full = f"sky130_fd_sc_{library}__{cell}"
-                medians = [median(point["grid"].get((full, kind), [])) for kind in KINDS]
-                overall = median([error for kind in KINDS for error in point["grid"].get((full, kind), [])])
+                medians = [median(every(point, full, kind)) for kind in KINDS]
+                overall = median([error for kind in KINDS for error in every(point, full, kind)])
                 one_sign = all(m > 0 for m in medians) or all(m < 0 for m in medians)
                 if one_sign and abs(overall) > ONE_SIGNED:
                     offset_cells.append(f"{cell} ({figure(overall)} %)")
-            out.append(f"| {library} | {corner} | {value:.2f} % | {status} | {figure(signed)} % | "
-                       f"{passed} of {total} | {', '.join(offset_cells) or 'none'} |")
+            absent = [cell for cell in CELLS if cell not in point["cells"]]
+            out.append(f"| {library} | {corner} | {value:.2f} % | {status} | {figure(signed)} % | {figure(signed_between)} % | "
+                       f"{passed} of {total} | {', '.join(offset_cells) or 'none'} |"
+                       + (f" {', '.join(absent)} left out by char |" if absent else " none |"))
             if corner not in TYPICAL:
-                decisions.append((library, corner, value, signed, offset_cells))
+                every_entry = [error for part in ("grid", "between") for errors in point[part].values() for error in errors]
+                decisions.append((library, corner, value, median(every_entry), offset_cells, passed, total))
 
     # PER POINT, CELL AND KIND
     for library, points in libraries.items():
@@ -463,14 +532,14 @@ def main():
         out.append("| point | cell | " + " | ".join(f"{kind} grid | {kind} between" for kind in KINDS) + " |")
         out.append("|---|---|" + "---|---|" * len(KINDS))
         for corner, point in points.items():
-            for cell in CELLS:
+            for cell in point["cells"]:
                 full = f"sky130_fd_sc_{library}__{cell}"
                 cells = []
                 for kind in KINDS:
                     grid = point["grid"].get((full, kind), [])
-                    between = point["between"][full][kind]
-                    if not grid or not between:
-                        raise SystemExit(f"kit_consistency.py: {library} {corner} {cell} {kind} has no entries")
+                    between = point["between"].get((full, kind), [])
+                    if not grid:
+                        raise SystemExit(f"kit_consistency.py: {library} {corner} {cell} {kind} has no entry on the kit grid")
                     cells.append(f"{figure(median(grid))} / {magnitude(median([abs(e) for e in grid]))}")
                     cells.append(f"{figure(median(between))} / {magnitude(median([abs(e) for e in between]))}")
                 out.append(f"| {corner} | {cell} | " + " | ".join(cells) + " |")
@@ -491,12 +560,12 @@ def main():
 
     # HISTOGRAMS
     out.append("")
-    out.append("## Histograms on the kit grid")
+    out.append("## Histograms")
     out.append("")
-    out.append(f"Signed error of every grid entry of the four cells, in {BIN:.0f} % bins.")
+    out.append(f"Signed error of every entry of the point's cells, on the kit grid and between, in {BIN:.0f} % bins.")
     for library, points in libraries.items():
         for corner, point in points.items():
-            values = [error for errors in point["grid"].values() for error in errors]
+            values = [error for part in ("grid", "between") for errors in point[part].values() for error in errors]
             out.append("")
             out.append(f"{library} {corner}: {len(values)} entries, median |error| "
                        f"{median([abs(v) for v in values]):.2f} %, median signed {figure(median(values))} %"
@@ -518,30 +587,57 @@ def main():
     out.append("")
     out.append("## Single changes on one cell")
     out.append("")
-    out.append("Each row changes one thing from our method and runs `fawave point` at every grid point of the "
-               "kit's table (doc/reports/kit_variants.py, figures in doc/reports/kit-variants.csv).")
+    out.append("Each row changes one thing from our method (combined models, extracted netlist, straight ramp, "
+               "the header's thresholds) and runs `fawave point` at every grid point of the kit's tables of one "
+               "cell, taking the slowest side state of each group as the kit's hd tables do. binned loads the kit's "
+               "older per-corner models (libs.tech/ngspice/sky130.lib.spice) through `--models`, plain the kit's "
+               "netlist, ramp0100 and ramp1090 take the table's slew as the ramp's 0 to 100 % or 10 to 90 % time, "
+               "out40 and out60 measure the delay at the output's 40 or 60 % crossing, and trans1090 takes the "
+               "transition as 0.75 of the 10 to 90 % time (the last three from the baseline's waveform times, "
+               "with no new run). Entries are signed / absolute median in percent over the kit grid; the change "
+               "is that of the median |error| over all four kinds against the baseline. "
+               "doc/reports/kit_variants.py ran them; doc/reports/kit-variants.csv holds every row and its command.")
     out.append("")
-    columns = [column for column in variants[0].keys() if column not in ("command",)]
-    out.append("| " + " | ".join(columns) + " |")
-    out.append("|" + "---|" * len(columns))
+    out.append("| cell | corner | variant | " + " | ".join(KINDS) + " | all, abs | change |")
+    out.append("|---|---|---|" + "---|" * (len(KINDS) + 2))
+    table = {}
     for row in variants:
-        out.append("| " + " | ".join(row[column] for column in columns) + " |")
+        table.setdefault((row["cell"], row["library"], row["corner"], row["variant"]), {})[row["kind"]] = row
+    baselines = {key[:3]: kinds.get("all") for key, kinds in table.items() if key[3] == "baseline"}
+    for (cell, library, corner, variant), kinds in table.items():
+        if "all" not in kinds or any(kind not in kinds for kind in KINDS):
+            sys.exit(f"kit_consistency.py: kit-variants.csv lacks a kind for {cell} {corner} {variant}")
+        if kinds["all"]["status"].startswith("failed"):
+            reason = kinds["all"]["status"].rsplit(": ", 1)[-1]
+            out.append(f"| {library} {cell} | {corner} | {variant} | " + " | ".join("failed" for _ in KINDS)
+                       + f" | failed | {reason} |")
+            continue
+        base = baselines.get((cell, library, corner))
+        change = ("" if variant == "baseline" or base is None or not base["median_abs_pct"]
+                  else f"{float(kinds['all']['median_abs_pct']) - float(base['median_abs_pct']):+.2f}")
+        out.append(f"| {library} {cell} | {corner} | {variant} | "
+                   + " | ".join(f"{float(kinds[kind]['median_signed_pct']):+.2f} / {float(kinds[kind]['median_abs_pct']):.2f}"
+                                for kind in KINDS)
+                   + f" | {float(kinds['all']['median_abs_pct']):.2f} | {change} |")
 
     # DECISION
     out.append("")
     out.append("## Decision for each shipped point off tt")
     out.append("")
     out.append(f"A point meets the specification where signoff's reference median is at most {MEDIAN_LIMIT:.0f} %. "
-               "Where it does not, the measured offset is the signed median over the four cells on the kit grid, "
-               "which a corner marked unlike the kit would carry as its reason. This report writes no locked file.")
+               "Where it does not, the measured offset is the median absolute and signed error over every entry of "
+               "the point's cells, with the cells whose kinds share one sign and whose median lies past 5 %, which "
+               "a corner marked unlike the kit would carry as its reason. Such a corner is then held by signoff's "
+               "arcs check, whose verdict stands beside it. This report writes no locked file.")
     out.append("")
-    out.append("| library | point | reference median | meets 10 % | offset an unlike-kit corner would carry |")
-    out.append("|---|---|---|---|---|")
-    for library, corner, value, signed, offset_cells in decisions:
+    out.append("| library | point | reference median | meets 10 % | offset an unlike-kit corner would carry | arcs check |")
+    out.append("|---|---|---|---|---|---|")
+    for library, corner, value, signed, offset_cells, passed, total in decisions:
         meets = value <= MEDIAN_LIMIT
         carry = "none" if meets else (f"median {value:.1f} %, signed {figure(signed)} %"
                                       + (f"; offset cells {', '.join(offset_cells)}" if offset_cells else ""))
-        out.append(f"| {library} | {corner} | {value:.2f} % | {'yes' if meets else 'no'} | {carry} |")
+        out.append(f"| {library} | {corner} | {value:.2f} % | {'yes' if meets else 'no'} | {carry} | "
+                   f"{passed} of {total} |")
 
     with open(output, "w") as file:
         file.write("\n".join(out) + "\n")
