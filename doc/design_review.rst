@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row. LIST-LIMIT, STOP-RETRY and GRID-SLOW come from a review of the plan for the corners off tt, run on the 52a2fe7 build; we repeated each failing case before the fix, and the figures that close them are from the run named in the row.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row. LIST-LIMIT, STOP-RETRY, GRID-SLOW and REF-SS come from a review of the plan for the corners off tt, run on the 52a2fe7 build; we repeated each failing case before the fix, and the figures that close them are from the run named in the row.
 
 Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
 
@@ -117,3 +117,9 @@ Status is "covered" where the named test or run exists in this repository and pa
      - Take the groups and starting grid from the nearest shipped point of the same model section (the code's rule, stated in the plan), and report every written transition above the largest slew of the cell's index.
      - largest_transition and largest_slew in build/char/report.CORNER.json and the char step's line; their columns in doc/reports/corners.md
      - covered
+   * - REF-SS
+     - hd xnor2_1 at ss_100C_1v60 lay at a median of 10.3 % from the kit's table (3,736 entries), one-signed (cell_fall -20.6 %), while signoff's arcs check passed 34 of 34 and the cell is at 1.75 % at tt_025C_1v80. At ff_n40C_1v95 hd xnor2_1 and inv_1 reached 14.8 % the other way. A slow set held to the kit would fail on every landing, and a missed median cannot be pending.
+     - high
+     - Measure the kit's offset at every shipped point off tt before any corner set is adopted, mark a shipped corner unlike the kit only with its measured offset as the reason, in the locked limits, and never widen the median.
+     - the kit-consistency study, tools/kit_study.sh and doc/reports/kit-consistency.md: every shipped point off tt misses the 10 % median with the CI sample (hd 11.1 to 18.9 %, hdll 14.5 and 18.0 %), the offset of each point is in its last table, and signoff's arcs check fails 28 of 70 items at hdll ss_n40C_1v44 with the cause not found (doc/method.md, "Kit consistency off tt")
+     - covered by the study; the locked limits of the slow and pvt sets are written from its table in the corner work
