@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 import os
 import sys
+import types
 import unittest
+
+import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "doc", "reports"))
 import kit_consistency as study  # noqa: E402
+import kit_variants as variants  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "kit_consistency")
 INVERTER = "stand_in__inv_1"
@@ -106,12 +110,60 @@ class ArcsCheck(unittest.TestCase):
             study.arcs_verdicts(report, "ff_n40C_1v95", "report.json")
 
 
+class Limits(unittest.TestCase):
+    def test_kit_median_just_past_ten_percent(self):
+        self.assertTrue(study.meets(10.0))
+        self.assertFalse(study.meets(10.001))
+
+    def test_offset_cell_just_past_five_percent_and_of_one_sign(self):
+        self.assertFalse(study.offset([-1, -2, -3, -4], -5.0))
+        self.assertTrue(study.offset([-1, -2, -3, -4], -5.001))
+        self.assertTrue(study.offset([1, 2, 3, 4], 5.001))
+        self.assertFalse(study.offset([-1, 2, -3, -4], -5.001))
+
+
 class Histogram(unittest.TestCase):
     def test_every_value_is_counted_once(self):
         values = [-60.0, -2.5, 0.0, 4.99, 5.0, 49.9, 50.0]
         lines = study.histogram(values)
         self.assertEqual(sum(int(line.split()[-2] if line.split()[-1].startswith("#") else line.split()[-1])
                              for line in lines), len(values))
+
+
+class SlowestSideState(unittest.TestCase):
+    table = {"pin": "Y", "related_pin": "A", "sense": "positive_unate", "kind": "cell_rise", "slews": [0.1],
+             "loads": [0.01], "values": numpy.array([[0.2]])}
+
+    @staticmethod
+    def row(delay, transition):
+        return {"slew": 0.1, "load": 0.01, "delay": delay, "transition": transition,
+                "ecsm": {0.1: delay - 0.02, 0.4: delay - 0.01, 0.5: delay, 0.6: delay + 0.01, 0.9: delay + 0.03}}
+
+    def compare(self, kind, first, second):
+        table = dict(self.table, kind=kind)
+        arcs = {"A_rise_Y_rise_B0": [self.row(*first)], "A_rise_Y_rise_B1": [self.row(*second)]}
+        return variants.compare(types.SimpleNamespace(variant="baseline"), [table], arcs, [(0.1, 0.01)])[0]
+
+    def test_slowest_delay_in_both_orders(self):
+        for first, second, arc in (((0.25, 0.05), (0.30, 0.04), "A_rise_Y_rise_B1"),
+                                   ((0.30, 0.04), (0.25, 0.05), "A_rise_Y_rise_B0")):
+            entry = self.compare("cell_rise", first, second)
+            self.assertEqual((entry["ours"], entry["arc"]), (0.30, arc))
+            self.assertAlmostEqual(entry["error_pct"], 50.0, places=9)
+
+            # the transition table takes the slowest state's transition, and reports the largest apart
+            entry = self.compare("rise_transition", first, second)
+            self.assertEqual((entry["ours"], entry["largest_transition"]), (0.04, 0.05))
+
+    def test_missing_arc_or_garbled_point_fails(self):
+        with self.assertRaises(variants.RunError):
+            variants.compare(types.SimpleNamespace(variant="baseline"), [dict(self.table, related_pin="B")],
+                             {"A_rise_Y_rise_B0": [self.row(0.25, 0.05)]}, [(0.1, 0.01)])
+        garbled = self.row(0.25, 0.05)
+        garbled["ecsm"][0.5] = 0.26
+        with self.assertRaises(variants.RunError):
+            variants.compare(types.SimpleNamespace(variant="baseline"), [self.table],
+                             {"A_rise_Y_rise_B0": [garbled]}, [(0.1, 0.01)])
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ set -euo pipefail
 packages=(
   cmake g++ make ccache
   libeigen3-dev libgtest-dev zlib1g-dev libssl-dev libcli11-dev nlohmann-json3-dev
-  patch gawk python3
+  patch gawk python3 python3-numpy
 )
 
 missing=()

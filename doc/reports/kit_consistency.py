@@ -333,6 +333,16 @@ def every(point, cell, kind):
     return point["grid"].get((cell, kind), []) + point["between"].get((cell, kind), [])
 
 
+def offset(medians, overall):
+    """A cell whose table kinds all lie on one side of the kit and whose median lies past 5 %."""
+    one_sign = all(value > 0 for value in medians) or all(value < 0 for value in medians)
+    return one_sign and abs(overall) > ONE_SIGNED
+
+
+def meets(reference_median):
+    return reference_median <= MEDIAN_LIMIT
+
+
 def median(values):
     return statistics.median(values) if values else math.nan
 
@@ -511,8 +521,7 @@ def main():
                 full = f"sky130_fd_sc_{library}__{cell}"
                 medians = [median(every(point, full, kind)) for kind in KINDS]
                 overall = median([error for kind in KINDS for error in every(point, full, kind)])
-                one_sign = all(m > 0 for m in medians) or all(m < 0 for m in medians)
-                if one_sign and abs(overall) > ONE_SIGNED:
+                if offset(medians, overall):
                     offset_cells.append(f"{cell} ({figure(overall)} %)")
             absent = [cell for cell in CELLS if cell not in point["cells"]]
             out.append(f"| {library} | {corner} | {value:.2f} % | {status} | {figure(signed)} % | {figure(signed_between)} % | "
@@ -633,10 +642,9 @@ def main():
     out.append("| library | point | reference median | meets 10 % | offset an unlike-kit corner would carry | arcs check |")
     out.append("|---|---|---|---|---|---|")
     for library, corner, value, signed, offset_cells, passed, total in decisions:
-        meets = value <= MEDIAN_LIMIT
-        carry = "none" if meets else (f"median {value:.1f} %, signed {figure(signed)} %"
+        carry = "none" if meets(value) else (f"median {value:.1f} %, signed {figure(signed)} %"
                                       + (f"; offset cells {', '.join(offset_cells)}" if offset_cells else ""))
-        out.append(f"| {library} | {corner} | {value:.2f} % | {'yes' if meets else 'no'} | {carry} | "
+        out.append(f"| {library} | {corner} | {value:.2f} % | {'yes' if meets(value) else 'no'} | {carry} | "
                    f"{passed} of {total} |")
 
     with open(output, "w") as file:

@@ -73,4 +73,4 @@ lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), whic
 | Yosys with ABC | maps the comparator onto each merged library |
 | signoff | sign-off of the written libraries |
 
-The kit is taken from $PDK_ROOT, which must be set: sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, ccache, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages. tools/packages.sh holds the list (with patch and gawk, which the planted-fault checks use, and python3, which runs the test of the kit-consistency report's generator) and installs what is missing; `make build` and .ci/run both call it. `make build` compiles through ccache, kept in build/ccache, so that the copy of the project that signoff makes for each planted fault compiles only what the fault's patch touches (tests/faults/build.sh). No package had to be replaced.
+The kit is taken from $PDK_ROOT, which must be set: sky130A for hd and the models, and sky130_fd_sc_hdll beside it. The build uses cmake, g++, ccache, Eigen, GoogleTest, zlib, OpenSSL, CLI11 and nlohmann-json from Debian's packages. tools/packages.sh holds the list (with patch and gawk, which the planted-fault checks use, and python3 with python3-numpy, which run the tests of the kit-consistency report's generators) and installs what is missing; `make build` and .ci/run both call it. `make build` compiles through ccache, kept in build/ccache, so that the copy of the project that signoff makes for each planted fault compiles only what the fault's patch touches (tests/faults/build.sh). No package had to be replaced.
