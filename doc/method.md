@@ -22,7 +22,7 @@ Before a corner off tt is signed off against the kit, we measured where the kit'
 
 - At tt the reference median is 5.81 % (hd tt_025C_1v80), 6.06 % (hd tt_100C_1v80) and 5.80 % (hdll tt_025C_1v80). Every shipped point off tt misses the specification's 10 %.
 - At the hd ss points the median is 13.3 to 18.9 % and at hdll ss_n40C_1v44 18.0 %, with our tables faster than the kit's (signed -10.6 to -16.3 %). At the hd ff points it is 11.1 to 13.2 % with ours slower (+4.6 to +9.3 %), and at hdll ff_100C_1v95 14.5 % with the cells split in sign (nand2_8 -13.0 %, buf_1 +21.1 %).
-- signoff's arcs check passed every item at every hd point and at hdll ff_100C_1v95. At hdll ss_n40C_1v44 it failed 28 of 70, every one an output rise with our table 5 to 15 % faster than its ngspice. `fawave point` gives our table's value there (A falling, B low, slew 630 ps, load 20.9 fF: 1683.7 ps against the table's 1684 ps and ngspice's 1890 ps in the check), and the integration options of the check's deck (gear, reltol 1e-3, KLU) move our delay by less than 0.001 %. The cause was not found.
+- signoff's arcs check passed every item at every hd point and at hdll ff_100C_1v95. At hdll ss_n40C_1v44 it failed 28 of 70, every one an output rise with our table 5 to 15 % faster than its ngspice. `fawave point` gives our table's value there (A falling, B low, slew 630 ps, load 20.9 fF: 1683.7 ps against the table's 1684 ps and ngspice's 1890 ps in the check), and adding the integration options of the check's deck (gear, reltol 1e-3, KLU) to our rendered deck of that point moved our delay by less than 0.001 % (runs of 2026-12-20 on the a7cd148 build). The cause was not found.
 - xnor2_1 at ff_100C_1v95 is left out by char in both libraries, its ECSM 0.98 crossing of Y falling as B falls at 12.8 (hd) and 15.0 (hdll) times the bound after four rounds and further off after six, so that point is compared on three cells (signoff/pending).
 
 One change at a time on hd xnor2_1 (doc/reports/kit_variants.py) gave the following. With the kit's older binned models (libs.tech/ngspice/sky130.lib.spice, loaded by `fawave point --models`), ss_100C_1v60 moved from 10.5 to 3.8 %, but its fall tables stayed 7 to 10 % fast and tt_025C_1v80 moved from 1.8 to 10.1 %. The same change took nand2_8 at ss_100C_1v60 from 24.4 to 16.2 %. At ff_n40C_1v95 the binned models stop ngspice ("Too many iterations without convergence" just after the stop condition of every rising output), so ff was not compared with them. The plain netlist, a ramp read as 0 to 100 % or 10 to 90 %, delay thresholds of 40 or 60 % and a 10 to 90 % transition each left ss or ff, or both, as far off or further. No single change brought ss and ff near the kit, so no cause is named. The slow and pvt sets can therefore hold the shipped points off tt to the kit only as corners unlike the kit, with the offsets in the report's last table, and hdll ss_n40C_1v44 cannot be signed off that way until its arcs failures are understood.
