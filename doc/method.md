@@ -140,26 +140,28 @@ Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall wa
 
 ## CI budget
 
-The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, and at f2a0bae, after the noise benches and their faults (the last three started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, at f2a0bae, after the noise benches and their faults, and at c54e12e, after the kit-consistency study (the last four started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores, and at c54e12e only the report generator ran beside it); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
 
-| item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b | at f2a0bae |
-|---|---|---|---|---|---|
-| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 | 64 | 64 |
-| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 | 682 | 682 |
-| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 | 43,628, of which 1,005; none ran longer, and no arc round passed 804 points | 43,628, of which 1,005 |
-| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 | 54 | 54 |
-| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s | 2,479 s, 0.057 s | 2,029 s, 0.047 s |
-| build step | | | 282 s | 236 s | 225 s |
-| unit tests | | | 104 s | 123 s | 135 s |
-| char step on 2 cores | 393 s | 926 s | 1,260 s | 1,255 s | 1,037 s |
-| figures step | 35 s | 74 s | 166 s | 111 s | 155 s |
-| noise bench inside signoff-hd and signoff-hdll (spec check, beside the others) | | | | | 22 s and 18 s |
-| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s | 95 s | 158 s |
-| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) | 1,862 s (31.0 min) | 1,777 s (29.6 min) |
+| item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b | at f2a0bae | at c54e12e |
+|---|---|---|---|---|---|---|
+| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 | 64 | 64 | 64 |
+| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 | 682 | 682 | 682 |
+| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 | 43,628, of which 1,005; none ran longer, and no arc round passed 804 points | 43,628, of which 1,005 | 43,628, of which 1,005 |
+| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 | 54 | 54 | 54 |
+| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s | 2,479 s, 0.057 s | 2,029 s, 0.047 s | 2,388 s, 0.055 s |
+| build step | | | 282 s | 236 s | 225 s | 290 s |
+| unit tests | | | 104 s | 123 s | 135 s | 152 s |
+| char step on 2 cores | 393 s | 926 s | 1,260 s | 1,255 s | 1,037 s | 1,212 s |
+| figures step | 35 s | 74 s | 166 s | 111 s | 155 s | 180 s |
+| noise bench inside signoff-hd and signoff-hdll (spec check, beside the others) | | | | | 22 s and 18 s | 26 s and 24 s |
+| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s | 95 s | 158 s | 212 s |
+| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) | 1,862 s (31.0 min) | 1,777 s (29.6 min) | 2,134 s (35.6 min) |
 
 The run at 4fae4d8 simulated the same 43,628 transients in the same 54 sessions as the run at 94094a1, with the same decks, and its ngspice sessions took 35 % longer for them, so a repeat of one CI run can differ by a third on this kind of machine. The budget is therefore counted from the slower run. The command-line tests added at 4fae4d8 run the program on bad inputs, and two of them run ngspice (Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed, 15 and 20 s on one core with the other cores loaded); with the other new tests they add about 47 s of one core to the unit tests. The sweep tests added at 2483a6b run a stand-in cell in three sessions (SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession 34 s, the two LongerRuns runs 12 and 11 s, one core each in that run), 57 s of one core, and the unit-test step grew by 19 s. With the deck's new lines (the stop-time check and the sweep offset), session time over the same transients was 0.6 % above that of the run at 4fae4d8, well inside the third by which two runs can differ.
 
 The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. The noise work of f2a0bae added four costs. The cell-noise unit tests run three ngspice sessions of one transistor (OneTransistor.*, 9 s each in that run), and the unit-test step grew by 12 s. Figures.JitterSlopeAgainstDirectTransient took 16.5 s. The noise bench runs `fawave noise --check` once per corner in each signoff configuration, three ngspice sessions each, and its spec check took 22 s in signoff-hd and 18 s in signoff-hdll beside the other checks, which end later. The two noise faults each rebuild fawave in their copy and run the bench at both corners, and the fault runs grew from 95 to 158 s. The char step ran the same transients 17 % faster than at 2483a6b, well inside the third by which two runs can differ, so the whole run came out shorter. Counted from the slowest run (4fae4d8, 1,988 s) with the 19 s of 2483a6b and about 130 s for the noise work (12 s of unit tests, 16.5 s of figures, 63 s of fault runs, and the 40 s of bench time counted as if it ran alone), about 24.4 minutes are left for einvp_2, the remaining pairs, playback and the path checks. A step that outgrows its share is a finding.
+
+The kit-consistency work of c54e12e added two unit tests, Cli.PointLoadsTheModelFileGiven (9.4 s of one core in the 2-core run at c54e12e, one ngspice session) and the Python test of the study's generators (0.3 s), and nothing else to CI. That run simulated the same 43,628 transients in the same 54 sessions as the run at f2a0bae, and its session time was 18 % longer for them, inside the third by which two runs can differ. At 2,134 s it is now the slowest whole run, with every part built so far, so about 24.4 minutes are left, counted from it.
 
 ## Rules for parts not built yet
 
