@@ -140,7 +140,7 @@ Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall wa
 
 ## CI budget
 
-The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, at f2a0bae, after the noise benches and their faults, and at c54e12e, after the kit-consistency study (the last four started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores, and at c54e12e only the report generator ran beside it); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, at f2a0bae, after the noise benches and their faults, and at c54e12e, after the kit-consistency study (the last four started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores, and at c54e12e only the report generator and short tests ran beside it, on the other six cores); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
 
 | item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b | at f2a0bae | at c54e12e |
 |---|---|---|---|---|---|---|
