@@ -55,7 +55,7 @@ The adjoint noise solver in src/noise takes G, C, the noise sources and an outpu
 
 Its decks and logs stay in build/noise. The noise benches of the signoff configurations run it with `--check` for xnor2_1 at both locked corners, and doc/reports/noise.md gives their figures.
 
-`tools/kit_study.sh` runs the kit-consistency study: the CI sample at every point off tt that each library ships and at both tt points, characterised into build/kit/lib and held to the kit's tables by signoff's arcs and reference checks through signoff/kit/hd.toml and signoff/kit/hdll.toml (a partial run, not a sign-off). doc/reports/kit-consistency.md gives its figures.
+`tools/kit_study.sh` runs the kit-consistency study: the CI sample at every point off tt that each library ships and at the tt points it ships, characterised into build/kit/lib and held to the kit's tables by signoff's arcs and reference checks through the configurations in signoff/kit (a partial run, not a sign-off). doc/reports/kit-consistency.md gives its figures.
 
 lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), which signoff's rebuilt check compares with the one just written. doc/method.md describes the measurements, and doc/reports holds the reports of measured runs.
 
