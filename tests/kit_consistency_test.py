@@ -155,6 +155,15 @@ class SlowestSideState(unittest.TestCase):
             entry = self.compare("rise_transition", first, second)
             self.assertEqual((entry["ours"], entry["largest_transition"]), (0.04, 0.05))
 
+    def test_kit_tables_through_the_shared_reader(self):
+        tables = variants.kit_tables(case("kit.lib"), INVERTER)
+        self.assertEqual([(t["related_pin"], t["sense"], t["kind"], t["slews"], t["loads"]) for t in tables],
+                         [("A", "negative_unate", "cell_rise", [0.01, 0.2], [0.001, 0.01])])
+        self.assertEqual(tables[0]["values"].tolist(), [[0.011, 0.065], [0.08, 0.14]])
+        for name in ("unclosed.lib", "no_such.lib"):
+            with self.assertRaises(variants.RunError, msg=name):
+                variants.kit_tables(case(name), INVERTER)
+
     def test_missing_arc_or_garbled_point_fails(self):
         with self.assertRaises(variants.RunError):
             variants.compare(types.SimpleNamespace(variant="baseline"), [dict(self.table, related_pin="B")],

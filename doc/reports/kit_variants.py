@@ -20,6 +20,8 @@ import time
 
 import numpy
 
+import kit_consistency
+
 KINDS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 SIMULATED = {
     "baseline": [],
@@ -50,112 +52,25 @@ class SimulationFailed(RunError):
         self.wall = wall
 
 
-# LIBERTY READER
-
-TOKEN = re.compile(r"\s*(?:/\*.*?\*/\s*)*(\}|[A-Za-z_][\w.]*)", re.S)
-STATEMENT = re.compile(r'\s*(:\s*("[^"]*"|[^;]*?)\s*;|\(((?:"[^"]*"|[^()"])*)\)\s*(\{|;)?)', re.S)
-
-
-def cell_block(path, name):
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise RunError(f"{path}: {error.strerror}")
-    match = re.search(r'\bcell\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text)
-    if not match:
-        raise RunError(f"{path}: no cell {name}")
-    depth, position, quoted = 0, match.end() - 1, False
-    while position < len(text):
-        character = text[position]
-        if character == '"':
-            quoted = not quoted
-        elif not quoted and character == "{":
-            depth += 1
-        elif not quoted and character == "}":
-            depth -= 1
-            if depth == 0:
-                break
-        position += 1
-    if depth != 0:
-        raise RunError(f"{path}: cell {name} has no closing brace")
-    start_line = text.count("\n", 0, match.start()) + 1
-    return text[match.start():position + 1], start_line
-
-
-def parse_group(text, position, path, first_line):
-    """Returns (attributes, groups, position after the closing brace); groups are (name, argument, body)."""
-    attributes, groups = {}, []
-
-    def where(at):
-        return f"{path}:{first_line + text.count(chr(10), 0, at)}"
-
-    while True:
-        match = TOKEN.match(text, position)
-        if not match:
-            raise RunError(f"{where(position)}: cannot read {text[position:position + 40].strip()!r}")
-        position = match.end()
-        if match.group(1) == "}":
-            return attributes, groups, position
-        name = match.group(1)
-        rest = STATEMENT.match(text, position)
-        if not rest:
-            raise RunError(f"{where(position)}: cannot read the statement {name}")
-        position = rest.end()
-        if rest.group(2) is not None:
-            attributes[name] = rest.group(2).strip().strip('"')
-        elif rest.group(4) == "{":
-            body_attributes, body_groups, position = parse_group(text, position, path, first_line)
-            groups.append((name, rest.group(3).strip().strip('"'), (body_attributes, body_groups)))
-        else:
-            attributes.setdefault(name, []).append(rest.group(3))
-
-
-def numbers(argument, path, what):
-    joined = re.sub(r"\\\s*\n", " ", argument)
-    strings = re.findall(r'"([^"]*)"', joined)
-    if not strings:
-        raise RunError(f"{path}: {what} has no quoted list")
-    try:
-        return [[float(value) for value in string.split(",")] for string in strings]
-    except ValueError:
-        raise RunError(f"{path}: {what} holds a value that is not a number")
-
-
+# KIT TABLES
+# The Liberty reader of the report's generator, so both scripts read the kit's tables the same way.
 def kit_tables(path, cell):
     """Timing tables of the cell: a list of dicts with pin, related_pin, sense, kind, slews, loads, values."""
-    block, first_line = cell_block(path, cell)
-    opening = block.index("{") + 1
-    _, groups, _ = parse_group(block, opening, path, first_line)
+    try:
+        groups = kit_consistency.timing_tables(path, cell)
+    except kit_consistency.StudyError as error:
+        raise RunError(str(error))
     tables = []
-    for group_name, pin, (_, pin_groups) in groups:
-        if group_name != "pin":
-            continue
-        for timing_name, _, (attributes, tables_in_group) in pin_groups:
-            if timing_name != "timing":
-                continue
-            for required in ("related_pin", "timing_sense"):
-                if required not in attributes:
-                    raise RunError(f"{path}: a timing group of {cell} pin {pin} has no {required}")
-            if "when" in attributes:
-                raise RunError(f"{path}: {cell} pin {pin} has a timing group with a when, which this comparison "
-                               "does not map to a side state")
-            for kind, _, (table, _) in tables_in_group:
-                if kind not in KINDS:
-                    continue
-                what = f"{cell} pin {pin} related_pin {attributes['related_pin']} {kind}"
-                for key in ("index_1", "index_2", "values"):
-                    if key not in table:
-                        raise RunError(f"{path}: {what} has no {key}")
-                slews = numbers(table["index_1"][0], path, what + " index_1")[0]
-                loads = numbers(table["index_2"][0], path, what + " index_2")[0]
-                values = numpy.array(numbers(table["values"][0], path, what + " values"))
-                if values.shape != (len(slews), len(loads)):
-                    raise RunError(f"{path}: {what} values are {values.shape}, not {len(slews)} x {len(loads)}")
-                tables.append({"pin": pin, "related_pin": attributes["related_pin"],
-                               "sense": attributes["timing_sense"], "kind": kind,
-                               "slews": slews, "loads": loads, "values": values})
-    if not tables:
-        raise RunError(f"{path}: {cell} has no timing tables")
+    for (pin, related_pin, sense, when, _), kinds in groups.items():
+        for required, value in (("related_pin", related_pin), ("timing_sense", sense)):
+            if not value:
+                raise RunError(f"{path}: a timing group of {cell} pin {pin} has no {required}")
+        if when:
+            raise RunError(f"{path}: {cell} pin {pin} has a timing group with a when, which this comparison "
+                           "does not map to a side state")
+        for kind, (slews, loads, values) in kinds.items():
+            tables.append({"pin": pin, "related_pin": related_pin, "sense": sense, "kind": kind,
+                           "slews": slews, "loads": loads, "values": numpy.array(values)})
     return tables
 
 
@@ -251,18 +166,14 @@ def simulate(arguments, points, pdk):
             stream.writelines(row["line"] + "\n" for row in rows)
     with open(os.path.join(folder, "command.txt"), "w") as stream:
         stream.write("\n".join(commands) + f"\nwall_s {wall:.1f}\n")
-    return merged, commands, wall
+    return merged, wall
 
 
 def load_baseline(arguments):
-    folder = os.path.join(arguments.work, "baseline")
-    paths = [os.path.join(folder, name) for name in ("point.txt", "command.txt")]
-    for path in paths:
-        if not os.path.exists(path):
-            raise RunError(f"{path}: missing, so run the baseline variant first")
-    arcs = read_points(open(paths[0]).read(), paths[0])
-    commands = [line for line in open(paths[1]).read().splitlines() if not line.startswith("wall_s ")]
-    return arcs, commands
+    path = os.path.join(arguments.work, "baseline", "point.txt")
+    if not os.path.exists(path):
+        raise RunError(f"{path}: missing, so run the baseline variant first")
+    return read_points(open(path).read(), path)
 
 
 # COMPARISON
@@ -419,11 +330,11 @@ def main():
         raise RunError(f"{arguments.fawave}/build/fawave: missing")
 
     if arguments.variant in DERIVED:
-        arcs, commands = load_baseline(arguments)
+        arcs = load_baseline(arguments)
         wall = None
     else:
         try:
-            arcs, commands, wall = simulate(arguments, points, pdk)
+            arcs, wall = simulate(arguments, points, pdk)
         except SimulationFailed as error:
             if arguments.summary:
                 rows = [(kind, math.nan, math.nan, 0,
