@@ -3,7 +3,7 @@
 # The kit-consistency study: the CI sample at every point off tt that each library ships, and at both
 # tt points, characterised into build/kit/lib, merged, and held to the kit's tables by signoff's arcs
 # and reference checks (a partial run, not a sign-off). doc/reports/kit_consistency.py then writes
-# doc/reports/kit-consistency.md from build/signoff/kit-hd and build/signoff/kit-hdll.
+# doc/reports/kit-consistency.md from build/signoff/kit-*, one folder for each configuration in signoff/kit.
 set -euo pipefail
 cd "$(dirname "${BASH_SOURCE[0]}")/.."
 
@@ -21,8 +21,7 @@ corners_of() {
 }
 
 # CHARACTERISATION
-# A cell that char leaves out is not merged, so its corner fails the signoff run; char's status 1
-# is therefore kept and reported, not ignored.
+# char exits 1 where it leaves a cell out; that status is kept, so the six-round runs below follow it.
 char() {
   local status=0
   for library in hd hdll; do
