@@ -1,7 +1,7 @@
 # fawave top level: `make lib` characterises and merges, `make check` is the test command
 
 SET ?= ci
-CELLS_ci := xnor2_1 nand2_8 inv_1 buf_1
+CELLS_ci := xnor2_1 nand2_8 einvp_2 inv_1 buf_1
 CELLS_full := a21oi_1 mux2i_1 xnor2_1 nand2_8 o22ai_2 einvp_2 inv_1 buf_1
 CELLS := $(CELLS_$(SET))
 CORNERS := tt_025C_1v80 tt_100C_1v80

@@ -224,6 +224,165 @@ TEST(Arcs, HdGroupWithoutWhenKeepsEverySideState) {
   EXPECT_GT(most, 1u);  // B1 to Y on hd sees A1, A2 in three sensitising states
 }
 
+// THREE-STATE OUTPUTS (design review R1, R3)
+TEST(Arcs, EinvpTwinsInTheirOwnLayouts) {
+  using arcs::Edge;
+  using arcs::Kind;
+  auto kit = kit::Kit::locate(kit_root());
+  struct Expected {
+    Kind kind;
+    std::string timing_type;
+    std::vector<std::pair<bool, Edge>> states;  // A's level and the output edge of each side state
+  };
+  const std::map<std::string, std::vector<Expected>> layouts{
+      {"hd",
+       {{Kind::combinational, "combinational", {}},
+        {Kind::enable, "three_state_enable", {{false, Edge::rise}, {true, Edge::fall}}},
+        {Kind::disable, "three_state_disable", {{false, Edge::fall}, {true, Edge::rise}}}}},
+      {"hdll",
+       {{Kind::combinational, "combinational", {}},
+        {Kind::enable, "three_state_enable_rise", {{false, Edge::rise}}},
+        {Kind::enable, "three_state_enable_fall", {{true, Edge::fall}}},
+        {Kind::disable, "three_state_disable_rise", {{true, Edge::rise}}},
+        {Kind::disable, "three_state_disable_fall", {{false, Edge::fall}}}}}};
+  for (const auto& [id, expected] : layouts) {
+    const auto& files = kit.library(id);
+    std::string cell = files.name + "__einvp_2";
+    auto library = liberty::parse_file_cells(files.liberty("tt_025C_1v80"), {cell});
+    auto shape = kit::read_cell_shape(library, cell, files.liberty("tt_025C_1v80"));
+    auto groups = arcs::derive_groups(shape);
+    ASSERT_EQ(groups.size(), expected.size()) << id;
+    for (size_t g = 0; g < groups.size(); ++g) {
+      const auto& group = groups[g];
+      EXPECT_EQ(group.kind, expected[g].kind) << id << " group " << g;
+      EXPECT_EQ(group.timing_type, expected[g].timing_type) << id << " group " << g;
+      if (group.kind == Kind::combinational) {
+        // A to Z only while the driver is on
+        ASSERT_EQ(group.side_states.size(), 1u) << id;
+        EXPECT_TRUE(group.side_states[0].at("TE")) << id;
+        EXPECT_TRUE(group.has(Edge::rise) && group.has(Edge::fall)) << id;
+        continue;
+      }
+      ASSERT_EQ(group.side_states.size(), expected[g].states.size()) << id << " " << group.timing_type;
+      for (size_t s = 0; s < group.side_states.size(); ++s) {
+        EXPECT_EQ(group.side_states[s].at("A"), expected[g].states[s].first) << id << " " << group.timing_type;
+        EXPECT_EQ(group.output_edges[s], expected[g].states[s].second) << id << " " << group.timing_type;
+        // TE rising turns the driver on, falling turns it off
+        EXPECT_EQ(group.input_edges[s], group.kind == Kind::enable ? Edge::rise : Edge::fall) << id;
+      }
+      EXPECT_EQ(group.has(Edge::rise) + group.has(Edge::fall), int(expected[g].states.size())) << id;
+    }
+    auto edges = arcs::edge_arcs(groups, shape);
+    EXPECT_EQ(edges.size(), 6u) << id;
+    for (const auto& edge : edges) EXPECT_EQ(edge.kind, groups[edge.group].kind) << edge.label();
+  }
+}
+
+TEST(Arcs, ThreeStateTimingWithoutThreeStatePinFails) {
+  kit::CellShape shape;
+  shape.name = "small__einvp_2";
+  shape.pins = {{"A", "input", "", "", {}}, {"TE", "input", "", "", {}}, {"Z", "output", "(!A)", "", {}}};
+  kit::TimingGroupShape timing;
+  timing.related_pin = "TE";
+  timing.timing_type = "three_state_disable";
+  shape.pins[2].timing.push_back(timing);
+  EXPECT_THROW(arcs::derive_groups(shape), std::runtime_error);  // no three_state on Z
+  shape.pins[2].three_state = "(TE')";
+  EXPECT_EQ(arcs::derive_groups(shape).size(), 1u);
+  shape.pins[2].timing[0].timing_type = "three_state_disable_up";  // garbled suffix
+  EXPECT_THROW(arcs::derive_groups(shape), std::runtime_error);
+  shape.pins[2].timing[0].timing_type = "three_state_enable";
+  shape.pins[2].timing[0].related_pin = "A";  // A does not turn the driver on
+  EXPECT_THROW(arcs::derive_groups(shape), std::runtime_error);
+}
+
+TEST(ThreeState, DeckLoadIsTheIndexLessThePinCapacitance) {
+  EXPECT_NEAR(characterise::deck_load(0.0052, 0.0047), 0.0005, 1e-15);
+  EXPECT_THROW(characterise::deck_load(0.0047 - 1e-9, 0.0047), std::runtime_error);  // just below
+  EXPECT_THROW(characterise::deck_load(0.0047, 0.0047), std::runtime_error);         // nothing outside the pin
+  EXPECT_THROW(characterise::deck_load(std::nan(""), 0.0047), std::invalid_argument);
+  EXPECT_THROW(characterise::deck_load(0.0052, -0.001), std::invalid_argument);
+}
+
+// In both libraries the shipped index is the kit's outside load plus the kit's own pin capacitance;
+// restated with a pin capacitance of ours, each deck load is the kit's outside load or more, while
+// the shipped index itself would leave no outside load at its first value
+TEST(ThreeState, LoadRuleOnTheShippedIndexOfBothLibraries) {
+  auto kit = kit::Kit::locate(kit_root());
+  const liberty::PinCapacitance ours{0.0048, 0.0044};  // rise larger, as measured on the extracted hd netlist
+  const liberty::PinCapacitance swapped{0.0044, 0.0048};
+  for (const std::string id : {"hd", "hdll"}) {
+    const auto& files = kit.library(id);
+    const std::string cell = files.name + "__einvp_2";
+    auto library = liberty::parse_file_cells(files.liberty("tt_025C_1v80"), {cell});
+    auto shape = kit::read_cell_shape(library, cell, files.liberty("tt_025C_1v80"));
+    const double shipped_capacitance = library.child("cell", cell)->child("pin", "Z")->number("capacitance");
+    const auto& index = shape.pins.at(2).timing.at(0).index_2;
+    ASSERT_EQ(index.size(), 7u) << id;
+    // the kit's smallest outside load, 0.5 fF (hd writes its index from a pin capacitance 0.3 aF above its attribute)
+    EXPECT_NEAR(index.front() - shipped_capacitance, 0.0005, 1e-6) << id;
+    EXPECT_THROW(characterise::deck_load(index.front(), ours.rise), std::runtime_error) << id;
+
+    for (const auto& pin : {ours, swapped}) {
+      auto loads = characterise::three_state_loads(index, shipped_capacitance, pin);
+      ASSERT_EQ(loads.size(), index.size());
+      for (size_t j = 0; j < loads.size(); ++j) {
+        const double outside = index[j] - shipped_capacitance;
+        EXPECT_NEAR(loads[j], outside + 0.0048, 1e-9) << id << " load " << j;
+        // the larger edge gets the kit's outside load, the smaller one more by the difference
+        EXPECT_NEAR(characterise::deck_load(loads[j], 0.0048), outside, 1e-9) << id;
+        EXPECT_NEAR(characterise::deck_load(loads[j], 0.0044), outside + 0.0004, 1e-9) << id;
+      }
+    }
+    EXPECT_THROW(characterise::three_state_loads(index, index.front(), ours), std::runtime_error) << id;
+    EXPECT_THROW(characterise::three_state_loads({}, shipped_capacitance, ours), std::invalid_argument) << id;
+  }
+}
+
+TEST(ThreeState, OffStateTakesTheLargerStateOfEachEdge) {
+  const liberty::PinCapacitance low_a{0.0048, 0.0044}, high_a{0.0040, 0.0046};
+  for (const auto& states : {std::vector<liberty::PinCapacitance>{low_a, high_a}, {high_a, low_a}}) {
+    const auto c = characterise::off_state_capacitance(states);
+    EXPECT_DOUBLE_EQ(c.rise, 0.0048);
+    EXPECT_DOUBLE_EQ(c.fall, 0.0046);
+  }
+  EXPECT_THROW(characterise::off_state_capacitance({}), std::invalid_argument);
+  EXPECT_THROW(characterise::off_state_capacitance({low_a, {0.0, 0.004}}), std::runtime_error);
+  EXPECT_THROW(characterise::off_state_capacitance({{std::nan(""), 0.004}}), std::runtime_error);
+}
+
+TEST(ThreeState, DisableDelayFromTheHoldingCurrent) {
+  using arcs::Edge;
+  const double ps = 1e-12;
+  // 0 to Z: a low output sinks the source's current, which flows out of its positive node
+  EXPECT_NEAR(characterise::disable_delay(Edge::rise, 100 * ps, 115 * ps, -300e-6, -1e-9, 1e-9), 0.015, 1e-12);
+  EXPECT_NEAR(characterise::disable_delay(Edge::fall, 100 * ps, 210 * ps, 120e-6, 1e-9, 1e-9), 0.110, 1e-12);
+  // a swapped edge: the current flows the other way
+  EXPECT_THROW(characterise::disable_delay(Edge::fall, 100 * ps, 115 * ps, -300e-6, -1e-9, 1e-9), std::runtime_error);
+  EXPECT_THROW(characterise::disable_delay(Edge::rise, 100 * ps, 210 * ps, 120e-6, 1e-9, 1e-9), std::runtime_error);
+  // a driver that never turns off: the end current just past the fraction, and just inside it
+  const double start = -300e-6, edge = characterise::disable_fraction * start;
+  EXPECT_THROW(characterise::disable_delay(Edge::rise, 0, 15 * ps, start, edge * 1.001, 1e-9), std::runtime_error);
+  EXPECT_NO_THROW(characterise::disable_delay(Edge::rise, 0, 15 * ps, start, edge * 0.999, 1e-9));
+  // no current at the start
+  EXPECT_THROW(characterise::disable_delay(Edge::rise, 0, 15 * ps, 0, 0, 1e-9), std::runtime_error);
+  EXPECT_THROW(characterise::disable_delay(Edge::rise, 0, std::nan(""), start, 0, 1e-9), std::runtime_error);
+}
+
+// an enabled output is held at the rail its edge leaves; one held at the other rail is caught
+TEST(ThreeState, OutputMustStartAtTheRailItsEdgeLeaves) {
+  using arcs::Edge;
+  const double vdd = 1.8, margin = 0.02 * vdd;
+  EXPECT_NO_THROW(characterise::check_start(Edge::rise, 1e-6, vdd));
+  EXPECT_NO_THROW(characterise::check_start(Edge::fall, vdd - 1e-6, vdd));
+  EXPECT_NO_THROW(characterise::check_start(Edge::rise, margin * 0.999, vdd));
+  EXPECT_THROW(characterise::check_start(Edge::rise, margin * 1.001, vdd), std::runtime_error);
+  EXPECT_THROW(characterise::check_start(Edge::fall, vdd - margin * 1.001, vdd), std::runtime_error);
+  EXPECT_THROW(characterise::check_start(Edge::rise, vdd, vdd), std::runtime_error);  // the wrong rail
+  EXPECT_THROW(characterise::check_start(Edge::fall, 0, vdd), std::runtime_error);
+  EXPECT_THROW(characterise::check_start(Edge::rise, std::nan(""), vdd), std::runtime_error);
+}
+
 // SESSION RUNNER (design review R2)
 namespace {
 

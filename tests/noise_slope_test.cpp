@@ -18,7 +18,7 @@ std::string case_file(const std::string& name) {
 
 const double vdd = 1.8;
 
-arcs::ArcGroup a_group(const std::string& when) { return {"Y", "A", "negative_unate", "combinational", when, {}}; }
+arcs::ArcGroup a_group(const std::string& when) { return {"Y", "A", "negative_unate", "combinational", when, arcs::Kind::combinational, {}, {}, {}}; }
 
 EcsmSlope slope_at(arcs::Edge edge, double slew, double load) {
   return ecsm_slope(case_file("slope.lib"), "slope__xnor2_1", "Y", a_group("(!B)"), edge, slew, load, vdd);
@@ -126,7 +126,7 @@ TEST(EcsmSlope, WhereNamesTheGroup) {
 TEST(EcsmSlope, TimeUnitOfTheHeader) {
   // ten_ps.lib writes times in 10 ps: rise at slew 1, load 0.004 crosses 0.4 at 4.0 and 0.6 at 5.5
   const EcsmSlope slope = ecsm_slope(case_file("ten_ps.lib"), "slope__inv_1", "Y",
-                                     {"Y", "A", "negative_unate", "combinational", "", {}}, arcs::Edge::rise, 1.0,
+                                     {"Y", "A", "negative_unate", "combinational", "", arcs::Kind::combinational, {}, {}, {}}, arcs::Edge::rise, 1.0,
                                      0.004, vdd);
   EXPECT_NEAR(slope.t40, 40e-12, 1e-22);
   EXPECT_NEAR(slope.t60, 55e-12, 1e-22);

@@ -44,6 +44,9 @@ std::string si(double value) {
 const double first_edge = 4e-12;
 // a timing run ends where its output has passed this fraction of the swing
 const double stop_fraction = 0.99;
+// an input edge starts this long into a run; a three-state output's hold before an enable lets go
+// half way there
+const double input_start = 50e-12;
 }  // namespace
 
 double ramp_per_slew(const kit::Header& header) {
@@ -213,6 +216,72 @@ size_t longer_count(double value) {
   return static_cast<size_t>(value);
 }
 
+double deck_load(double index, double pin_capacitance) {
+  if (!std::isfinite(index) || !std::isfinite(pin_capacitance) || pin_capacitance < 0)
+    throw std::invalid_argument("deck_load: index " + si(index) + " or pin capacitance " + si(pin_capacitance) +
+                                " is not a number the rule takes");
+  if (!(index > pin_capacitance))
+    throw std::runtime_error("load index " + si(index) + " is not above the three-state pin's own capacitance " +
+                             si(pin_capacitance) + ", so no load outside the pin is left to simulate");
+  return index - pin_capacitance;
+}
+
+liberty::PinCapacitance off_state_capacitance(const std::vector<liberty::PinCapacitance>& states) {
+  if (states.empty()) throw std::invalid_argument("off_state_capacitance: no driver-off states");
+  liberty::PinCapacitance out;
+  for (const auto& state : states) {
+    if (!(state.rise > 0) || !(state.fall > 0) || !std::isfinite(state.rise) || !std::isfinite(state.fall))
+      throw std::runtime_error("off-state capacitance " + si(state.rise) + " / " + si(state.fall) +
+                               " is not a positive number");
+    out.rise = std::max(out.rise, state.rise);
+    out.fall = std::max(out.fall, state.fall);
+  }
+  return out;
+}
+
+std::vector<double> three_state_loads(const std::vector<double>& shipped, double shipped_capacitance,
+                                      const liberty::PinCapacitance& ours) {
+  if (shipped.empty()) throw std::invalid_argument("three_state_loads: no shipped loads");
+  if (!(shipped_capacitance > 0) || !(ours.rise > 0) || !(ours.fall > 0))
+    throw std::invalid_argument("three_state_loads: pin capacitances must be positive");
+  const double larger = std::max(ours.rise, ours.fall);
+  std::vector<double> out;
+  for (double index : shipped) {
+    // the kit writes its index and capacitance to 1e-10 pF, so its outside load is read to that
+    double outside = std::round((index - shipped_capacitance) * 1e10) / 1e10;
+    if (!(outside > 0))
+      throw std::runtime_error("shipped load index " + si(index) + " is not above the shipped pin capacitance " +
+                               si(shipped_capacitance));
+    out.push_back(outside + larger);
+  }
+  return out;
+}
+
+double disable_delay(Edge output_edge, double input_crossing, double off_crossing, double start_current,
+                     double end_current, double time_scale) {
+  for (double value : {input_crossing, off_crossing, start_current, end_current, time_scale})
+    if (!std::isfinite(value)) throw std::runtime_error("disable: a measurement is not a number");
+  if (!(time_scale > 0)) throw std::invalid_argument("disable: the time scale must be positive");
+  const bool rise = output_edge == Edge::rise;
+  // ngspice's current of a source flows into its positive node: a low output sinks the source's current
+  if (rise ? !(start_current < 0) : !(start_current > 0))
+    throw std::runtime_error(std::string("disable ") + arcs::edge_name(output_edge) + ": the current into the holding source starts at " +
+                             si(start_current) + " A, so the output was not driven " + (rise ? "low" : "high"));
+  if (!(std::fabs(end_current) < disable_fraction * std::fabs(start_current)))
+    throw std::runtime_error("disable: the current into the holding source ends at " + si(end_current) + " A of " +
+                             si(start_current) + " A, so the driver never turned off");
+  return (off_crossing - input_crossing) / time_scale;
+}
+
+void check_start(Edge output_edge, double voltage, double vdd) {
+  if (!std::isfinite(voltage) || !(vdd > 0)) throw std::runtime_error("output start level is not a number");
+  const double margin = ecsm_fractions().front() * vdd;
+  const bool rise = output_edge == Edge::rise;
+  if (rise ? !(voltage < margin) : !(voltage > vdd - margin))
+    throw std::runtime_error(std::string("output ") + arcs::edge_name(output_edge) + " starts at " + si(voltage) +
+                             " V, not within " + si(margin) + " V of " + (rise ? "0" : si(vdd)) + " V");
+}
+
 size_t slowest(const std::vector<double>& delays) {
   if (delays.empty()) throw std::invalid_argument("slowest: no side states");
   return static_cast<size_t>(std::max_element(delays.begin(), delays.end()) - delays.begin());
@@ -327,6 +396,18 @@ class CellRun {
  private:
   void load_shape();
   std::string netlist();
+  // a three-state output's off-state capacitance, measured before any timing round (design review R1)
+  void run_off_state();
+  // the shipped grid, which every group shares, and the capacitance point's slew from it
+  std::pair<std::vector<double>, std::vector<double>> shipped_grid();
+  std::vector<double> output_loads(const std::vector<double>& shipped) const;
+  double pin_capacitance(Edge output_edge) const;
+  // the load a deck puts on the output for a table's load index
+  double load_of(Edge output_edge, double index) const;
+  // the ngspice lines that set a three-state output's hold: open, closed at a level, or closed at a
+  // level until it is released before the input edge
+  enum class Hold { open, closed, released };
+  std::string hold_lines(Hold hold, double level) const;
   // One arc's timing sweep, or every pin's capacitance sweeps: the part of a session that the
   // cache keeps, keyed by the deck that would run it alone, so a hit needs no particular split
   struct Unit {
@@ -334,16 +415,17 @@ class CellRun {
     std::vector<std::string> names;   // every value it prints
     std::vector<size_t> arcs;
     bool capacitance = false;
+    bool off_state = false;
     std::string key;
   };
   std::string output() const;
   std::string deck(int round, const std::string& sweeps) const;
   using Points = std::vector<std::pair<double, double>>;
   // points[a] are edge arc a's points; an arc with none has no sweep
-  std::vector<Unit> units(int round, const std::vector<Points>& points, bool capacitance) const;
+  std::vector<Unit> units(int round, const std::vector<Points>& points, bool capacitance, bool off_state = false) const;
   void read(const spice::SessionResult& result, const std::vector<Points>& points, const Unit& unit);
   void run_round(const std::string& name, int round, const std::vector<Points>& points, bool capacitance,
-                 const std::vector<size_t>& workers);
+                 const std::vector<size_t>& workers, bool off_state = false);
   std::vector<Quantity> quantities(size_t group, const std::vector<double>& slews, const std::vector<double>& loads) const;
   std::string group_label(size_t group) const;
   std::map<std::pair<double, double>, double> known_edges(size_t arc) const;
@@ -364,6 +446,12 @@ class CellRun {
   std::vector<arcs::EdgeArc> arcs_;
   std::map<PointKey, Measured> results_;
   std::map<std::string, liberty::PinCapacitance> capacitance_;
+  std::string three_state_;                  // the three-state output, or empty
+  std::string three_state_text_;             // its three_state function
+  std::vector<logic::Assignment> off_states_;  // every input state that turns its driver off
+  liberty::PinCapacitance off_state_;
+  bool off_state_known_ = false;
+  std::set<std::string> charge_pins_;        // inputs whose first arc is an enable or disable arc
   std::string netlist_;
   std::vector<std::string> ports_;
   std::pair<double, double> capacitance_point_;
@@ -381,7 +469,7 @@ class CellRun {
 // point's output ended short after its longer runs, the arc, point and stop times from the sweep's
 // own error line (a3_stop_17: ... at stop times 1E-09 2E-09 4E-09 8E-09 s).
 std::string CellRun::failure(const std::string& message, const std::vector<Points>& points) const {
-  static const std::regex measure_name(R"(measure\s+a(\d+)_(probe_early|probe_late|tin|y\d+)_(\d+)\b)");
+  static const std::regex measure_name(R"(measure\s+a(\d+)_(probe_early|probe_late|tin|v0|i0|iend|off|y\d+)_(\d+)\b)");
   static const std::regex stop_name(R"(Error: a(\d+)_stop_(\d+): .* at stop times ((\S+ )+)s)");
   const std::string where = job_.cell + " at " + job_.setting.corner.name;
   std::smatch match;
@@ -400,14 +488,28 @@ std::string CellRun::failure(const std::string& message, const std::vector<Point
     return where + ": " + message;
   }
 
-  if (a >= arcs_.size() || i == 0 || i > points.at(a).size()) return where + ": " + message;
+  if (a >= arcs_.size()) return where + ": " + message;
   const auto& arc = arcs_[a];
+  if (arc.kind == arcs::Kind::disable) {
+    // a disable sweep numbers the arc's slews
+    std::vector<double> slews;
+    for (const auto& point : points.at(a))
+      if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
+    if (i == 0 || i > slews.size()) return where + ": " + message;
+    std::string text = where + ": arc " + arc.label() + ", slew " + std::to_string(i) + " (" +
+                       si(slews[i - 1] * header_.time_scale * 1e12) + " ps): ";
+    if (quantity == "tin") return text + "the input " + arc.input + " never crossed its threshold (" + message + ")";
+    return text + "the driver's current into the holding source never fell to " + si(disable_fraction) +
+           " of its starting value (" + message + ")";
+  }
+  if (i == 0 || i > points.at(a).size()) return where + ": " + message;
   const auto& [slew, load] = points[a][i - 1];
   std::string text = where + ": arc " + arc.label() + ", point " + std::to_string(i) + " (slew " +
                      si(slew * header_.time_scale * 1e12) + " ps, load " + si(load * header_.cap_scale * 1e15) + " fF): ";
   const bool rise = arc.output_edge == Edge::rise;
   double fraction = 0;
   if (quantity == "tin") return text + "the input " + arc.input + " never crossed its threshold (" + message + ")";
+  if (quantity == "v0") return text + "the output's starting level was not measured (" + message + ")";
   if (quantity == "stop") {
     std::istringstream list(stops);
     std::string stop, tried;
@@ -457,6 +559,68 @@ void CellRun::load_shape() {
   shape_ = kit::read_cell_shape(library_, job_.cell, job_.setting.header_file);
   groups_ = arcs::derive_groups(shape_);
   arcs_ = arcs::edge_arcs(groups_, shape_);
+
+  // THREE-STATE OUTPUT
+  three_state_.clear();
+  off_states_.clear();
+  charge_pins_.clear();
+  const auto inputs = arcs::input_pins(shape_);
+  for (const auto& pin : shape_.pins) {
+    if (pin.direction != "output" || pin.three_state.empty()) continue;
+    if (!three_state_.empty()) throw std::runtime_error(job_.cell + ": more than one three-state output");
+    three_state_ = pin.name;
+    three_state_text_ = pin.three_state;
+  }
+  if (!three_state_.empty()) {
+    logic::Expression off(three_state_text_);
+    for (unsigned code = 0; code < (1u << inputs.size()); ++code) {
+      logic::Assignment state;
+      for (size_t bit = 0; bit < inputs.size(); ++bit) state[inputs[bit]] = (code >> bit) & 1u;
+      if (off.evaluate(state)) off_states_.push_back(state);
+    }
+    if (off_states_.empty())
+      throw std::runtime_error(job_.cell + ": no input state turns " + three_state_ + " off (" + three_state_text_ + ")");
+  }
+  for (const auto& pin : inputs)
+    for (const auto& arc : arcs_)
+      if (arc.input == pin) {
+        if (arc.kind != arcs::Kind::combinational) charge_pins_.insert(pin);
+        break;
+      }
+}
+
+double CellRun::pin_capacitance(Edge output_edge) const {
+  if (three_state_.empty()) return 0;
+  if (!off_state_known_) throw std::logic_error(job_.cell + ": off-state capacitance used before it was measured");
+  return output_edge == Edge::rise ? off_state_.rise : off_state_.fall;
+}
+
+double CellRun::load_of(Edge output_edge, double index) const {
+  if (three_state_.empty()) return index;
+  try {
+    return deck_load(index, pin_capacitance(output_edge));
+  } catch (const std::runtime_error& error) {
+    throw std::runtime_error(job_.cell + " at " + job_.setting.corner.name + ", " + three_state_ + " " +
+                             arcs::edge_name(output_edge) + ": " + error.what());
+  }
+}
+
+std::string CellRun::hold_lines(Hold hold, double level) const {
+  if (three_state_.empty()) return "";
+  const std::string z = lower(three_state_), at = si(level);
+  const std::string control = hold == Hold::open     ? "0 0 1e-9 0"
+                              : hold == Hold::closed ? "0 1 1e-9 1"
+                                                     : "0 1 " + si(input_start / 2) + " 1 " + si(input_start / 2 + 1e-12) + " 0";
+  return "alter @vhold_" + z + "[pwl] = [ 0 " + at + " 1e-9 " + at + " ]\n" + "alter @vhold_ctl_" + z + "[pwl] = [ " +
+         control + " ]\n";
+}
+
+void CellRun::run_off_state() {
+  if (three_state_.empty()) return;
+  run_round(job_.cell + "." + job_.setting.corner.name + ".off_state", 0, std::vector<Points>(arcs_.size()), false,
+            {worker_}, true);
+  if (!off_state_known_) throw std::logic_error(job_.cell + ": the off-state round gave no capacitance");
+  capacitance_[three_state_] = off_state_;
 }
 
 std::string CellRun::netlist() {
@@ -497,6 +661,15 @@ std::string CellRun::deck(int round, const std::string& sweeps) const {
     if (pg.count(port)) supplies += "v" + port + " " + port + " 0 " + si(supply(port)) + "\n";
   }
   for (const auto& pin : arcs::input_pins(shape_)) sources += "v" + pin + " " + pin + " 0 pwl(0 0 1e-9 0)\n";
+  if (!three_state_.empty()) {
+    const std::string z = lower(three_state_);
+    sources += "\n* HOLD OF THE THREE-STATE OUTPUT " + three_state_ +
+               ": an ideal source through a switch that is closed while its control is high\n"
+               "vhold_" + z + " hold_" + z + " 0 pwl(0 0 1e-9 0)\n"
+               "vhold_ctl_" + z + " hold_ctl_" + z + " 0 pwl(0 0 1e-9 0)\n"
+               "shold_" + z + " " + z + " hold_" + z + " hold_ctl_" + z + " 0 fawave_hold\n"
+               ".model fawave_hold sw vt=0.5 vh=0 ron=0.01 roff=1e12\n";
+  }
 
   return spice::render(spice::read_file(options_.deck_dir + "/char.sp"),
                        {{"cell", job_.cell},
@@ -515,7 +688,8 @@ std::string CellRun::deck(int round, const std::string& sweeps) const {
                        options_.deck_dir + "/char.sp");
 }
 
-std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& points, bool capacitance) const {
+std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& points, bool capacitance,
+                                          bool off_state) const {
   if (points.size() != arcs_.size()) throw std::logic_error("units: points for " + std::to_string(points.size()) + " of " + std::to_string(arcs_.size()) + " arcs");
   double vdd = job_.setting.corner.voltage;
   double per_slew = ramp_per_slew(header_);
@@ -525,7 +699,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
   std::string output = this->output();
   std::vector<Unit> out;
 
-  const double start = 50e-12;
+  const double start = input_start;
   auto side_lines = [&](const logic::Assignment& side) {
     std::string text;
     for (const auto& [pin, value] : side) {
@@ -534,6 +708,8 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
     }
     return text;
   };
+  // the rail an output edge leaves
+  auto from_rail = [&](Edge output_edge) { return output_edge == Edge::rise ? 0.0 : vdd; };
 
   std::string sweeps;
   std::vector<std::string> expected;
@@ -541,7 +717,8 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
   // capacitance sweep integrates its charge to the end of the run and has no plan (step from the
   // ramp). Either runs a point again with twice the stop time where its output ended short of the
   // last ECSM fraction. `at` holds all of one arc's points; each sweep of at most max_sweep_points
-  // plans its steps from its own points, and its measures keep the arc's point numbers.
+  // plans its steps from its own points, and its measures keep the arc's point numbers. A deck
+  // loads the output with load_of() each point's load index.
   const double last_fraction = fractions.back(), first_fraction = fractions.front();
   auto add_sweep = [&](const std::string& label, const std::string& prefix, const std::string& side,
                        const std::string& pin, Edge edge, Edge output_edge, const std::vector<std::pair<double, double>>& at,
@@ -563,7 +740,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
       if (known) plan = plan_steps(part, *known, first_edge);
       for (size_t i = 0; i < part.size(); ++i) {
         slews += si(part[i].first * header_.time_scale) + " ";
-        loads += si(part[i].second * header_.cap_scale) + " ";
+        loads += si(load_of(output_edge, part[i].second) * header_.cap_scale) + " ";
         neighbours += std::to_string(plan ? plan->neighbour.at(i) : 0) + " ";
         guesses += si(plan ? plan->expected.at(i) : 1.0) + " ";
         numbers += (i > 0 ? " " : "") + std::to_string(first + i + 1);
@@ -610,6 +787,45 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
           options_.deck_dir + "/sweep.sp");
     }
   };
+  // charge over swing of one source over a run of fixed length, the output loaded by `load` farads
+  auto add_charge = [&](const std::string& label, const std::string& prefix, const std::string& side,
+                        const std::string& source, Edge edge, double slew, double load) {
+    const double ramp = slew * header_.time_scale * per_slew;
+    const double step = std::min(ramp / (40 * options_.max_step_scale), 1e-12 / options_.max_step_scale);
+    sweeps += spice::render(spice::read_file(options_.deck_dir + "/charge.sp"),
+                            {{"label", label},
+                             {"prefix", prefix},
+                             {"side", side},
+                             {"load", si(load)},
+                             {"source", source},
+                             {"from", edge == Edge::rise ? "0" : si(vdd)},
+                             {"to", edge == Edge::rise ? si(vdd) : "0"},
+                             {"start", si(start)},
+                             {"end", si(start + ramp)},
+                             {"step", si(step)},
+                             {"stop", si(start + ramp + 1e-9)}},
+                            options_.deck_dir + "/charge.sp");
+    expected.push_back(prefix + "_q_1");
+  };
+
+  // OFF-STATE CAPACITANCE OF A THREE-STATE OUTPUT
+  // An ideal source ramps the output through the closed hold with the driver off, in each state
+  // that turns it off, and the deck's own load is taken out.
+  if (off_state) {
+    sweeps.clear();
+    expected.clear();
+    const std::string hold = "vhold_" + lower(three_state_);
+    for (size_t k = 0; k < off_states_.size(); ++k)
+      for (Edge edge : {Edge::rise, Edge::fall})
+        add_charge("off-state capacitance of " + three_state_ + " " + arcs::edge_name(edge) + ", " +
+                       arcs::state_text(off_states_[k]),
+                   "zoff" + std::to_string(k) + "_" + arcs::edge_name(edge),
+                   side_lines(off_states_[k]) + hold_lines(Hold::closed, 0), hold, edge, capacitance_point_.first, 0);
+    out.push_back({sweeps, expected, {}, false, true, ""});
+    if (!options_.cache_dir.empty())
+      for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_);
+    return out;
+  }
 
   // TIMING ARCS
   for (size_t a = 0; a < arcs_.size(); ++a) {
@@ -617,13 +833,56 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
     const auto& arc = arcs_[a];
     sweeps.clear();
     expected.clear();
-    const auto known = known_edges(a);
     std::string prefix = "a" + std::to_string(a);
     bool in_rise = arc.input_edge == Edge::rise, out_rise = arc.output_edge == Edge::rise;
     double in_threshold = (in_rise ? header_.input_threshold_rise : header_.input_threshold_fall) / 100.0;
-    std::string measures = "  meas tran " + prefix + "_tin_$i when v(" + lower(arc.input) + ")=" + si(in_threshold * vdd) +
-                           (in_rise ? " rise=1\n" : " fall=1\n");
-    std::vector<std::string> quantities{"tin"};
+    std::string tin = "  meas tran " + prefix + "_tin_$i when v(" + lower(arc.input) + ")=" + si(in_threshold * vdd) +
+                      (in_rise ? " rise=1\n" : " fall=1\n");
+
+    if (arc.kind == arcs::Kind::disable) {
+      // one run a slew: the output is held, so every load of that slew takes the same value
+      std::vector<double> slews;
+      for (const auto& point : points[a])
+        if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
+      for (const auto& [first, count] : split_sweeps(slews.size())) {
+        std::string list, numbers;
+        for (size_t i = first; i < first + count; ++i) {
+          list += si(slews[i] * header_.time_scale) + " ";
+          numbers += (i > first ? " " : "") + std::to_string(i + 1);
+        }
+        sweeps += spice::render(
+            spice::read_file(options_.deck_dir + "/disable.sp"),
+            {{"label", arc.label()},
+             {"prefix", prefix},
+             {"side", side_lines(arc.side) + hold_lines(Hold::closed, from_rail(arcs::opposite(arc.output_edge)))},
+             {"slews", list},
+             {"points", numbers},
+             {"offset", std::to_string(first)},
+             {"ramp_per_slew", si(per_slew)},
+             {"start", si(start)},
+             {"source", "v" + lower(arc.input)},
+             {"from", in_rise ? "0" : si(vdd)},
+             {"to", in_rise ? si(vdd) : "0"},
+             {"settle", si(2e-9)},
+             {"steps_per_ramp", si(40 * options_.max_step_scale)},
+             {"largest_step", si(1e-12 / options_.max_step_scale)},
+             {"input", lower(arc.input)},
+             {"threshold", si(in_threshold * vdd)},
+             {"input_edge", in_rise ? "rise" : "fall"},
+             {"hold", "vhold_" + lower(arc.output)},
+             {"fraction", si(disable_fraction)}},
+            options_.deck_dir + "/disable.sp");
+        for (size_t i = first + 1; i <= first + count; ++i)
+          for (const char* quantity : {"tin", "i0", "iend", "off"})
+            expected.push_back(prefix + "_" + quantity + "_" + std::to_string(i));
+      }
+      out.push_back({sweeps, expected, {a}, false, false, ""});
+      continue;
+    }
+
+    const auto known = known_edges(a);
+    std::string measures = tin + "  meas tran " + prefix + "_v0_$i find v(" + lower(arc.output) + ") at=" + si(start) + "\n";
+    std::vector<std::string> quantities{"tin", "v0"};
     for (size_t k = 0; k < fractions.size(); ++k) {
       std::string quantity = "y" + std::to_string(k);
       quantities.push_back(quantity);
@@ -631,13 +890,19 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
                   si(fractions[k] * vdd) + (out_rise ? " rise=last\n" : " fall=last\n");
     }
     measures.pop_back();
-    add_sweep(arc.label(), prefix, side_lines(arc.side), arc.input, arc.input_edge, arc.output_edge, points[a], &known,
-              quantities, measures);
-    out.push_back({sweeps, expected, {a}, false, ""});
+    // an enabled output starts at the rail its edge leaves, held there until just before the input edge
+    std::string hold = arc.kind == arcs::Kind::enable ? hold_lines(Hold::released, from_rail(arc.output_edge))
+                                                      : hold_lines(Hold::open, 0);
+    add_sweep(arc.label(), prefix, side_lines(arc.side) + hold, arc.input, arc.input_edge, arc.output_edge, points[a],
+              &known, quantities, measures);
+    out.push_back({sweeps, expected, {a}, false, false, ""});
   }
 
   // PIN CAPACITANCE
-  // Charge over swing with the output free to switch, at the middle slew and the smallest load.
+  // Charge over swing with the output free to switch, at the middle slew and the smallest load. An
+  // input that only turns a three-state driver on and off takes both edges from its enable arc's
+  // side state, the output held at the enabled edge's starting rail until just before a rising
+  // enable and driven before a disable.
   if (capacitance) {
     sweeps.clear();
     expected.clear();
@@ -646,15 +911,29 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
       for (const auto& candidate : arcs_)
         if (candidate.input == pin && !arc) arc = &candidate;
       if (!arc) throw std::runtime_error(job_.cell + ": input " + pin + " has no timing arc to measure its capacitance on");
+      if (charge_pins_.count(pin)) {
+        const arcs::EdgeArc* enable = nullptr;
+        for (const auto& candidate : arcs_)
+          if (candidate.input == pin && candidate.kind == arcs::Kind::enable && !enable) enable = &candidate;
+        if (!enable) throw std::runtime_error(job_.cell + ": input " + pin + " has no enable arc to measure its capacitance on");
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+          bool enabling = edge == enable->input_edge;
+          std::string hold = enabling ? hold_lines(Hold::released, from_rail(enable->output_edge)) : hold_lines(Hold::open, 0);
+          double load = load_of(enable->output_edge, capacitance_point_.second) * header_.cap_scale;
+          add_charge("capacitance " + pin + " " + arcs::edge_name(edge), "c" + lower(pin) + "_" + arcs::edge_name(edge),
+                     side_lines(enable->side) + hold, "v" + lower(pin), edge, capacitance_point_.first, load);
+        }
+        continue;
+      }
       for (Edge edge : {Edge::rise, Edge::fall}) {
         Edge output_edge = edge == arc->input_edge ? arc->output_edge : arcs::opposite(arc->output_edge);
         std::string prefix = "c" + lower(pin) + "_" + arcs::edge_name(edge);
         std::string measures = "  meas tran " + prefix + "_q_$i integ i(v" + lower(pin) + ") from=0 to=$tstop";
-        add_sweep("capacitance " + pin + " " + arcs::edge_name(edge), prefix, side_lines(arc->side), pin, edge,
-                  output_edge, {capacitance_point_}, nullptr, {"q"}, measures);
+        add_sweep("capacitance " + pin + " " + arcs::edge_name(edge), prefix, side_lines(arc->side) + hold_lines(Hold::open, 0),
+                  pin, edge, output_edge, {capacitance_point_}, nullptr, {"q"}, measures);
       }
     }
-    out.push_back({sweeps, expected, {}, true, ""});
+    out.push_back({sweeps, expected, {}, true, false, ""});
   }
   if (!options_.cache_dir.empty())
     for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_);
@@ -665,19 +944,60 @@ void CellRun::read(const spice::SessionResult& result, const std::vector<Points>
   const auto& part = unit.arcs;
   bool capacitance = unit.capacitance;
   auto fractions = measured_fractions(header_);
+  const double vdd = job_.setting.corner.voltage;
   auto value = [&](const std::string& name) {
     auto found = result.values.find(name);
     if (found == result.values.end()) throw std::runtime_error(result.log + ": no value for " + name);
     return found->second;
   };
+  if (unit.off_state) {
+    std::vector<liberty::PinCapacitance> states;
+    for (size_t k = 0; k < off_states_.size(); ++k) {
+      auto charge = [&](Edge edge) {
+        return std::fabs(value("zoff" + std::to_string(k) + "_" + arcs::edge_name(edge) + "_q_1")) / vdd / header_.cap_scale;
+      };
+      states.push_back({charge(Edge::rise), charge(Edge::fall)});
+    }
+    try {
+      off_state_ = off_state_capacitance(states);
+    } catch (const std::exception& error) {
+      throw std::runtime_error(result.log + ": " + three_state_ + ": " + error.what());
+    }
+    off_state_known_ = true;
+    return;
+  }
   for (size_t a : part) {
     std::string prefix = "a" + std::to_string(a);
     const auto& points = all_points.at(a);
+    if (arcs_[a].kind == arcs::Kind::disable) {
+      std::vector<double> slews;
+      for (const auto& point : points)
+        if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
+      for (size_t i = 0; i < slews.size(); ++i) {
+        std::string suffix = "_" + std::to_string(i + 1);
+        Measured measured;
+        try {
+          measured.delay = disable_delay(arcs_[a].output_edge, value(prefix + "_tin" + suffix), value(prefix + "_off" + suffix),
+                                         value(prefix + "_i0" + suffix), value(prefix + "_iend" + suffix), header_.time_scale);
+        } catch (const std::exception& error) {
+          throw std::runtime_error(result.log + ": " + arcs_[a].label() + " slew " + si(slews[i]) + ": " + error.what());
+        }
+        bool first = true;
+        for (const auto& point : points)
+          if (point.first == slews[i]) {
+            measured.copied = !first;
+            first = false;
+            results_[{a, point.first, point.second}] = measured;
+          }
+      }
+      continue;
+    }
     for (size_t i = 0; i < points.size(); ++i) {
       std::string suffix = "_" + std::to_string(i + 1);
       std::vector<double> crossings;
       for (size_t k = 0; k < fractions.size(); ++k) crossings.push_back(value(prefix + "_y" + std::to_string(k) + suffix));
       try {
+        check_start(arcs_[a].output_edge, value(prefix + "_v0" + suffix), vdd);
         Measured measured = measure(value(prefix + "_tin" + suffix), fractions, crossings, arcs_[a].output_edge, header_);
         measured.edge = value(prefix + "_edge" + suffix);
         double again = value(prefix + "_again" + suffix);
@@ -693,15 +1013,14 @@ void CellRun::read(const spice::SessionResult& result, const std::vector<Points>
     }
   }
   if (!capacitance) return;
-  double vdd = job_.setting.corner.voltage;
   for (const auto& pin : arcs::input_pins(shape_)) {
     auto charge = [&](Edge edge) {
       const std::string prefix = "c" + lower(pin) + "_" + arcs::edge_name(edge);
-      try {
-        capacitance_longer_runs_ += longer_count(value(prefix + "_longer_1"));
-      } catch (const std::runtime_error& error) {
-        throw std::runtime_error(result.log + ": capacitance " + pin + " " + arcs::edge_name(edge) + ": " + error.what());
-      }
+      if (!charge_pins_.count(pin)) try {
+          capacitance_longer_runs_ += longer_count(value(prefix + "_longer_1"));
+        } catch (const std::runtime_error& error) {
+          throw std::runtime_error(result.log + ": capacitance " + pin + " " + arcs::edge_name(edge) + ": " + error.what());
+        }
       return std::fabs(value(prefix + "_q_1")) / vdd / header_.cap_scale;
     };
     capacitance_[pin] = {charge(Edge::rise), charge(Edge::fall)};
@@ -717,14 +1036,22 @@ const Measured& CellRun::slowest_at(size_t group, Edge edge, double slew, double
       throw std::runtime_error(job_.cell + ": point " + si(slew) + ", " + si(load) + " was not simulated");
     states.push_back(&found->second);
   }
+  if (states.empty())
+    throw std::logic_error(job_.cell + ": group " + group_label(group) + " has no " + arcs::edge_name(edge) + " arc");
   std::vector<double> delays;
   for (const auto* state : states) delays.push_back(state->delay);
   return *states[slowest(delays)];
 }
 
+// a group writes the tables of the output edges it has; a disable group writes delays only,
+// because the output it lets go has no edge of its own
 liberty::TimingTables CellRun::tables(size_t group, const std::vector<double>& slews,
                                       const std::vector<double>& loads) const {
   liberty::TimingTables out;
+  const auto& g = groups_.at(group);
+  out.rise_edge = g.has(Edge::rise);
+  out.fall_edge = g.has(Edge::fall);
+  out.transitions = g.kind != arcs::Kind::disable;
   for (auto* table : {&out.cell_rise, &out.cell_fall, &out.rise_transition, &out.fall_transition}) {
     table->index_1 = slews;
     table->index_2 = loads;
@@ -732,14 +1059,18 @@ liberty::TimingTables CellRun::tables(size_t group, const std::vector<double>& s
   out.rise.fractions = out.fall.fractions = ecsm_fractions();
   for (double slew : slews) {
     for (double load : loads) {
-      const auto& rise = slowest_at(group, Edge::rise, slew, load);
-      const auto& fall = slowest_at(group, Edge::fall, slew, load);
-      out.cell_rise.values.push_back(rise.delay);
-      out.rise_transition.values.push_back(rise.transition);
-      out.rise.times.push_back(rise.ecsm);
-      out.cell_fall.values.push_back(fall.delay);
-      out.fall_transition.values.push_back(fall.transition);
-      out.fall.times.push_back(fall.ecsm);
+      if (out.rise_edge) {
+        const auto& rise = slowest_at(group, Edge::rise, slew, load);
+        out.cell_rise.values.push_back(rise.delay);
+        out.rise_transition.values.push_back(rise.transition);
+        out.rise.times.push_back(rise.ecsm);
+      }
+      if (out.fall_edge) {
+        const auto& fall = slowest_at(group, Edge::fall, slew, load);
+        out.cell_fall.values.push_back(fall.delay);
+        out.fall_transition.values.push_back(fall.transition);
+        out.fall.times.push_back(fall.ecsm);
+      }
     }
   }
   return out;
@@ -756,13 +1087,13 @@ std::map<std::pair<double, double>, double> CellRun::known_edges(size_t arc) con
 // session each, run at once. Which units share a session changes no figure: each arc's sweep plans
 // its steps from its own points. Each unit's entry is the log of the session that ran it.
 void CellRun::run_round(const std::string& name, int round, const std::vector<Points>& points, bool capacitance,
-                        const std::vector<size_t>& workers) {
+                        const std::vector<size_t>& workers, bool off_state) {
   spice::Cache cache{options_.cache_dir, !options_.fresh};
   for (const auto& arc_points : points) {
     largest_sweep_ = std::max(largest_sweep_, arc_points.size());
     split_sweeps_ += arc_points.size() > max_sweep_points;
   }
-  auto all = units(round, points, capacitance);
+  auto all = units(round, points, capacitance, off_state);
   std::vector<const Unit*> to_run;
   for (const auto& unit : all) {
     spice::SessionResult cached;
@@ -806,6 +1137,37 @@ void CellRun::run_round(const std::string& name, int round, const std::vector<Po
   sessions_ += parts.size();
 }
 
+std::pair<std::vector<double>, std::vector<double>> CellRun::shipped_grid() {
+  std::vector<double> shipped_slews, shipped_loads;
+  for (const auto& pin : shape_.pins)
+    for (const auto& timing : pin.timing)
+      if (shipped_slews.empty()) {
+        shipped_slews = timing.index_1;
+        shipped_loads = timing.index_2;
+      } else if (timing.index_1 != shipped_slews || timing.index_2 != shipped_loads) {
+        throw std::runtime_error(job_.setting.header_file + ": " + job_.cell + " has tables on different grids");
+      }
+  if (shipped_slews.size() < 2 || shipped_loads.size() < 2)
+    throw std::runtime_error(job_.cell + ": shipped grid is too small");
+  capacitance_point_ = {shipped_slews[shipped_slews.size() / 2], shipped_loads.front()};
+  return {shipped_slews, shipped_loads};
+}
+
+// the shipped loads of a three-state output restated with our off-state capacitance
+std::vector<double> CellRun::output_loads(const std::vector<double>& shipped) const {
+  if (three_state_.empty()) return shipped;
+  const liberty::Group* pin = kit_cell_->child("pin", three_state_);
+  const liberty::Attribute* capacitance = pin ? pin->find("capacitance") : nullptr;
+  if (!capacitance)
+    throw std::runtime_error(job_.setting.header_file + ": " + job_.cell + " pin " + three_state_ +
+                             " has no capacitance to take out of its load index");
+  try {
+    return three_state_loads(shipped, pin->number("capacitance"), off_state_);
+  } catch (const std::exception& error) {
+    throw std::runtime_error(job_.cell + " pin " + three_state_ + ": " + error.what());
+  }
+}
+
 CellSetup CellRun::describe() {
   load_shape();
   netlist_ = netlist();
@@ -829,6 +1191,8 @@ std::vector<std::vector<Measured>> CellRun::simulate(const std::vector<std::pair
   netlist_ = netlist();
   ports_ = subckt_ports(netlist_, job_.cell);
   if (sessions == 0) throw std::invalid_argument("simulate: no sessions");
+  shipped_grid();
+  run_off_state();
   std::vector<size_t> workers;
   for (size_t w = 0; w < sessions; ++w) workers.push_back(w);
   run_round(job_.cell + "." + job_.setting.corner.name + ".points", 0, std::vector<Points>(arcs_.size(), points), false,
@@ -852,19 +1216,12 @@ CellReport CellRun::run() {
   report.edge_arcs = arcs_.size();
   report.groups = groups_.size();
 
-  // every group starts from the shipped grid and grows its own index
-  std::vector<double> shipped_slews, shipped_loads;
-  for (const auto& pin : shape_.pins)
-    for (const auto& timing : pin.timing)
-      if (shipped_slews.empty()) {
-        shipped_slews = timing.index_1;
-        shipped_loads = timing.index_2;
-      } else if (timing.index_1 != shipped_slews || timing.index_2 != shipped_loads) {
-        throw std::runtime_error(job_.setting.header_file + ": " + job_.cell + " has tables on different grids");
-      }
-  if (shipped_slews.size() < 2 || shipped_loads.size() < 2)
-    throw std::runtime_error(job_.cell + ": shipped grid is too small");
-  capacitance_point_ = {shipped_slews[shipped_slews.size() / 2], shipped_loads.front()};
+  // every group starts from the shipped grid and grows its own index; a three-state output's loads
+  // are restated with its off-state capacitance, measured first
+  auto [shipped_slews, kit_loads] = shipped_grid();
+  run_off_state();
+  const std::vector<double> shipped_loads = output_loads(kit_loads);
+  capacitance_point_.second = shipped_loads.front();
   std::vector<GroupGrid> grids(groups_.size());
   for (size_t g = 0; g < groups_.size(); ++g) {
     grids[g].related_pin = groups_[g].related_pin;
@@ -940,6 +1297,7 @@ CellReport CellRun::run() {
   report.sessions = sessions_;
   report.session_seconds = session_seconds_;
   for (const auto& [key, measured] : results_) {
+    if (measured.copied) continue;
     ++report.transients;
     report.run_again += measured.again;
     report.run_longer += measured.longer > 0;
@@ -1000,21 +1358,24 @@ std::vector<Quantity> CellRun::quantities(size_t group, const std::vector<double
       unseen.push_back(point);
   const auto& fractions = ecsm_fractions();
   for (Edge edge : {Edge::rise, Edge::fall}) {
+    if (!groups_.at(group).has(edge)) continue;
     bool rise = edge == Edge::rise;
     std::string transition = rise ? "rise_transition" : "fall_transition";
     Quantity delay{"delay", rise ? "cell_rise" : "cell_fall", 0, rise ? written.cell_rise : written.cell_fall, {}};
     Quantity slew{"transition", transition, 0, rise ? written.rise_transition : written.fall_transition, {}};
     std::vector<Quantity> ecsm;
-    for (size_t k = 0; k < fractions.size(); ++k)
-      ecsm.push_back({"ecsm", transition, fractions[k],
-                      table::fraction_table(slews, loads, (rise ? written.rise : written.fall).times, k, fractions.size()), {}});
+    if (written.transitions)
+      for (size_t k = 0; k < fractions.size(); ++k)
+        ecsm.push_back({"ecsm", transition, fractions[k],
+                        table::fraction_table(slews, loads, (rise ? written.rise : written.fall).times, k, fractions.size()), {}});
     for (const auto& point : unseen) {
       const auto& measured = slowest_at(group, edge, point.first, point.second);
       delay.simulated[point] = measured.delay;
       slew.simulated[point] = measured.transition;
-      for (size_t k = 0; k < fractions.size(); ++k) ecsm[k].simulated[point] = measured.ecsm.at(k);
+      for (size_t k = 0; k < ecsm.size(); ++k) ecsm[k].simulated[point] = measured.ecsm.at(k);
     }
     out.push_back(delay);
+    if (!written.transitions) continue;
     out.push_back(slew);
     out.insert(out.end(), ecsm.begin(), ecsm.end());
   }

@@ -36,12 +36,46 @@ struct Options {
 // ECSM supply fractions
 const std::vector<double>& ecsm_fractions();
 
+// THREE-STATE OUTPUTS
+// A three-state output's load index is the total net capacitance, its own pin capacitance
+// included, so a deck loads it with the index less that capacitance (design review R1). An index
+// at or below the capacitance is an error. Library units.
+double deck_load(double index, double pin_capacitance);
+
+// The pin's off-state capacitance, from its charge over swing in each state that turns the driver
+// off: the largest of those states for each edge.
+liberty::PinCapacitance off_state_capacitance(const std::vector<liberty::PinCapacitance>& states);
+
+// The load index of a three-state output's groups: the shipped index less the shipped pin
+// capacitance (the kit's loads outside the pin) plus ours, the larger of its edges, so that every
+// deck load is at least the kit's smallest outside load. Library units.
+std::vector<double> three_state_loads(const std::vector<double>& shipped, double shipped_capacitance,
+                                      const liberty::PinCapacitance& ours);
+
+// Disable delay (design review R3): the output is held by an ideal source at the rail it was not
+// driven to, and the driver is off where its current into that source last crosses this fraction
+// of its value before the edge. Both were chosen against the kit's tables at tt_025C_1v80
+// (doc/method.md, "Disable delay").
+const double disable_fraction = 0.08;
+
+// the delay of a disable arc from the input's threshold crossing and the output current's last
+// crossing of the fraction (seconds, amperes into the holding source's positive node). The driver
+// must pull the way the edge says at the start (rise: the output was low, so current flows out of
+// the source into the pin; fall: into the source) and be off at the end, or it throws.
+double disable_delay(arcs::Edge output_edge, double input_crossing, double off_crossing, double start_current,
+                     double end_current, double time_scale);
+
+// an output must start at the rail its edge leaves: within the first ECSM fraction of the supply
+// of it, or it throws
+void check_start(arcs::Edge output_edge, double voltage, double vdd);
+
 struct Measured {
   double delay = 0;                          // library time unit
   double transition = 0;
   std::vector<double> ecsm;                  // at ecsm_fractions(), from the input threshold
   double edge = 0;                           // seconds from 10 to 90 % of the supply, in the run kept
   bool again = false;                        // run a second time: the edge held fewer than forty steps
+  bool copied = false;                       // a disable arc's value at another load of the same slew
   size_t longer = 0;                         // runs again with twice the stop time: the output had ended short
                                              // of the last ECSM fraction
 };

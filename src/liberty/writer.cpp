@@ -186,7 +186,8 @@ std::string cell_text(const CellData& cell) {
     out << "        pin (" << quote_text(group.name()) << ") {\n";
     std::string direction = group.value_or("direction", "");
     auto capacitance = cell.capacitance.find(group.name());
-    if (direction == "input") {
+    // an input, and a three-state output with its driver off, as another driver on the net sees it
+    if (direction == "input" || group.has("three_state")) {
       if (capacitance == cell.capacitance.end())
         throw std::runtime_error(kit.name() + " pin " + group.name() + ": no measured capacitance");
       const auto& c = capacitance->second;
@@ -202,14 +203,30 @@ std::string cell_text(const CellData& cell) {
       if (timing_index >= cell.timing.size())
         throw std::runtime_error(kit.name() + ": more shipped timing groups than characterised ones");
       const auto& tables = cell.timing[timing_index++];
-      max_load = std::max(max_load, tables.cell_rise.index_2.back());
-      std::string template_name = table_template(tables.cell_rise.index_1.size(), tables.cell_rise.index_2.size());
+      if (!tables.rise_edge && !tables.fall_edge)
+        throw std::runtime_error(kit.name() + " pin " + group.name() + ": a timing group with neither edge");
+      const table::Table& first = tables.rise_edge ? tables.cell_rise : tables.cell_fall;
+      if (first.index_2.empty()) throw std::runtime_error(kit.name() + " pin " + group.name() + ": a table with no loads");
+      max_load = std::max(max_load, first.index_2.back());
+      std::string template_name = table_template(first.index_1.size(), first.index_2.size());
       out << "            timing () {\n";
       for (const auto& attribute : timing->attributes) out << attribute_text(attribute, "                ");
-      write_table(out, "cell_rise", template_name, tables.cell_rise, nullptr);
-      write_table(out, "rise_transition", template_name, tables.rise_transition, &tables.rise);
-      write_table(out, "cell_fall", template_name, tables.cell_fall, nullptr);
-      write_table(out, "fall_transition", template_name, tables.fall_transition, &tables.fall);
+      // a disable lets the output go, so it drives no edge: its transition is the scalar zero that
+      // Liberty readers expect beside a delay table
+      auto scalar_zero = [&](const std::string& type) {
+        const std::string pad(16, ' ');
+        out << pad << type << " (\"scalar\") {\n" << pad << "    values (\"" << format_number(0) << "\");\n" << pad << "}\n";
+      };
+      if (tables.rise_edge) {
+        write_table(out, "cell_rise", template_name, tables.cell_rise, nullptr);
+        if (tables.transitions) write_table(out, "rise_transition", template_name, tables.rise_transition, &tables.rise);
+        else scalar_zero("rise_transition");
+      }
+      if (tables.fall_edge) {
+        write_table(out, "cell_fall", template_name, tables.cell_fall, nullptr);
+        if (tables.transitions) write_table(out, "fall_transition", template_name, tables.fall_transition, &tables.fall);
+        else scalar_zero("fall_transition");
+      }
       out << "            }\n";
     }
     if (direction == "output" && max_load > 0)

@@ -19,6 +19,8 @@ struct Ecsm {
 struct TimingTables {
   table::Table cell_rise, cell_fall, rise_transition, fall_transition;
   Ecsm rise, fall;
+  bool rise_edge = true, fall_edge = true;   // the output edges the group times
+  bool transitions = true;                   // false for a three-state disable, whose output has no edge
 };
 
 struct PinCapacitance {
@@ -28,7 +30,7 @@ struct PinCapacitance {
 struct CellData {
   const Group* kit_cell = nullptr;          // names, pins and layout of the shipped cell
   std::vector<TimingTables> timing;        // one per timing group, in shipped order over output pins
-  std::map<std::string, PinCapacitance> capacitance;
+  std::map<std::string, PinCapacitance> capacitance;  // inputs and three-state outputs
   std::vector<std::string> notes;          // written as comments above the cell
 };
 
