@@ -283,8 +283,8 @@ def fixed(value, digits=1):
     return f"{value:.{digits}f}"
 
 
-def signed(value):
-    return f"{value:+.1f}"
+def signed(value, digits=1):
+    return f"{value:+.{digits}f}"
 
 
 def write_report(path, context):
@@ -315,10 +315,13 @@ def write_report(path, context):
         f"- Corner {CORNER}: models `.lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" {PROCESS}`, "
         f"{VDD:g} V, {TEMPERATURE} C, `.option reltol=1e-4 nomod`.",
         f"- Netlists: `{NETLIST.format(library='LIB', base=BASE)}` for LIB in hd and hdll (the extracted views).",
+        f"- Kit tables: einvp_2 in the kit's {CORNER} Liberty of each library (sky130A's libs.ref for hd, the nldm "
+        "folder of sky130_fd_sc_hdll for hdll), with slew_derate_from_library and the thresholds from the same "
+        "file's header.",
         f"- Decks: {len(scan)} (2 libraries, 2 edges, 2 holding voltages), each one transient per slew of the "
         f"kit's disable table, {sum(len(kits[library][edge][0]) for library, edge, _ in scan)} transients in all. "
-        f"TE falls from {START * 1e12:g} ps, the run ends {SETTLE * 1e9:g} ns after the ramp, and the step is at "
-        f"most {LARGEST_STEP * 1e12:g} ps or a {STEPS_PER_RAMP}th of the ramp. The current before the edge is "
+        f"TE falls from {START * 1e12:g} ps, the run ends {SETTLE * 1e9:g} ns after the ramp, and the step is "
+        f"the smaller of {LARGEST_STEP * 1e12:g} ps and a {STEPS_PER_RAMP}th of the ramp. The current before the edge is "
         f"read at {START * 1e12:g} ps, and every fraction is measured on the same transient "
         "(`meas ... when i(vz)=TARGET cross=last`).",
         "- A run fails unless Z was driven at the start (the sign of the current) and the current at the end "
@@ -341,7 +344,7 @@ def write_report(path, context):
         "Signed error is (ours - kit) / kit over 28 entries (2 libraries, 2 edges, 7 slews) a row. "
         "The median is of the absolute errors, the worst is the error of greatest magnitude with its sign.",
         "",
-        "| holding voltage | f | median (%) | worst (%) | |",
+        "| holding voltage | f | median (%) | worst (%) | note |",
         "|---|---|---|---|---|",
     ]
     for key, (median, worst) in rows.items():
@@ -352,11 +355,21 @@ def write_report(path, context):
             marks.append("product")
         lines.append(f"| {HOLD_NAMES[key[0]]} | {key[1]:g} | {fixed(median)} | {signed(worst)} | {', '.join(marks)} |")
     best_median, best_worst = rows[best]
+    if best == CHOSEN:
+        verdict = (f"The least median, {fixed(best_median)} % with a worst of {signed(best_worst)} %, is the "
+                   f"product's choice ({HOLD_NAMES[hold]}, f = {fraction:g}).")
+    else:
+        verdict = (f"The least median is {fixed(best_median)} % ({HOLD_NAMES[best[0]]}, f = {best[1]:g}, worst "
+                   f"{signed(best_worst)} %). The product's row ({HOLD_NAMES[hold]}, f = {fraction:g}) has a median "
+                   f"of {fixed(chosen[0])} % and a worst of {signed(chosen[1])} %.")
+    for other in HOLDS:
+        if other != best[0]:
+            key = least_median({key: value for key, value in rows.items() if key[0] == other})
+            verdict += (f" At {HOLD_NAMES[other]} the least median is {fixed(rows[key][0])} % (f = {key[1]:g}, "
+                        f"worst {signed(rows[key][1])} %).")
     lines += [
         "",
-        f"The least median is {fixed(best_median)} % ({HOLD_NAMES[best[0]]}, f = {best[1]:g}, worst "
-        f"{signed(best_worst)} %). The product's row ({HOLD_NAMES[hold]}, f = {fraction:g}) has a median of "
-        f"{fixed(chosen[0])} % and a worst of {signed(chosen[1])} %.",
+        verdict,
         "",
         "## Entries at the product's choice",
         "",
@@ -394,13 +407,13 @@ def write_report(path, context):
                 for slew, kit_delay, written_delay, our_delay in zip(slews, kit_delays, written["values"][library][edge], ours):
                     lines.append(f"| {library} | {edge} | {slew:g} | {fixed(kit_delay * unit * 1e12, 2)} | "
                                  f"{fixed(written_delay * unit * 1e12, 2)} | {signed(error_pct(written_delay, kit_delay))} | "
-                                 f"{fixed(our_delay * unit * 1e12, 2)} | {signed(error_pct(written_delay, our_delay))} |")
+                                 f"{fixed(our_delay * unit * 1e12, 2)} | {signed(error_pct(written_delay, our_delay), 2)} |")
         median, worst = written["against_kit"]
         scan_median, scan_worst = written["against_scan"]
         lines += [
             "",
             f"Against the kit the written tables have a median of {fixed(median)} % and a worst of {signed(worst)} % "
-            f"over the 28 entries; against the scan, {fixed(scan_median, 2)} % and {signed(scan_worst)} %.",
+            f"over the 28 entries; against the scan, {fixed(scan_median, 2)} % and {signed(scan_worst, 2)} %.",
         ]
 
     with open(path, "w") as file:
