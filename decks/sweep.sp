@@ -43,6 +43,12 @@ foreach i {{points}}
 {{stop}}
   tran $tmax $tstop 0 $tmax
 
+  * an output that starts at the rail its edge goes to meets the stop condition at once
+  if length(v({{output}})) < 3
+    echo Error: {{prefix}}_start_$i: the output started past its stop level
+    quit
+  end
+
   * a run whose output ends short of the last ECSM fraction ({{last_level}} V) is made again with
   * twice its stop time, {{longer_runs}} times at most; a point still short after that fails the session
   set stops = $tstop

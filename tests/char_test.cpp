@@ -383,6 +383,26 @@ TEST(ThreeState, OutputMustStartAtTheRailItsEdgeLeaves) {
   EXPECT_THROW(characterise::check_start(Edge::rise, std::nan(""), vdd), std::runtime_error);
 }
 
+// The planted patch sets Z's hold source to the wrong rail in a copy of the deck templates, and the
+// run of one point must stop on the enable arc whose output rises
+TEST(ThreeState, EnableStartingAtTheWrongRailIsCaught) {
+  auto options = point_options("hdll", "einvp_2", "fawave_wrong_rail");
+  const fs::path copy = fs::path(options.work_dir) / "copy";
+  fs::create_directories(copy);
+  fs::copy(fs::path("decks"), copy / "decks", fs::copy_options::recursive | fs::copy_options::overwrite_existing);
+  const std::string command = "patch -s -p1 -d " + copy.string() + " < tests/faults/enable_wrong_rail.patch";
+  ASSERT_EQ(std::system(command.c_str()), 0) << command;
+  options.deck_dir = (copy / "decks").string();
+  try {
+    characterise::simulate_points(options, {{0.0531329, 0.01}});
+    FAIL() << "a run with Z held at the wrong rail passed";
+  } catch (const std::runtime_error& error) {
+    const std::string message = error.what();
+    EXPECT_NE(message.find("TE_rise_Z_rise_A0_enable"), std::string::npos) << message;
+    EXPECT_NE(message.find("started past its stop level, at the rail its rise goes to"), std::string::npos) << message;
+  }
+}
+
 // SESSION RUNNER (design review R2)
 namespace {
 

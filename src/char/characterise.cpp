@@ -471,6 +471,7 @@ class CellRun {
 std::string CellRun::failure(const std::string& message, const std::vector<Points>& points) const {
   static const std::regex measure_name(R"(measure\s+a(\d+)_(probe_early|probe_late|tin|v0|i0|iend|off|y\d+)_(\d+)\b)");
   static const std::regex stop_name(R"(Error: a(\d+)_stop_(\d+): .* at stop times ((\S+ )+)s)");
+  static const std::regex start_name(R"(Error: a(\d+)_start_(\d+): )");
   const std::string where = job_.cell + " at " + job_.setting.corner.name;
   std::smatch match;
   std::string quantity, stops;
@@ -480,6 +481,10 @@ std::string CellRun::failure(const std::string& message, const std::vector<Point
     i = std::stoul(match[2]);
     quantity = "stop";
     stops = match[3];
+  } else if (std::regex_search(message, match, start_name)) {
+    a = std::stoul(match[1]);
+    i = std::stoul(match[2]);
+    quantity = "start";
   } else if (std::regex_search(message, match, measure_name)) {
     a = std::stoul(match[1]);
     i = std::stoul(match[3]);
@@ -510,6 +515,9 @@ std::string CellRun::failure(const std::string& message, const std::vector<Point
   double fraction = 0;
   if (quantity == "tin") return text + "the input " + arc.input + " never crossed its threshold (" + message + ")";
   if (quantity == "v0") return text + "the output's starting level was not measured (" + message + ")";
+  if (quantity == "start")
+    return text + "the output " + arc.output + " started past its stop level, at the rail its " + (rise ? "rise" : "fall") +
+           " goes to, not the one it leaves (" + message + ")";
   if (quantity == "stop") {
     std::istringstream list(stops);
     std::string stop, tried;

@@ -12,11 +12,11 @@ On a fresh Debian machine with the kit and the EDA tools below installed, two co
 | `make check` | the test command: unit tests, a fresh characterisation of the CI sample, the mapping check and both sign-off runs |
 | `make bench` | CPU time of the noise solver's adjoint and direct methods on three RC ladders (a benchmark, not a test) |
 
-The program is build/fawave. `make lib` takes the CI sample (xnor2_1, nand2_8, inv_1, buf_1) at tt_025C_1v80 and tt_100C_1v80. `make lib SET=full` takes all eight cells of cells/pairs.txt, and the CELLS and CORNERS overrides take any others, for example one cell at one corner:
+The program is build/fawave. `make lib` takes the CI sample (xnor2_1, nand2_8, einvp_2, inv_1, buf_1) at tt_025C_1v80 and tt_100C_1v80. `make lib SET=full` takes all eight cells of cells/pairs.txt, and the CELLS and CORNERS overrides take any others, for example one cell at one corner:
 
     make lib CELLS=xnor2_1 CORNERS=tt_100C_1v80 JOBS=2
 
-Extraction comes before characterisation, and the Makefile runs it. By hand the same is `extract/run.sh hdll xnor2_1` followed by `build/fawave char --pairs cells/pairs.txt --cells xnor2_1 --library hdll --corner tt_100C_1v80 --jobs 2`. JOBS (and `--jobs`) defaults to every core of the machine, and each ngspice session runs on one thread. The sign-off runs take `-D set=full` for the full cell list. The three-state einvp_2 is not characterised yet, so a full run stops with an error on it after writing the other cells (see signoff/pending).
+Extraction comes before characterisation, and the Makefile runs it. By hand the same is `extract/run.sh hdll xnor2_1` followed by `build/fawave char --pairs cells/pairs.txt --cells xnor2_1 --library hdll --corner tt_100C_1v80 --jobs 2`. JOBS (and `--jobs`) defaults to every core of the machine, and each ngspice session runs on one thread. The sign-off runs take `-D set=full` for the full cell list.
 
 fawave runs from the project's top folder, because it reads decks/ and build/extracted/ there. Run from another folder, it stops and names the file it expected. A corner name must be written as fawave writes it (tt_025C_1v80, ss_n40C_1v44). `char` flags a corner outside -40 to 125 C or outside the supplies the kit ships (1.28 to 1.95 V) as an extrapolation, on screen, in its report and in the written header, and refuses sf, fs and a supply more than 10 % above 1.95 V (doc/method.md, "Corners").
 

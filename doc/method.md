@@ -50,6 +50,8 @@ An entry is the log of the session that ran the sweep, after a first line `sha25
 
 The timing groups, their `when` conditions, senses and types are read from the library's own shipped file at the nearest shipped corner of the same process. For each group every assignment of the other inputs that satisfies the `when` and makes the output follow the related pin with the group's sense is a side state. Each side state gives two edge arcs, output rise and output fall. hdll has one state per group. Where an hd group has no `when` and several states, each table entry is written from the state with the largest delay at that entry, and its transition and ECSM waveform are taken from the same state.
 
+A three-state output (einvp_2's Z, three_state `(TE')`) has three kinds of group. A combinational group keeps only the side states that leave the driver on, so A to Z runs with TE high. An enable group (hd `three_state_enable`, hdll `three_state_enable_rise` when `(!A)` and `three_state_enable_fall` when `(A)`) takes every side state in which the related pin alone turns the driver on, and each state gives one edge arc: TE rises, and Z leaves the rail opposite the function's level. Z is held at that rail by an ideal source through a switch until 25 ps, half way to the input edge, and then floats with the driver off until TE turns it on. A disable group (hd `three_state_disable`, hdll `three_state_disable_rise` when `(A)` and `_fall` when `(!A)`) gives one edge arc per state with TE falling. Liberty names a disable's edge by the level the output leaves, so `rise` is 0 to Z (A high) and `fall` is 1 to Z. A `_rise` or `_fall` type keeps only that output edge, and the group writes only its own edge's tables. Every timed output is checked to start within 0.02 of the supply of the rail its edge leaves, or the session fails (ThreeState.OutputMustStartAtTheRailItsEdgeLeaves holds the check, at a level just inside and just past the margin and at the wrong rail).
+
 ## Measurements
 
 The input is a straight ramp between the rails. Its full length is the Liberty slew times the slew derate over the span of the slew thresholds (hd 1.0 / 0.6, hdll 0.75 / 0.6 of the index value). From every point we take:
