@@ -317,8 +317,9 @@ def main(argv=None):
     if not root:
         raise StudyError("PDK_ROOT is not set")
     rows = []
-    for corner in corners_of(arguments.lib):
-        for library in LIBRARIES:
+    corners = corners_of(arguments.lib)
+    for library in LIBRARIES:
+        for corner in corners:
             ours, kit = our_path(arguments.lib, library, corner), kit_path(root, library, corner)
             if not os.path.isfile(ours):
                 raise StudyError(f"{ours}: no such file")
