@@ -18,9 +18,9 @@ Status is "covered" where the named test or run exists in this repository and pa
    * - R1
      - einvp_2 at tt_100C_1v80: the timing index_2 of Z is the net capacitance including Z's own 2.54 fF, so a deck that loads Z with the index counts it twice and the first column runs 49 to 70 % slow.
      - high
-     - Load a three-state output with the index less its measured off-state capacitance, and look ECSM and playback up at the total.
-     - unit test of the load rule; signoff arcs and reference on einvp_2
-     - pending
+     - Load a three-state output with the index less its measured off-state capacitance, and look ECSM and playback up at the total. Our capacitance on the extracted netlist is about twice the kit's (hd 4.84 against 2.44 fF at tt_025C_1v80), so the kit's first index values leave no load outside the pin; Z's index starts from the kit's outside loads plus our capacitance (doc/method.md, "Three-state outputs").
+     - unit tests ThreeState.DeckLoadIsTheIndexLessThePinCapacitance and ThreeState.LoadRuleOnTheShippedIndexOfBothLibraries; Figures.ThreeStateTablesAgainstSecondSimulation, which loads Z with the index less its written capacitance; signoff's reference check on einvp_2 in the CI libraries. signoff's arcs check loads Z with the whole index, so its einvp_2 items stand in signoff/pending as 'tool:' rows with what was seen.
+     - covered
    * - R2
      - A failed ``tran`` keeps the previous plot, so the next ``meas`` reads a stale waveform, a failed ``meas`` leaves an empty value, and ngspice still exits 0.
      - high
@@ -31,8 +31,8 @@ Status is "covered" where the named test or run exists in this repository and pa
      - einvp_2 disable delays do not depend on load, and a pull resistor either fights the driver or adds nanoseconds of RC.
      - high
      - Measure disable with Z held by an ideal source, to a set fall of the driver current, chosen against the kit at tt_025C_1v80.
-     - run of the einvp_2 disable arcs against the kit and signoff arcs
-     - pending
+     - doc/reports/disable-scan.md, the choice of 0.08 of the starting current with Z held at the opposite rail against the kit's disable tables of both libraries at tt_025C_1v80; Figures.DisableAgainstHalvedStep; unit test ThreeState.DisableDelayFromTheHoldingCurrent. signoff's arcs check does not simulate three_state_disable (its own note), so no signoff run covers these tables.
+     - covered
    * - R4
      - Without the drain and source resistors of rdsmod 0, nfet_01v8 at w = 0.65 um shows 172.8 uS against 168.07 uS from ngspice .ac, so the 1 % gain check fails.
      - high

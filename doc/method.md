@@ -84,7 +84,24 @@ Every written quantity is checked at those unseen points against bilinear interp
 
 ## Pin capacitance
 
-Input capacitance is the charge drawn from the pin's source over one full ramp divided by the supply, with the output switching in the pin's first sensitising side state, at the middle slew of the grid and the smallest load. Rising and falling ramps give rise_capacitance and fall_capacitance, and capacitance is their mean.
+Input capacitance is the charge drawn from the pin's source over one full ramp divided by the supply, with the output switching in the pin's first sensitising side state, at the middle slew of the grid and the smallest load. Rising and falling ramps give rise_capacitance and fall_capacitance, and capacitance is their mean. An input whose first arc turns a three-state driver on and off (einvp_2's TE) takes both ramps in its enable arc's side state over a run of fixed length (decks/charge.sp): the rising ramp enables Z from its held rail into the smallest load, and the falling one releases it.
+
+## Three-state outputs
+
+The off-state capacitance of Z is measured before any timing round. With TE low, an ideal source ramps Z through the closed hold over the middle slew of the grid, rising and falling, in each state of A, and the charge it delivers over the supply is the capacitance of that edge and state. The deck's own load is set to zero for these runs. Z's rise_capacitance and fall_capacitance are the larger of the two A states (A low, where the open PMOS of A adds its internal node), and capacitance is their mean. In the run of this issue's figures they were:
+
+| library | corner | rise_capacitance | fall_capacitance | kit's capacitance |
+|---|---|---|---|---|
+| hd | tt_025C_1v80 | 4.836 fF | 4.362 fF | 2.437 fF |
+| hd | tt_100C_1v80 | 5.228 fF | 4.751 fF | 2.543 fF |
+| hdll | tt_025C_1v80 | 5.195 fF | 4.650 fF | 2.564 fF |
+| hdll | tt_100C_1v80 | 5.610 fF | 5.038 fF | none shipped |
+
+Z's load index is the total net capacitance, its own pin capacitance included (design review R1), because OpenSTA adds the driver pin's capacitance to the net it drives. A deck therefore loads Z with the index less the written capacitance of the output's edge (rise_capacitance for a rising Z), and an index at or below that capacitance is an error. Our capacitance is about twice the kit's, so the kit's own first index values (2.937 fF in hd, 3.064 fF in hdll) leave no load outside the pin. Z's groups therefore start from the kit's loads outside the pin (its index less its capacitance, 0.5 fF to 92.7 fF in hdll) plus the larger of our two edge capacitances, and refinement grows that index as any other. ECSM waveforms and any lookup on Z use this total. ThreeState.DeckLoadIsTheIndexLessThePinCapacitance holds the rule, with an index just below the capacitance and one equal to it failing, and ThreeState.LoadRuleOnTheShippedIndexOfBothLibraries holds the restated index on the shipped einvp_2 tables of both libraries.
+
+### Disable delay
+
+A disable lets Z go, and the kit's disable delays do not depend on load, so Z is held by an ideal source (the hold's switch closed at 0.01 ohm) for the whole run, and no load takes part. The source holds Z at the rail opposite the level the driver holds it at (1.8 V for a low Z, 0 V for a high one), so the driver's current into it is largest. The delay runs from TE's 50 % crossing to the last time that current crosses 0.08 of its value before the edge (decks/disable.sp). One run is made per slew, and every load of that slew takes its value. The run fails where the current at the start flows the wrong way for the edge or does not end below 0.08 of its start. A disable writes cell_rise or cell_fall only, with a scalar zero transition beside it, as the kit does, because OpenSTA warns of a timing group with a delay table and no transition.
 
 ## Liberty
 
