@@ -103,6 +103,8 @@ Z's load index is the total net capacitance, its own pin capacitance included (d
 
 A disable lets Z go, and the kit's disable delays do not depend on load, so Z is held by an ideal source (the hold's switch closed at 0.01 ohm) for the whole run, and no load takes part. The source holds Z at the rail opposite the level the driver holds it at (1.8 V for a low Z, 0 V for a high one), so the driver's current into it is largest. The delay runs from TE's 50 % crossing to the last time that current crosses 0.08 of its value before the edge (decks/disable.sp). One run is made per slew, and every load of that slew takes its value. The run fails where the current at the start flows the wrong way for the edge or does not end below 0.08 of its start. A disable writes cell_rise or cell_fall only, with a scalar zero transition beside it, as the kit does, because OpenSTA warns of a timing group with a delay table and no transition.
 
+The holding voltage and the fraction were chosen against the kit's disable tables of einvp_2 at tt_025C_1v80, both libraries, both edges and the kit's seven slews (28 entries). doc/reports/disable_scan.py runs the definition for two holding voltages (mid-supply and the opposite rail) and fifteen fractions from 0.05 to 0.5, and doc/reports/disable-scan.md gives every row. The opposite rail with 0.08 has the least median error, 11.6 %, and its worst entry is +30.5 % (hdll, Z leaving high, slew 1.5 ns). Our Z leaving high comes out 6 to 31 % slower than the kit at every slew, and Z leaving low between 13 % faster and 21 % slower, so no single fraction matches both edges of the kit's tables, which do not come from this definition. The nearest mid-supply row (0.09) has a median of 15.1 %. The written disable tables of the CI libraries give the same figures as the scan, within 0.08 %.
+
 ## Liberty
 
 Each cell file holds the header of the library at the nearest shipped corner of the same process, with the library name, operating conditions, nom_ values and the supplies at the shipped voltage moved to the corner, then one cell. The cell keeps the kit's cell, pin and pg_pin attributes and names, timing_sense, timing_type, `when` and template names, and carries our tables. Power and leakage groups are not written yet. The ECSM waveforms sit in rise_transition and fall_transition as ecsm_waveform groups, one per grid point in index order.
