@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -12,13 +13,14 @@
 #include <nlohmann/json.hpp>
 
 #include "char/arcs.h"
+#include "char/characterise.h"
 #include "char/table.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "noise/slope.h"
 #include "spice/session.h"
 
-// These tests read what `fawave char` has just written for hdll xnor2_1 at the
+// These tests read what `fawave char` has just written for hdll cells at the
 // missing corner, so tests/check.sh runs them after the CI sample is characterised.
 
 using namespace fawave;
@@ -409,5 +411,332 @@ TEST(Figures, JitterSlopeAgainstDirectTransient) {
             .volts_per_second;
     EXPECT_GT(std::fabs(other - simulated), 0.02 * simulated) << "Y " << arcs::edge_name(output_edge) << " other edge";
     EXPECT_GT(std::fabs(2 * table.volts_per_second - simulated), 0.02 * simulated) << "Y " << arcs::edge_name(output_edge);
+  }
+}
+
+// THREE-STATE OUTPUT OF EINVP_2
+namespace {
+
+const std::string einvp = "sky130_fd_sc_hdll__einvp_2";
+const double input_start = 50e-12;     // every ramp starts here, as in the characterisation
+// A 0.1 ps step moved none of the einvp_2 figures by more than 0.002 ps, so the runs take 0.2 ps.
+const double einvp_step = 0.2e-12;
+
+const liberty::Group& einvp_pin_z(const liberty::Group& library) {
+  const auto* found = library.child("cell", einvp);
+  if (!found) throw std::runtime_error("no cell " + einvp);
+  const auto* pin = found->child("pin", "Z");
+  if (!pin) throw std::runtime_error(einvp + " has no pin Z");
+  return *pin;
+}
+
+// the one timing group of Z with this type, related pin and when
+const liberty::Group& z_timing(const liberty::Group& library, const std::string& type, const std::string& related,
+                               const std::string& when) {
+  const liberty::Group* out = nullptr;
+  for (const auto* timing : einvp_pin_z(library).children("timing")) {
+    if (timing->value("timing_type") != type) continue;
+    if (out) throw std::runtime_error(einvp + " pin Z has more than one " + type + " group");
+    out = timing;
+  }
+  if (!out) throw std::runtime_error(einvp + " pin Z has no " + type + " group");
+  if (out->value("related_pin") != related || out->value_or("when", "") != when)
+    throw std::runtime_error(type + " group of " + einvp + " is related to " + out->value("related_pin") + " when " +
+                             out->value_or("when", "") + ", not " + related + " when " + when);
+  return *out;
+}
+
+table::Table z_table(const liberty::Group& timing, const std::string& name) {
+  auto tables = timing.children(name);
+  if (tables.size() != 1) throw std::runtime_error(timing.value("timing_type") + " group has no single " + name);
+  return read_table(*tables.front());
+}
+
+std::string pwl(double from, double to, double start, double end) {
+  return "0 " + number(from) + " " + number(start) + " " + number(from) + " " + number(end) + " " + number(to);
+}
+
+// One ngspice session of `deck` holding one fixed-step transient for each field set of `runs`,
+// rendered from `run_deck`. Each run writes its own file, read back here as rows of `columns` numbers.
+using Rows = std::vector<std::vector<double>>;
+std::vector<Rows> run_einvp(const std::string& deck, const std::string& run_deck,
+                            std::map<std::string, std::string> fields,
+                            const std::vector<std::map<std::string, std::string>>& runs, size_t columns) {
+  fs::path folder = fs::temp_directory_path() / ("fawave_figures_" + std::to_string(getpid()));
+  fs::create_directories(folder);
+  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+
+  std::string text, run_template = spice::read_file("tests/cases/figures/" + run_deck);
+  std::vector<std::string> files;
+  for (size_t k = 0; k < runs.size(); ++k) {
+    auto run = runs[k];
+    run["waveform"] = "run" + std::to_string(k) + ".data";
+    files.push_back(run["waveform"]);
+    fs::remove(folder / files.back());
+    text += spice::render(run_template, run, run_deck);
+  }
+  fields["runs"] = text;
+  fields["cell"] = einvp;
+  fields["models"] = kit_root() + "/libs.tech/combined/sky130.lib.spice";
+  fields["process"] = "tt";
+  fields["netlist"] = fs::absolute("build/extracted/hdll/" + einvp + ".spice").string();
+  fields["temperature"] = "100";
+  fields["vdd"] = number(vdd);
+  spice::write_file((folder / deck).string(), spice::render(spice::read_file("tests/cases/figures/" + deck), fields, deck));
+  spice::run_session((folder / deck).string(), {});
+
+  std::vector<Rows> out;
+  for (const auto& file : files) {
+    std::ifstream in(folder / file);
+    if (!in) throw std::runtime_error(file + ": not written");
+    Rows rows;
+    std::string line;
+    while (std::getline(in, line)) {
+      std::istringstream words(line);
+      std::vector<double> row;
+      double value;
+      while (words >> value) row.push_back(value);
+      if (row.size() != columns || !words.eof()) throw std::runtime_error(file + ": unreadable line: " + line);
+      rows.push_back(row);
+    }
+    if (rows.size() < 100) throw std::runtime_error(file + ": waveform too short");
+    out.push_back(rows);
+  }
+  return out;
+}
+
+std::vector<double> column(const Rows& rows, size_t k) {
+  std::vector<double> out;
+  for (const auto& row : rows) out.push_back(row.at(k));
+  return out;
+}
+
+}  // namespace
+
+// OFF-STATE CAPACITANCE OF Z
+// Charge over swing of an ideal source ramping Z with TE low, by the trapezoid rule here. The ramp
+// is at the middle slew of the shipped grid and the run ends 1 ns after it, as in the characterisation.
+TEST(Figures, OffStateCapacitanceAgainstSecondSimulation) {
+  auto library = liberty::parse_file(per_cell_file(einvp));
+  const double derate = library.number("slew_derate_from_library");
+  const auto& z = einvp_pin_z(library);
+  const double shipped_middle_slew = 0.1224740;
+  const double ramp = shipped_middle_slew * 1e-9 * derate / 0.6, stop = input_start + ramp + 1e-9;
+
+  struct Case {
+    bool a_high, te_high;
+    arcs::Edge edge;
+  };
+  std::vector<Case> cases;
+  for (bool a_high : {false, true})
+    for (arcs::Edge edge : {arcs::Edge::rise, arcs::Edge::fall}) cases.push_back({a_high, false, edge});
+  // driver on: with A high it pulls Z low against the source for the whole run after the ramp
+  cases.push_back({true, true, arcs::Edge::rise});
+
+  std::vector<std::map<std::string, std::string>> runs;
+  for (const auto& c : cases) {
+    const bool rise = c.edge == arcs::Edge::rise;
+    runs.push_back({{"label", std::string("Z ") + arcs::edge_name(c.edge) + ", A = " + (c.a_high ? "1" : "0") +
+                                  ", TE = " + (c.te_high ? "1" : "0")},
+                    {"a_level", c.a_high ? number(vdd) : "0"},
+                    {"te_level", c.te_high ? number(vdd) : "0"},
+                    {"from", rise ? "0" : number(vdd)},
+                    {"to", rise ? number(vdd) : "0"},
+                    {"start", number(input_start)},
+                    {"end", number(input_start + ramp)},
+                    {"step", number(einvp_step)},
+                    {"stop", number(stop)}});
+  }
+  auto waves = run_einvp("off_state.sp", "off_state_run.sp", {}, runs, 2);
+
+  std::vector<double> capacitance;
+  for (const auto& wave : waves) {
+    double charge = 0;
+    for (size_t k = 1; k < wave.size(); ++k) charge += 0.5 * (wave[k][1] + wave[k - 1][1]) * (wave[k][0] - wave[k - 1][0]);
+    ASSERT_GT(wave.back()[0], 0.999 * stop) << "run ended early";
+    capacitance.push_back(std::fabs(charge) / vdd * 1e12);
+  }
+
+  for (arcs::Edge edge : {arcs::Edge::rise, arcs::Edge::fall}) {
+    const bool rise = edge == arcs::Edge::rise;
+    const double a_low = capacitance[rise ? 0 : 1], a_high = capacitance[rise ? 2 : 3];
+    const double simulated = std::max(a_low, a_high), tolerance = 0.02 * simulated;
+    const double written = z.number(rise ? "rise_capacitance" : "fall_capacitance");
+    std::printf("Z %s capacitance: table %.6f fF, second simulation %.6f fF (A = 0: %.6f fF, A = 1: %.6f fF), "
+                "tolerance %.4f fF\n",
+                arcs::edge_name(edge), written * 1e3, simulated * 1e3, a_low * 1e3, a_high * 1e3, tolerance * 1e3);
+    EXPECT_NEAR(written, simulated, tolerance) << "Z " << arcs::edge_name(edge);
+
+    // the same check catches a factor of 2 either way
+    EXPECT_GT(std::fabs(2 * written - simulated), tolerance) << "Z " << arcs::edge_name(edge) << " doubled";
+    EXPECT_GT(std::fabs(0.5 * written - simulated), tolerance) << "Z " << arcs::edge_name(edge) << " halved";
+  }
+
+  // and a charge taken with the driver on
+  const double driver_on = capacitance.back(), written = z.number("rise_capacitance");
+  const double tolerance = 0.02 * std::max(capacitance[0], capacitance[2]);
+  std::printf("Z rise, A = 1 with TE high: %.6f fF against the table's %.6f fF\n", driver_on * 1e3, written * 1e3);
+  EXPECT_GT(std::fabs(driver_on - written), tolerance) << "driver on";
+}
+
+// DISABLE DELAY AT A HALVED STEP
+// The written disable tables of Z against the characterisation's own disable runs with every
+// largest step halved, at the fourth slew that both groups' grids hold. The hold keeps Z still, so
+// the load is immaterial and the tables are the same at every load of a slew.
+TEST(Figures, DisableAgainstHalvedStep) {
+  auto library = liberty::parse_file(per_cell_file(einvp));
+  std::map<arcs::Edge, table::Table> written;
+  written[arcs::Edge::rise] = z_table(z_timing(library, "three_state_disable_rise", "TE", "(A)"), "cell_rise");
+  written[arcs::Edge::fall] = z_table(z_timing(library, "three_state_disable_fall", "TE", "(!A)"), "cell_fall");
+  std::vector<double> shared;
+  for (double slew : written[arcs::Edge::rise].index_1)
+    for (double other : written[arcs::Edge::fall].index_1)
+      if (slew == other) shared.push_back(slew);
+  ASSERT_GT(shared.size(), 3u) << "the disable grids share fewer than four slews";
+  const double slew = shared[3];
+
+  std::map<arcs::Edge, double> values;
+  for (const auto& [edge, table] : written) {
+    const size_t row = std::find(table.index_1.begin(), table.index_1.end(), slew) - table.index_1.begin();
+    for (size_t j = 0; j < table.index_2.size(); ++j)
+      EXPECT_EQ(table.at(row, j), table.at(row, 0)) << "disable " << arcs::edge_name(edge) << " load column " << j;
+    values[edge] = table.at(row, 0);
+  }
+
+  characterise::Options options;
+  options.kit_root = kit_root();
+  options.corners = {corner};
+  options.libraries = {"hdll"};
+  options.cells = {"einvp_2"};
+  options.work_dir = (fs::temp_directory_path() / ("fawave_figures_disable_" + std::to_string(getpid()))).string();
+  options.cache_dir.clear();
+  options.max_step_scale = 2;
+  const auto run = characterise::simulate_points(options, {{slew, written[arcs::Edge::rise].index_2.front()}});
+
+  for (const auto& [edge, value] : values) {
+    std::vector<size_t> found;
+    for (size_t a = 0; a < run.arcs.size(); ++a)
+      if (run.arcs[a].kind == arcs::Kind::disable && run.arcs[a].output_edge == edge) found.push_back(a);
+    ASSERT_EQ(found.size(), 1u) << "disable arcs of Z " << arcs::edge_name(edge);
+    const auto& arc = run.arcs[found.front()];
+    ASSERT_EQ(run.results.at(found.front()).size(), 1u);
+    const double halved = run.results[found.front()].front().delay;
+    const double tolerance = std::max(0.0005, 0.005 * std::fabs(halved));
+    std::printf("%s at slew %.7g ns: cell_%s %.4f ps, halved step %.4f ps, difference %+.4f ps, tolerance %.4f ps\n",
+                arc.label().c_str(), slew, arcs::edge_name(edge), value * 1e3, halved * 1e3, (value - halved) * 1e3,
+                tolerance * 1e3);
+    EXPECT_NEAR(value, halved, tolerance) << arc.label();
+  }
+}
+
+// THREE-STATE TABLES OF Z
+// A grid entry and a cell centre of each group that drives Z, against a deck that loads Z with the
+// index less Z's written capacitance of the edge. An enable run starts from Z set by .ic with TE
+// low, not from the characterisation's hold. The small-load entry is run both with that load and
+// with the whole index, which counts Z's own capacitance twice.
+TEST(Figures, ThreeStateTablesAgainstSecondSimulation) {
+  auto library = liberty::parse_file(per_cell_file(einvp));
+  const double derate = library.number("slew_derate_from_library");
+  const auto& z = einvp_pin_z(library);
+  const table::Bound bound;
+
+  struct TimingGroup {
+    std::string type, related, when;
+    std::vector<arcs::Edge> edges;
+  };
+  const std::vector<TimingGroup> groups{{"combinational", "A", "(TE)", {arcs::Edge::rise, arcs::Edge::fall}},
+                                        {"three_state_enable_rise", "TE", "(!A)", {arcs::Edge::rise}},
+                                        {"three_state_enable_fall", "TE", "(A)", {arcs::Edge::fall}}};
+  struct Point {
+    std::string where;
+    const TimingGroup* group;
+    arcs::Edge edge;
+    double slew, index, load;                // ns, pF, pF on the deck
+    double delay, transition;                // written, ns
+    bool full_index;
+  };
+  std::vector<Point> points;
+  for (const auto& group : groups) {
+    const auto& timing = z_timing(library, group.type, group.related, group.when);
+    for (arcs::Edge edge : group.edges) {
+      const bool rise = edge == arcs::Edge::rise;
+      const auto delay = z_table(timing, rise ? "cell_rise" : "cell_fall");
+      const auto transition = z_table(timing, rise ? "rise_transition" : "fall_transition");
+      ASSERT_EQ(delay.index_1, transition.index_1) << group.type;
+      ASSERT_EQ(delay.index_2, transition.index_2) << group.type;
+      const size_t rows = delay.index_1.size(), columns = delay.index_2.size();
+      ASSERT_GE(rows, 3u) << group.type;
+      ASSERT_GE(columns, 3u) << group.type;
+      const size_t row = rows / 2, column = columns / 2;
+      const double capacitance = z.number(rise ? "rise_capacitance" : "fall_capacitance");
+      auto add = [&](const std::string& where, double slew, double index, bool full_index) {
+        points.push_back({where, &group, edge, slew, index, full_index ? index : index - capacitance,
+                          delay.interpolate(slew, index), transition.interpolate(slew, index), full_index});
+      };
+      add("grid entry", delay.index_1[row], delay.index_2[column], false);
+      add("cell centre", 0.5 * (delay.index_1[row - 1] + delay.index_1[row]),
+          0.5 * (delay.index_2[column - 1] + delay.index_2[column]), false);
+      add("small-load entry", delay.index_1[row], delay.index_2.front(), false);
+      add("small-load entry, whole index", delay.index_1[row], delay.index_2.front(), true);
+    }
+  }
+
+  // one session for each edge, as .ic sets where Z starts
+  std::vector<std::vector<size_t>> sessions(2);
+  std::vector<std::vector<std::map<std::string, std::string>>> runs(2);
+  for (size_t p = 0; p < points.size(); ++p) {
+    const auto& point = points[p];
+    ASSERT_GT(point.load, 0) << point.where;
+    const bool rise = point.edge == arcs::Edge::rise, enable = point.group->related == "TE";
+    const bool input_rising = enable || !rise;
+    const double ramp = point.slew * 1e-9 * derate / 0.6;
+    const double stop = input_start + ramp + 2 * (point.delay + point.transition * derate) * 1e-9 + 0.1e-9;
+    const std::string wave = pwl(input_rising ? 0 : vdd, input_rising ? vdd : 0, input_start, input_start + ramp);
+    const std::string side_level = number(enable && rise ? 0 : vdd);  // TE high, or A at the rail Z leaves
+    const size_t s = rise ? 0 : 1;
+    sessions[s].push_back(p);
+    runs[s].push_back({{"label", point.group->type + " " + arcs::edge_name(point.edge) + ", " + point.where},
+                       {"a_wave", enable ? "0 " + side_level + " 1e-9 " + side_level : wave},
+                       {"te_wave", enable ? wave : "0 " + side_level + " 1e-9 " + side_level},
+                       {"load", number(point.load * 1e-12)},
+                       {"step", number(einvp_step)},
+                       {"stop", number(stop)}});
+  }
+
+  for (size_t s = 0; s < 2; ++s) {
+    const arcs::Edge edge = s == 0 ? arcs::Edge::rise : arcs::Edge::fall;
+    const auto waves = run_einvp("three_state.sp", "three_state_run.sp", {{"z_start", s == 0 ? "0" : number(vdd)}},
+                                 runs[s], 4);
+    for (size_t k = 0; k < sessions[s].size(); ++k) {
+      const auto& point = points[sessions[s][k]];
+      const bool rise = edge == arcs::Edge::rise, enable = point.group->related == "TE";
+      const bool input_rising = enable || !rise;
+      const auto time = column(waves[k], 0), input = column(waves[k], enable ? 2 : 1), output = column(waves[k], 3);
+      const std::string label = point.group->type + " Z " + arcs::edge_name(edge) + " " + point.where;
+
+      // Z at the rail its edge leaves when the input ramp starts
+      size_t before = 0;
+      while (before + 1 < time.size() && time[before + 1] <= input_start) ++before;
+      EXPECT_NO_THROW(characterise::check_start(edge, output[before], vdd)) << label;
+
+      const double input_crossing = crossing(time, input, 0.5 * vdd, input_rising);
+      const double delay = (crossing(time, output, 0.5 * vdd, rise) - input_crossing) * 1e9;
+      const double transition = std::fabs(crossing(time, output, 0.8 * vdd, rise) - crossing(time, output, 0.2 * vdd, rise)) /
+                                derate * 1e9;
+      const double delay_ratio = bound.ratio(point.delay * 1e-9, delay * 1e-9);
+      const double transition_ratio = bound.ratio(point.transition * 1e-9, transition * 1e-9);
+      std::printf("%s at slew %.6g ns, index %.6g pF (deck %.6g pF): delay table %.3f ps, second simulation %.3f ps "
+                  "(%.2f of the bound); transition table %.3f ps, second simulation %.3f ps (%.2f of the bound)\n",
+                  label.c_str(), point.slew, point.index, point.load, point.delay * 1e3, delay * 1e3, delay_ratio,
+                  point.transition * 1e3, transition * 1e3, transition_ratio);
+      if (point.full_index) {
+        // the same entry read against Z loaded twice with its own capacitance
+        EXPECT_GT(delay_ratio, 1.0) << label << " delay";
+        EXPECT_GT(transition_ratio, 1.0) << label << " transition";
+      } else {
+        EXPECT_LE(delay_ratio, 1.0) << label << " delay";
+        EXPECT_LE(transition_ratio, 1.0) << label << " transition";
+      }
+    }
   }
 }

@@ -128,6 +128,8 @@ Headers are compared after their lu_table_template groups, wire-load models and 
 
 signoff simulates the delay and slew tables again, on and between grid points, and compares pin capacitance roughly. The figures it does not simulate are checked by build/fawave_figure_tests against a second simulation of hdll xnor2_1 (and, for the probe points of design review T2, nand2_8) at tt_100C_1v80, which tests/check.sh runs after characterisation. The second simulation uses a fixed 0.05 ps step and finds crossings and charge from the written waveform.
 
+The three-state output Z of hdll einvp_2 is checked the same way, in decks of its own (tests/cases/figures/three_state.sp and off_state.sp) on a fixed 0.2 ps step. signoff loads Z with the whole index, which counts Z's own capacitance twice, so these decks stand in for its arcs check on Z. They load Z with the index less Z's written capacitance of the output edge, and an enable run starts from Z set by `.ic` with TE low rather than from the characterisation's hold.
+
 | figure | point | tolerance |
 |---|---|---|
 | ECSM crossing times, rise and fall | first timing group, grid point (3, 3) | 1 % or 0.5 ps |
@@ -135,6 +137,9 @@ signoff simulates the delay and slew tables again, on and between grid points, a
 | ECSM crossing time interpolated from the written waveforms, 0.9 of a rising and 0.1 of a falling output | first timing group, centre of its last slew and last load interval | 1.2 times the specification's bound (the written waveforms match the second simulation within 1 %); the test also shows that doubled or halved times and the other edge's waveform miss it |
 | ECSM crossing time at 0.98 of a falling output, interpolated from the written waveforms | the two points that an outside probe found over the bound (design review T2) | the specification's bound |
 | pin capacitance of A, rise and fall | middle slew and smallest load of the shipped grid | 2 % |
+| off-state capacitance of Z, rise and fall, the larger over A states | middle slew of the shipped grid, Z ramped by an ideal source with TE low | 2 %; the test also shows that doubled or halved values and a charge taken with TE high miss it |
+| disable delay of Z, rise and fall | fourth slew that both disable grids hold, against the characterisation's own run with the largest step halved | 0.5 % or 0.5 ps |
+| delay and transition of the combinational and both enable groups of Z | a middle grid entry, a middle cell centre and the smallest load of the middle row | the specification's bound; the test also shows that Z loaded with the whole index misses it at the smallest load |
 
 Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall waveforms swapped on xnor2_1, are [[fault]] entries of signoff/hdll.toml. Each is caught by the ECSM figure check after tests/faults/ecsm_check.sh rebuilds fawave and writes the cell again, with its arc sweeps read from the cache. A fault's copy compiles only what its patch touches: `make build` compiles through ccache with its cache in build/ccache and paths taken relative to the project (CCACHE_BASEDIR), and tests/faults/build.sh builds the copy in a folder at the same depth as build/ with the copied cache, so every other file is a cache hit. Only the unit tests carry the source tree's path in a define, so the product's compile lines are the same in any copy. ccache also hashes the locale variables (LANG, LC_ALL, LC_CTYPE, LC_MESSAGES), and signoff runs a fault's command in another environment than CI's build, so both builds set all four to C: in a 2-core CI run at f7bfb90 started with `env -i`, whose build had no LANG and whose fault copies had one, every fault build compiled all 22 files again and the fault runs took 785 s.
 
