@@ -61,7 +61,7 @@ lib/samples holds one committed per-cell file (hdll buf_1 at tt_100C_1v80), whic
 
 ## Sign-off
 
-`signoff` is installed on the machine and is a tool this project needs: it is the project's sign-off. The configurations are signoff/hd.toml and signoff/hdll.toml, which include the locked limits files. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending, which `make check` prints.
+`signoff` is installed on the machine and is a tool this project needs: it is the project's sign-off. The configurations are signoff/hd.toml and signoff/hdll.toml, which include the locked limits files. Only a last line of SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending, which `make check` prints. signoff's arcs check loads einvp_2's three-state output with its whole load index, which counts the pin's own capacitance twice, so those items stand there as 'tool:' rows and both runs end in SIGNOFF OPEN while they do (doc/method.md, "Three-state outputs").
 
 ## Tools and packages
 
