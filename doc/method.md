@@ -88,7 +88,7 @@ Input capacitance is the charge drawn from the pin's source over one full ramp d
 
 ## Three-state outputs
 
-The off-state capacitance of Z is measured before any timing round. With TE low, an ideal source ramps Z through the closed hold over the middle slew of the grid, rising and falling, in each state of A, and the charge it delivers over the supply is the capacitance of that edge and state. The deck's own load is set to zero for these runs. Z's rise_capacitance and fall_capacitance are the larger of the two A states (A low, where the open PMOS of A adds its internal node), and capacitance is their mean. In the run of this issue's figures they were:
+The off-state capacitance of Z is measured before any timing round. With TE low, an ideal source ramps Z through the closed hold over the middle slew of the grid, rising and falling, in each state of A, and the charge it delivers over the supply is the capacitance of that edge and state. The deck's own load is set to zero for these runs. Z's rise_capacitance and fall_capacitance are the larger of the two A states (A low, where the open PMOS of A adds its internal node), and capacitance is their mean. In the clean-clone run of .ci/run at 1ec23d6 (2026-12-21, 6 cores) they were:
 
 | library | corner | rise_capacitance | fall_capacitance | kit's capacitance |
 |---|---|---|---|---|
@@ -98,6 +98,10 @@ The off-state capacitance of Z is measured before any timing round. With TE low,
 | hdll | tt_100C_1v80 | 5.610 fF | 5.038 fF | none shipped |
 
 Z's load index is the total net capacitance, its own pin capacitance included (design review R1), because OpenSTA adds the driver pin's capacitance to the net it drives. A deck therefore loads Z with the index less the written capacitance of the output's edge (rise_capacitance for a rising Z), and an index at or below that capacitance is an error. Our capacitance is about twice the kit's, so the kit's own first index values (2.937 fF in hd, 3.064 fF in hdll) leave no load outside the pin. Z's groups therefore start from the kit's loads outside the pin (its index less its capacitance, 0.5 fF to 92.7 fF in hdll) plus the larger of our two edge capacitances, and refinement grows that index as any other. ECSM waveforms and any lookup on Z use this total. ThreeState.DeckLoadIsTheIndexLessThePinCapacitance holds the rule, with an index just below the capacitance and one equal to it failing, and ThreeState.LoadRuleOnTheShippedIndexOfBothLibraries holds the restated index on the shipped einvp_2 tables of both libraries.
+
+signoff's arcs check loads Z with the whole index (its decks set the load capacitor to the index value), so its runs see Z's capacitance twice. In the clean-clone run at 1ec23d6, 24 of its 32 einvp_2 delay and slew items failed in hd and 29 of 32 in hdll, every one with its ngspice slower than the table. Read at the index plus Z's written capacitance of the edge, our tables matched its ngspice figures within 0.1 % (hd) and 0.2 % (hdll) at the median and 2.8 % and 2.5 % at worst, over all 32 items of each (a comparison made once from its report.json, not a committed check). These items stand in signoff/pending as 'tool:' rows, so both runs end in SIGNOFF OPEN, and Figures.ThreeStateTablesAgainstSecondSimulation stands in with Z loaded by the rule.
+
+signoff's reference check compares tables at equal index, where the two libraries' Z capacitances stand for different loads outside the pin. In the same run, einvp_2's own median error there was 12.05 % (hd tt_025C_1v80), 12.58 % (hd tt_100C_1v80) and 13.56 % (hdll tt_025C_1v80), and 2.99, 3.47 and 3.80 % at equal outside load (doc/reports/three-state-load.md). The library medians that the check gates stayed within 10 %: 7.89, 8.83 and 8.48 %, against 5.81, 6.06 and 5.80 % for the CI sample without einvp_2 (doc/reports/kit-consistency.md).
 
 ### Disable delay
 
@@ -166,28 +170,30 @@ Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall wa
 
 ## CI budget
 
-The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, at f2a0bae, after the noise benches and their faults, and at c54e12e, after the kit-consistency study (the last four started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores, and at c54e12e only the report generator and short tests ran beside it, on the other six cores); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, at f2a0bae, after the noise benches and their faults, at c54e12e, after the kit-consistency study, and at 1ec23d6, after einvp_2 joined the CI sample (the last four started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores, at c54e12e only the report generator and short tests ran beside it, on the other six cores, and at 1ec23d6 a whole .ci/run of the same commit ran on the other six cores for its first 21 minutes); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
 
-| item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b | at f2a0bae | at c54e12e |
-|---|---|---|---|---|---|---|
-| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 | 64 | 64 | 64 |
-| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 | 682 | 682 | 682 |
-| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 | 43,628, of which 1,005; none ran longer, and no arc round passed 804 points | 43,628, of which 1,005 | 43,628, of which 1,005 |
-| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 | 54 | 54 | 54 |
-| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s | 2,479 s, 0.057 s | 2,029 s, 0.047 s | 2,388 s, 0.055 s |
-| build step | | | 282 s | 236 s | 225 s | 290 s |
-| unit tests | | | 104 s | 123 s | 135 s | 152 s |
-| char step on 2 cores | 393 s | 926 s | 1,260 s | 1,255 s | 1,037 s | 1,212 s |
-| figures step | 35 s | 74 s | 166 s | 111 s | 155 s | 180 s |
-| noise bench inside signoff-hd and signoff-hdll (spec check, beside the others) | | | | | 22 s and 18 s | 26 s and 24 s |
-| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s | 95 s | 158 s | 212 s |
-| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) | 1,862 s (31.0 min) | 1,777 s (29.6 min) | 2,134 s (35.6 min) |
+| item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b | at f2a0bae | at c54e12e | at 1ec23d6 |
+|---|---|---|---|---|---|---|---|
+| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 | 64 | 64 | 64 | 88, with einvp_2 |
+| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 | 682 | 682 | 682 | 697 |
+| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 | 43,628, of which 1,005; none ran longer, and no arc round passed 804 points | 43,628, of which 1,005 | 43,628, of which 1,005 | 61,356, of which 1,142 (1.9 %); einvp_2's 17,728 |
+| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 | 54 | 54 | 54 | 73 |
+| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s | 2,479 s, 0.057 s | 2,029 s, 0.047 s | 2,388 s, 0.055 s | 3,273 s, 0.053 s; einvp_2's 811 s |
+| build step | | | 282 s | 236 s | 225 s | 290 s | 238 s |
+| unit tests | | | 104 s | 123 s | 135 s | 152 s | 142 s |
+| char step on 2 cores | 393 s | 926 s | 1,260 s | 1,255 s | 1,037 s | 1,212 s | 1,646 s |
+| figures step | 35 s | 74 s | 166 s | 111 s | 155 s | 180 s | 202 s |
+| noise bench inside signoff-hd and signoff-hdll (spec check, beside the others) | | | | | 22 s and 18 s | 26 s and 24 s | 28 s and 19 s |
+| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s | 95 s | 158 s | 212 s | 161 s |
+| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) | 1,862 s (31.0 min) | 1,777 s (29.6 min) | 2,134 s (35.6 min) | 2,471 s (41.2 min) |
 
 The run at 4fae4d8 simulated the same 43,628 transients in the same 54 sessions as the run at 94094a1, with the same decks, and its ngspice sessions took 35 % longer for them, so a repeat of one CI run can differ by a third on this kind of machine. The budget is therefore counted from the slower run. The command-line tests added at 4fae4d8 run the program on bad inputs, and two of them run ngspice (Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed, 15 and 20 s on one core with the other cores loaded); with the other new tests they add about 47 s of one core to the unit tests. The sweep tests added at 2483a6b run a stand-in cell in three sessions (SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession 34 s, the two LongerRuns runs 12 and 11 s, one core each in that run), 57 s of one core, and the unit-test step grew by 19 s. With the deck's new lines (the stop-time check and the sweep offset), session time over the same transients was 0.6 % above that of the run at 4fae4d8, well inside the third by which two runs can differ.
 
 The transients per edge arc grew 2.8 times, below the 3 to 8 that design review T1 expected, with each group growing its own index and a failing cell centre adding one axis. The figure check of the probe points (Figures.ProbePointsOfTheUnseenRepair, added after 94094a1) took 34 s more on one core, run alone on the libraries of the 2-core run at 94094a1. The noise work of f2a0bae added four costs. The cell-noise unit tests run three ngspice sessions of one transistor (OneTransistor.*, 9 s each in that run), and the unit-test step grew by 12 s. Figures.JitterSlopeAgainstDirectTransient took 16.5 s. The noise bench runs `fawave noise --check` once per corner in each signoff configuration, three ngspice sessions each, and its spec check took 22 s in signoff-hd and 18 s in signoff-hdll beside the other checks, which end later. The two noise faults each rebuild fawave in their copy and run the bench at both corners, and the fault runs grew from 95 to 158 s. The char step ran the same transients 17 % faster than at 2483a6b, well inside the third by which two runs can differ, so the whole run came out shorter. Counted from the slowest run (4fae4d8, 1,988 s) with the 19 s of 2483a6b and about 130 s for the noise work (12 s of unit tests, 16.5 s of figures, 63 s of fault runs, and the 40 s of bench time counted as if it ran alone), about 24.4 minutes are left for einvp_2, the remaining pairs, playback and the path checks. A step that outgrows its share is a finding.
 
 The kit-consistency work of c54e12e added two unit tests, Cli.PointLoadsTheModelFileGiven (9.4 s of one core in the 2-core run at c54e12e, one ngspice session) and the Python test of the study's generators (0.3 s), and nothing else to CI. That run simulated the same 43,628 transients in the same 54 sessions as the run at f2a0bae, and its session time was 18 % longer for them, inside the third by which two runs can differ. At 2,134 s it is now the slowest whole run, with every part built so far, so about 24.4 minutes are left, counted from it.
+
+einvp_2 joined the CI sample at 1ec23d6. Its four cells ran 17,728 transients in 811 s of session time, one thread each, and the char step grew by 434 s on 2 cores. Its three figure checks (Figures.OffStateCapacitanceAgainstSecondSimulation, Figures.DisableAgainstHalvedStep and Figures.ThreeStateTablesAgainstSecondSimulation) took 60.6 s on one core, run alone on the trial libraries before the CI run, and the figures step grew by 22 s. ThreeState.EnableStartingAtTheWrongRailIsCaught runs one ngspice session of einvp_2 (23 s of one core), and the unit-test step came out 10 s shorter than at c54e12e, inside the third by which two runs can differ. signoff simulates einvp_2's 32 arcs items in each configuration beside the others. The whole run took 2,471 s, 337 s more than at c54e12e, and it is now the slowest, so about 18.8 minutes are left for the remaining pairs, playback and the path checks, counted from it.
 
 ## Rules for parts not built yet
 
