@@ -371,6 +371,14 @@ std::vector<std::string> subckt_ports(const std::string& netlist_path, const std
   throw std::runtime_error(netlist_path + ": no .subckt " + cell);
 }
 
+// the slews of an arc's points in their first order; a disable sweep runs one point a slew
+std::vector<double> distinct_slews(const std::vector<std::pair<double, double>>& points) {
+  std::vector<double> slews;
+  for (const auto& point : points)
+    if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
+  return slews;
+}
+
 struct CellJob {
   std::string library;       // hd, hdll
   std::string base;          // xnor2_1
@@ -497,9 +505,7 @@ std::string CellRun::failure(const std::string& message, const std::vector<Point
   const auto& arc = arcs_[a];
   if (arc.kind == arcs::Kind::disable) {
     // a disable sweep numbers the arc's slews
-    std::vector<double> slews;
-    for (const auto& point : points.at(a))
-      if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
+    const std::vector<double> slews = distinct_slews(points.at(a));
     if (i == 0 || i > slews.size()) return where + ": " + message;
     std::string text = where + ": arc " + arc.label() + ", slew " + std::to_string(i) + " (" +
                        si(slews[i - 1] * header_.time_scale * 1e12) + " ps): ";
@@ -849,9 +855,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
 
     if (arc.kind == arcs::Kind::disable) {
       // one run a slew: the output is held, so every load of that slew takes the same value
-      std::vector<double> slews;
-      for (const auto& point : points[a])
-        if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
+      const std::vector<double> slews = distinct_slews(points[a]);
       for (const auto& [first, count] : split_sweeps(slews.size())) {
         std::string list, numbers;
         for (size_t i = first; i < first + count; ++i) {
@@ -978,9 +982,7 @@ void CellRun::read(const spice::SessionResult& result, const std::vector<Points>
     std::string prefix = "a" + std::to_string(a);
     const auto& points = all_points.at(a);
     if (arcs_[a].kind == arcs::Kind::disable) {
-      std::vector<double> slews;
-      for (const auto& point : points)
-        if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
+      const std::vector<double> slews = distinct_slews(points);
       for (size_t i = 0; i < slews.size(); ++i) {
         std::string suffix = "_" + std::to_string(i + 1);
         Measured measured;
