@@ -33,24 +33,25 @@ extract:
 	extract/run.sh hd $(CELLS)
 	extract/run.sh hdll $(CELLS)
 
-# per-cell files of earlier runs are removed first, so nothing stale is merged;
-# CHAR_FLAGS=--fresh simulates every session again instead of reading build/cache.
-# char exits 1 when it leaves a cell out; LISTED_IN=signoff/pending accepts that only where every
-# left-out cell stands in that list with its measured error (fawave left-out)
+# char replaces the per-cell files of the cells and corners it runs and their entries in
+# build/char/report.CORNER.json, and removes the earlier file of a cell it leaves out; every other
+# cell's and corner's files stay. CHAR_FLAGS=--fresh simulates every session again instead of
+# reading build/cache. char exits 1 when it leaves a cell out; LISTED_IN=signoff/pending accepts
+# that only where every left-out cell of the set stands in that list with its measured error.
 LISTED_IN ?=
 char:
-	rm -rf $(addprefix lib/,$(LIBRARIES)) $(BUILD)/char
 	status=0; $(FAWAVE) char --pairs cells/pairs.txt --cells $(subst $(space),$(comma),$(CELLS)) \
 	  $(addprefix --corner ,$(CORNERS)) --jobs $(JOBS) $(CHAR_FLAGS) || status=$$?; \
 	if [ $$status -eq 1 ] && [ -n "$(LISTED_IN)" ]; then \
-	  $(FAWAVE) left-out --pending $(LISTED_IN) $(addprefix $(BUILD)/char/report.,$(addsuffix .json,$(CORNERS))); \
+	  $(FAWAVE) left-out --pending $(LISTED_IN) --cells $(subst $(space),$(comma),$(CELLS)) \
+	    $(addprefix $(BUILD)/char/report.,$(addsuffix .json,$(CORNERS))); \
 	else exit $$status; fi
 
+# exactly the cells of the set, less those that char's report lists as left out; a missing file fails
 merge:
 	@for library in $(LIBRARIES); do for corner in $(CORNERS); do \
-	  files=$$(ls lib/$$library/$$corner/*.lib 2>/dev/null); \
-	  if [ -z "$$files" ]; then echo "merge: no cells for $$library $$corner" >&2; exit 1; fi; \
-	  $(FAWAVE) merge $$files -o lib/$${library}__$$corner.lib || exit 1; \
+	  $(FAWAVE) merge $(foreach cell,$(CELLS),lib/$$library/$$corner/$${library}__$(cell).lib) \
+	    --char-report $(BUILD)/char/report.$$corner.json -o lib/$${library}__$$corner.lib || exit 1; \
 	done; done
 
 lib: build extract

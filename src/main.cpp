@@ -1,6 +1,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <set>
 
 #include <CLI/CLI.hpp>
 
@@ -12,6 +13,7 @@
 #include "report/histogram.h"
 #include "report/left_out.h"
 #include "spice/pool.h"
+#include "spice/process.h"
 #include "spice/session.h"
 
 namespace fs = std::filesystem;
@@ -61,6 +63,7 @@ void require_project_folder(const characterise::Options& options) {
 }  // namespace
 
 int main(int argc, char** argv) {
+  spice::watch_signals();
   CLI::App app{"fawave: sky130 hd and hdll re-characterisation"};
   app.require_subcommand(1);
 
@@ -95,8 +98,12 @@ int main(int argc, char** argv) {
   std::vector<std::string> inputs;
   std::string output;
   auto* merge = app.add_subcommand("merge", "merge per-cell Liberty files of one library and corner");
-  merge->add_option("files", inputs, "per-cell Liberty files")->required()->check(CLI::ExistingFile);
+  std::string merge_report;
+  merge->add_option("files", inputs, "per-cell Liberty files")->required();
   merge->add_option("-o,--output", output, "merged library")->required();
+  merge->add_option("--char-report", merge_report,
+                    "build/char/report.CORNER.json: a cell it lists as left out is not merged, even where an earlier "
+                    "file of it is on disk");
 
   // POINT
   // one cell at a few points in one session, no cache: the figures a table holds, to rerun by hand
@@ -176,6 +183,8 @@ int main(int argc, char** argv) {
   auto* left_out = app.add_subcommand("left-out", "check that every cell char left out stands in signoff/pending");
   left_out->add_option("reports", char_reports, "build/char/report.CORNER.json of a char run")->required();
   left_out->add_option("--pending", pending_path, "pending list")->capture_default_str();
+  std::vector<std::string> left_out_cells;
+  left_out->add_option("--cells", left_out_cells, "only these base names (the set a make run builds)")->delimiter(',');
 
   try {
     app.parse(argc, argv);
@@ -273,8 +282,15 @@ int main(int argc, char** argv) {
     if (*left_out) {
       std::vector<report::LeftOut> cells;
       for (const auto& file : char_reports) {
-        auto read = report::read_left_out(file);
-        cells.insert(cells.end(), read.begin(), read.end());
+        for (const auto& cell : report::read_left_out(file)) {
+          bool in_set = left_out_cells.empty();
+          for (const auto& base : left_out_cells) {
+            const std::string suffix = "__" + base;
+            in_set = in_set || (cell.cell.size() > suffix.size() &&
+                                cell.cell.compare(cell.cell.size() - suffix.size(), suffix.size(), suffix) == 0);
+          }
+          if (in_set) cells.push_back(cell);
+        }
       }
       auto missing = report::unlisted(cells, pending_path);
       for (const auto& cell : cells) {
@@ -287,8 +303,27 @@ int main(int argc, char** argv) {
     }
 
     if (*merge) {
-      spice::write_file(output, liberty::merge_files(inputs));
-      std::cout << output << ": " << inputs.size() << " cells\n";
+      std::set<std::string> left;
+      if (!merge_report.empty())
+        for (const auto& cell : report::read_left_out(merge_report)) left.insert(cell.cell);
+      std::vector<std::string> kept;
+      for (const auto& input : inputs) {
+        std::string cell = fs::path(input).stem().string();
+        if (left.count(cell)) {
+          std::cout << cell << ": left out by char (" << merge_report << "), not merged"
+                    << (fs::exists(input) ? "; the file on disk is from an earlier run" : "") << "\n";
+          continue;
+        }
+        if (!fs::is_regular_file(input))
+          throw std::runtime_error(input + ": no such file" +
+                                   (merge_report.empty() ? std::string()
+                                                         : ", and " + merge_report + " does not list " + cell +
+                                                               " as left out; run char for it"));
+        kept.push_back(input);
+      }
+      if (kept.empty()) throw std::runtime_error(output + ": no cell to merge, char left out every one");
+      spice::write_file(output, liberty::merge_files(kept));
+      std::cout << output << ": " << kept.size() << " cells\n";
       return done;
     }
   } catch (const std::exception& error) {

@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <mutex>
 #include <optional>
 #include <regex>
@@ -21,6 +22,7 @@
 #include "liberty/liberty.h"
 #include "spice/cache.h"
 #include "spice/pool.h"
+#include "spice/process.h"
 #include "spice/session.h"
 
 namespace fawave::characterise {
@@ -1534,29 +1536,59 @@ nlohmann::json report_entry(const CellReport& r, const kit::Corner& corner) {
 namespace {
 
 // a file made and removed in the folder, so that a folder that cannot take the run's output
-// stops the run before its first session
-void require_writable(const fs::path& folder, const std::string& use) {
+// stops the run before its first session; returns the folders it made, outermost first
+std::vector<fs::path> require_writable(const fs::path& folder, const std::string& use) {
+  std::vector<fs::path> made;
+  for (fs::path part = folder; !part.empty() && !fs::exists(part); part = part.parent_path()) {
+    made.insert(made.begin(), part);
+    if (part == part.parent_path()) break;
+  }
   std::error_code error;
   fs::create_directories(folder, error);
   const fs::path probe = folder / (".fawave_write_check." + std::to_string(::getpid()));
   if (!error) {
+    auto files = spice::hold_files();
     std::ofstream out(probe);
     if (!out) error = std::make_error_code(std::errc::permission_denied);
+    out.close();
+    fs::remove(probe, error);
   }
   if (error)
     throw std::runtime_error(folder.string() + ": cannot be written (" + error.message() + "); char writes its " + use +
                              " there");
-  fs::remove(probe);
+  return made;
 }
+
+// Result folders that this run made are removed at its end, and at an interrupt, while they
+// hold no file, so that a failed run leaves nothing that looks like a result.
+struct ResultFolders {
+  std::vector<fs::path> made;
+  void add(const std::vector<fs::path>& folders) {
+    for (const auto& folder : folders) {
+      made.push_back(folder);
+      spice::note_result_folder(folder.string());
+    }
+  }
+  ~ResultFolders() {
+    for (auto folder = made.rbegin(); folder != made.rend(); ++folder) {
+      std::error_code error;
+      if (fs::is_directory(*folder, error) && fs::is_empty(*folder, error)) fs::remove(*folder, error);
+    }
+  }
+};
 
 }  // namespace
 
 std::vector<CellReport> run(const Options& options) {
+  ResultFolders results;
   auto jobs = make_jobs(options);
   for (const auto& job : jobs)
-    require_writable(fs::path(options.out_dir) / job.library_name / job.setting.corner.name, "libraries");
+    results.add(require_writable(fs::path(options.out_dir) / job.library_name / job.setting.corner.name, "libraries"));
   require_writable(options.work_dir, "decks, logs and reports");
-  if (!options.cache_dir.empty()) require_writable(options.cache_dir, "cached sessions");
+  if (!options.cache_dir.empty()) {
+    require_writable(options.cache_dir, "cached sessions");
+    spice::note_cache_folder(options.cache_dir);
+  }
   std::vector<CellReport> reports(jobs.size());
   std::mutex print;
   spice::Workers workers(options.jobs);
@@ -1600,9 +1632,36 @@ std::vector<CellReport> run(const Options& options) {
     nlohmann::json part = nlohmann::json::array();
     for (const auto& entry : summary)
       if (entry["corner"] == corner) part.push_back(entry);
-    spice::write_file(options.work_dir + "/report." + corner + ".json", part.dump(1) + "\n");
+    std::string path = options.work_dir + "/report." + corner + ".json";
+    std::string earlier = fs::exists(path) ? spice::read_file(path) : "[]";
+    spice::write_file(path, merged_report(earlier, path, part).dump(1) + "\n");
   }
   return reports;
+}
+
+nlohmann::json merged_report(const std::string& earlier_text, const std::string& earlier_path,
+                             const nlohmann::json& entries) {
+  auto key = [&](const nlohmann::json& entry, const std::string& source) {
+    if (!entry.is_object() || !entry.contains("library") || !entry.contains("cell") || !entry["library"].is_string() ||
+        !entry["cell"].is_string())
+      throw std::runtime_error(source + ": a report entry without its library and cell");
+    return std::make_pair(entry["library"].get<std::string>(), entry["cell"].get<std::string>());
+  };
+  nlohmann::json earlier;
+  try {
+    earlier = nlohmann::json::parse(earlier_text);
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(earlier_path + ": an earlier char report that does not parse (" + error.what() +
+                             "); remove it and run char again for every cell it held");
+  }
+  if (!earlier.is_array()) throw std::runtime_error(earlier_path + ": an earlier char report that is not a list");
+
+  std::map<std::pair<std::string, std::string>, nlohmann::json> merged;
+  for (const auto& entry : earlier) merged[key(entry, earlier_path)] = entry;
+  for (const auto& entry : entries) merged[key(entry, "this run")] = entry;
+  nlohmann::json out = nlohmann::json::array();
+  for (const auto& [name, entry] : merged) out.push_back(entry);
+  return out;
 }
 
 }  // namespace fawave::characterise

@@ -210,6 +210,12 @@ std::vector<CellReport> run(const Options& options);
 // one cell's entry of build/char/report.CORNER.json; "extrapolated" holds the corner's reason, empty inside
 nlohmann::json report_entry(const CellReport& report, const kit::Corner& corner);
 
+// An earlier report.CORNER.json with this run's entries put in place of those of the same library
+// and cell, ordered by library and cell. A garbled earlier report, or an entry without library
+// and cell, throws naming `earlier_path`.
+nlohmann::json merged_report(const std::string& earlier_text, const std::string& earlier_path,
+                             const nlohmann::json& entries);
+
 // one session over some points of every edge arc of one cell, for tests and hand checks
 struct PointRun {
   std::vector<arcs::EdgeArc> arcs;

@@ -1,5 +1,7 @@
 #include "spice/cache.h"
 
+#include "spice/process.h"
+
 #include <openssl/evp.h>
 #include <unistd.h>
 
@@ -208,17 +210,14 @@ std::string fingerprint(const std::vector<ModelFile>& files) {
 }
 
 std::string ngspice_version(const std::string& program) {
-  std::string quoted = "'";
-  for (char c : program) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  quoted += "'";
-  std::string command = quoted + " -v < /dev/null 2>&1";
-  FILE* pipe = popen(command.c_str(), "r");
-  if (!pipe) throw SessionError(program + " -v could not be started");
   std::string output;
-  char buffer[4096];
-  for (size_t count; (count = fread(buffer, 1, sizeof buffer, pipe)) > 0;) output.append(buffer, count);
-  int status = pclose(pipe);
-  int exit_status = status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+  int status = -1;
+  try {
+    status = run_program({program, "-v"}, "", "", {}, &output);
+  } catch (const std::runtime_error& error) {
+    throw SessionError(program + " -v printed no ngspice version line (" + error.what() + ")");
+  }
+  int exit_status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 
   static const std::regex version(R"(\bngspice-[0-9])");
   std::istringstream in(output);
@@ -318,6 +317,7 @@ void store(const Cache& cache, const std::string& key, const SessionResult& resu
   // A temporary of this process and call is renamed into place, so a reader never sees a part
   // entry, and two writers of one key never share a temporary.
   fs::create_directories(cache.folder);
+  auto files = hold_files();
   std::string temporary = entry + "." + std::to_string(::getpid()) + "." + std::to_string(count++) + ".part";
   {
     std::ofstream out(temporary, std::ios::binary);
@@ -329,6 +329,7 @@ void store(const Cache& cache, const std::string& key, const SessionResult& resu
     }
   }
   fs::rename(temporary, entry);
+  note_cached_session();
 }
 
 SessionResult run_cached(const Cache& cache, const std::string& deck_path, const std::string& key,

@@ -1,8 +1,12 @@
 #include "spice/session.h"
 
+#include "spice/process.h"
+
 #include <sys/wait.h>
 
 #include <cctype>
+#include <cerrno>
+#include <cstring>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -24,15 +28,26 @@ std::string read_file(const std::string& path) {
 
 void write_file(const std::string& path, const std::string& text) {
   auto parent = fs::path(path).parent_path();
-  if (!parent.empty()) fs::create_directories(parent);
+  std::error_code error;
+  if (!parent.empty()) fs::create_directories(parent, error);
+  if (error) throw SessionError(path + ": cannot be written (" + parent.string() + ": " + error.message() + ")");
   std::string temporary = path + ".part";
+  auto files = hold_files();
   {
     std::ofstream out(temporary, std::ios::binary);
-    if (!out) throw SessionError(path + ": cannot be written");
+    if (!out) throw SessionError(path + ": cannot be written (" + std::strerror(errno) + ")");
     out << text;
-    if (!out) throw SessionError(path + ": write failed");
+    if (!out) {
+      fs::remove(temporary, error);
+      throw SessionError(path + ": write failed");
+    }
   }
-  fs::rename(temporary, path);
+  fs::rename(temporary, path, error);
+  if (error) {
+    std::error_code ignored;
+    fs::remove(temporary, ignored);
+    throw SessionError(path + ": cannot be written (" + error.message() + ")");
+  }
 }
 
 std::string render(const std::string& text, const std::map<std::string, std::string>& fields,
@@ -111,30 +126,21 @@ std::string ngspice_program() {
   return program && *program ? program : "ngspice";
 }
 
-namespace {
-
-std::string quote(const std::string& text) {
-  std::string out = "'";
-  for (char c : text) {
-    if (c == '\'') out += "'\\''";
-    else out += c;
-  }
-  return out + "'";
-}
-
-}  // namespace
-
 SessionResult run_session(const std::string& deck_path, const std::vector<std::string>& expected) {
   fs::path deck = fs::absolute(deck_path);
   fs::path log = deck;
   log.replace_extension(".log");
-  std::string command = "cd " + quote(deck.parent_path().string()) + " && OMP_NUM_THREADS=1 " +
-                        quote(ngspice_program()) + " -b " + quote(deck.filename().string()) + " > " +
-                        quote(log.filename().string()) + " 2>&1";
-  int status = std::system(command.c_str());
   SessionResult result{deck.string(), log.string(), {}};
-  if (status == -1 || !WIFEXITED(status))
-    throw SessionError(deck.string() + ": ngspice did not run to completion");
+  int status = 0;
+  try {
+    status = run_program({ngspice_program(), "-b", deck.filename().string()}, deck.parent_path().string(),
+                         log.filename().string(), {"OMP_NUM_THREADS=1"});
+  } catch (const std::runtime_error& error) {
+    throw SessionError(deck.string() + ": " + error.what());
+  }
+  if (WIFSIGNALED(status))
+    throw SessionError(deck.string() + ": ngspice was ended by signal " + std::to_string(WTERMSIG(status)));
+  if (!WIFEXITED(status)) throw SessionError(deck.string() + ": ngspice did not run to completion");
   std::string text;
   try {
     text = read_file(log.string());
