@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row. LIST-LIMIT, STOP-RETRY, GRID-SLOW and REF-SS come from a review of the plan for the corners off tt, run on the 52a2fe7 build; we repeated each failing case before the fix, and the figures that close them are from the run named in the row.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row. LIST-LIMIT, STOP-RETRY, GRID-SLOW and REF-SS come from a review of the plan for the corners off tt, run on the 52a2fe7 build; we repeated each failing case before the fix, and the figures that close them are from the run named in the row. STALE and SIGNAL come from a review of the run-safety plan on a copy of the CI tree at bbfac70; SIGNAL was confirmed by reading the session code of that build, which started ngspice through ``std::system``.
 
 Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
 
@@ -123,3 +123,15 @@ Status is "covered" where the named test or run exists in this repository and pa
      - Measure the kit's offset at every shipped point off tt before any corner set is adopted, mark a shipped corner unlike the kit only with its measured offset as the reason, in the locked limits, and never widen the median.
      - the kit-consistency study, tools/kit_study.sh and doc/reports/kit-consistency.md: every shipped point off tt misses the 10 % median with the CI sample (hd 11.1 to 18.9 %, hdll 14.5 and 18.0 %), the offset of each point is in its last table, and signoff's arcs check fails 28 of 70 items at hdll ss_n40C_1v44 with the cause not found (doc/method.md, "Kit consistency off tt")
      - covered by the study; the locked limits of the slow and pvt sets are written from its table in the corner work
+   * - STALE
+     - With ``rm -rf`` gone from ``make char`` and a merge of every cell on disk, a local ``make lib SET=full`` followed by ``make check`` merges eight cells a corner and signoff stops with "1 cells of the lib are not in library.cells"; a cell that a rebuild leaves out keeps the file of an earlier passing run and is merged while signoff/pending lists it as left out.
+     - high
+     - ``make char`` no longer removes lib/ or build/char; char replaces the per-cell files of the cells and corners it runs and their entries in build/char/report.CORNER.json, and removes the earlier file of a cell it leaves out. ``make merge`` names exactly the files of the set and passes char's report, so ``fawave merge`` skips a cell the report lists as left out and fails on any other missing file. ``fawave left-out --cells`` judges only the set's cells.
+     - make_targets (tests/make_test.sh: a char of one cell and corner keeps another corner's and another cell's files and reports; a merge with an extra cell's file and a stale file of a left-out cell takes exactly the set less that cell; a missing cell and a missing report fail), MergedReport.RunReplacesOnlyItsOwnCells, LeftOutCli.OnlyTheSetsCellsAreChecked, Rerun.LeftOutCellLosesItsEarlierFileAtThatCornerOnly
+     - covered
+   * - SIGNAL
+     - ngspice was started with ``std::system``, and glibc's ``system()`` ignores SIGINT in the caller while a child runs, so a handler never ran in a two-thread test; SIGTERM to fawave left both sessions running with parent 1. Under make, fawave's process group is the whole job, so ending "the run's group" would end make and the CI runner too.
+     - medium
+     - Each session is spawned by ``posix_spawn`` in a process group of its own, with fawave keeping its id. One thread waits for SIGTERM, SIGINT and SIGHUP (blocked in every other thread), ends each session's group by id and never its own, takes the lock that every result and cache write holds so that no file is half written, removes the empty result folders of the run, prints one line with the signal and what is cached, and exits with 128 plus the signal's number.
+     - Signals.TermToFawaveAloneEndsItsSessions, Signals.IntToFawaveAloneEndsItsSessions, Signals.HupToFawaveAloneEndsItsSessions, Signals.IntToFawavesGroupEndsItsSessions (a sleeping stand-in for ngspice, each signal to fawave alone in the test's own group, sessions checked gone by process id), Programs.ChildGetsAGroupOfItsOwn, Rerun.InterruptedCharResumesFromTheCache (a real char of hd inv_1 stopped after its first cached session, resumed, and equal to the CI sample's file)
+     - covered

@@ -28,6 +28,7 @@ step mapping-checker-tests tests/mapping_test.sh
 step char make --no-print-directory char SET="$SET" JOBS="$JOBS" CHAR_FLAGS=--fresh LISTED_IN=signoff/pending
 step merge make --no-print-directory merge SET="$SET"
 step figures build/fawave_figure_tests
+step rerun build/fawave_rerun_tests
 step mapping sta/check_libs.sh lib build/mapping
 step signoff-hd signoff run signoff/hd.toml -D set="$SET"
 step signoff-hdll signoff run signoff/hdll.toml -D set="$SET"

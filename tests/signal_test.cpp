@@ -47,35 +47,18 @@ std::vector<std::string> lines_of(const std::string& text) {
 struct StandInRun {
   fs::path folder;
   pid_t pid = -1;
-  int status = -1;
+  int status = -1;                           // wait status while sessions start
 
   StandInRun(const std::string& name, bool own_group) {
     folder = fs::temp_directory_path() / ("fawave_signal_" + name + "_" + std::to_string(::getpid()));
     fs::remove_all(folder);
     fs::create_directories(folder);
     const std::string stand_in = source_dir() + "/tests/cases/signal/sleeping_ngspice.sh";
-    const std::vector<std::string> arguments = {
-        FAWAVE_BINARY, "char", "--cells", "inv_1", "--library", "hd", "--corner", "tt_025C_1v80", "--jobs", "2",
-        "--out", (folder / "lib").string(), "--work", (folder / "work").string(), "--cache", (folder / "cache").string()};
-    pid = ::fork();
-    if (pid == 0) {
-      if (own_group) ::setpgid(0, 0);
-      for (int signal : {SIGTERM, SIGINT, SIGHUP}) ::signal(signal, SIG_DFL);
-      sigset_t none;
-      sigemptyset(&none);
-      ::sigprocmask(SIG_SETMASK, &none, nullptr);
-      ::setenv("FAWAVE_NGSPICE", stand_in.c_str(), 1);
-      ::setenv("FAWAVE_TEST_PIDS", (folder / "pids").c_str(), 1);
-      int output = ::open((folder / "output").c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-      ::dup2(output, 1);
-      ::dup2(output, 2);
-      if (::chdir(source_dir().c_str()) != 0) ::_exit(121);
-      std::vector<char*> argv;
-      for (const auto& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
-      argv.push_back(nullptr);
-      ::execv(argv[0], argv.data());
-      ::_exit(122);
-    }
+    pid = fawave::cli_test::start_fawave(
+        {"char", "--cells", "inv_1", "--library", "hd", "--corner", "tt_025C_1v80", "--jobs", "2", "--out",
+         (folder / "lib").string(), "--work", (folder / "work").string(), "--cache", (folder / "cache").string()},
+        (folder / "output").string(), {{"FAWAVE_NGSPICE", stand_in}, {"FAWAVE_TEST_PIDS", (folder / "pids").string()}},
+        own_group);
   }
 
   // both sessions started: two process ids written, looked for at most 3000 times 10 ms apart
@@ -90,14 +73,10 @@ struct StandInRun {
 
   // the exit status, or -1 where fawave is still running after 1000 looks 10 ms apart
   int finish() {
-    for (int look = 0; look < 1000; ++look) {
-      if (::waitpid(pid, &status, WNOHANG) == pid) return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-      ::usleep(10000);
-    }
-    ::kill(pid, SIGKILL);
-    ::waitpid(pid, &status, 0);
-    for (pid_t session : pids_in(folder / "pids")) ::kill(session, SIGKILL);
-    return -1;
+    int code = fawave::cli_test::finish_fawave(pid, 1000);
+    if (code == -1)
+      for (pid_t session : pids_in(folder / "pids")) ::kill(session, SIGKILL);
+    return code;
   }
 
   ~StandInRun() { fs::remove_all(folder); }

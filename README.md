@@ -28,9 +28,9 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 | `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, the unseen-point error per kind (delay, transition, ECSM) with its point, the points run again for their step or their stop time, and the largest written transition beside the largest slew |
 | `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain] [--models FILE]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points (library units), with every largest time step divided by K; `--models` loads FILE's `.lib` section named after the corner's process in place of the kit's combined models (for example the kit's binned libs.tech/ngspice/sky130.lib.spice) |
 | `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds |
-| `fawave merge FILES -o OUT` | one library from per-cell files of one library and corner |
+| `fawave merge FILES -o OUT [--char-report build/char/report.CORNER.json]` | one library from per-cell files of one library and corner; with char's report of the corner, a cell it lists as left out is skipped (even where a file of an earlier run is on disk) and any other missing file fails |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
-| `fawave left-out [--pending signoff/pending] REPORT...` | every cell that char left out, and whether signoff/pending lists it with its measured error |
+| `fawave left-out [--pending signoff/pending] [--cells a,b] REPORT...` | every cell that char left out (of the base names given, where given), and whether signoff/pending lists it with its measured error |
 | `fawave noise --cell CELL --corner NAME --fmin F --fmax F [--pin P] [--when B=0] [--slew S] [--load L] [--points N] [--check]` | the cell's output noise density, each device's share, the input-referred density and the gain at every frequency of the grid, the RMS noise over the band and the jitter of each output edge, at the input voltage that puts the output at half the supply; reports/noise/CELL.CORNER.csv and .json. `--check` runs ngspice .noise, .ac and a direct transient at the same bias and load and prints the errors (doc/noise.md) |
 | `fawave play` | not built yet: it says so and exits 2 |
 | `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/LIBRARY__CELL.spice |
@@ -42,8 +42,13 @@ Every fawave command exits with one of three statuses:
 | 0 | done |
 | 1 | ran to the end, but the result is incomplete or over its bound: char left a cell out (its unseen-point error missed the bound, and the run prints which), compare found a difference over its bound or an unmatched table, left-out found a cell that signoff/pending does not list |
 | 2 | could not run: a bad command line, a bad or missing input, an unwritable output folder, a failed ngspice session, or a command not built yet; one line names the cause |
+| 128 + N | stopped by signal N: 143 for SIGTERM, 130 for SIGINT (Ctrl-C), 129 for SIGHUP; see below |
 
 `fawave noise` exits 0 whenever its figures are computed, with `--check` too, because the noise bench's spec rows in signoff judge them.
+
+A run replaces only what it rebuilds. `make char` (and so `make lib`) writes the per-cell files of the cells and corners it runs and their entries in build/char/report.CORNER.json, and removes the earlier file of a cell it leaves out at that corner. Every other cell's and corner's files stay. `make merge` takes exactly the cells of the set (CELLS), less those that char's report of the corner lists as left out, and fails on any other missing file, so the files of a larger earlier run (`make lib SET=full` before `make check`) never enter a library of a smaller set.
+
+Each ngspice session runs in a process group of its own. On SIGTERM, SIGINT or SIGHUP fawave ends its sessions, leaves no half-written file or cache entry and no empty result folder, prints one line with the signal and the number of this run's sessions that are cached, and exits with 128 plus the signal's number. Run again, the same command reads those sessions from the cache. A signal that was ignored when fawave started (as under nohup) stays ignored. Ctrl-C at a terminal reaches make and fawave but not the sessions, which fawave ends itself.
 
 `make char` and so `make lib` fail on status 1 too. `make check` accepts it only where every left-out cell stands in signoff/pending with its measured error, as a row `fawave:left_out:CELL:CORNER` whose reason gives the error as `fawave left-out` prints it (for example "1.04 of the bound").
 

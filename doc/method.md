@@ -46,6 +46,8 @@ The model fingerprint and the version line are taken once per process and shared
 
 An entry is the log of the session that ran the sweep, after a first line `sha256 HASH`, where HASH is the SHA-256 of the key, a newline and the log. It is written to a temporary file and renamed into place. On a read the hash is checked first, so an edited value, a truncated entry, an entry without the hash line or an entry copied under another key fails with a message that names the entry and `--fresh`. The log is then read through the same checks as a fresh one and must hold every value of its sweep, or it fails the same way. A failed session is never kept, and a hit needs no particular split of the round. `--fresh` simulates every sweep again and replaces its entry, and make check characterises the CI sample that way.
 
+Each session is started by `posix_spawn` in a process group of its own, with one OpenMP thread, its output going to its log. `std::system` was dropped, because glibc's `system()` ignores SIGINT in the caller while the child runs and the child would share fawave's group, which under make is the whole job. fawave blocks SIGTERM, SIGINT and SIGHUP in every thread, and one thread waits for them. On a signal it sends SIGTERM to each session's group, and SIGKILL to any that has not ended after 200 looks 10 ms apart. It then takes the lock that every result file and cache entry holds while it is written and renamed, so nothing is left half written, removes the result folders of the run that hold no file, and prints one line with the signal and the number of this run's sessions that went into the cache, before it exits with 128 plus the signal's number. A thread whose session was ended waits for that exit rather than report a failed session. Unit tests Signals.* send each signal to fawave alone, with a sleeping stand-in for ngspice, and check the status, the line, the sessions by process id and the absence of partial files. Rerun.InterruptedCharResumesFromTheCache stops a real char of hd inv_1 after its first cached session and runs it again to the file of the CI sample's run.
+
 ## Arcs and side states
 
 The timing groups, their `when` conditions, senses and types are read from the library's own shipped file at the nearest shipped corner of the same process. For each group every assignment of the other inputs that satisfies the `when` and makes the output follow the related pin with the group's sense is a side state. Each side state gives two edge arcs, output rise and output fall. hdll has one state per group. Where an hd group has no `when` and several states, each table entry is written from the state with the largest delay at that entry, and its transition and ECSM waveform are taken from the same state.
