@@ -80,11 +80,13 @@ int main(int argc, char** argv) {
   auto* chars = app.add_subcommand("char", "characterise cell pairs at corners");
   chars->add_option("--kit", options.kit_root, "kit root");
   chars->add_option("--pairs", pairs, "pairs file")->check(CLI::ExistingFile);
-  chars->add_option("--corner", options.corners, "corner name, e.g. tt_100C_1v80 (repeatable)")->required();
-  chars->add_option("--cells", only, "only these base names from the pairs file")->delimiter(',');
-  chars->add_option("--library", options.libraries, "hd, hdll or both")->delimiter(',');
+  chars->add_option("--corner", options.corners, "corner name, e.g. tt_100C_1v80 (repeatable, a repeat runs once)")
+      ->required();
+  chars->add_option("--cells", only, "only these base names from the pairs file (a repeat runs once)")->delimiter(',');
+  chars->add_option("--library", options.libraries, "hd, hdll or both (a repeat runs once)")->delimiter(',');
   chars->add_option("--netlist", options.netlist, "extracted or plain")->check(CLI::IsMember({"extracted", "plain"}));
-  chars->add_option("--jobs", options.jobs, "parallel ngspice sessions, one thread each")->check(whole_number(1, 0));
+  chars->add_option("--jobs", options.jobs, "parallel ngspice sessions, one thread each (default: the cores this process may run on)")
+      ->check(whole_number(1, 0));
   chars->add_option("--rounds", options.max_rounds, "grid refinement rounds at most")->check(whole_number(1, 6));
   chars->add_option("--out", options.out_dir, "Liberty output folder");
   chars->add_option("--work", options.work_dir, "run folders");
@@ -225,14 +227,20 @@ int main(int argc, char** argv) {
       if (only.empty()) {
         options.cells = names;
       } else {
-        for (const auto& name : only) {
+        for (const auto& name : characterise::without_repeats(only)) {
+          const size_t library_end = name.rfind("__");
+          if (library_end != std::string::npos && library_end + 2 < name.size())
+            throw std::runtime_error("--cells takes base names such as " + name.substr(library_end + 2) +
+                                     ", not the full cell name " + name);
           if (std::find(names.begin(), names.end(), name) == names.end())
             throw std::runtime_error(name + " is not in " + pairs);
           options.cells.push_back(name);
         }
       }
+      options.corners = characterise::without_repeats(options.corners);
+      options.libraries = characterise::without_repeats(options.libraries);
       auto twins = kit::check_twins(kit::Kit::locate(options.kit_root), options.cells);
-      for (const auto& missing : twins.missing) std::cerr << "missing twin: " << missing << "\n";
+      for (const auto& missing : twins.missing) std::cerr << "fawave: missing twin: " << missing << "\n";
       if (!twins.missing.empty()) return failed;
       auto reports = characterise::run(options);
       std::string left;

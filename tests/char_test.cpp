@@ -707,9 +707,86 @@ TEST(PointRun, FormatHoldsEveryFigure) {
   m.longer = 2;
   m.ecsm.assign(characterise::ecsm_fractions().size(), 0.01);
   run.results = {{m}};
+  run.header.time_unit = "1ns";
+  run.header.time_scale = 1e-9;
+  run.header.capacitive_unit = "pf";
   auto text = characterise::format_points(run, {{0.01, 0.002}});
-  EXPECT_NE(text.find(run.arcs[0].label() + " 0.01 0.002 0.0123000 0.0456000 3.5e-11 1 2 0.0100000"), std::string::npos) << text;
+  EXPECT_EQ(text.rfind("# arc slew_ns load_pF delay_ns transition_ns edge_ns again longer ecsm_ns( 0.02 0.05 ", 0), 0u) << text;
+  EXPECT_NE(text.find(run.arcs[0].label() + " 0.01 0.002 0.0123000 0.0456000 0.035 1 2 0.0100000"), std::string::npos) << text;
   EXPECT_THROW(characterise::format_points(run, {{0.01, 0.002}, {0.02, 0.002}}), std::invalid_argument);
+}
+
+// the edge is printed in the library's time unit, which its column names
+TEST(PointRun, FormatTakesTheUnitsOfTheHeader) {
+  characterise::PointRun run;
+  run.arcs.resize(1);
+  run.arcs[0].input = "A";
+  run.arcs[0].output = "Y";
+  characterise::Measured m;
+  m.edge = 3.5e-11;
+  m.ecsm.assign(characterise::ecsm_fractions().size(), 0.0);
+  run.results = {{m}};
+  run.header.time_unit = "10ps";
+  run.header.time_scale = 1e-11;
+  run.header.capacitive_unit = "ff";
+  auto text = characterise::format_points(run, {{1, 2}});
+  EXPECT_EQ(text.rfind("# arc slew_10ps load_fF delay_10ps transition_10ps edge_10ps again longer ecsm_10ps(", 0), 0u) << text;
+  EXPECT_NE(text.find(" 1 2 0.0000000 0.0000000 3.5 0 0 "), std::string::npos) << text;
+
+  run.header.time_unit.clear();
+  EXPECT_THROW(characterise::format_points(run, {{1, 2}}), kit::KitError);
+}
+
+// CHAR'S SUMMARY LINE
+// a written transition above the largest slew carries the time unit on both figures, and only there
+TEST(Summary, TimesCarryTheLibraryUnit) {
+  characterise::CellReport report;
+  report.cell = "sky130_fd_sc_hdll__inv_1";
+  report.corner = "tt_025C_1v80";
+  report.largest_slew = 1.5;
+  report.largest_transition = 1.877;
+  report.seconds = 12.5;
+  report.written = true;
+  kit::Header header;
+  header.time_unit = "1ns";
+  std::string line = characterise::format_summary(report, header);
+  EXPECT_NE(line.find(", written transitions up to 1.877 ns above the largest slew 1.5 ns, unseen worst "), std::string::npos)
+      << line;
+  EXPECT_NE(line.find(" of the bound), 12.5 s"), std::string::npos) << line;
+
+  header.time_unit = "1ps";
+  report.largest_transition = 1.5;
+  line = characterise::format_summary(report, header);
+  EXPECT_EQ(line.find("written transitions"), std::string::npos) << line;
+  report.largest_transition = 1.5000001;
+  line = characterise::format_summary(report, header);
+  EXPECT_NE(line.find("up to 1.5000001 ps above the largest slew 1.5 ps"), std::string::npos) << line;
+
+  header.time_unit = "ns";
+  EXPECT_THROW(characterise::format_summary(report, header), kit::KitError);
+}
+
+// JOB LIST
+// A corner, library or cell given twice makes one job, the first in order, so no two jobs write one file
+TEST(JobList, RepeatedValuesMakeOneJob) {
+  characterise::Options options;
+  options.kit_root = kit_root();
+  options.corners = {"tt_025C_1v80", "tt_100C_1v80", "tt_025C_1v80"};
+  options.libraries = {"hdll", "hd", "hdll"};
+  options.cells = {"xnor2_1", "inv_1", "xnor2_1", "inv_1"};
+  const auto jobs = characterise::make_jobs(options);
+
+  std::vector<std::string> files;
+  for (const auto& job : jobs) files.push_back(job.library_name + "/" + job.setting.corner.name + "/" + job.cell);
+  const std::vector<std::string> expected = {
+      "sky130_fd_sc_hdll/tt_025C_1v80/sky130_fd_sc_hdll__xnor2_1", "sky130_fd_sc_hdll/tt_025C_1v80/sky130_fd_sc_hdll__inv_1",
+      "sky130_fd_sc_hd/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1",     "sky130_fd_sc_hd/tt_025C_1v80/sky130_fd_sc_hd__inv_1",
+      "sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1", "sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__inv_1",
+      "sky130_fd_sc_hd/tt_100C_1v80/sky130_fd_sc_hd__xnor2_1",     "sky130_fd_sc_hd/tt_100C_1v80/sky130_fd_sc_hd__inv_1"};
+  EXPECT_EQ(files, expected);
+
+  EXPECT_EQ(characterise::without_repeats({"b", "a", "b", "c", "a"}), (std::vector<std::string>{"b", "a", "c"}));
+  EXPECT_EQ(characterise::without_repeats({}), std::vector<std::string>{});
 }
 
 // ROUND SPLIT
@@ -831,9 +908,17 @@ void miss(characterise::Quantity& q, double slew, double load, double of_bound) 
 // midpoints of plane_table's intervals as the check computes them
 const double s1 = 0.5 * (0.01 + 0.1), s2 = 0.5 * (0.1 + 0.5), l1 = 0.5 * (0.001 + 0.01), l2 = 0.5 * (0.01 + 0.05);
 
+kit::Header nanoseconds() {
+  kit::Header header;
+  header.time_unit = "1ns";
+  header.time_scale = 1e-9;
+  header.capacitive_unit = "pf";
+  return header;
+}
+
 characterise::Refinement check(const std::vector<characterise::Quantity>& quantities) {
   auto t = plane_table();
-  return characterise::check_unseen(t.index_1, t.index_2, quantities, table::Bound(), 1e-9, 0, "A");
+  return characterise::check_unseen(t.index_1, t.index_2, quantities, table::Bound(), nanoseconds(), 0, "A");
 }
 
 }  // namespace
@@ -865,6 +950,7 @@ TEST(UnseenPoints, EcsmFractionJustPastHalfTheBoundAtACellCentreJoinsTheIndex) {
   EXPECT_DOUBLE_EQ(past.ecsm.slew, s2);
   EXPECT_DOUBLE_EQ(past.ecsm.load, l2);
   EXPECT_NE(past.ecsm.where.find("fall_transition ecsm_waveform at 0.98"), std::string::npos) << past.ecsm.where;
+  EXPECT_NE(past.ecsm.where.find(" of A at slew 0.3 ns, load 0.03 pF"), std::string::npos) << past.ecsm.where;
 }
 
 TEST(UnseenPoints, FailingCentreAddsTheAxisWhoseMidpointsMissMoreInBothOrders) {

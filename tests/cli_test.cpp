@@ -65,6 +65,16 @@ TEST(Cli, BadArgumentsExitTwoWithAPlainMessage) {
       {{"point", "--cell", "inv_1", "--library", "hdll", "--corner", "tt_025C_1v80", "--slew", "0.01", "--load", "0.0005",
         "--models", "tests/cases/cli/models_no_section.spice"}, 2,
        "tests/cases/cli/models_no_section.spice: no .lib section (expected model sections such as .lib tt)"},
+      {{"char", "--pairs", "tests/cases/messages/pairs_full_name.txt", "--corner", "tt_025C_1v80"}, 2,
+       "fawave: tests/cases/messages/pairs_full_name.txt:3: the pairs file takes base names such as inv_1, not the full "
+       "cell name sky130_fd_sc_nokit__inv_1\n"},
+      {{"char", "--cells", "sky130_fd_sc_nokit__inv_1", "--corner", "tt_025C_1v80"}, 2,
+       "fawave: --cells takes base names such as inv_1, not the full cell name sky130_fd_sc_nokit__inv_1\n"},
+      {{"char", "--pairs", "tests/cases/messages/pairs_nokit.txt", "--corner", "tt_025C_1v80"}, 2,
+       "fawave: missing twin: hd: sky130_fd_sc_hd__nokit_1\nfawave: missing twin: hdll: sky130_fd_sc_hdll__nokit_1\n"},
+      {{"compare", "tests/cases/compare/base.lib", "tests/cases/compare/other_cell.lib"}, 2,
+       "fawave: tests/cases/compare/base.lib and tests/cases/compare/other_cell.lib have no cell in common "
+       "(tests/cases/compare/base.lib holds compare__inv_1, tests/cases/compare/other_cell.lib holds compare__buf_1)\n"},
       {{"play", "--cell", "sky130_fd_sc_hdll__xnor2_1"}, 2, "play is not built yet"},
       {{"play", "--help"}, 2, "play is not built yet"},
   };
@@ -107,6 +117,26 @@ TEST(Cli, LeastJobsAndRoundsAreTaken) {
   EXPECT_EQ(run.output.find("--jobs"), std::string::npos) << run.output;
   EXPECT_EQ(run.output.find("--rounds"), std::string::npos) << run.output;
   EXPECT_NE(run.output.find("nokit"), std::string::npos) << run.output;
+}
+
+// A value given twice to --cells, --library or --corner runs once. Both runs stop before their first
+// session: the first at the missing twins, the second at its output folder.
+TEST(Cli, RepeatedCharValuesRunOnce) {
+  auto run = run_fawave({"char", "--pairs", "tests/cases/messages/pairs_nokit.txt", "--cells", "nokit_1,inv_1,nokit_1",
+                         "--corner", "tt_025C_1v80"});
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_EQ(run.output,
+            "fawave: missing twin: hd: sky130_fd_sc_hd__nokit_1\nfawave: missing twin: hdll: sky130_fd_sc_hdll__nokit_1\n");
+
+  fs::path work = scratch("repeated");
+  run = run_fawave({"char", "--corner", "tt_150C_1v80", "--cells", "inv_1,inv_1", "--library", "hdll,hdll", "--corner",
+                    "tt_150C_1v80", "--out", "tests/cases/cli/not_a_folder", "--work", work.string(), "--cache", ""});
+  EXPECT_EQ(run.status, 2) << run.output;
+  EXPECT_EQ(run.output,
+            "tt_150C_1v80 is an extrapolation: temperature 150 C outside -40 to 125 C\n"
+            "fawave: tests/cases/cli/not_a_folder/sky130_fd_sc_hdll/tt_150C_1v80: cannot be written (Not a directory); "
+            "char writes its libraries there\n");
+  fs::remove_all(work);
 }
 
 TEST(Cli, HelpExitsZero) {
@@ -153,6 +183,8 @@ TEST(Cli, PointLoadsTheModelFileGiven) {
   auto run = run_fawave({"point", "--cell", "inv_1", "--library", "hdll", "--corner", "tt_025C_1v80", "--slew", "0.01",
                          "--load", "0.0005", "--models", models.string(), "--work", (work / "point").string()});
   EXPECT_EQ(run.status, 0) << run.output;
+  EXPECT_EQ(run.output.rfind("# arc slew_ns load_pF delay_ns transition_ns edge_ns again longer ecsm_ns( 0.02 ", 0), 0u)
+      << run.output;
   size_t decks = 0;
   for (const auto& entry : fs::recursive_directory_iterator(work / "point")) {
     if (entry.path().extension() != ".sp") continue;

@@ -48,7 +48,9 @@ TEST(Compare, IdenticalFilesGiveWorstZero) {
   EXPECT_EQ(result.kinds[4].comparisons, 3u);
   EXPECT_EQ(result.kinds[5].kind, "fall_transition ecsm_waveform");
   const std::string text = liberty::format_comparison(result);
-  EXPECT_NE(text.find("worst = 0.0000"), std::string::npos) << text;
+  EXPECT_NE(text.find("cell_rise                      comparisons       9  worst 0.0000 of the bound\n"), std::string::npos)
+      << text;
+  EXPECT_NE(text.find("worst = 0.0000 of the bound at cell compare__inv_1"), std::string::npos) << text;
   EXPECT_NE(text.find("comparisons = 42\n"), std::string::npos) << text;
 }
 
@@ -65,7 +67,7 @@ TEST(Compare, JustPastPsBoundFails) {
   EXPECT_NEAR(result.worst->slew, 10e-12, 1e-18);
   EXPECT_NEAR(result.worst->load, 1e-15, 1e-21);
   const std::string text = liberty::format_comparison(result);
-  EXPECT_NE(text.find("worst = 1.0200 at cell compare__inv_1, pin Y, related_pin A, when -, combinational negative_unate, "
+  EXPECT_NE(text.find("worst = 1.0200 of the bound at cell compare__inv_1, pin Y, related_pin A, when -, combinational negative_unate, "
                       "cell_rise, slew 10 ps, load 1 fF: old 21.000 ps, new 21.510 ps"),
             std::string::npos)
       << text;
@@ -167,4 +169,54 @@ TEST(Compare, NoTimeUnitOrNoCommonPointIsAnError) {
   for (size_t at = text.find(loads); at != std::string::npos; at = text.find(loads, at))
     text.replace(at, loads.size(), "index_2 (\"0.002, 0.02, 0.2\")");
   EXPECT_THROW(liberty::compare_libraries(base, liberty::parse_text(text, "shifted.lib")), liberty::CompareError);
+}
+
+// Files with no cell in common say so and name the cells of each, four at most; a shared cell
+// without a common grid point is the grid's fault
+TEST(Compare, NoCellInCommonNamesTheCellsOfEach) {
+  EXPECT_EQ(error_of("base.lib", "other_cell.lib"),
+            cases + "base.lib and " + cases + "other_cell.lib have no cell in common (" + cases +
+                "base.lib holds compare__inv_1, " + cases + "other_cell.lib holds compare__buf_1)");
+  EXPECT_EQ(error_of("other_cell.lib", "base.lib"),
+            cases + "other_cell.lib and " + cases + "base.lib have no cell in common (" + cases +
+                "other_cell.lib holds compare__buf_1, " + cases + "base.lib holds compare__inv_1)");
+
+  // the cell group repeated under other names, as a library of `count` cells
+  const std::string text = liberty::read_text(cases + "base.lib");
+  const size_t first = text.find("    cell (");
+  const size_t last = text.rfind('}');
+  const std::string cell = text.substr(first, last - first);
+  auto library_of = [&](size_t count) {
+    std::string cells;
+    for (size_t i = 1; i <= count; ++i) {
+      std::string copy = cell;
+      copy.replace(copy.find("compare__inv_1"), 14, "compare__buf_" + std::to_string(i));
+      cells += copy;
+    }
+    return liberty::parse_text(text.substr(0, first) + cells + "}\n", "many.lib");
+  };
+  const liberty::Group base = liberty::parse_file(cases + "base.lib");
+  auto message = [&](const liberty::Group& other) {
+    try {
+      liberty::compare_libraries(base, other);
+    } catch (const liberty::CompareError& error) {
+      return std::string(error.what());
+    }
+    return std::string();
+  };
+  EXPECT_NE(message(library_of(4)).find("many.lib holds compare__buf_1, compare__buf_2, compare__buf_3, compare__buf_4)"),
+            std::string::npos)
+      << message(library_of(4));
+  EXPECT_NE(message(library_of(5)).find("many.lib holds compare__buf_1, compare__buf_2, compare__buf_3, compare__buf_4 and 1 more)"),
+            std::string::npos)
+      << message(library_of(5));
+  EXPECT_NE(message(liberty::parse_text(text.substr(0, first) + "}\n", "empty.lib")).find("empty.lib holds no cell)"),
+            std::string::npos);
+
+  std::string shifted = text;
+  const std::string loads = "index_2 (\"0.001, 0.01, 0.1\")";
+  for (size_t at = shifted.find(loads); at != std::string::npos; at = shifted.find(loads, at))
+    shifted.replace(at, loads.size(), "index_2 (\"0.002, 0.02, 0.2\")");
+  EXPECT_EQ(message(liberty::parse_text(shifted, "shifted.lib")),
+            cases + "base.lib and shifted.lib have no grid point in common");
 }

@@ -175,5 +175,37 @@ class SlowestSideState(unittest.TestCase):
                              {"A_rise_Y_rise_B0": [garbled]}, [(0.1, 0.01)])
 
 
+class PointPrint(unittest.TestCase):
+    def setUp(self):
+        with open(case("point_inv_1.txt")) as stream:
+            self.text = stream.read()
+
+    def test_rows_by_arc_in_order(self):
+        arcs = variants.read_points(self.text, "point_inv_1.txt")
+        self.assertEqual(sorted(arcs), ["A_fall_Y_rise", "A_rise_Y_fall"])
+        rows = arcs["A_fall_Y_rise"]
+        self.assertEqual([(row["slew"], row["load"]) for row in rows], [(0.01, 0.0005), (1.5, 0.2)])
+        self.assertEqual(rows[0]["delay"], rows[0]["ecsm"][0.5])
+
+    def test_header_without_units_or_in_other_units_fails(self):
+        header = self.text.splitlines()[0]
+        for edited in (header.replace("slew_ns load_pF delay_ns transition_ns edge_ns", "slew load delay transition edge_s")
+                       .replace("ecsm_ns(", "ecsm("),
+                       header.replace("slew_ns", "slew_ps"),
+                       header.replace("load_pF", "load_fF"),
+                       header.replace("ecsm_ns(", "ecsm_ps(")):
+            with self.assertRaises(variants.RunError, msg=edited):
+                variants.read_points(self.text.replace(header, edited), "edited")
+
+    def test_short_row_or_empty_print_fails(self):
+        lines = self.text.splitlines()
+        with self.assertRaises(variants.RunError):
+            variants.read_points("\n".join([lines[0], lines[1].rsplit(" ", 1)[0]]), "short")
+        with self.assertRaises(variants.RunError):
+            variants.read_points(lines[0], "header only")
+        with self.assertRaises(variants.RunError):
+            variants.read_points("", "empty")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -187,6 +187,27 @@ TEST(KitHeader, SmallCaseUnitsAndThresholds) {
   EXPECT_EQ(header.voltage_map, (std::map<std::string, double>{{"VGND", 0.0}, {"VPWR", 1.8}}));
 }
 
+// the units that printed figures carry, from the header and never from a constant
+TEST(KitHeader, PrintedUnits) {
+  const std::string path = case_file("liberty/small.lib");
+  Header header = read_header(liberty::parse_file_cells(path, {}), path);
+  EXPECT_EQ(time_label(header), "10ps");
+  EXPECT_EQ(capacitance_label(header), "fF");
+
+  const CornerListing listing = list_corners(installed());
+  const auto& shipped = listing.library("hdll").shipped;
+  ASSERT_FALSE(shipped.empty());
+  EXPECT_EQ(time_label(shipped.front().header), "ns");
+  EXPECT_EQ(capacitance_label(shipped.front().header), "pF");
+
+  header.time_unit = "1PS";
+  EXPECT_EQ(time_label(header), "ps");
+  header.capacitive_scale = 1000;
+  EXPECT_EQ(capacitance_label(header), "1000fF");
+  header.time_unit = "";
+  EXPECT_EQ(kit_error([&] { time_label(header); }), path + ": time_unit '' is not a time such as 1ns");
+}
+
 TEST(KitHeader, GarbledHeaderNamesFile) {
   const std::string path = case_file("liberty/garbled_header.lib");
   const std::string message = kit_error([&] { read_header(liberty::parse_file(path), path); });
@@ -297,6 +318,13 @@ TEST(KitPairs, GarbledLineNamesLine) {
   const std::string path = case_file("kit/pairs_garbled.txt");
   const std::string message = kit_error([&] { read_pairs(path); });
   EXPECT_EQ(message.rfind(path + ":3: garbled base name 'xnor2 _1'", 0), 0u) << message;
+}
+
+// a full cell name is refused, naming its line and its base name
+TEST(KitPairs, FullCellNameNamesLineAndBaseName) {
+  const std::string path = case_file("messages/pairs_full_name.txt");
+  EXPECT_EQ(kit_error([&] { read_pairs(path); }),
+            path + ":3: the pairs file takes base names such as inv_1, not the full cell name sky130_fd_sc_nokit__inv_1");
 }
 
 TEST(KitPairs, MissingFileNamed) {

@@ -108,12 +108,24 @@ def point_commands(arguments, points, extra):
     return commands
 
 
+POINT_HEADER = re.compile(r"# arc slew_(\S+) load_(\S+) delay_(\S+) transition_(\S+) edge_(\S+) again longer "
+                          r"ecsm_(\S+)\(([^()]*)\)")
+# the kit's tables are in ns and pF, so a print in other units is refused
+POINT_UNITS = ("ns", "pF", "ns", "ns", "ns", "ns")
+
+
 def read_points(text, source):
     """Rows of a `fawave point` print keyed by arc, in the order of the points given."""
     lines = text.splitlines()
-    if not lines or not lines[0].startswith("# arc slew load delay transition"):
-        raise RunError(f"{source}: no header line")
-    fractions = [float(value) for value in re.search(r"ecsm\((.*)\)", lines[0]).group(1).split()]
+    header = POINT_HEADER.fullmatch(lines[0]) if lines else None
+    if not header:
+        raise RunError(f"{source}: no header line naming the units (# arc slew_ns load_pF delay_ns ...)")
+    if header.groups()[:6] != POINT_UNITS:
+        raise RunError(f"{source}: units {' '.join(header.groups()[:6])}, not {' '.join(POINT_UNITS)}")
+    try:
+        fractions = [float(value) for value in header.group(7).split()]
+    except ValueError:
+        raise RunError(f"{source}: a fraction of the header is not a number")
     missing = [f for f in FRACTIONS_USED if f not in fractions]
     if missing:
         raise RunError(f"{source}: the header has no ecsm column for {', '.join(map(str, missing))}")

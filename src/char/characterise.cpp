@@ -87,9 +87,11 @@ Unseen Refinement::worst() const {
 }
 
 Refinement check_unseen(const std::vector<double>& slews, const std::vector<double>& loads,
-                        const std::vector<Quantity>& quantities, const table::Bound& bound, double time_scale,
+                        const std::vector<Quantity>& quantities, const table::Bound& bound, const kit::Header& header,
                         size_t group, const std::string& label) {
+  const double time_scale = header.time_scale;
   if (!(time_scale > 0)) throw std::invalid_argument("check_unseen: the time scale must be positive");
+  const std::string time = " " + kit::time_label(header), capacitance = " " + kit::capacitance_label(header);
   auto slew_mids = table::midpoints(slews), load_mids = table::midpoints(loads);
   Refinement out;
   for (const auto& quantity : quantities) {
@@ -106,16 +108,16 @@ Refinement check_unseen(const std::vector<double>& slews, const std::vector<doub
     auto ratio_at = [&](double slew, double load) {
       auto found = quantity.simulated.find({slew, load});
       if (found == quantity.simulated.end())
-        throw std::runtime_error("check_unseen: no simulated " + name + " at slew " + si(slew) + ", load " +
-                                 si(load));
+        throw std::runtime_error("check_unseen: no simulated " + name + " at slew " + si(slew) + time + ", load " +
+                                 si(load) + capacitance);
       double value = quantity.written.interpolate(slew, load) * time_scale, truth = found->second * time_scale;
       if (!std::isfinite(value) || !std::isfinite(truth))
-        throw std::runtime_error("check_unseen: " + name + " is not finite at slew " + si(slew));
+        throw std::runtime_error("check_unseen: " + name + " is not finite at slew " + si(slew) + time);
       Unseen candidate;
       candidate.ratio = bound.ratio(value, truth);
       candidate.error_ps = std::fabs(value - truth) * 1e12;
       candidate.error_pct = truth == 0 ? 0 : std::fabs(value - truth) / std::fabs(truth) * 100;
-      candidate.where = name + " of " + label + " at slew " + si(slew) + ", load " + si(load);
+      candidate.where = name + " of " + label + " at slew " + si(slew) + time + ", load " + si(load) + capacitance;
       candidate.group = group;
       candidate.kind = quantity.kind;
       candidate.table = quantity.table;
@@ -378,15 +380,6 @@ std::vector<double> distinct_slews(const std::vector<std::pair<double, double>>&
     if (std::find(slews.begin(), slews.end(), point.first) == slews.end()) slews.push_back(point.first);
   return slews;
 }
-
-struct CellJob {
-  std::string library;       // hd, hdll
-  std::string base;          // xnor2_1
-  std::string cell;          // sky130_fd_sc_hdll__xnor2_1
-  std::string library_name;  // sky130_fd_sc_hdll
-  std::string cdl;
-  Setting setting;
-};
 
 class CellRun {
  public:
@@ -1275,7 +1268,7 @@ CellReport CellRun::run() {
     std::vector<Refinement> checks;
     for (size_t g = 0; g < groups_.size(); ++g) {
       checks.push_back(check_unseen(grids[g].slews, grids[g].loads, quantities(g, grids[g].slews, grids[g].loads),
-                                    options_.bound, header_.time_scale, g, group_label(g)));
+                                    options_.bound, header_, g, group_label(g)));
       joined = joined || !checks.back().slews.empty() || !checks.back().loads.empty();
     }
     Refinement total;
@@ -1394,19 +1387,27 @@ std::vector<Quantity> CellRun::quantities(size_t group, const std::vector<double
 
 }  // namespace
 
-namespace {
+std::vector<std::string> without_repeats(const std::vector<std::string>& values) {
+  std::vector<std::string> kept;
+  for (const auto& value : values)
+    if (std::find(kept.begin(), kept.end(), value) == kept.end()) kept.push_back(value);
+  return kept;
+}
 
 std::vector<CellJob> make_jobs(const Options& options) {
   kit::Kit kit = kit::Kit::locate(options.kit_root);
   const kit::CornerListing listing = kit::list_corners(kit);
   std::vector<kit::Corner> corners;
-  for (const auto& corner_name : options.corners) corners.push_back(kit::char_corner(corner_name, listing));
+  // a corner has one spelling (kit::parse_corner), so equal names are equal corners
+  for (const auto& corner_name : without_repeats(options.corners))
+    corners.push_back(kit::char_corner(corner_name, listing));
+  const std::vector<std::string> cells = without_repeats(options.cells);
 
   std::vector<CellJob> jobs;
   for (const auto& corner : corners) {
     if (!corner.extrapolated.empty())
       std::cout << corner.name << " is an extrapolation: " << corner.extrapolated << std::endl;
-    for (const auto& library : options.libraries) {
+    for (const auto& library : without_repeats(options.libraries)) {
       const auto& files = kit.library(library);
 
       // NEAREST SHIPPED CORNER OF THE SAME PROCESS
@@ -1440,14 +1441,12 @@ std::vector<CellJob> make_jobs(const Options& options) {
         const std::string disagreement = kit::header_disagreement(setting.header, other.header);
         if (!disagreement.empty()) throw std::runtime_error(files.name + " headers disagree: " + disagreement);
       }
-      for (const auto& base : options.cells)
+      for (const auto& base : cells)
         jobs.push_back({library, base, files.name + "__" + base, files.name, files.cdl, setting});
     }
   }
   return jobs;
 }
-
-}  // namespace
 
 PointRun simulate_points(const Options& options, const std::vector<std::pair<double, double>>& points,
                          size_t sessions) {
@@ -1476,7 +1475,9 @@ CellSetup setup_cell(const Options& options) {
 }
 
 std::string format_points(const PointRun& run, const std::vector<std::pair<double, double>>& points) {
-  std::string text = "# arc slew load delay transition edge_s again longer ecsm(";
+  const std::string time = "_" + kit::time_label(run.header);
+  std::string text = "# arc slew" + time + " load_" + kit::capacitance_label(run.header) + " delay" + time + " transition" +
+                     time + " edge" + time + " again longer ecsm" + time + "(";
   for (double fraction : ecsm_fractions()) text += " " + si(fraction);
   text += " )\n";
   for (size_t a = 0; a < run.arcs.size(); ++a) {
@@ -1485,7 +1486,8 @@ std::string format_points(const PointRun& run, const std::vector<std::pair<doubl
       const auto& m = run.results[a][p];
       char line[160];
       std::snprintf(line, sizeof line, "%s %.9g %.9g %.7f %.7f %.4g %d %zu", run.arcs[a].label().c_str(),
-                    points[p].first, points[p].second, m.delay, m.transition, m.edge, m.again ? 1 : 0, m.longer);
+                    points[p].first, points[p].second, m.delay, m.transition, m.edge / run.header.time_scale, m.again ? 1 : 0,
+                    m.longer);
       text += line;
       for (double t : m.ecsm) {
         std::snprintf(line, sizeof line, " %.7f", t);
@@ -1495,6 +1497,30 @@ std::string format_points(const PointRun& run, const std::vector<std::pair<doubl
     }
   }
   return text;
+}
+
+std::string format_summary(const CellReport& r, const kit::Header& header) {
+  const std::string time = " " + kit::time_label(header);
+  std::string grids;
+  for (const auto& grid : r.grids)
+    grids += (grids.empty() ? "" : " ") + std::to_string(grid.slews.size()) + "x" + std::to_string(grid.loads.size());
+  std::ostringstream text;
+  text << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, grids " << grids << " after " << r.rounds
+       << " rounds, " << r.points << " points over " << r.groups << " groups, " << r.sessions << " sessions, "
+       << r.run_again << " of " << r.transients << " transients run again"
+       << (r.run_longer + r.capacitance_longer_runs
+               ? " (" + std::to_string(r.run_longer) + " with longer stop times, " +
+                     std::to_string(r.longer_runs + r.capacitance_longer_runs) + " longer runs)"
+               : "")
+       << (r.largest_transition > r.largest_slew
+               ? ", written transitions up to " + si(r.largest_transition) + time + " above the largest slew " +
+                     si(r.largest_slew) + time
+               : "")
+       << ", unseen worst " << r.unseen.kind << " " << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps)
+       << " ps (" << si(r.unseen.ratio) << " of the bound), " << si(r.seconds) << " s"
+       << (r.cached_units ? ", " + std::to_string(r.cached_units) + " sweeps from the cache" : "")
+       << (r.written ? "" : ", LEFT OUT: " + r.reason);
+  return text.str();
 }
 
 nlohmann::json report_entry(const CellReport& r, const kit::Corner& corner) {
@@ -1570,26 +1596,7 @@ std::vector<CellReport> run(const Options& options) {
     }
     workers.give(worker);
     std::lock_guard<std::mutex> guard(print);
-    const auto& r = reports[index];
-    std::string grids;
-    for (const auto& grid : r.grids)
-      grids += (grids.empty() ? "" : " ") + std::to_string(grid.slews.size()) + "x" + std::to_string(grid.loads.size());
-    std::cout << r.cell << " " << r.corner << ": " << r.edge_arcs << " edge arcs, grids " << grids << " after "
-              << r.rounds << " rounds, " << r.points << " points over " << r.groups << " groups, " << r.sessions
-              << " sessions, " << r.run_again << " of " << r.transients << " transients run again"
-              << (r.run_longer + r.capacitance_longer_runs
-                      ? " (" + std::to_string(r.run_longer) + " with longer stop times, " +
-                            std::to_string(r.longer_runs + r.capacitance_longer_runs) + " longer runs)"
-                      : "")
-              << (r.largest_transition > r.largest_slew
-                      ? ", written transitions up to " + si(r.largest_transition) + " above the largest slew " +
-                            si(r.largest_slew)
-                      : "")
-              << ", unseen worst "
-              << r.unseen.kind << " " << si(r.unseen.error_pct) << " % / " << si(r.unseen.error_ps) << " ps ("
-              << si(r.unseen.ratio) << " of the bound), " << si(r.seconds) << " s"
-              << (r.cached_units ? ", " + std::to_string(r.cached_units) + " sweeps from the cache" : "")
-              << (r.written ? "" : ", LEFT OUT: " + r.reason) << std::endl;
+    std::cout << format_summary(reports[index], jobs[index].setting.header) << std::endl;
   });
 
   // REPORT

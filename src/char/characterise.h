@@ -153,8 +153,9 @@ struct Refinement {
   Unseen delay, transition, ecsm;            // worst of each kind
   Unseen worst() const;                      // over the kinds
 };
+// The header gives the time scale and the units of the points named in `where`.
 Refinement check_unseen(const std::vector<double>& slews, const std::vector<double>& loads,
-                        const std::vector<Quantity>& quantities, const table::Bound& bound, double time_scale,
+                        const std::vector<Quantity>& quantities, const table::Bound& bound, const kit::Header& header,
                         size_t group, const std::string& label);
 
 // one timing group's own index after refinement
@@ -195,6 +196,23 @@ struct Setting {
   std::string models;
 };
 
+// one cell of one library at one corner, as char runs it
+struct CellJob {
+  std::string library;                       // hd, hdll
+  std::string base;                          // xnor2_1
+  std::string cell;                          // sky130_fd_sc_hdll__xnor2_1
+  std::string library_name;                  // sky130_fd_sc_hdll
+  std::string cdl;
+  Setting setting;
+};
+
+// the first of each value, in order
+std::vector<std::string> without_repeats(const std::vector<std::string>& values);
+
+// every corner, library and cell of `options`, in that order of loops. A value given twice makes one
+// job, so no two jobs write the same file.
+std::vector<CellJob> make_jobs(const Options& options);
+
 // ramp length per unit of Liberty slew for the library's thresholds and derate
 double ramp_per_slew(const kit::Header& header);
 
@@ -206,6 +224,9 @@ Measured measure(double input_crossing, const std::vector<double>& fractions, co
 size_t slowest(const std::vector<double>& delays);
 
 std::vector<CellReport> run(const Options& options);
+
+// one cell's line of char's output, with times in the library's unit of `header`
+std::string format_summary(const CellReport& report, const kit::Header& header);
 
 // one cell's entry of build/char/report.CORNER.json; "extrapolated" holds the corner's reason, empty inside
 nlohmann::json report_entry(const CellReport& report, const kit::Corner& corner);
@@ -237,8 +258,9 @@ struct CellSetup {
 // exactly one library, corner and cell in `options`
 CellSetup setup_cell(const Options& options);
 
-// each arc and point of a run: delay, transition and ECSM times in the library's time unit, the edge
-// in seconds and whether the point ran a second time, one line each, for `fawave point`
+// each arc and point of a run: slew, load, delay, transition, edge and ECSM times in the library's units,
+// whether the point ran a second time and its longer runs, one line each under a header line that
+// names the units, for `fawave point`
 std::string format_points(const PointRun& run, const std::vector<std::pair<double, double>>& points);
 
 }  // namespace fawave::characterise

@@ -163,11 +163,16 @@ class Reader {
   const std::string& file_;
 };
 
+// a number and a unit, as in "1ns" or "10 ps"
+const std::regex& unit_pattern() {
+  static const std::regex pattern(R"(\s*([0-9]+(?:\.[0-9]*)?)\s*([A-Za-z]+)\s*)");
+  return pattern;
+}
+
 // "1ns" -> 1e-9, "10ps" -> 1e-11
 bool unit_scale(const std::string& text, const std::map<std::string, double>& units, double& scale) {
-  static const std::regex pattern(R"(\s*([0-9]+(?:\.[0-9]*)?)\s*([A-Za-z]+)\s*)");
   std::smatch match;
-  if (!std::regex_match(text, match, pattern)) return false;
+  if (!std::regex_match(text, match, unit_pattern())) return false;
   std::string unit = match[2].str();
   std::transform(unit.begin(), unit.end(), unit.begin(), [](unsigned char c) { return std::tolower(c); });
   const auto found = units.find(unit);
@@ -180,7 +185,29 @@ const std::map<std::string, double> time_units = {{"s", 1}, {"ms", 1e-3}, {"us",
 const std::map<std::string, double> capacitance_units = {{"nf", 1e-9}, {"pf", 1e-12}, {"ff", 1e-15}};
 const std::map<std::string, double> voltage_units = {{"v", 1}, {"mv", 1e-3}};
 
+// "1" and "ns" to "ns", "10" and "PS" to "10ps"
+std::string scaled_label(double scale, std::string unit) {
+  std::transform(unit.begin(), unit.end(), unit.begin(), [](unsigned char c) { return std::tolower(c); });
+  if (scale == 1) return unit;
+  std::ostringstream text;
+  text << scale << unit;
+  return text.str();
+}
+
 }  // namespace
+
+std::string time_label(const Header& header) {
+  std::smatch match;
+  if (!std::regex_match(header.time_unit, match, unit_pattern()))
+    throw KitError(header.file + ": time_unit '" + header.time_unit + "' is not a time such as 1ns");
+  return scaled_label(std::stod(match[1].str()), match[2].str());
+}
+
+std::string capacitance_label(const Header& header) {
+  std::string label = scaled_label(header.capacitive_scale, header.capacitive_unit);
+  if (!label.empty() && label.back() == 'f') label.back() = 'F';
+  return label;
+}
 
 std::string header_disagreement(const Header& first, const Header& second) {
   const std::vector<std::tuple<const char*, double, double>> values = {
@@ -362,6 +389,10 @@ std::vector<std::string> read_pairs(const std::string& path) {
     const size_t first = line.find_first_not_of(" \t\r");
     if (first == std::string::npos) continue;
     const std::string name = line.substr(first, line.find_last_not_of(" \t\r") - first + 1);
+    const size_t library_end = name.rfind("__");
+    if (library_end != std::string::npos && library_end + 2 < name.size() && std::regex_match(name, base_name))
+      throw KitError(path + ":" + std::to_string(number) + ": the pairs file takes base names such as " +
+                     name.substr(library_end + 2) + ", not the full cell name " + name);
     if (!std::regex_match(name, base_name))
       throw KitError(path + ":" + std::to_string(number) + ": garbled base name '" + name +
                      "' (expected one name of a-z, 0-9 and _ a line)");

@@ -110,6 +110,11 @@ struct Header {
 // reads the library group header of a shipped Liberty file; throws KitError naming the file and the reason
 Header read_header(const liberty::Group& library, const std::string& file);
 
+// the unit that a figure in library units is printed with: "ns" for a time_unit of 1ns, "10ps" for
+// 10ps; "pF" for a capacitive_load_unit of (1, pf)
+std::string time_label(const Header& header);
+std::string capacitance_label(const Header& header);
+
 // The first of the units, thresholds and slew derate in which two headers of one library differ,
 // with both values and files; empty where they agree. A missing corner takes these from the
 // nearest shipped header, so every header of the library must agree on them.
@@ -154,7 +159,7 @@ struct TwinReport {
 };
 TwinReport check_twins(const Kit& kit, const std::vector<std::string>& base_names);
 
-// pairs file: one base name a line, # comments
+// pairs file: one base name a line (inv_1, not sky130_fd_sc_hd__inv_1), # comments
 std::vector<std::string> read_pairs(const std::string& path);
 
 // CORNER LISTING

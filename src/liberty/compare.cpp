@@ -294,6 +294,26 @@ class Walk {
   std::set<std::string> waveform_kinds_;
 };
 
+// CELLS OF A LIBRARY
+bool shares_a_cell(const Group& old_library, const Group& new_library) {
+  std::set<std::string> names;
+  for (const Group* cell : old_library.children("cell")) names.insert(cell->name());
+  for (const Group* cell : new_library.children("cell"))
+    if (names.count(cell->name())) return true;
+  return false;
+}
+
+// the first few names, so that a whole library makes one short line
+std::string cell_list(const Group& library) {
+  const size_t shown = 4;
+  const auto cells = library.children("cell");
+  if (cells.empty()) return "no cell";
+  std::string text;
+  for (size_t i = 0; i < std::min(shown, cells.size()); ++i) text += (i ? ", " : "") + cells[i]->name();
+  if (cells.size() > shown) text += " and " + std::to_string(cells.size() - shown) + " more";
+  return text;
+}
+
 }  // namespace
 
 // COMPARISON
@@ -301,6 +321,10 @@ Comparison compare_libraries(const Group& old_library, const Group& new_library,
   Walk walk(bound, units(old_library), units(new_library));
   walk.libraries(old_library, new_library);
   Comparison comparison = walk.finish();
+  if (comparison.comparisons == 0 && !shares_a_cell(old_library, new_library))
+    throw CompareError(file_of(old_library) + " and " + file_of(new_library) + " have no cell in common (" +
+                       file_of(old_library) + " holds " + cell_list(old_library) + ", " + file_of(new_library) +
+                       " holds " + cell_list(new_library) + ")");
   if (comparison.comparisons == 0)
     throw CompareError(file_of(old_library) + " and " + file_of(new_library) + " have no grid point in common");
   return comparison;
@@ -318,13 +342,15 @@ std::string format_comparison(const Comparison& comparison) {
                      " % of the new value\n";
   for (const KindSummary& kind : comparison.kinds) {
     char line[160];
-    std::snprintf(line, sizeof line, "%-30s comparisons %7zu  worst %.4f\n", kind.kind.c_str(), kind.comparisons, kind.worst);
+    std::snprintf(line, sizeof line, "%-30s comparisons %7zu  worst %.4f of the bound\n", kind.kind.c_str(),
+                  kind.comparisons, kind.worst);
     text += line;
   }
 
   for (const KindSummary& kind : comparison.kinds)
     if (!kind.where.empty()) text += "  worst " + kind.kind + ": " + kind.where + "\n";
-  if (comparison.worst) text += "worst = " + format("%.4f", comparison.worst->ratio) + " at " + point_text(*comparison.worst) + "\n";
+  if (comparison.worst)
+    text += "worst = " + format("%.4f", comparison.worst->ratio) + " of the bound at " + point_text(*comparison.worst) + "\n";
   text += "comparisons = " + std::to_string(comparison.comparisons) + "\n";
 
   for (const std::string& line : comparison.unmatched) text += line + "\n";

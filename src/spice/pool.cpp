@@ -1,5 +1,7 @@
 #include "spice/pool.h"
 
+#include <sched.h>
+
 #include <atomic>
 #include <exception>
 #include <mutex>
@@ -10,6 +12,12 @@
 namespace fawave::spice {
 
 size_t default_workers() {
+  cpu_set_t allowed;
+  CPU_ZERO(&allowed);
+  if (::sched_getaffinity(0, sizeof allowed, &allowed) == 0 && CPU_COUNT(&allowed) > 0)
+    return static_cast<size_t>(CPU_COUNT(&allowed));
+
+  // a machine of more than CPU_SETSIZE cores fails the call above
   unsigned cores = std::thread::hardware_concurrency();
   return cores == 0 ? 1 : cores;
 }

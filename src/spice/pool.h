@@ -12,6 +12,8 @@ namespace fawave::spice {
 // that it can keep to its own run folder. The first exception is rethrown after all end.
 void run_pool(size_t jobs, size_t workers, const std::function<void(size_t, size_t)>& job);
 
+// the cores of the calling thread's CPU affinity (as taskset sets it), or of the machine where
+// the affinity cannot be read
 size_t default_workers();
 
 // The run folders' numbers, each held by one session at a time. A cell's thread holds one

@@ -16,7 +16,7 @@ The program is build/fawave. `make lib` takes the CI sample (xnor2_1, nand2_8, e
 
     make lib CELLS=xnor2_1 CORNERS=tt_100C_1v80 JOBS=2
 
-Extraction comes before characterisation, and the Makefile runs it. By hand the same is `extract/run.sh hdll xnor2_1` followed by `build/fawave char --pairs cells/pairs.txt --cells xnor2_1 --library hdll --corner tt_100C_1v80 --jobs 2`. JOBS (and `--jobs`) defaults to every core of the machine, and each ngspice session runs on one thread. The sign-off runs take `-D set=full` for the full cell list.
+Extraction comes before characterisation, and the Makefile runs it. By hand the same is `extract/run.sh hdll xnor2_1` followed by `build/fawave char --pairs cells/pairs.txt --cells xnor2_1 --library hdll --corner tt_100C_1v80 --jobs 2`. JOBS (and `--jobs`) defaults to the count of cores that the process may run on (its CPU affinity, as `taskset -c` sets it), not the machine's count. Each ngspice session runs on one thread. The sign-off runs take `-D set=full` for the full cell list.
 
 fawave runs from the project's top folder, because it reads decks/ and build/extracted/ there. Run from another folder, it stops and names the file it expected. A corner name must be written as fawave writes it (tt_025C_1v80, ss_n40C_1v44). `char` flags a corner outside -40 to 125 C or outside the supplies the kit ships (1.28 to 1.95 V) as an extrapolation, on screen, in its report and in the written header, and refuses sf, fs and a supply more than 10 % above 1.95 V (doc/method.md, "Corners").
 
@@ -25,9 +25,9 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 | command | output |
 |---|---|
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (every model corner x supply x temperature that the headers name), each marked inside or outside the span the kit ships for its model corner and flagged where it is an extrapolation, and the kit's model corners with no shipped library (sf, fs) |
-| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, the unseen-point error per kind (delay, transition, ECSM) with its point, the points run again for their step or their stop time, and the largest written transition beside the largest slew |
-| `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain] [--models FILE]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points (library units), with every largest time step divided by K; `--models` loads FILE's `.lib` section named after the corner's process in place of the kit's combined models (for example the kit's binned libs.tech/ngspice/sky130.lib.spice) |
-| `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points against the larger of the two bounds |
+| `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, the unseen-point error per kind (delay, transition, ECSM) with its point, the points run again for their step or their stop time, and the largest written transition beside the largest slew. The run prints one line a cell, with times in the library's time unit (ns for sky130). The pairs file and `--cells` take base names (inv_1), and a value given twice to `--cells`, `--library` or `--corner` runs once |
+| `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain] [--models FILE]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points, under a header line that names the library's units (`# arc slew_ns load_pF delay_ns transition_ns edge_ns again longer ecsm_ns( 0.02 ... )` for sky130), with every largest time step divided by K; `--models` loads FILE's `.lib` section named after the corner's process in place of the kit's combined models (for example the kit's binned libs.tech/ngspice/sky130.lib.spice) |
+| `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points, as a multiple of the larger of the two bounds (`worst = 1.0200 of the bound at ...`, above 1 fails) |
 | `fawave merge FILES -o OUT` | one library from per-cell files of one library and corner |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
 | `fawave left-out [--pending signoff/pending] REPORT...` | every cell that char left out, and whether signoff/pending lists it with its measured error |
