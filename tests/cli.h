@@ -29,6 +29,15 @@ inline std::string source_dir() {
 #endif
 }
 
+// an empty folder of this process under the temporary folder, fawave_PREFIX_NAME_PID
+inline std::filesystem::path scratch_folder(const std::string& prefix, const std::string& name) {
+  namespace fs = std::filesystem;
+  fs::path folder = fs::temp_directory_path() / ("fawave_" + prefix + "_" + name + "_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
 inline std::string quoted(const std::string& text) {
   std::string out = "'";
   for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);

@@ -24,12 +24,7 @@ struct BadInput {
   std::string words;
 };
 
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("fawave_cli_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
+fs::path scratch(const std::string& name) { return fawave::cli_test::scratch_folder("cli", name); }
 
 }  // namespace
 

@@ -30,12 +30,7 @@ std::string text_of(const fs::path& path) {
   return text.str();
 }
 
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("fawave_rerun_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
+fs::path scratch(const std::string& name) { return fawave::cli_test::scratch_folder("rerun", name); }
 
 size_t entries_in(const fs::path& folder) {
   size_t count = 0;

@@ -19,12 +19,7 @@ json entry(const std::string& library, const std::string& cell, double ratio) {
   return {{"library", library}, {"corner", "tt_025C_1v80"}, {"cell", cell}, {"unseen_ratio", ratio}};
 }
 
-fs::path scratch(const std::string& name) {
-  fs::path folder = fs::temp_directory_path() / ("fawave_stale_" + name + "_" + std::to_string(::getpid()));
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
+fs::path scratch(const std::string& name) { return fawave::cli_test::scratch_folder("stale", name); }
 
 }  // namespace
 
