@@ -1,4 +1,4 @@
-# env EXTRACT_LIB (hd or hdll), EXTRACT_CELLS (base names), EXTRACT_OUT (netlist folder), EXTRACT_WORK (scratch folder); extract/run.sh sets them
+# env EXTRACT_LIB (hd or hdll), EXTRACT_CELLS (base names), EXTRACT_OUT (folder of the netlists as magic writes them), EXTRACT_WORK (scratch folder); extract/run.sh sets them
 
 # Magic exits 0 after a Tcl error in a batch script, so every failure ends in exit 1.
 proc fail {message} {

@@ -9,6 +9,7 @@
 #include <sstream>
 
 #include <unistd.h>
+#include <sys/wait.h>
 
 #include <nlohmann/json.hpp>
 
@@ -739,4 +740,66 @@ TEST(Figures, ThreeStateTablesAgainstSecondSimulation) {
       }
     }
   }
+}
+
+// FRESH EXTRACTION
+// hdll inv_1 extracted again, in a project folder of its own, must find every sweep of make check's
+// char in build/cache and write the same Liberty file. Its ngspice answers -v, for the cache key,
+// and refuses every deck, so a miss fails at once and stores nothing in the cache.
+TEST(Figures, FreshExtractionReadsEverySweepFromTheCache) {
+  const std::string name = "sky130_fd_sc_hdll__inv_1", at = "tt_025C_1v80";
+  const fs::path project = fs::current_path();
+  const fs::path shipped = project / "lib" / library_name / at / (name + ".lib");
+  ASSERT_TRUE(fs::is_regular_file(shipped)) << shipped << ": char has not written it";
+  ASSERT_TRUE(fs::is_directory(project / "build/cache")) << "no build/cache";
+
+  const fs::path folder = fs::temp_directory_path() / ("fawave_fresh_extraction_" + std::to_string(getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder / "build/extracted/hdll");
+  fs::create_directory_symlink(project / "decks", folder / "decks");
+  fs::create_directory_symlink(project / "cells", folder / "cells");
+
+  auto quote = [](const fs::path& path) {
+    std::string out = "'";
+    for (char c : path.string()) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return out + "'";
+  };
+  auto shell = [&](const std::string& command, const std::string& log) {
+    int status = std::system(("cd " + quote(folder) + " && " + command + " > " + log + " 2>&1").c_str());
+    return status != -1 && WIFEXITED(status) && WEXITSTATUS(status) == 0;
+  };
+
+  // EXTRACTION
+  ASSERT_TRUE(shell("EXTRACT_OUT_DIR=" + quote(folder / "build/extracted/hdll") + " EXTRACT_WORK_DIR=" +
+                        quote(folder / "extract_work") + " " + quote(project / "extract/run.sh") + " hdll inv_1",
+                    "extract.log"))
+      << spice::read_file((folder / "extract.log").string());
+
+  // CHAR FROM THE CACHE
+  const char* real = std::getenv("FAWAVE_NGSPICE");
+  const fs::path guard = folder / "ngspice";
+  spice::write_file(guard.string(), "#!/bin/sh\n[ \"$1\" = -v ] && exec " + quote(real && *real ? real : "ngspice") +
+                                        " -v\necho \"$0: a sweep missed the cache, no deck may run\"\nexit 1\n");
+  fs::permissions(guard, fs::perms::owner_all);
+  const bool ran = shell("FAWAVE_NGSPICE=" + quote(guard) + " " + quote(project / "build/fawave") +
+                             " char --cells inv_1 --library hdll --corner " + at + " --jobs 1 --out " +
+                             quote(folder / "lib") + " --work " + quote(folder / "char") + " --cache " +
+                             quote(project / "build/cache"),
+                         "char.log");
+  ASSERT_TRUE(ran) << "char failed, and a deck that it ran means a sweep missed the cache:\n"
+                   << spice::read_file((folder / "char.log").string());
+
+  auto report = nlohmann::json::parse(spice::read_file((folder / "char" / ("report." + at + ".json")).string()));
+  ASSERT_EQ(report.size(), 1u);
+  EXPECT_EQ(report[0]["cell"], name);
+  EXPECT_EQ(report[0]["sessions"], 0);
+  EXPECT_GE(report[0]["cached_sweeps"].get<int>(), 1);
+  EXPECT_TRUE(report[0]["written"].get<bool>());
+  std::printf("%s at %s from a fresh extraction: %d sweeps from the cache, %d sessions\n", name.c_str(), at.c_str(),
+              report[0]["cached_sweeps"].get<int>(), report[0]["sessions"].get<int>());
+
+  const fs::path written = folder / "lib" / library_name / at / (name + ".lib");
+  EXPECT_TRUE(spice::read_file(written.string()) == spice::read_file(shipped.string()))
+      << written << " differs from " << shipped;
+  fs::remove_all(folder);
 }

@@ -33,7 +33,7 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 | `fawave left-out [--pending signoff/pending] REPORT...` | every cell that char left out, and whether signoff/pending lists it with its measured error |
 | `fawave noise --cell CELL --corner NAME --fmin F --fmax F [--pin P] [--when B=0] [--slew S] [--load L] [--points N] [--check]` | the cell's output noise density, each device's share, the input-referred density and the gain at every frequency of the grid, the RMS noise over the band and the jitter of each output edge, at the input voltage that puts the output at half the supply; reports/noise/CELL.CORNER.csv and .json. `--check` runs ngspice .noise, .ac and a direct transient at the same bias and load and prints the errors (doc/noise.md) |
 | `fawave play` | not built yet: it says so and exits 2 |
-| `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/LIBRARY__CELL.spice |
+| `extract/run.sh hd\|hdll CELLS` | C-only Magic extraction into build/extracted/LIBRARY/LIBRARY__CELL.spice, capacitors in canonical order (EXTRACT_OUT_DIR and EXTRACT_WORK_DIR move the output and work folders) |
 
 Every fawave command exits with one of three statuses:
 

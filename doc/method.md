@@ -2,6 +2,14 @@
 
 We characterise each cell on the netlist that signoff simulates, our C-only Magic extraction of the kit layout (build/extracted/LIBRARY/CELL.spice), with the kit's combined device models at the corner's model section, supply and temperature. `--netlist plain` takes the kit's CDL instead, converted to SPICE.
 
+## Extraction
+
+extract/run.sh runs Magic once per library on the cells named and passes each netlist through extract/canonical.sh into build/extracted/LIBRARY. Magic writes the parasitic capacitors, and the two nodes of each, in an order that changes from one run to the next. canonical.sh writes every capacitor with its nodes in byte order, sorts the lines and numbers them from C0, and leaves the devices and every other line as Magic wrote them. Magic's own netlist stays in build/extract_work/LIBRARY. A capacitor line that does not hold two nodes and a number, or a second block of capacitors, fails the extraction.
+
+The text is made canonical because the cache key holds the netlist text ("Sessions"), so a reordered netlist of an unchanged layout would run every sweep of its cell again. We fixed the text rather than read it in a canonical order inside the key, so that the netlist that char and signoff simulate is the one that the key describes. At 2e81c10, `PDK_ROOT=/opt/pdk extract/run.sh hdll inv_1`, run three times in a row, wrote two different netlists, and three runs of the CI sample in one Magic session (`extract/run.sh hdll xnor2_1 nand2_8 einvp_2 inv_1 buf_1`) two more. Every one held the same devices and the same capacitors between the same nodes. Run under `setarch -R`, without address-space randomisation, the three runs of hdll inv_1 agreed, so the order follows memory addresses, and neither the other cells of the session nor the files left in the work folder play a part. EXTRACT_OUT_DIR and EXTRACT_WORK_DIR move the output and work folders, and run.sh removes only the named cells' files from the work folder.
+
+The ctest test extract (tests/extract_test.sh) holds canonical.sh to a hand-written netlist (tests/cases/extract) with nodes in both orders and lines out of order, and fails it on five garbled netlists and a missing one. It extracts inv_1 of each library into an empty work folder and into one that holds the other four CI cells, requires both netlists to be equal byte for byte, and holds each of the ten netlists to Magic's own, with the same lines apart from the capacitors and the same set of node pairs and values. A cell not in the kit (nokit_1) must fail with its name. It needs magic and PDK_ROOT, and fails without them. Figures.FreshExtractionReadsEverySweepFromTheCache extracts hdll inv_1 again after make check's char, characterises it at tt_025C_1v80 in a project folder of its own with the project's build/cache, and requires every sweep to come from the cache and the Liberty file to equal lib/sky130_fd_sc_hdll/tt_025C_1v80/sky130_fd_sc_hdll__inv_1.lib byte for byte. Its ngspice answers `-v` for the key and refuses every deck, so a miss fails in about a second and stores nothing.
+
 ## Corners
 
 A corner name has the form PROCESS_TEMPC_VvMV (tt_025C_1v80, ss_n40C_1v44), where the process selects a section of the kit's combined models and the supply goes on VPWR and VPB. A name must be spelled exactly as fawave writes it, so tt_25C_1v80 is refused with tt_025C_1v80 as the name expected. Otherwise one point could be simulated and filed under two names.
