@@ -6,7 +6,7 @@ We characterise each cell on the netlist that signoff simulates, our C-only Magi
 
 extract/run.sh runs Magic once per library on the cells named and passes each netlist through extract/canonical.sh into build/extracted/LIBRARY. Magic writes the parasitic capacitors, and the two nodes of each, in an order that changes from one run to the next. canonical.sh writes every capacitor with its nodes in byte order, sorts the lines and numbers them from C0, and leaves the devices and every other line as Magic wrote them. Magic's own netlist stays in build/extract_work/LIBRARY. A capacitor line that does not hold two nodes and a number, or a second block of capacitors, fails the extraction.
 
-The text is made canonical because the cache key holds the netlist text ("Sessions"), so a reordered netlist of an unchanged layout would run every sweep of its cell again. We fixed the text rather than read it in a canonical order inside the key, so that the netlist that char and signoff simulate is the one that the key describes. At 2e81c10, `PDK_ROOT=/opt/pdk extract/run.sh hdll inv_1`, run three times in a row, wrote two different netlists, and three runs of the CI sample in one Magic session (`extract/run.sh hdll xnor2_1 nand2_8 einvp_2 inv_1 buf_1`) two more. Every one held the same devices and the same capacitors between the same nodes. Run under `setarch -R`, without address-space randomisation, the three runs of hdll inv_1 agreed, so the order follows memory addresses, and neither the other cells of the session nor the files left in the work folder play a part. EXTRACT_OUT_DIR and EXTRACT_WORK_DIR move the output and work folders, and run.sh removes only the named cells' files from the work folder.
+The text is made canonical because the cache key holds the netlist text ("Sessions"), so a reordered netlist of an unchanged layout would run every sweep of its cell again. We fixed the text rather than read it in a canonical order inside the key, so that the netlist that char and signoff simulate is the one that the key describes. At 2e81c10, `PDK_ROOT=/opt/pdk extract/run.sh hdll inv_1`, run three times in a row, wrote two different netlists, and three runs of the CI sample in one Magic session (`extract/run.sh hdll xnor2_1 nand2_8 einvp_2 inv_1 buf_1`) two more. Every one held the same devices and the same capacitors between the same nodes. Run under `setarch -R`, without address-space randomisation, the three runs of hdll inv_1 agreed, so the order follows memory addresses, and neither the other cells of the session nor the files left in the work folder play a part. At a21f937, each CI cell of each library was extracted seven times, six times in the batch of five and once alone, each into a work folder of its own (`EXTRACT_OUT_DIR=... EXTRACT_WORK_DIR=... extract/run.sh LIBRARY CELLS`). Magic wrote 5 to 7 different texts of each cell, all of one circuit, and canonical.sh made one text of each, equal to that of `make extract`. EXTRACT_OUT_DIR and EXTRACT_WORK_DIR move the output and work folders, and run.sh removes only the named cells' files from the work folder.
 
 The ctest test extract (tests/extract_test.sh) holds canonical.sh to a hand-written netlist (tests/cases/extract) with nodes in both orders and lines out of order, and fails it on five garbled netlists and a missing one. It extracts inv_1 of each library into an empty work folder and into one that holds the other four CI cells, requires both netlists to be equal byte for byte, and holds each of the ten netlists to Magic's own, with the same lines apart from the capacitors and the same set of node pairs and values. A cell not in the kit (nokit_1) must fail with its name. It needs magic and PDK_ROOT, and fails without them. Figures.FreshExtractionReadsEverySweepFromTheCache extracts hdll inv_1 again after make check's char, characterises it at tt_025C_1v80 in a project folder of its own with the project's build/cache, and requires every sweep to come from the cache and the Liberty file to equal lib/sky130_fd_sc_hdll/tt_025C_1v80/sky130_fd_sc_hdll__inv_1.lib byte for byte. Its ngspice answers `-v` for the key and refuses every deck, so a miss fails in about a second and stores nothing.
 
@@ -202,6 +202,8 @@ The transients per edge arc grew 2.8 times, below the 3 to 8 that design review 
 The kit-consistency work of c54e12e added two unit tests, Cli.PointLoadsTheModelFileGiven (9.4 s of one core in the 2-core run at c54e12e, one ngspice session) and the Python test of the study's generators (0.3 s), and nothing else to CI. That run simulated the same 43,628 transients in the same 54 sessions as the run at f2a0bae, and its session time was 18 % longer for them, inside the third by which two runs can differ. At 2,134 s it is now the slowest whole run, with every part built so far, so about 24.4 minutes are left, counted from it.
 
 einvp_2 joined the CI sample at 1ec23d6. Its four cells ran 17,728 transients in 811 s of session time, one thread each, and the char step grew by 434 s on 2 cores. Its three figure checks (Figures.OffStateCapacitanceAgainstSecondSimulation, Figures.DisableAgainstHalvedStep and Figures.ThreeStateTablesAgainstSecondSimulation) took 60.6 s on one core, run alone on the trial libraries before the CI run, and the figures step grew by 22 s. ThreeState.EnableStartingAtTheWrongRailIsCaught runs one ngspice session of einvp_2 (23 s of one core), and the unit-test step came out 10 s shorter than at c54e12e, inside the third by which two runs can differ. signoff simulates einvp_2's 32 arcs items in each configuration beside the others. The whole run took 2,471 s, 337 s more than at c54e12e, and it is now the slowest, so about 18.8 minutes are left for the remaining pairs, playback and the path checks, counted from it.
+
+The canonical extraction of a21f937 added two costs. The ctest test extract runs Magic six times (12.2 s on 2 cores run alone, 20.5 s inside `ctest -j2`), and the unit-test step took 205 s against 195 s without it. Figures.FreshExtractionReadsEverySweepFromTheCache took 10.4 s on 2 cores, about 4 s of it the extraction and about 5 s reading and checking the 7 cache entries of hdll inv_1 (9 MB of logs), in a figures step of 290 s. Both were run under `taskset -c 2,3` at a21f937, the figures after `make char SET=ci JOBS=2 CHAR_FLAGS=--fresh LISTED_IN=signoff/pending` (1,507 s) and `make merge`.
 
 ## Rules for parts not built yet
 
