@@ -40,18 +40,18 @@ size_t entries_in(const fs::path& folder) {
   return count;
 }
 
-const std::string cell = "sky130_fd_sc_hd__inv_1";
 const std::string corner = "tt_025C_1v80";
 
 }  // namespace
 
-// A char run of hd inv_1 with a cache of its own gets SIGTERM once its first session is cached
-// while the other runs. The same command run again reads that session and writes the file that
-// the CI sample's uninterrupted run wrote.
+// A char run of hd buf_1, the shortest of the CI sample, with a cache of its own gets SIGTERM once
+// its first session is cached while the other runs. The same command run again reads that session
+// and writes the file that the CI sample's uninterrupted run wrote.
 TEST(Rerun, InterruptedCharResumesFromTheCache) {
   fs::path folder = scratch("interrupted");
+  const std::string cell = "sky130_fd_sc_hd__buf_1";
   const std::vector<std::string> arguments = {
-      "char", "--cells", "inv_1", "--library", "hd", "--corner", corner, "--jobs", "2", "--out", (folder / "lib").string(),
+      "char", "--cells", "buf_1", "--library", "hd", "--corner", corner, "--jobs", "2", "--out", (folder / "lib").string(),
       "--work", (folder / "work").string(), "--cache", (folder / "cache").string()};
   pid_t pid = fawave::cli_test::start_fawave(arguments, (folder / "interrupted.out").string());
 
@@ -86,6 +86,7 @@ TEST(Rerun, InterruptedCharResumesFromTheCache) {
 // sample's first round, read from build/cache.
 TEST(Rerun, LeftOutCellLosesItsEarlierFileAtThatCornerOnly) {
   fs::path folder = scratch("left_out");
+  const std::string cell = "sky130_fd_sc_hd__inv_1";
   const fs::path earlier = folder / "lib" / "sky130_fd_sc_hd" / corner / (cell + ".lib");
   const fs::path other_corner = folder / "lib" / "sky130_fd_sc_hd" / "tt_100C_1v80" / (cell + ".lib");
   const fs::path other_cell = folder / "lib" / "sky130_fd_sc_hd" / corner / "sky130_fd_sc_hd__buf_1.lib";
