@@ -246,8 +246,6 @@ int main(int argc, char** argv) {
           options.cells.push_back(name);
         }
       }
-      options.corners = characterise::without_repeats(options.corners);
-      options.libraries = characterise::without_repeats(options.libraries);
       auto twins = kit::check_twins(kit::Kit::locate(options.kit_root), options.cells);
       for (const auto& missing : twins.missing) std::cerr << "fawave: missing twin: " << missing << "\n";
       if (!twins.missing.empty()) return failed;

@@ -1635,7 +1635,7 @@ std::vector<CellReport> run(const Options& options) {
   nlohmann::json summary = nlohmann::json::array();
   for (size_t index = 0; index < reports.size(); ++index)
     summary.push_back(report_entry(reports[index], jobs[index].setting.corner));
-  for (const auto& corner : options.corners) {
+  for (const auto& corner : without_repeats(options.corners)) {
     nlohmann::json part = nlohmann::json::array();
     for (const auto& entry : summary)
       if (entry["corner"] == corner) part.push_back(entry);
