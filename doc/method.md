@@ -180,22 +180,23 @@ Two planted faults in the ECSM writer, times scaled by 1000 and rise and fall wa
 
 ## CI budget
 
-The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, at f2a0bae, after the noise benches and their faults, at c54e12e, after the kit-consistency study, and at 1ec23d6, after einvp_2 joined the CI sample (the last four started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores, at c54e12e only the report generator and short tests ran beside it, on the other six cores, and at 1ec23d6 a whole .ci/run of the same commit ran on the other six cores for its first 21 minutes); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
+The CI budget is counted for 2 cores, because a CI machine may have no more, and the whole of .ci/run must close within the specification's 60 minutes: build, unit tests, extraction, characterisation, both signoff runs with their fault copies, and the benches to come. The figures below are from clean-clone runs held to two cores (`CI=true taskset -c 0,1 bash .ci/run`, empty HOME): at f7417d0, before every written table was checked at cell centres, at 94094a1, after, at 4fae4d8, after the command-line and cache tests, at 2483a6b, after the longer runs and split sweeps, at f2a0bae, after the noise benches and their faults, at c54e12e, after the kit-consistency study, at 1ec23d6, after einvp_2 joined the CI sample, and at d13cf3f, after the run-safety work (the last five started with `env -i`; at 4fae4d8 nothing else ran on the machine, at 2483a6b a char run and at f2a0bae builds, unit tests and noise runs were held to the other six cores, at c54e12e only the report generator and short tests ran beside it, on the other six cores, at 1ec23d6 a whole .ci/run of the same commit ran on the other six cores for its first 21 minutes, and at d13cf3f only short builds and unit tests ran beside it); doc/reports/first-cells.md has every step's time of the run at 94094a1 and doc/reports/cost.md the run before f7417d0.
 
-| item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b | at f2a0bae | at c54e12e | at 1ec23d6 |
-|---|---|---|---|---|---|---|---|
-| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 | 64 | 64 | 64 | 88, with einvp_2 |
-| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 | 682 | 682 | 682 | 697 |
-| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 | 43,628, of which 1,005; none ran longer, and no arc round passed 804 points | 43,628, of which 1,005 | 43,628, of which 1,005 | 61,356, of which 1,142 (1.9 %); einvp_2's 17,728 |
-| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 | 54 | 54 | 54 | 73 |
-| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s | 2,479 s, 0.057 s | 2,029 s, 0.047 s | 2,388 s, 0.055 s | 3,273 s, 0.053 s; einvp_2's 811 s |
-| build step | | | 282 s | 236 s | 225 s | 290 s | 238 s |
-| unit tests | | | 104 s | 123 s | 135 s | 152 s | 142 s |
-| char step on 2 cores | 393 s | 926 s | 1,260 s | 1,255 s | 1,037 s | 1,212 s | 1,646 s |
-| figures step | 35 s | 74 s | 166 s | 111 s | 155 s | 180 s | 202 s |
-| noise bench inside signoff-hd and signoff-hdll (spec check, beside the others) | | | | | 22 s and 18 s | 26 s and 24 s | 28 s and 19 s |
-| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s | 95 s | 158 s | 212 s | 161 s |
-| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) | 1,862 s (31.0 min) | 1,777 s (29.6 min) | 2,134 s (35.6 min) | 2,471 s (41.2 min) |
+| item | at f7417d0 | at 94094a1 | at 4fae4d8 | at 2483a6b | at f2a0bae | at c54e12e | at 1ec23d6 | at d13cf3f |
+|---|---|---|---|---|---|---|---|---|
+| edge arcs, CI sample over 2 libraries and 2 corners | 64 | 64 | 64 | 64 | 64 | 64 | 88, with einvp_2 | 88 |
+| transients per edge arc | 247 (the plan assumed about 153) | 682 | 682 | 682 | 682 | 682 | 697 | 697 |
+| transients | 15,810, of which 458 (2.9 %) ran a second time | 43,628, of which 1,005 (2.3 %) | 43,628, of which 1,005 | 43,628, of which 1,005; none ran longer, and no arc round passed 804 points | 43,628, of which 1,005 | 43,628, of which 1,005 | 61,356, of which 1,142 (1.9 %); einvp_2's 17,728 | 61,356, of which 1,142 (1.9 %) |
+| sessions, each one model load of 4.7 to 6.5 s | 35 | 54 | 54 | 54 | 54 | 54 | 73 | 74 |
+| session time, one thread each | 780 s, 0.049 s a transient with loads | 1,821 s, 0.042 s | 2,463 s, 0.056 s | 2,479 s, 0.057 s | 2,029 s, 0.047 s | 2,388 s, 0.055 s | 3,273 s, 0.053 s; einvp_2's 811 s | 3,373 s, 0.055 s |
+| build step | | | 282 s | 236 s | 225 s | 290 s | 238 s | 345 s |
+| unit tests | | | 104 s | 123 s | 135 s | 152 s | 142 s | 185 s |
+| char step on 2 cores | 393 s | 926 s | 1,260 s | 1,255 s | 1,037 s | 1,212 s | 1,646 s | 1,697 s |
+| figures step | 35 s | 74 s | 166 s | 111 s | 155 s | 180 s | 202 s | 181 s |
+| rerun step (after figures) | | | | | | | | 31 s |
+| noise bench inside signoff-hd and signoff-hdll (spec check, beside the others) | | | | | 22 s and 18 s | 26 s and 24 s | 28 s and 19 s | 21 s and 18 s |
+| planted-fault runs inside signoff-hdll | 65 s | 87 s | 124 s | 95 s | 158 s | 212 s | 161 s | 202 s |
+| whole .ci/run on 2 cores | 721 s (12.0 min) | 1,270 s (21.2 min) | 1,988 s (33.1 min) | 1,862 s (31.0 min) | 1,777 s (29.6 min) | 2,134 s (35.6 min) | 2,471 s (41.2 min) | 2,721 s (45.4 min) |
 
 The run at 4fae4d8 simulated the same 43,628 transients in the same 54 sessions as the run at 94094a1, with the same decks, and its ngspice sessions took 35 % longer for them, so a repeat of one CI run can differ by a third on this kind of machine. The budget is therefore counted from the slower run. The command-line tests added at 4fae4d8 run the program on bad inputs, and two of them run ngspice (Cli.OutputThatNeverCrossesNamesCellArcPointAndCorner and Cli.ExtrapolatedLeftOutCellExitsOneAndMustBeListed, 15 and 20 s on one core with the other cores loaded); with the other new tests they add about 47 s of one core to the unit tests. The sweep tests added at 2483a6b run a stand-in cell in three sessions (SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession 34 s, the two LongerRuns runs 12 and 11 s, one core each in that run), 57 s of one core, and the unit-test step grew by 19 s. With the deck's new lines (the stop-time check and the sweep offset), session time over the same transients was 0.6 % above that of the run at 4fae4d8, well inside the third by which two runs can differ.
 
@@ -206,6 +207,18 @@ The kit-consistency work of c54e12e added two unit tests, Cli.PointLoadsTheModel
 einvp_2 joined the CI sample at 1ec23d6. Its four cells ran 17,728 transients in 811 s of session time, one thread each, and the char step grew by 434 s on 2 cores. Its three figure checks (Figures.OffStateCapacitanceAgainstSecondSimulation, Figures.DisableAgainstHalvedStep and Figures.ThreeStateTablesAgainstSecondSimulation) took 60.6 s on one core, run alone on the trial libraries before the CI run, and the figures step grew by 22 s. ThreeState.EnableStartingAtTheWrongRailIsCaught runs one ngspice session of einvp_2 (23 s of one core), and the unit-test step came out 10 s shorter than at c54e12e, inside the third by which two runs can differ. signoff simulates einvp_2's 32 arcs items in each configuration beside the others. The whole run took 2,471 s, 337 s more than at c54e12e, and it is now the slowest, so about 18.8 minutes are left for the remaining pairs, playback and the path checks, counted from it.
 
 The canonical extraction of a21f937 added two costs. The ctest test extract runs Magic six times (12.2 s on 2 cores run alone, 20.5 s inside `ctest -j2`), and the unit-test step took 205 s against 195 s without it. Figures.FreshExtractionReadsEverySweepFromTheCache took 10.4 s on 2 cores, about 4 s of it the extraction and about 5 s reading and checking the 7 cache entries of hdll inv_1 (9 MB of logs), in a figures step of 290 s. Both were run under `taskset -c 2,3` at a21f937, the figures after `make char SET=ci JOBS=2 CHAR_FLAGS=--fresh LISTED_IN=signoff/pending` (1,507 s) and `make merge`.
+
+The run-safety work (d13cf3f) added these to CI, each measured on 2 cores:
+
+| test | cost |
+|---|---|
+| Signals.*, Programs.*, MergedReport.*, LeftOutCli.*, ResultFolders.* and make_targets (unit tests, stand-ins for ngspice and for char) | 5.5 s (`taskset -c 6,7`, run alone) |
+| the tests of repeated values, printed units and the --jobs default | about 2 s inside `ctest -j2` |
+| extract (six Magic runs and the canonical-text cases) | 12.2 s alone, 20.5 s inside `ctest -j2` |
+| Figures.FreshExtractionReadsEverySweepFromTheCache | 10.4 s |
+| rerun step: Rerun.InterruptedCharResumesFromTheCache (hd buf_1 with its own cache) and Rerun.LeftOutCellLosesItsEarlierFileAtThatCornerOnly | 41.7 s and 2.0 s alone (`taskset -c 0,1`), 31 s as the step of the clean-clone run |
+
+The clean-clone run at d13cf3f took 2,721 s, 250 s more than at 1ec23d6 with the same 61,356 transients. Of that, about 70 s are the tests above. The build step grew by 107 s, with one more test program and four more test files to compile, and the fault runs by 41 s. The unit tests, the char step and the figures moved by +43, +51 and -21 s, inside the third by which two runs can differ. It is now the slowest whole run, so about 14.6 minutes are left for the remaining pairs, playback and the path checks, counted from it. A clean-clone run at b46a9c6 (its rerun test still on hd inv_1), held to cores 2 and 3 while `make lib` ran on four other cores for its first 19 minutes, took 3,209 s, which shows how much a loaded machine stretches the budget.
 
 ## Rules for parts not built yet
 
