@@ -1585,22 +1585,13 @@ std::vector<fs::path> require_writable(const fs::path& folder, const std::string
   return made;
 }
 
-// Result folders that this run made are removed at its end, and at an interrupt, while they
-// hold no file, so that a failed run leaves nothing that looks like a result.
+// Result folders that this run made are removed at its end, as at an interrupt, while they hold
+// no file, so that a failed run leaves nothing that looks like a result.
 struct ResultFolders {
-  std::vector<fs::path> made;
   void add(const std::vector<fs::path>& folders) {
-    for (const auto& folder : folders) {
-      made.push_back(folder);
-      spice::note_result_folder(folder.string());
-    }
+    for (const auto& folder : folders) spice::note_result_folder(folder.string());
   }
-  ~ResultFolders() {
-    for (auto folder = made.rbegin(); folder != made.rend(); ++folder) {
-      std::error_code error;
-      if (fs::is_directory(*folder, error) && fs::is_empty(*folder, error)) fs::remove(*folder, error);
-    }
-  }
+  ~ResultFolders() { spice::remove_empty_result_folders(); }
 };
 
 }  // namespace

@@ -129,16 +129,11 @@ void interrupt(int signal) {
   files.release();  // kept until exit
   auto& note = notes();
   std::string cache_folder;
-  std::vector<std::string> folders;
   {
     std::lock_guard<std::mutex> guard(note.lock);
     cache_folder = note.cache_folder;
-    folders = note.result_folders;
   }
-  for (auto folder = folders.rbegin(); folder != folders.rend(); ++folder) {
-    std::error_code error;
-    if (fs::is_directory(*folder, error) && fs::is_empty(*folder, error)) fs::remove(*folder, error);
-  }
+  remove_empty_result_folders();
 
   std::cout.flush();
   std::string line = interrupt_line(signal, cache_folder, note.cached.load()) + "\n";
@@ -247,6 +242,16 @@ void note_cached_session() { ++notes().cached; }
 void note_result_folder(const std::string& folder) {
   std::lock_guard<std::mutex> guard(notes().lock);
   notes().result_folders.push_back(folder);
+}
+
+void remove_empty_result_folders() {
+  std::lock_guard<std::mutex> guard(notes().lock);
+  auto& folders = notes().result_folders;
+  for (auto folder = folders.rbegin(); folder != folders.rend(); ++folder) {
+    std::error_code error;
+    if (fs::is_directory(*folder, error) && fs::is_empty(*folder, error)) fs::remove(*folder, error);
+  }
+  folders.clear();
 }
 
 std::string interrupt_line(int signal, const std::string& cache_folder, unsigned long cached) {

@@ -36,6 +36,9 @@ void note_cached_session();
 // a folder that a run made for its results, removed at an interrupt when it is still empty
 void note_result_folder(const std::string& folder);
 
+// removes the noted folders that hold no file, the last noted first, and forgets every one
+void remove_empty_result_folders();
+
 // the line printed at an interrupt, for tests
 std::string interrupt_line(int signal, const std::string& cache_folder, unsigned long cached);
 
