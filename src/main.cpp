@@ -12,6 +12,7 @@
 #include "noise/cell.h"
 #include "report/histogram.h"
 #include "report/left_out.h"
+#include "spice/init.h"
 #include "spice/pool.h"
 #include "spice/process.h"
 #include "spice/session.h"
@@ -103,6 +104,8 @@ int main(int argc, char** argv) {
   std::string merge_report;
   merge->add_option("files", inputs, "per-cell Liberty files")->required();
   merge->add_option("-o,--output", output, "merged library")->required();
+  std::string merge_kit = default_kit();
+  merge->add_option("--kit", merge_kit, "kit root, whose spinit and models the files' run set-up must match");
   merge->add_option("--char-report", merge_report,
                     "build/char/report.CORNER.json: a cell it lists as left out is not merged, even where an earlier "
                     "file of it is on disk");
@@ -168,6 +171,18 @@ int main(int argc, char** argv) {
   noise->add_option("--out", noise_options.out_dir, "report folder")->capture_default_str();
   noise->add_option("--lib", noise_options.lib_dir, "folder of our per-cell Liberty, for the ECSM slope")->capture_default_str();
 
+  // RUN SET-UP
+  // the .spiceinit of a folder where ngspice runs by hand or from a report script, and the
+  // fingerprint that char writes at a corner
+  std::string init_kit = default_kit(), init_folder;
+  auto* spiceinit = app.add_subcommand("spiceinit", "write FOLDER/.spiceinit: the kit's spinit, then one thread");
+  spiceinit->add_option("folder", init_folder, "run folder")->required();
+  spiceinit->add_option("--kit", init_kit, "kit root");
+  std::string setup_kit = default_kit(), setup_corner;
+  auto* run_setup = app.add_subcommand("run-setup", "the run set-up fingerprint that char writes at a corner, and its parts");
+  run_setup->add_option("--corner", setup_corner, "corner name, e.g. tt_025C_1v80")->required();
+  run_setup->add_option("--kit", setup_kit, "kit root");
+
   // COMMANDS NOT BUILT YET
   // they take any argument, --help included, so that every call says what is missing
   const std::vector<std::pair<std::string, std::string>> not_built = {{"play", "fawave:play"}};
@@ -218,6 +233,20 @@ int main(int argc, char** argv) {
       spice::write_file(stem + ".csv", noise::report_csv(report));
       spice::write_file(stem + ".json", noise::report_json(report).dump(2) + "\n");
       std::cout << noise::format_report(report);
+      return done;
+    }
+
+    if (*spiceinit) {
+      if (init_kit.empty()) init_kit = kit::default_kit_root();
+      spice::write_init(init_folder, spice::init_text(init_kit));
+      return done;
+    }
+
+    if (*run_setup) {
+      if (setup_kit.empty()) setup_kit = kit::default_kit_root();
+      const auto setup = characterise::current_setup(setup_kit, setup_corner);
+      std::cout << "fingerprint " << setup.fingerprint() << "\nversion " << setup.version << "\ninit\n"
+                << setup.init << "models\n" << setup.models;
       return done;
     }
 
@@ -328,6 +357,8 @@ int main(int argc, char** argv) {
         kept.push_back(input);
       }
       if (kept.empty()) throw std::runtime_error(output + ": no cell to merge, char left out every one");
+      if (merge_kit.empty()) merge_kit = kit::default_kit_root();
+      characterise::require_current_setup(kept, merge_kit);
       spice::write_file(output, liberty::merge_files(kept));
       std::cout << output << ": " << kept.size() << " cells\n";
       return done;

@@ -8,6 +8,7 @@
 
 #include "kit/kit.h"
 #include "spice/cache.h"
+#include "spice/init.h"
 #include "spice/session.h"
 
 using namespace fawave;
@@ -18,6 +19,12 @@ namespace {
 // a folder of this process, so that test runs of other checkouts at the same time share nothing
 fs::path scratch(const std::string& name) {
   return fs::temp_directory_path() / (name + "_" + std::to_string(::getpid()));
+}
+
+// the kit's start-up lines and one thread, as every run folder holds them
+const std::string& init() {
+  static const std::string text = spice::init_text(kit::default_kit_root());
+  return text;
 }
 
 // a run folder with the clean deck and its own cache
@@ -31,7 +38,7 @@ struct Folder {
     netlist = (root / "cell.spice").string();
     cache = (root / "cache").string();
     spice::write_file(deck, spice::read_file("tests/cases/session/good.sp"));
-    spice::write_file((root / ".spiceinit").string(), "set num_threads=1\n");
+    spice::write_init(root.string(), init());
     spice::write_file(netlist, "* stands in for a netlist\n");
   }
   ~Folder() {
@@ -64,7 +71,7 @@ struct NoSimulator {
 
 TEST(Cache, SecondRunComesFromTheCache) {
   Folder folder("fawave_cache_hit");
-  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist);
+  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist, init());
   bool hit = true;
   auto first = spice::run_cached({folder.cache, true}, folder.deck, key, {"t50"}, &hit);
   EXPECT_FALSE(hit);
@@ -79,7 +86,7 @@ TEST(Cache, SecondRunComesFromTheCache) {
 
 TEST(Cache, FreshRunDoesNotReadTheCache) {
   Folder folder("fawave_cache_fresh");
-  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist);
+  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist, init());
   spice::run_cached({folder.cache, true}, folder.deck, key, {"t50"});
   NoSimulator none;
   EXPECT_THROW(spice::run_cached({folder.cache, false}, folder.deck, key, {"t50"}), spice::SessionError);
@@ -88,14 +95,14 @@ TEST(Cache, FreshRunDoesNotReadTheCache) {
 TEST(Cache, FailedSessionIsNotKept) {
   Folder folder("fawave_cache_failed");
   spice::write_file(folder.deck, spice::read_file("tests/cases/session/second_tran.sp"));
-  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist);
+  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist, init());
   EXPECT_THROW(spice::run_cached({folder.cache, true}, folder.deck, key, {"t50_1", "t50_2"}), spice::SessionError);
   EXPECT_FALSE(fs::exists(fs::path(folder.cache) / (key + ".log")));
 }
 
 TEST(Cache, GarbledEntryFailsNamingIt) {
   Folder folder("fawave_cache_garbled");
-  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist);
+  std::string key = spice::cache_key(spice::read_file(folder.deck), folder.netlist, init());
   std::string entry = (fs::path(folder.cache) / (key + ".log")).string();
   std::string log = (folder.root / "garbled.log").string();
   spice::write_file(log, "t50 = \n");
@@ -108,11 +115,20 @@ TEST(Cache, GarbledEntryFailsNamingIt) {
 TEST(Cache, KeyFollowsNetlistTextNotItsPath) {
   Folder a("fawave_cache_key_a"), b("fawave_cache_key_b");
   std::string deck_a = "* t\n.include \"" + a.netlist + "\"\n", deck_b = "* t\n.include \"" + b.netlist + "\"\n";
-  EXPECT_EQ(spice::cache_key(deck_a, a.netlist), spice::cache_key(deck_b, b.netlist));
+  EXPECT_EQ(spice::cache_key(deck_a, a.netlist, init()), spice::cache_key(deck_b, b.netlist, init()));
   spice::write_file(b.netlist, "* another netlist\n");
-  EXPECT_NE(spice::cache_key(deck_a, a.netlist), spice::cache_key(deck_b, b.netlist));
-  EXPECT_NE(spice::cache_key(deck_a + "tran 1p 2n\n", a.netlist), spice::cache_key(deck_a, a.netlist));
-  EXPECT_THROW(spice::cache_key(deck_a, (a.root / "missing.spice").string()), spice::SessionError);
+  EXPECT_NE(spice::cache_key(deck_a, a.netlist, init()), spice::cache_key(deck_b, b.netlist, init()));
+  EXPECT_NE(spice::cache_key(deck_a + "tran 1p 2n\n", a.netlist, init()), spice::cache_key(deck_a, a.netlist, init()));
+  EXPECT_THROW(spice::cache_key(deck_a, (a.root / "missing.spice").string(), init()), spice::SessionError);
+}
+
+// a session run without the kit's start-up lines must not read an entry written with them (design review MODE)
+TEST(Cache, InitTextIsPartOfTheKey) {
+  Folder folder("fawave_cache_init");
+  const std::string deck = spice::read_file(folder.deck), without_mode = "set num_threads=1\n";
+  EXPECT_NE(spice::cache_key(deck, folder.netlist, init()), spice::cache_key(deck, folder.netlist, without_mode));
+  EXPECT_EQ(spice::cache_key(deck, folder.netlist, without_mode), spice::cache_key(deck, folder.netlist, without_mode));
+  EXPECT_EQ(spice::key_parts(deck, folder.netlist, without_mode).init, without_mode);
 }
 
 namespace {
@@ -144,7 +160,8 @@ struct ModelTree {
   }
   // the key with a fixed version line, so that only the models can change it
   std::string key(const std::string& section) const {
-    return spice::cache_key({deck(section), spice::read_file(netlist), models(section), "** ngspice-45 : Circuit level simulation program"});
+    return spice::cache_key({deck(section), spice::read_file(netlist), models(section), init(),
+                             "** ngspice-45 : Circuit level simulation program"});
   }
 };
 
@@ -254,12 +271,12 @@ TEST(CacheModels, GarbledLoadLineFails) {
 
 TEST(CacheModels, FingerprintIsTakenOncePerProcess) {
   ModelTree tree("fawave_cache_models_once");
-  auto first = spice::key_parts(tree.deck("tt"), tree.netlist);
+  auto first = spice::key_parts(tree.deck("tt"), tree.netlist, init());
   EXPECT_EQ(first.models, tree.models("tt"));
   std::string parameters = tree.file("tt/parameters.spice");
   spice::write_file(parameters, spice::read_file(parameters) + "* one more line\n");
-  EXPECT_EQ(spice::key_parts(tree.deck("tt"), tree.netlist).models, first.models);
-  EXPECT_NE(spice::key_parts(tree.deck("ss"), tree.netlist).models, first.models);
+  EXPECT_EQ(spice::key_parts(tree.deck("tt"), tree.netlist, init()).models, first.models);
+  EXPECT_NE(spice::key_parts(tree.deck("ss"), tree.netlist, init()).models, first.models);
 }
 
 // The walk on the installed kit reaches the device models outside libs.tech/combined.
@@ -286,7 +303,8 @@ TEST(CacheModels, InstalledKitSections) {
 
 // NGSPICE VERSION
 TEST(CacheVersion, ChangedVersionLineChangesTheKey) {
-  spice::KeyParts parts{"* deck\n", "* netlist\n", "models 1 0\n", "** ngspice-45 : Circuit level simulation program"};
+  spice::KeyParts parts{"* deck\n", "* netlist\n", "models 1 0\n", "set num_threads=1\n",
+                        "** ngspice-45 : Circuit level simulation program"};
   std::string key = spice::cache_key(parts);
   EXPECT_EQ(spice::cache_key(parts), key);
   parts.version = "** ngspice-44 : Circuit level simulation program";
@@ -304,10 +322,10 @@ TEST(CacheVersion, CollectorReadsTheVersionLine) {
   // through $FAWAVE_NGSPICE, as char runs it
   Folder folder("fawave_cache_version");
   setenv("FAWAVE_NGSPICE", fake.c_str(), 1);
-  auto parts = spice::key_parts(spice::read_file(folder.deck), folder.netlist);
+  auto parts = spice::key_parts(spice::read_file(folder.deck), folder.netlist, init());
   unsetenv("FAWAVE_NGSPICE");
   EXPECT_EQ(parts.version, "** ngspice-99 : Circuit level simulation program");
-  EXPECT_NE(spice::cache_key(spice::read_file(folder.deck), folder.netlist), spice::cache_key(parts));
+  EXPECT_NE(spice::cache_key(spice::read_file(folder.deck), folder.netlist, init()), spice::cache_key(parts));
 }
 
 TEST(CacheVersion, NoVersionLineFails) {

@@ -14,6 +14,7 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "spice/pool.h"
+#include "spice/init.h"
 #include "spice/session.h"
 
 using namespace fawave;
@@ -410,7 +411,7 @@ namespace {
 // so each process runs a copy of the case in a folder of its own
 std::string session_case(const std::string& name) {
   fs::path folder = fs::temp_directory_path() / ("fawave_session_" + std::to_string(getpid()));
-  fs::create_directories(folder);
+  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
   fs::path source = fs::path("tests/cases/session") / name;
   if (fs::exists(source)) fs::copy_file(source, folder / name, fs::copy_options::overwrite_existing);
   return (folder / name).string();
@@ -592,7 +593,7 @@ FollowerRun run_follower(const std::string& folder_name, const std::vector<doubl
                                     "decks/sweep.sp");
   fs::path folder = fs::temp_directory_path() / folder_name;
   fs::create_directories(folder);
-  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
   std::string deck = (folder / "follower.sp").string();
   spice::write_file(deck, spice::render(spice::read_file("tests/cases/step/follower.sp"), {{"sweeps", sweep}},
                                         "tests/cases/step/follower.sp"));

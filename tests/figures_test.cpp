@@ -19,6 +19,7 @@
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "noise/slope.h"
+#include "spice/init.h"
 #include "spice/session.h"
 
 // These tests read what `fawave char` has just written for hdll cells at the
@@ -62,7 +63,7 @@ Waveform simulate(const std::string& input, bool input_rising, const std::string
                   double load_pf, double derate, const std::string& of = cell, double settle_ohms = 60e3) {
   fs::path folder = fs::temp_directory_path() / ("fawave_figures_" + std::to_string(getpid()));
   fs::create_directories(folder);
-  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
   double ramp = slew_ns * 1e-9 * derate / 0.6, start = 50e-12;
   double stop = start + ramp + 0.4e-9 + load_pf * 1e-12 * settle_ohms;
   std::map<std::string, std::string> fields{
@@ -465,7 +466,7 @@ std::vector<Rows> run_einvp(const std::string& deck, const std::string& run_deck
                             const std::vector<std::map<std::string, std::string>>& runs, size_t columns) {
   fs::path folder = fs::temp_directory_path() / ("fawave_figures_" + std::to_string(getpid()));
   fs::create_directories(folder);
-  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
 
   std::string text, run_template = spice::read_file("tests/cases/figures/" + run_deck);
   std::vector<std::string> files;

@@ -531,8 +531,11 @@ TEST(KitInstalled, ExtrapolatedCornerInHeaderAndReport) {
   report.library = "sky130_fd_sc_hdll";
   report.corner = "tt_150C_1v80";
   report.cell = "sky130_fd_sc_hdll__inv_1";
-  EXPECT_EQ(characterise::report_entry(report, hot)["extrapolated"], "temperature 150 C outside -40 to 125 C");
-  EXPECT_EQ(characterise::report_entry(report, typical)["extrapolated"], "");
+  characterise::Setting hot_setting, typical_setting;
+  hot_setting.corner = hot;
+  typical_setting.corner = typical;
+  EXPECT_EQ(characterise::report_entry(report, hot_setting)["extrapolated"], "temperature 150 C outside -40 to 125 C");
+  EXPECT_EQ(characterise::report_entry(report, typical_setting)["extrapolated"], "");
 }
 
 TEST(KitInstalled, TwinsOfThePairs) {

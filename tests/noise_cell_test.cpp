@@ -13,6 +13,7 @@
 #include "noise/cell.h"
 #include "noise/device.h"
 #include "noise/operating.h"
+#include "spice/init.h"
 #include "spice/session.h"
 
 using namespace fawave;
@@ -27,7 +28,7 @@ fs::path scratch(const std::string& name) {
   fs::path folder = fs::temp_directory_path() / ("fawave_noise_" + name + "_" + std::to_string(::getpid()));
   fs::remove_all(folder);
   fs::create_directories(folder);
-  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
   return folder;
 }
 

@@ -9,9 +9,11 @@
 
 #include <unistd.h>
 
+#include "kit/kit.h"
 #include "noise/circuit.h"
 #include "noise/netlist.h"
 #include "noise/solver.h"
+#include "spice/init.h"
 #include "spice/session.h"
 
 using namespace fawave;
@@ -31,6 +33,7 @@ TEST(NgspiceCrossCheck, CommonSourceNoiseParts) {
   fs::create_directories(folder);
   for (const char* name : {"common_source_noise.sp", "common_source.cir"})
     fs::copy_file(fs::path("tests/cases/noise") / name, folder / name, fs::copy_options::overwrite_existing);
+  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
   auto run = spice::run_session((folder / "common_source_noise.sp").string(), expected);
 
   noise::Circuit circuit = noise::read_netlist("tests/cases/noise/common_source.cir");

@@ -12,6 +12,7 @@
 
 #include "char/characterise.h"
 #include "kit/kit.h"
+#include "spice/init.h"
 #include "spice/session.h"
 
 using namespace fawave;
@@ -78,7 +79,7 @@ TEST(SweepSplit, NineHundredPointsHoldOneSweepAndNineHundredAndOneTwo) {
 // args." and leave it undefined, which fails the session
 TEST(SweepSplit, ListPastWhatSetTakesFailsTheSession) {
   fs::path folder = own_folder("fawave_list_limit");
-  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
   spice::write_file((folder / "words998.sp").string(), list_deck(998));
   spice::write_file((folder / "words999.sp").string(), list_deck(999));
   EXPECT_EQ(spice::run_session((folder / "words998.sp").string(), {"n"}).values.at("n"), 998);

@@ -34,12 +34,24 @@ char() {
   return $status
 }
 
-# The char run of the report left cells out at four rounds; those runs again with six rounds from the
-# same cache, and xnor2_1 at ff_100C_1v95 stays out in both libraries (signoff/pending).
+# A cell that char leaves out at four rounds runs again with six from the same cache, each in a
+# work folder of its own; what still misses stays out (signoff/pending).
 more_rounds() {
   local common=(--pairs cells/pairs.txt --rounds 6 --out build/kit/lib --cache build/kit/cache --jobs "$jobs")
-  build/fawave char "${common[@]}" --cells inv_1,nand2_8 --library hd --corner ss_100C_1v40 --work build/kit/hd6a
-  build/fawave char "${common[@]}" --cells nand2_8 --library hd --corner ss_100C_1v60 --work build/kit/hd6b
+  local status=0
+  for library in hd hdll; do
+    for report in build/kit/$library/report.*.json; do
+      python3 -c 'import json, sys
+for entry in json.load(open(sys.argv[1])):
+    if not entry["written"]:
+        print(entry["corner"], entry["cell"].split("__")[1])' "$report" |
+      while read -r corner cell; do
+        build/fawave char "${common[@]}" --cells "$cell" --library $library --corner "$corner" \
+          --work "build/kit/$library-6-$cell-$corner" || echo "kit_study.sh: $library $cell at $corner still left out"
+      done || status=$?
+    done
+  done
+  return $status
 }
 
 # A cell that char left out has no file, so the merge takes what is there and the configurations

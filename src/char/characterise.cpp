@@ -21,6 +21,7 @@
 #include "kit/cdl.h"
 #include "liberty/liberty.h"
 #include "spice/cache.h"
+#include "spice/init.h"
 #include "spice/pool.h"
 #include "spice/process.h"
 #include "spice/session.h"
@@ -553,11 +554,9 @@ double CellRun::supply(const std::string& pg_pin) const {
   return std::fabs(found->second - header_.nom_voltage) < 1e-9 ? job_.setting.corner.voltage : found->second;
 }
 
-// ngspice built with OpenMP runs two threads unless its init file says otherwise
 fs::path CellRun::prepare_folder(size_t worker) const {
   fs::path folder = fs::path(options_.work_dir) / ("worker" + std::to_string(worker));
-  fs::create_directories(folder);
-  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
+  spice::write_init(folder.string(), job_.setting.init);
   return folder;
 }
 
@@ -832,7 +831,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
                    side_lines(off_states_[k]) + hold_lines(Hold::closed, 0), hold, edge, capacitance_point_.first, 0);
     out.push_back({sweeps, expected, {}, false, true, ""});
     if (!options_.cache_dir.empty())
-      for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_);
+      for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_, job_.setting.init);
     return out;
   }
 
@@ -943,7 +942,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
     out.push_back({sweeps, expected, {}, true, false, ""});
   }
   if (!options_.cache_dir.empty())
-    for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_);
+    for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_, job_.setting.init);
   return out;
 }
 
@@ -1339,6 +1338,7 @@ CellReport CellRun::run() {
     std::string header = liberty::header_text(liberty::read_text(job_.setting.header_file), job_.setting.header_file);
     header = liberty::corner_header(header, job_.setting.corner, lib_name, header_.nom_voltage);
     for (const auto& grid : grids) header = liberty::with_template(header, grid.slews.size(), grid.loads.size());
+    header = liberty::with_run_setup(header, job_.setting.run_setup.fingerprint());
     spice::write_file(out.string(), liberty::library_text(header, {liberty::cell_text(data)}));
     report.written = true;
   }
@@ -1399,6 +1399,7 @@ std::vector<std::string> without_repeats(const std::vector<std::string>& values)
 std::vector<CellJob> make_jobs(const Options& options) {
   kit::Kit kit = kit::Kit::locate(options.kit_root);
   const kit::CornerListing listing = kit::list_corners(kit);
+  const std::string init = spice::init_text(kit.root);
   std::vector<kit::Corner> corners;
   // a corner has one spelling (kit::parse_corner), so equal names are equal corners
   for (const auto& corner_name : without_repeats(options.corners))
@@ -1430,6 +1431,7 @@ std::vector<CellJob> make_jobs(const Options& options) {
       setting.header_file = chosen->file;
       setting.header = chosen->header;
       setting.models = fs::absolute(kit.models).string();
+      setting.init = init;
       if (!options.models_file.empty()) {
         if (!fs::is_regular_file(options.models_file)) throw std::runtime_error(options.models_file + ": no such model file");
         const auto sections = kit::model_sections(options.models_file);
@@ -1437,6 +1439,7 @@ std::vector<CellJob> make_jobs(const Options& options) {
           throw std::runtime_error(options.models_file + ": no .lib section " + corner.process + " for " + corner.name);
         setting.models = fs::absolute(options.models_file).string();
       }
+      setting.run_setup = spice::run_setup(setting.models, corner.process, init);
 
       // HEADERS OF THE LIBRARY AGREE
       for (const auto& other : shipped) {
@@ -1474,6 +1477,38 @@ CellSetup setup_cell(const Options& options) {
   if (jobs.size() != 1) throw std::runtime_error("setup_cell: give exactly one library, corner and cell");
   CellRun run(options, jobs.front(), 0);
   return run.describe();
+}
+
+spice::RunSetup current_setup(const std::string& kit_root, const std::string& corner) {
+  const kit::Kit kit = kit::Kit::locate(kit_root);
+  return spice::run_setup(fs::absolute(kit.models).string(), kit::parse_corner(corner).process,
+                          spice::init_text(kit.root));
+}
+
+void require_current_setup(const std::vector<std::string>& files, const std::string& kit_root) {
+  std::map<std::string, std::string> current;  // fingerprint by corner
+  for (const auto& file : files) {
+    const std::string text = spice::read_file(file);
+    std::smatch library, cell;
+    if (!std::regex_search(text, library, std::regex(R"re(library\s*\(\s*"?(sky130_fd_sc_(hdll|hd))__([A-Za-z0-9_]+)"?\s*\))re")))
+      throw std::runtime_error(file + ": no library group named sky130_fd_sc_hd__CORNER or sky130_fd_sc_hdll__CORNER");
+    if (!std::regex_search(text, cell, std::regex(R"re(\bcell\s*\(\s*"?sky130_fd_sc_(hdll|hd)__([A-Za-z0-9_]+)"?\s*\))re")))
+      throw std::runtime_error(file + ": no cell group named after its library");
+    const std::string corner = library[3].str();
+    auto known = current.find(corner);
+    if (known == current.end()) known = current.emplace(corner, current_setup(kit_root, corner).fingerprint()).first;
+
+    const std::string found = liberty::run_setup_of(text, file);
+    if (found == known->second) continue;
+    const std::string command = "build/fawave char --pairs cells/pairs.txt --cells " + cell[2].str() + " --library " +
+                                library[2].str() + " --corner " + corner;
+    throw std::runtime_error(file + ": " +
+                             (found.empty() ? std::string("written with no run set-up fingerprint")
+                                            : "written under another ngspice set-up (" + found.substr(0, 12) + ", now " +
+                                                  known->second.substr(0, 12) + ")") +
+                             ", so not merged; the kit's spinit, its model files or ngspice differ from that run. " +
+                             command + " rewrites it");
+  }
 }
 
 std::string format_points(const PointRun& run, const std::vector<std::pair<double, double>>& points) {
@@ -1525,7 +1560,7 @@ std::string format_summary(const CellReport& r, const kit::Header& header) {
   return text.str();
 }
 
-nlohmann::json report_entry(const CellReport& r, const kit::Corner& corner) {
+nlohmann::json report_entry(const CellReport& r, const Setting& setting) {
   auto unseen_json = [](const Unseen& u) {
     return nlohmann::json{{"ratio", u.ratio}, {"pct", u.error_pct}, {"ps", u.error_ps}, {"where", u.where},
                           {"group", u.group}, {"table", u.table},
@@ -1556,7 +1591,9 @@ nlohmann::json report_entry(const CellReport& r, const kit::Corner& corner) {
           {"capacitance_longer_runs", r.capacitance_longer_runs},
           {"largest_transition", r.largest_transition}, {"largest_slew", r.largest_slew},
           {"largest_arc_round", r.largest_arc_round}, {"split_arc_rounds", r.split_arc_rounds},
-          {"extrapolated", corner.extrapolated}};
+          {"extrapolated", setting.corner.extrapolated},
+          {"run_setup", {{"fingerprint", setting.run_setup.fingerprint()}, {"init", setting.run_setup.init},
+                         {"models", setting.run_setup.models}, {"version", setting.run_setup.version}}}};
 }
 
 namespace {
@@ -1625,7 +1662,7 @@ std::vector<CellReport> run(const Options& options) {
   // REPORT
   nlohmann::json summary = nlohmann::json::array();
   for (size_t index = 0; index < reports.size(); ++index)
-    summary.push_back(report_entry(reports[index], jobs[index].setting.corner));
+    summary.push_back(report_entry(reports[index], jobs[index].setting));
   for (const auto& corner : without_repeats(options.corners)) {
     nlohmann::json part = nlohmann::json::array();
     for (const auto& entry : summary)

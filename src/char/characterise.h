@@ -9,6 +9,7 @@
 #include "char/table.h"
 #include "kit/kit.h"
 #include "liberty/writer.h"
+#include "spice/cache.h"
 
 namespace fawave::characterise {
 
@@ -194,6 +195,8 @@ struct Setting {
   kit::Header header;                        // of the nearest shipped corner
   std::string header_file;
   std::string models;
+  std::string init;                          // every run folder's .spiceinit (spice::init_text)
+  spice::RunSetup run_setup;                 // how ngspice runs the models' section
 };
 
 // one cell of one library at one corner, as char runs it
@@ -228,8 +231,9 @@ std::vector<CellReport> run(const Options& options);
 // one cell's line of char's output, with times in the library's unit of `header`
 std::string format_summary(const CellReport& report, const kit::Header& header);
 
-// one cell's entry of build/char/report.CORNER.json; "extrapolated" holds the corner's reason, empty inside
-nlohmann::json report_entry(const CellReport& report, const kit::Corner& corner);
+// one cell's entry of build/char/report.CORNER.json; "extrapolated" holds the corner's reason, empty
+// inside, and "run_setup" how ngspice ran (the fingerprint in the written file and its three parts)
+nlohmann::json report_entry(const CellReport& report, const Setting& setting);
 
 // An earlier report.CORNER.json with this run's entries put in place of those of the same library
 // and cell, ordered by library and cell. A garbled earlier report, or an entry without library
@@ -263,6 +267,15 @@ struct CellSetup {
 };
 // exactly one library, corner and cell in `options`
 CellSetup setup_cell(const Options& options);
+
+// RUN SET-UP
+// how char would run ngspice now at `corner` with the kit's combined models
+spice::RunSetup current_setup(const std::string& kit_root, const std::string& corner);
+
+// Every per-cell file must carry the run set-up that char would use now at its corner. A file with
+// another fingerprint, or none, throws naming the file and the `fawave char` command that rewrites
+// it (design review STALE-MODE); so does a file whose library or cell name does not parse.
+void require_current_setup(const std::vector<std::string>& files, const std::string& kit_root);
 
 // each arc and point of a run: slew, load, delay, transition, edge and ECSM times in the library's units,
 // whether the point ran a second time and its longer runs, one line each under a header line that

@@ -165,6 +165,34 @@ std::string corner_header(const std::string& header, const kit::Corner& corner, 
   return out;
 }
 
+const char* const run_setup_label = "fawave run set-up ";
+
+std::string with_run_setup(const std::string& header, const std::string& fingerprint) {
+  if (!std::regex_match(fingerprint, std::regex("[0-9a-f]{64}")))
+    throw std::invalid_argument("run set-up fingerprint is not a SHA-256: " + fingerprint);
+  std::smatch match;
+  if (!std::regex_search(header, match, std::regex(R"(library\s*\([^)]*\)\s*\{[ \t]*\n)")))
+    throw std::runtime_error("library header: no library group to hold the run set-up");
+  std::string out = header;
+  out.insert(match.position() + match.length(),
+             "    comment : \"" + std::string(run_setup_label) + fingerprint + "\";\n");
+  return out;
+}
+
+std::string run_setup_of(const std::string& library_text, const std::string& source) {
+  const std::string header = header_text(library_text, source);
+  std::regex statement(R"re(comment\s*:\s*"fawave run set-up ([^"]*)"\s*;)re");
+  std::string found;
+  size_t count = 0;
+  for (auto it = std::sregex_iterator(header.begin(), header.end(), statement); it != std::sregex_iterator(); ++it) {
+    if (++count > 1) throw std::runtime_error(source + ": two run set-up comments in the library header");
+    found = (*it)[1].str();
+    if (!std::regex_match(found, std::regex("[0-9a-f]{64}")))
+      throw std::runtime_error(source + ": a run set-up comment without its SHA-256: " + found);
+  }
+  return found;
+}
+
 std::string cell_text(const CellData& cell) {
   if (!cell.kit_cell) throw std::runtime_error("cell_text: no shipped cell");
   const Group& kit = *cell.kit_cell;

@@ -54,6 +54,14 @@ std::string with_template(const std::string& header, size_t slews, size_t loads)
 // input slew of the cells' delay and transition tables (left out when they hold none).
 std::string library_text(const std::string& header, const std::vector<std::string>& cells);
 
+// RUN SET-UP
+// The fingerprint of how ngspice ran (spice::RunSetup) stands in the library group as its comment
+// attribute, the first statement after the library's opening line.
+std::string with_run_setup(const std::string& header, const std::string& fingerprint);
+// the fingerprint in a library's header; empty where it has none. A second one, or a comment that
+// starts as one and holds no SHA-256, throws naming `source`.
+std::string run_setup_of(const std::string& library_text, const std::string& source);
+
 // HEADER STATEMENTS
 // one attribute, group or comment at library level of a header
 struct HeaderStatement {

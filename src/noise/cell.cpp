@@ -9,6 +9,7 @@
 #include "char/characterise.h"
 #include "noise/band.h"
 #include "noise/slope.h"
+#include "spice/init.h"
 
 namespace fs = std::filesystem;
 
@@ -172,11 +173,9 @@ const kit::TimingGroupShape& kit_group(const characterise::CellSetup& setup, con
   throw NoiseError(setup.setting.header_file + ": no timing group of " + group.output + " from " + group.related_pin);
 }
 
-fs::path run_folder(const std::string& work_dir) {
-  fs::path folder = work_dir;
-  fs::create_directories(folder);
-  spice::write_file((folder / ".spiceinit").string(), "set num_threads=1\n");
-  return folder;
+fs::path run_folder(const std::string& work_dir, const std::string& init) {
+  spice::write_init(work_dir, init);
+  return work_dir;
 }
 
 // frequencies of ngspice's decade sweep, taken one point past fmax so that the band lies inside the grid
@@ -332,7 +331,7 @@ NoiseReport run_noise(const NoiseOptions& options) {
 
   CellNetlist netlist = read_cell_netlist(setup.netlist, setup.cell);
   const std::string input = lower(chosen.pin), output = lower(setup.output);
-  fs::path folder = run_folder(options.work_dir);
+  fs::path folder = run_folder(options.work_dir, setup.setting.init);
   const std::string stem = setup.cell + "." + corner.name;
 
   // CELL SESSION: BIAS, OPERATING POINT, REFERENCE RUNS

@@ -19,6 +19,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <sys/wait.h>
+#include <tuple>
 
 namespace fawave::spice {
 
@@ -236,40 +237,67 @@ std::string cache_key(const KeyParts& parts) {
   for (const auto& [name, part] : {std::pair<const char*, const std::string*>{"deck", &parts.deck},
                                    {"netlist", &parts.netlist},
                                    {"models", &parts.models},
+                                   {"init", &parts.init},
                                    {"version", &parts.version}})
     text += std::string(name) + " " + std::to_string(part->size()) + "\n" + *part + "\n";
   return sha256(text);
 }
 
-KeyParts key_parts(const std::string& deck_text, const std::string& netlist_path) {
+namespace {
+
+// The model fingerprint of a set of loads and the version line of the program in use, each
+// computed once per process. Held over the walk and the ngspice run so that the first thread
+// computes and the rest wait.
+std::pair<std::string, std::string> shared_parts(const std::vector<Load>& loads) {
   static std::mutex lock;
-  static std::map<std::string, std::string> fingerprints;   // by the deck's model loads
+  static std::map<std::string, std::string> fingerprints;   // by the model loads
   static std::map<std::string, std::string> versions;       // by program
 
-  KeyParts parts;
-  parts.deck = deck_text;
-  for (size_t at = parts.deck.find(netlist_path); at != std::string::npos; at = parts.deck.find(netlist_path, at))
-    parts.deck.replace(at, netlist_path.size(), "NETLIST");
-  parts.netlist = read_file(netlist_path);
-
-  auto loads = deck_loads(deck_text, netlist_path);
   std::string load_key;
   for (const auto& load : loads) load_key += load.path.string() + "\n" + lower(load.section) + "\n";
   std::string program = ngspice_program();
 
-  // Held over the walk and the ngspice run so that the first thread computes and the rest wait.
   std::lock_guard<std::mutex> guard(lock);
   auto models = fingerprints.find(load_key);
   if (models == fingerprints.end()) models = fingerprints.emplace(load_key, fingerprint(walk(loads))).first;
   auto version = versions.find(program);
   if (version == versions.end()) version = versions.emplace(program, ngspice_version(program)).first;
-  parts.models = models->second;
-  parts.version = version->second;
+  return {models->second, version->second};
+}
+
+}  // namespace
+
+KeyParts key_parts(const std::string& deck_text, const std::string& netlist_path, const std::string& init) {
+  KeyParts parts;
+  parts.deck = deck_text;
+  for (size_t at = parts.deck.find(netlist_path); at != std::string::npos; at = parts.deck.find(netlist_path, at))
+    parts.deck.replace(at, netlist_path.size(), "NETLIST");
+  parts.netlist = read_file(netlist_path);
+  parts.init = init;
+  std::tie(parts.models, parts.version) = shared_parts(deck_loads(deck_text, netlist_path));
   return parts;
 }
 
-std::string cache_key(const std::string& deck_text, const std::string& netlist_path) {
-  return cache_key(key_parts(deck_text, netlist_path));
+std::string cache_key(const std::string& deck_text, const std::string& netlist_path, const std::string& init) {
+  return cache_key(key_parts(deck_text, netlist_path, init));
+}
+
+// RUN SET-UP
+std::string RunSetup::fingerprint() const {
+  std::string text;
+  for (const auto& [name, part] : {std::pair<const char*, const std::string*>{"init", &init},
+                                   {"models", &models},
+                                   {"version", &version}})
+    text += std::string(name) + " " + std::to_string(part->size()) + "\n" + *part + "\n";
+  return sha256(text);
+}
+
+RunSetup run_setup(const std::string& models_path, const std::string& section, const std::string& init) {
+  fs::path path = fs::absolute(models_path).lexically_normal();
+  RunSetup setup;
+  setup.init = init;
+  std::tie(setup.models, setup.version) = shared_parts({{path, section, "run set-up"}});
+  return setup;
 }
 
 // ENTRIES

@@ -35,18 +35,29 @@ struct KeyParts {
   std::string deck;        // netlist path replaced by NETLIST
   std::string netlist;     // netlist text
   std::string models;      // fingerprint()
+  std::string init;        // the .spiceinit the session runs with
   std::string version;     // ngspice_version()
 };
 
-// SHA-256 of the four parts
+// SHA-256 of the five parts
 std::string cache_key(const KeyParts& parts);
 
 // The parts of a deck's key. The model fingerprint and version line are computed once per
 // process (per set of model loads, and per ngspice program) and shared by every thread.
-KeyParts key_parts(const std::string& deck_text, const std::string& netlist_path);
+KeyParts key_parts(const std::string& deck_text, const std::string& netlist_path, const std::string& init);
 
 // cache_key(key_parts(...))
-std::string cache_key(const std::string& deck_text, const std::string& netlist_path);
+std::string cache_key(const std::string& deck_text, const std::string& netlist_path, const std::string& init);
+
+// RUN SET-UP
+// How ngspice is run at one model section, as the cache key holds it less the deck and netlist:
+// the .spiceinit text, the fingerprint of every file that `.lib "models" section` loads, and
+// ngspice's version line. Per-cell files and char's report carry it, and merge compares it.
+struct RunSetup {
+  std::string init, models, version;
+  std::string fingerprint() const;         // SHA-256 of the three
+};
+RunSetup run_setup(const std::string& models_path, const std::string& section, const std::string& init);
 
 // ENTRIES
 // An entry is a line "sha256 HASH" and then the log, HASH being that of the log's bytes. An entry
