@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "cli.h"
+#include "setup_case.h"
 
 using fawave::cli_test::run_fawave;
 using fawave::cli_test::source_dir;
@@ -82,17 +83,28 @@ TEST(Cli, BadArgumentsExitTwoWithAPlainMessage) {
   }
 }
 
+// The cases are written as char writes them (library and cell names, the current run set-up), so
+// that each reaches the merge's own checks; the plain cases stop at the run set-up.
 TEST(Cli, BadMergeInputsExitTwoNamingTheCause) {
   const std::string cases = "tests/cases/merge/";
   const std::string out = (fs::temp_directory_path() / ("fawave_cli_merge_" + std::to_string(::getpid()) + ".lib")).string();
+  const fs::path folder = fs::path(out).replace_extension("");
+  auto written = [&](const std::string& name) {
+    const std::string path = (folder / name).string();
+    if (!fs::exists(path)) fawave::setup_case::write_as_char(cases + name, path, "hd", "tt_100C_1v80");
+    return path;
+  };
+  const std::string inv_1 = written("inv_1.lib");
   const std::vector<BadInput> bad = {
-      {{"merge", cases + "inv_1.lib", cases + "inv_1.lib", "-o", out}, 2,
-       "cell small__inv_1 is in tests/cases/merge/inv_1.lib (line 47) and again in tests/cases/merge/inv_1.lib (line 47)"},
-      {{"merge", cases + "inv_1.lib", cases + "bad_values.lib", "-o", out}, 2, "not a number: '0.01235x9100'"},
-      {{"merge", cases + "inv_1.lib", cases + "other_temperature.lib", "-o", out}, 2,
-       "nom_temperature is 100.0000000000 at tests/cases/merge/inv_1.lib:38 and 25.0000000000 at "
-       "tests/cases/merge/other_temperature.lib:38"},
-      {{"merge", cases + "inv_1.lib", cases + "absent.lib", "-o", out}, 2, "absent.lib"},
+      {{"merge", inv_1, inv_1, "-o", out}, 2,
+       "cell sky130_fd_sc_hd__inv_1 is in " + inv_1 + " (line 48) and again in " + inv_1 + " (line 48)"},
+      {{"merge", inv_1, written("bad_values.lib"), "-o", out}, 2, "not a number: '0.01235x9100'"},
+      {{"merge", inv_1, written("other_temperature.lib"), "-o", out}, 2,
+       "nom_temperature is 100.0000000000 at " + inv_1 + ":39 and 25.0000000000 at " + written("other_temperature.lib") +
+           ":39"},
+      {{"merge", inv_1, cases + "absent.lib", "-o", out}, 2, "absent.lib"},
+      {{"merge", cases + "inv_1.lib", cases + "buf_1.lib", "-o", out}, 2,
+       "tests/cases/merge/inv_1.lib: no library group named sky130_fd_sc_hd__CORNER"},
   };
   for (const auto& input : bad) {
     auto run = run_fawave(input.arguments);
@@ -100,9 +112,10 @@ TEST(Cli, BadMergeInputsExitTwoNamingTheCause) {
     EXPECT_NE(run.output.find(input.words), std::string::npos) << run.output;
     EXPECT_FALSE(fs::exists(out)) << input.words;
   }
-  auto run = run_fawave({"merge", cases + "inv_1.lib", cases + "buf_1.lib", "-o", out});
+  auto run = run_fawave({"merge", inv_1, written("buf_1.lib"), "-o", out});
   EXPECT_EQ(run.status, 0) << run.output;
   fs::remove(out);
+  fs::remove_all(folder);
 }
 
 // one past the least of --jobs and --rounds is taken: the run goes on to the corner, which is refused

@@ -171,6 +171,98 @@ TEST(Figures, EcsmAgainstSecondSimulation) {
   }
 }
 
+// THE KIT'S START-UP FILE AT A SLOW CORNER (design review MODE)
+// hdll inv_1 at ss_n40C_1v44, written by char into a folder of this test, against a deck written here and
+// run in a folder whose .spiceinit is the kit's spinit. The output rises through the pull-up whose model
+// bin the compatibility mode picks, so the same deck run with one thread alone must differ by more than
+// 10 %, which shows that the point can tell the two set-ups apart.
+namespace {
+
+struct RiseFigures {
+  double delay = 0, transition = 0;          // ns
+};
+
+RiseFigures simulate_inverter_rise(const std::string& init, const std::string& name, double slew_ns, double load_pf,
+                                   const kit::Header& header) {
+  const std::string slow_corner = "ss_n40C_1v44", of = "sky130_fd_sc_hdll__inv_1";
+  const double slow_vdd = 1.44;
+  fs::path folder = fs::temp_directory_path() / ("fawave_figures_mode_" + name + "_" + std::to_string(getpid()));
+  spice::write_init(folder.string(), init);
+  const double lower = header.slew_lower_rise / 100, upper = header.slew_upper_rise / 100;
+  const double ramp = slew_ns * 1e-9 * header.slew_derate / ((header.slew_upper_fall - header.slew_lower_fall) / 100);
+  const double start = 50e-12, stop = start + ramp + 20e-9;
+  std::map<std::string, std::string> fields{
+      {"cell", of},
+      {"corner", slow_corner},
+      {"models", kit_root() + "/libs.tech/combined/sky130.lib.spice"},
+      {"process", "ss"},
+      {"netlist", fs::absolute("build/extracted/hdll/" + of + ".spice").string()},
+      {"temperature", "-40"},
+      {"vdd", number(slow_vdd)},
+      {"start", number(start)},
+      {"end", number(start + ramp)},
+      {"load", number(load_pf * 1e-12)},
+      {"step", "0.2e-12"},
+      {"stop", number(stop)},
+      {"input_level", number(header.input_threshold_fall / 100 * slow_vdd)},
+      {"output_level", number(header.output_threshold_rise / 100 * slow_vdd)},
+      {"lower_level", number(lower * slow_vdd)},
+      {"upper_level", number(upper * slow_vdd)}};
+  spice::write_file((folder / "inverter.sp").string(),
+                    spice::render(spice::read_file("tests/cases/figures/inverter.sp"), fields, "inverter.sp"));
+  auto run = spice::run_session((folder / "inverter.sp").string(), {"input_at", "output_at", "lower_at", "upper_at"});
+  RiseFigures out;
+  out.delay = (run.values.at("output_at") - run.values.at("input_at")) * 1e9;
+  out.transition = (run.values.at("upper_at") - run.values.at("lower_at")) / header.slew_derate * 1e9;
+  fs::remove_all(folder);
+  return out;
+}
+
+}  // namespace
+
+TEST(Figures, SlowCornerRiseUnderTheKitsStartUpFile) {
+  characterise::Options options;
+  options.kit_root = kit_root();
+  options.corners = {"ss_n40C_1v44"};
+  options.cells = {"inv_1"};
+  options.libraries = {"hdll"};
+  options.out_dir = "build/figures/mode/lib";
+  options.work_dir = "build/figures/mode/work";
+  options.cache_dir = "build/figures/mode/cache";
+  options.jobs = 2;
+  const auto reports = characterise::run(options);
+  ASSERT_EQ(reports.size(), 1u);
+  ASSERT_TRUE(reports.front().written) << reports.front().reason;
+
+  auto library = liberty::parse_file(reports.front().file);
+  const auto header = kit::read_header(library, reports.front().file);
+  const auto* pin = library.child("cell", "sky130_fd_sc_hdll__inv_1")->child("pin", "Y");
+  ASSERT_NE(pin, nullptr);
+  const auto& timing = *pin->children("timing").front();
+  const auto delays = read_table(*timing.children("cell_rise").front());
+  const auto transitions = read_table(*timing.children("rise_transition").front());
+  const size_t row = 3, column = 3;
+  ASSERT_GT(delays.index_1.size(), row);
+  ASSERT_GT(delays.index_2.size(), column);
+  ASSERT_EQ(delays.index_1, transitions.index_1);
+  ASSERT_EQ(delays.index_2, transitions.index_2);
+  const double slew = delays.index_1[row], load = delays.index_2[column];
+  const double written_delay = delays.values[row * delays.index_2.size() + column];
+  const double written_transition = transitions.values[row * transitions.index_2.size() + column];
+
+  const auto with_mode = simulate_inverter_rise(spice::init_text(kit_root()), "kit", slew, load, header);
+  const auto without_mode = simulate_inverter_rise("set num_threads=1\n", "plain", slew, load, header);
+  std::cout << "hdll inv_1 ss_n40C_1v44 A fall to Y rise at slew " << slew << " ns, load " << load
+            << " pF: written delay " << written_delay << " ns, transition " << written_transition
+            << " ns; second simulation with the kit's spinit " << with_mode.delay << " / " << with_mode.transition
+            << " ns, with one thread alone " << without_mode.delay << " / " << without_mode.transition << " ns\n";
+
+  const table::Bound bound;
+  EXPECT_LE(bound.ratio(written_delay * 1e-9, with_mode.delay * 1e-9), 1.0) << "delay";
+  EXPECT_LE(bound.ratio(written_transition * 1e-9, with_mode.transition * 1e-9), 1.0) << "transition";
+  EXPECT_GT(std::fabs(without_mode.delay / with_mode.delay - 1), 0.10) << "the point does not tell the set-ups apart";
+}
+
 // UNSEEN-POINT FIGURE
 TEST(Figures, UnseenFigureAgainstSecondSimulation) {
   auto report = nlohmann::json::parse(spice::read_file("build/char/report." + corner + ".json"));

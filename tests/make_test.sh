@@ -14,6 +14,15 @@ fail() {
     failures=$((failures + 1))
 }
 
+# a merge case as char writes it at tt_025C_1v80: the library named for the corner and the current
+# run set-up's fingerprint first in it, which merge requires
+fingerprint=$("$fawave" run-setup --corner tt_025C_1v80 | awk '$1 == "fingerprint" { print $2 }')
+[[ $fingerprint =~ ^[0-9a-f]{64}$ ]] || { echo "make_test: fawave run-setup gave no fingerprint" >&2; exit 1; }
+as_written() {
+    sed -e '1s/.*/library ("sky130_fd_sc_hd__tt_025C_1v80") {/' \
+        -e "1a\\    comment : \"fawave run set-up $fingerprint\";" "$1" > "$2"
+}
+
 cp "$root/Makefile" "$work/Makefile"
 hd=$work/lib/sky130_fd_sc_hd
 mkdir -p "$hd/tt_025C_1v80" "$hd/tt_100C_1v80" "$work/build/char"
@@ -34,9 +43,9 @@ done
 # buf_1 is left out in char's report and has a stale file on disk; xnor2_1 is outside the set and
 # holds a second copy of inv_1, which a merge of every file on disk would refuse.
 cp "$cases/stale/report.tt_025C_1v80.json" "$work/build/char/report.tt_025C_1v80.json"
-cp "$cases/merge/inv_1.lib" "$hd/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"
-cp "$cases/merge/buf_1.lib" "$hd/tt_025C_1v80/sky130_fd_sc_hd__buf_1.lib"
-cp "$cases/merge/inv_1.lib" "$hd/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1.lib"
+as_written "$cases/merge/inv_1.lib" "$hd/tt_025C_1v80/sky130_fd_sc_hd__inv_1.lib"
+as_written "$cases/merge/buf_1.lib" "$hd/tt_025C_1v80/sky130_fd_sc_hd__buf_1.lib"
+as_written "$cases/merge/inv_1.lib" "$hd/tt_025C_1v80/sky130_fd_sc_hd__xnor2_1.lib"
 merged=$work/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 if make -s -C "$work" merge CELLS="inv_1 buf_1" CORNERS=tt_025C_1v80 LIBRARIES=sky130_fd_sc_hd FAWAVE="$fawave" \
     > "$work/merge.out" 2>&1; then

@@ -7,6 +7,7 @@
 
 #include "char/characterise.h"
 #include "cli.h"
+#include "setup_case.h"
 
 namespace fs = std::filesystem;
 using fawave::cli_test::run_fawave;
@@ -70,7 +71,9 @@ TEST(LeftOutCli, OnlyTheSetsCellsAreChecked) {
 
 // RESULT FOLDERS
 TEST(ResultFolders, UnwritableMergeOutputIsOneLine) {
-  auto run = run_fawave({"merge", "tests/cases/merge/inv_1.lib", "-o", "tests/cases/cli/not_a_folder/inv_1.lib"});
+  const fs::path file = scratch("unwritable") / "inv_1.lib";
+  fawave::setup_case::write_as_char("tests/cases/merge/inv_1.lib", file.string(), "hd", "tt_100C_1v80");
+  auto run = run_fawave({"merge", file.string(), "-o", "tests/cases/cli/not_a_folder/inv_1.lib"});
   EXPECT_EQ(run.status, 2) << run.output;
   EXPECT_EQ(run.output,
             "fawave: tests/cases/cli/not_a_folder/inv_1.lib: cannot be written (tests/cases/cli/not_a_folder: Not a "

@@ -1492,15 +1492,15 @@ void require_current_setup(const std::vector<std::string>& files, const std::str
     std::smatch library, cell;
     if (!std::regex_search(text, library, std::regex(R"re(library\s*\(\s*"?(sky130_fd_sc_(hdll|hd))__([A-Za-z0-9_]+)"?\s*\))re")))
       throw std::runtime_error(file + ": no library group named sky130_fd_sc_hd__CORNER or sky130_fd_sc_hdll__CORNER");
-    if (!std::regex_search(text, cell, std::regex(R"re(\bcell\s*\(\s*"?sky130_fd_sc_(hdll|hd)__([A-Za-z0-9_]+)"?\s*\))re")))
-      throw std::runtime_error(file + ": no cell group named after its library");
+    if (!std::regex_search(text, cell, std::regex(R"re(\bcell\s*\(\s*"?[A-Za-z0-9_]*__([A-Za-z0-9_]+)"?\s*\))re")))
+      throw std::runtime_error(file + ": no cell group named LIBRARY__CELL");
     const std::string corner = library[3].str();
     auto known = current.find(corner);
     if (known == current.end()) known = current.emplace(corner, current_setup(kit_root, corner).fingerprint()).first;
 
     const std::string found = liberty::run_setup_of(text, file);
     if (found == known->second) continue;
-    const std::string command = "build/fawave char --pairs cells/pairs.txt --cells " + cell[2].str() + " --library " +
+    const std::string command = "build/fawave char --pairs cells/pairs.txt --cells " + cell[1].str() + " --library " +
                                 library[2].str() + " --corner " + corner;
     throw std::runtime_error(file + ": " +
                              (found.empty() ? std::string("written with no run set-up fingerprint")
