@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row. LIST-LIMIT, STOP-RETRY, GRID-SLOW and REF-SS come from a review of the plan for the corners off tt, run on the 52a2fe7 build; we repeated each failing case before the fix, and the figures that close them are from the run named in the row. STALE and SIGNAL come from a review of the run-safety plan on a copy of the CI tree at bbfac70; SIGNAL was confirmed by reading the session code of that build, which started ngspice through ``std::system``.
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding below came with a failing case, and the figures in R1 to R10 are the reviewers' own. A second reading of the plan against the specification added C1 and C2, which were found by reading alone and have no simulation behind them yet. T1 comes from a later review of the changed plan; its figures are that reviewer's emulation. T2 comes from an outside probe of the written libraries; its failing figures are the probe's, and the figures that close it are from our runs named in the row. LIST-LIMIT, STOP-RETRY, GRID-SLOW and REF-SS come from a review of the plan for the corners off tt, run on the 52a2fe7 build; we repeated each failing case before the fix, and the figures that close them are from the run named in the row. STALE and SIGNAL come from a review of the run-safety plan on a copy of the CI tree at bbfac70; SIGNAL was confirmed by reading the session code of that build, which started ngspice through ``std::system``. MODE and STALE-MODE come from a review run at ad392df; the figures that close MODE are from our own runs named in its row.
 
 Status is "covered" where the named test or run exists in this repository and passes, and "pending" where the part it concerns is not built. Pending findings also stand in signoff/pending.
 
@@ -134,4 +134,16 @@ Status is "covered" where the named test or run exists in this repository and pa
      - medium
      - Each session is spawned by ``posix_spawn`` in a process group of its own, with fawave keeping its id. One thread waits for SIGTERM, SIGINT and SIGHUP (blocked in every other thread), ends each session's group by id and never its own, takes the lock that every result and cache write holds so that no file is half written, removes the empty result folders of the run, prints one line with the signal and what is cached, and exits with 128 plus the signal's number.
      - Signals.TermToFawaveAloneEndsItsSessions, Signals.IntToFawaveAloneEndsItsSessions, Signals.HupToFawaveAloneEndsItsSessions, Signals.IntToFawavesGroupEndsItsSessions (a sleeping stand-in for ngspice, each signal to fawave alone in the test's own group, sessions checked gone by process id), Programs.ChildGetsAGroupOfItsOwn, Rerun.InterruptedCharResumesFromTheCache (a real char of hd inv_1 stopped after its first cached session, resumed, and equal to the CI sample's file)
+     - covered
+   * - MODE
+     - The kit's libs.tech/combined/spinit sets ``ngbehavior=hsa``, and our run folders held ``set num_threads=1`` alone. hdll inv_1 rise (extracted, 10 fF, 100 ps input) moved by +15.8 % at ss_n40C_1v44, +22.2 % at ss_n40C_1v28 and -6.3 % at ff_n40C_1v95 with the mode, and by 0.0 % at tt; hd by 1.8 % at most. signoff runs its decks in the mode, so its arcs check failed 28 of 70 items at hdll ss_n40C_1v44, and its own deck for hdll inv_1 at ss_n40C_1v28 gave 2,250 ps without the mode and 2,753 ps with it.
+     - high
+     - Every run folder's .spiceinit holds the lines of the kit's spinit, read from the kit at run time, then ``set num_threads=1`` (one routine, spice::write_init, and ``fawave spiceinit`` for the report scripts); the cache key holds the .spiceinit text; a kit without the spinit stops the run with its path.
+     - SpiceInit.TextIsTheKitsSpinitThenOneThread, SpiceInit.CharRunFolderHoldsTheKitsSpinit, SpiceInit.NoiseRunFolderHoldsTheKitsSpinit, SpiceInit.CommandWritesTheSameText, SpiceInit.KitWithoutSpinitStopsWithItsPath, Cache.InitTextIsPartOfTheKey, Figures.SlowCornerRiseUnderTheKitsStartUpFile (hdll inv_1 at ss_n40C_1v44 against a deck run with the kit's spinit); doc/reports/mode.md; the kit-consistency study run again with the mode (doc/reports/kit-consistency.md)
+     - covered
+   * - STALE-MODE
+     - Per-cell files written without the mode carry the same header as new ones, and ``fawave merge`` took either; on a merge of the old hdll ss_n40C_1v60 files signoff's arcs check failed 11 items. A bare ``make merge`` after an upgrade reads the old files of corners not rebuilt.
+     - low
+     - Each per-cell file carries the run set-up's fingerprint (the .spiceinit text, the model files of the corner's section and ngspice's version line) as the library's comment attribute, and char's report carries it with its parts; ``fawave merge`` refuses a file whose fingerprint is not the current one, or that has none, naming the file and the ``fawave char`` command that rewrites it.
+     - RunSetup.MergeTakesTheCurrentFingerprintOnly, RunSetup.FingerprintStandsFirstInTheLibraryAndReadsBack, RunSetup.GarbledOrRepeatedFingerprintFails, RunSetup.EachPartChangesTheFingerprint, RunSetup.CharReportCarriesTheParts, make_targets
      - covered

@@ -125,7 +125,11 @@ class Netlist(unittest.TestCase):
             with open(path, "w") as file:
                 file.write(".subckt inv A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                            "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18\nC0 Y 0 1f\n.ends\n")
-            self.assertEqual(mode.transistors(path), [("x0", "nfet_01v8"), ("x1", "pfet_01v8_hvt")])
+            self.assertEqual(mode.transistors(path), [("x0", "nfet_01v8", 0.65, 0.15), ("x1", "pfet_01v8_hvt", 1.0, 0.18)])
+            with open(path, "w") as file:
+                file.write(".subckt inv A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15\n.ends\n")
+            with self.assertRaisesRegex(mode.StudyError, "X0 has no w or l"):
+                mode.transistors(path)
             with open(path, "w") as file:
                 file.write(".subckt inv A Y\nC0 Y 0 1f\n.ends\n")
             with self.assertRaisesRegex(mode.StudyError, "no transistor"):

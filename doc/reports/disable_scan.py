@@ -310,7 +310,7 @@ def write_report(path, context):
         "## Run",
         "",
         f"- Command: `{context['command']}`, at commit {context['commit']}.",
-        f"- Simulator: {context['ngspice']}, one process a deck with `set num_threads=1`, at most {PROCESSES} "
+        f"- Simulator: {context['ngspice']}, one process a deck with the kit's spinit and `set num_threads=1` as its .spiceinit (`fawave spiceinit`), at most {PROCESSES} "
         f"at once, {context['wall']:.0f} s of wall time ({context['deck_time']:.0f} s of ngspice time).",
         f"- Corner {CORNER}: models `.lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" {PROCESS}`, "
         f"{VDD:g} V, {TEMPERATURE} C, `.option reltol=1e-4 nomod`.",
@@ -489,8 +489,9 @@ def main():
 
     # DECKS
     os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, ".spiceinit"), "w") as file:
-        file.write("set num_threads=1\n")
+    # the kit's spinit and one thread, written by the routine that every run folder of fawave takes
+    if subprocess.run(["build/fawave", "spiceinit", work]).returncode != 0:
+        raise ScanError(f"{work}: build/fawave spiceinit failed")
     jobs = []
     for library in LIBRARIES:
         netlist = os.path.abspath(NETLIST.format(library=library, base=BASE))

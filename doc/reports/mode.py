@@ -107,7 +107,7 @@ def render(library, corner, header, root):
     ramp = SLEW_NS * 1e-9 * derate / ((header["slew_upper_threshold_pct_fall"] - header["slew_lower_threshold_pct_fall"]) / 100)
     start, settle = 50e-12, 10e-9
     bins = "\n".join(f"showmod m.xdut.{device}.msky130_fd_pr__{model} : lmin lmax wmin wmax"
-                     for device, model in transistors(os.path.join(root, "build", "extracted", library, cell + ".spice")))
+                     for device, model, _, _ in transistors(os.path.join(root, "build", "extracted", library, cell + ".spice")))
     return DECK.format(cell=cell, corner=corner, models=os.path.join(kit_root(), "libs.tech", "combined", "sky130.lib.spice"),
                        process=process, netlist=os.path.join(root, "build", "extracted", library, cell + ".spice"),
                        temperature=temperature, vdd=vdd, start=start, fall_end=start + ramp,
@@ -117,7 +117,7 @@ def render(library, corner, header, root):
 
 
 def transistors(netlist):
-    """(instance, model less its prefix) of every X card of the extracted cell."""
+    """(instance, model less its prefix, w, l in um) of every X card of the extracted cell."""
     found = []
     for line in open(netlist):
         words = line.split()
@@ -125,7 +125,10 @@ def transistors(netlist):
             model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
             if model is None:
                 raise StudyError(f"{netlist}: {words[0]} names no sky130_fd_pr model")
-            found.append((words[0].lower(), model[len("sky130_fd_pr__"):]))
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" not in sizes or "l" not in sizes:
+                raise StudyError(f"{netlist}: {words[0]} has no w or l")
+            found.append((words[0].lower(), model[len("sky130_fd_pr__"):], float(sizes["w"]), float(sizes["l"])))
     if not found:
         raise StudyError(f"{netlist}: no transistor")
     return found
@@ -229,9 +232,9 @@ def study(root, work, jobs):
 
 
 # REPORT
-def bin_text(bins):
-    return "; ".join(f"L {lmin * 1e6:g} to {lmax * 1e6:g} um, W {wmin * 1e6:g} to {wmax * 1e6:g} um"
-                     for lmin, lmax, wmin, wmax in bins)
+def bin_text(bin_range):
+    lmin, lmax, wmin, wmax = bin_range
+    return f"L {lmin * 1e6:g} to {lmax * 1e6:g} um, W {wmin * 1e6:g} to {wmax * 1e6:g} um"
 
 
 def report(results, context):
@@ -262,15 +265,18 @@ def report(results, context):
             out.append(f"| {library} | {corner} | {without['rise_ps']:.2f} | {with_mode['rise_ps']:.2f} | {point['rise_ps']:.2f} | "
                        f"{without['fall_ps']:.2f} | {with_mode['fall_ps']:.2f} | {point['fall_ps']:.2f} |")
     out += ["", "## Model bins", "",
-            "The bin that ngspice took for each transistor (`showmod`, the bin's length and width range), "
-            "the same at every corner of the run.", "",
-            "| library | without the mode | in the mode |", "|---|---|---|"]
+            "The bin that ngspice took for each transistor of the extracted cell (`showmod` after the run, the bin's "
+            "length and width range), the same at every corner of the run.", "",
+            "| library | transistor | w, l | without the mode | in the mode |", "|---|---|---|---|---|"]
     for library in LIBRARIES:
+        devices = transistors(os.path.join(context["root"], "build", "extracted", library, f"sky130_fd_sc_{library}__inv_1.spice"))
         seen = {kind: {tuple(results[(library, corner, kind)]["bins"]) for corner in CORNERS} for kind in ["without", "with"]}
         for kind in seen:
-            if len(seen[kind]) != 1:
-                raise StudyError(f"{library}: the bins {kind} the mode differ between corners")
-        out.append(f"| {library} | {bin_text(next(iter(seen['without'])))} | {bin_text(next(iter(seen['with'])))} |")
+            if len(seen[kind]) != 1 or len(next(iter(seen[kind]))) != len(devices):
+                raise StudyError(f"{library}: the bins {kind} the mode differ between corners or miss a transistor")
+        for index, (device, model, width, length) in enumerate(devices):
+            out.append(f"| {library} | {device.upper()} {model} | {width:g}, {length:g} um | "
+                       f"{bin_text(next(iter(seen['without']))[index])} | {bin_text(next(iter(seen['with']))[index])} |")
     return "\n".join(out) + "\n"
 
 
@@ -293,7 +299,7 @@ def main():
         raise StudyError("ngspice -v names no version")
     started = time.monotonic()
     results = study(root, os.path.abspath(arguments.work), arguments.jobs)
-    context = {"commit": found.stdout.strip(), "jobs": arguments.jobs, "cores": len(os.sched_getaffinity(0)),
+    context = {"root": root, "commit": found.stdout.strip(), "jobs": arguments.jobs, "cores": len(os.sched_getaffinity(0)),
                "date": datetime.date.today().isoformat(), "wall": time.monotonic() - started, "ngspice": version.group(0)}
     text = report(results, context)
     with open(arguments.output, "w") as file:

@@ -28,7 +28,9 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 | `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, the unseen-point error per kind (delay, transition, ECSM) with its point, the points run again for their step or their stop time, and the largest written transition beside the largest slew. The run prints one line a cell, with times in the library's time unit (ns for sky130). The pairs file and `--cells` take base names (inv_1), and a value given twice to `--cells`, `--library` or `--corner` runs once |
 | `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain] [--models FILE]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points, under a header line that names the library's units (`# arc slew_ns load_pF delay_ns transition_ns edge_ns again longer ecsm_ns( 0.02 ... )` for sky130), with every largest time step divided by K; `--models` loads FILE's `.lib` section named after the corner's process in place of the kit's combined models (for example the kit's binned libs.tech/ngspice/sky130.lib.spice) |
 | `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points, as a multiple of the larger of the two bounds (`worst = 1.0200 of the bound at ...`, above 1 fails) |
-| `fawave merge FILES -o OUT [--char-report build/char/report.CORNER.json]` | one library from per-cell files of one library and corner; with char's report of the corner, a cell it lists as left out is skipped (even where a file of an earlier run is on disk) and any other missing file fails |
+| `fawave merge FILES -o OUT [--char-report build/char/report.CORNER.json] [--kit DIR]` | one library from per-cell files of one library and corner; with char's report of the corner, a cell it lists as left out is skipped (even where a file of an earlier run is on disk) and any other missing file fails. A file whose run set-up fingerprint is not the current one (below) fails, naming the file and the `fawave char` command that rewrites it |
+| `fawave spiceinit FOLDER [--kit DIR]` | FOLDER/.spiceinit as every run folder of fawave holds it: the kit's libs.tech/combined/spinit, then `set num_threads=1` |
+| `fawave run-setup --corner NAME [--kit DIR]` | the run set-up fingerprint that char writes at that corner, then its parts: ngspice's version line, the .spiceinit text and the model files of the corner's section |
 | `fawave histogram CSV...` | histogram and median of our errors against the kit's tables, from signoff's models/reference.CORNER.csv |
 | `fawave left-out [--pending signoff/pending] [--cells a,b] REPORT...` | every cell that char left out (of the base names given, where given), and whether signoff/pending lists it with its measured error |
 | `fawave noise --cell CELL --corner NAME --fmin F --fmax F [--pin P] [--when B=0] [--slew S] [--load L] [--points N] [--check]` | the cell's output noise density, each device's share, the input-referred density and the gain at every frequency of the grid, the RMS noise over the band and the jitter of each output edge, at the input voltage that puts the output at half the supply; reports/noise/CELL.CORNER.csv and .json. `--check` runs ngspice .noise, .ac and a direct transient at the same bias and load and prints the errors (doc/noise.md) |
@@ -52,7 +54,9 @@ Each ngspice session runs in a process group of its own. On SIGTERM, SIGINT or S
 
 `make char` and so `make lib` fail on status 1 too. `make check` accepts it only where every left-out cell stands in signoff/pending with its measured error, as a row `fawave:left_out:CELL:CORNER` whose reason gives the error as `fawave left-out` prints it (for example "1.04 of the bound").
 
-Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). An arc with more than 900 points in a round runs as several sweeps of the same deck, and a point whose output has not settled by its stop time runs again in the deck with twice that time, three times at most (doc/method.md, "Sessions" and "Time step"). A sweep read from the cache was not run in this job, so its log is not in the worker folder: it is in build/cache, under the key of the deck that would run it alone. `--fresh` runs every sweep again. The deck templates are decks/char.sp and decks/sweep.sp.
+ngspice runs as the kit asks. Every run folder (char's and point's workers, noise's, the tests' and the report scripts') gets a .spiceinit that holds the lines of the kit's libs.tech/combined/spinit, read from the kit at run time, then `set num_threads=1`. The spinit sets ngspice's compatibility mode (`ngbehavior=hsa`), without which the combined models take another bin for the hdll pull-up and its rise delays move by up to 22 % off tt (doc/method.md, "Start-up file"). A kit without that file stops the run with its path. The cache key holds the .spiceinit text, and each per-cell file and char's report carry a fingerprint of the run set-up (the .spiceinit text, the model files and ngspice's version), which `fawave merge` checks.
+
+Each characterisation session leaves its deck and log in build/char/workerN/, and the deck runs by hand with `ngspice -b DECK` from that folder, where its .spiceinit lies. A round whose arcs were split over free workers leaves one deck a part (CELL.CORNER.roundN.partK.sp). An arc with more than 900 points in a round runs as several sweeps of the same deck, and a point whose output has not settled by its stop time runs again in the deck with twice that time, three times at most (doc/method.md, "Sessions" and "Time step"). A sweep read from the cache was not run in this job, so its log is not in the worker folder: it is in build/cache, under the key of the deck that would run it alone. `--fresh` runs every sweep again. The deck templates are decks/char.sp and decks/sweep.sp.
 
 The adjoint noise solver in src/noise takes G, C, the noise sources and an output vector and gives the output density and every source's share (doc/noise.md). `fawave noise` puts it to work on a cell: it finds the switching bias, stamps every transistor from its BSIM4 operating point with the drain, source and body networks, takes the channel noise from a device-level ngspice run of each transistor, and gives the jitter from the ECSM waveform of our Liberty, so the cell must be characterised at that corner first, for example:
 

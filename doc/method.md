@@ -41,16 +41,32 @@ Unit tests: KitInstalled.CornerListing counts the listing on the installed kit a
 
 ## Sessions
 
-One ngspice session runs per cell, corner and refinement round, or one per worker where workers are free: a cell's thread holds one worker for its whole run and, at each round, borrows the workers that are free at that moment, and the round's edge arcs are dealt over them (arc k to session k mod n). So the last cells of a run, and a run of one cell, use every worker, and each session loads the models once. Each arc's sweep plans its steps from its own points only, so the tables do not depend on the split: hdll xnor2_1 at tt_100C_1v80 was written byte for byte the same with 1, 2 and 4 jobs (doc/reports/cost.md), and the unit test RoundSplit.EightArcsOnThreeWorkersAsOnOne holds eight arcs of hd xnor2_1 on three sessions to the figures of one. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. ngspice's `set` takes at most 998 words. A list of 999 prints "set: too many args." and leaves the variable undefined, so the log reader fails a session on that line. A sweep's lists hold one word a point: the slews, the loads, the planned neighbours and expected edges, and the measured edges that it grows point by point. So a sweep holds at most 900 points, and an arc with more in one round runs as several sweeps of the same session, each planning its steps from its own points, with measurements that keep the arc's point numbers. The report gives per cell the most points one edge arc ran in one round (largest_arc_round) and how many arc rounds were split (split_arc_rounds). Unit tests: SweepSplit.NineHundredPointsHoldOneSweepAndNineHundredAndOneTwo holds the split at 900 and 901; SweepSplit.ListPastWhatSetTakesFailsTheSession runs lists of 998 and 999 words in ngspice; SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession runs 999 points of both arcs of the stand-in (1 ohm, so the output follows the input) in one session of sweeps of 900 and 99, and holds every output transition to its input slew. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with a .spiceinit that sets one OpenMP thread, because this ngspice is built with two by default.
+One ngspice session runs per cell, corner and refinement round, or one per worker where workers are free: a cell's thread holds one worker for its whole run and, at each round, borrows the workers that are free at that moment, and the round's edge arcs are dealt over them (arc k to session k mod n). So the last cells of a run, and a run of one cell, use every worker, and each session loads the models once. Each arc's sweep plans its steps from its own points only, so the tables do not depend on the split: hdll xnor2_1 at tt_100C_1v80 was written byte for byte the same with 1, 2 and 4 jobs (doc/reports/cost.md), and the unit test RoundSplit.EightArcsOnThreeWorkersAsOnOne holds eight arcs of hd xnor2_1 on three sessions to the figures of one. The deck is decks/char.sp with one block of decks/sweep.sp per edge arc, and a `foreach` loop over the points inside each block. Every point runs `destroy all` before its `tran`, and its measurements are named by arc and point number (a3_y6_17), so a stale plot can never be read. ngspice's `set` takes at most 998 words. A list of 999 prints "set: too many args." and leaves the variable undefined, so the log reader fails a session on that line. A sweep's lists hold one word a point: the slews, the loads, the planned neighbours and expected edges, and the measured edges that it grows point by point. So a sweep holds at most 900 points, and an arc with more in one round runs as several sweeps of the same session, each planning its steps from its own points, with measurements that keep the arc's point numbers. The report gives per cell the most points one edge arc ran in one round (largest_arc_round) and how many arc rounds were split (split_arc_rounds). Unit tests: SweepSplit.NineHundredPointsHoldOneSweepAndNineHundredAndOneTwo holds the split at 900 and 901; SweepSplit.ListPastWhatSetTakesFailsTheSession runs lists of 998 and 999 words in ngspice; SweepSplit.NineHundredAndNinetyNinePointsRunInTwoSweepsOfOneSession runs 999 points of both arcs of the stand-in (1 ohm, so the output follows the input) in one session of sweeps of 900 and 99, and holds every output transition to its input slew. The runner fails the whole session on any Error line, failed measure, aborted analysis, empty value or missing name, and a failed session writes nothing. Each worker has its own run folder (build/char/workerN) with the .spiceinit below.
+
+### Start-up file
+
+ngspice reads the .spiceinit of the folder it runs in, and the kit's libs.tech/combined/spinit asks to be copied there under that name. It sets `ngbehavior=hsa` (HSPICE compatibility, applied to the netlist as well) and `ng_nomodcheck`. Every run folder that fawave makes therefore gets a .spiceinit holding the spinit's lines as read from the kit at run time, followed by `set num_threads=1`, because this ngspice is built with two OpenMP threads by default. One routine writes it (spice::write_init with spice::init_text, src/spice/init.cpp): char's and point's workers, the noise run folder (bias search, device runs and the `--check` runs), the tests that run ngspice, and the report scripts, which call `fawave spiceinit FOLDER`. A kit without the spinit stops the run before any session, with the file's path and exit status 2. ngspice reads ./.spiceinit and then skips ~/.spiceinit, so a user's own start-up file does not reach a run.
+
+The mode matters off tt. doc/reports/mode.md runs one deck of the extracted inv_1 (10 fF, table slew 100 ps) in a folder with the kit's start-up lines and in one with one thread alone (the set-up before this change), and `fawave point` at the same point, which agreed with the run in the mode at every point. The rise delay changes as follows with the mode (run of 2026-12-21 at cb84ec1), while the fall delays move by 0.1 % at most:
+
+| library | tt_025C_1v80 | ss_n40C_1v44 | ss_n40C_1v28 | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|---|---|---|
+| hdll | +0.0 % | +15.4 % | +21.9 % | +12.5 % | +1.3 % | -5.8 % | +2.0 % |
+| hd | +0.0 % | +0.4 % | +0.8 % | +0.2 % | +0.3 % | -1.3 % | -1.3 % |
+
+The cause is the choice of model bin. The hdll pull-up is pfet_01v8_hvt at w = 1 um and l = 0.18 um, which lies on the corner of two bins of libs.tech/combined/continuous/models_fet.spice, phighvt_model.40 (l 0.15 to 0.18 um, w 0.55 to 1 um) and phighvt_model.31 (l 0.18 to 0.25 um, w 1 to 3 um). `showmod` after the run shows that ngspice takes bin 40 without the mode and bin 31 in it. The hd pull-up (w = 1 um, l = 0.15 um) lies on a width edge only, and the mode moves it from the bin of w 0.55 to 1 um to that of 1 to 3 um. The n-channel devices of both cells lie inside one bin and take the same bin either way. The two bins give the same delays at tt, to the printed digit, which is why the typical libraries did not change (below, "CI budget" names the comparison), and they part at -40 C on the ss section. signoff runs its decks in the mode ("Compatibility modes selected: hs a" in its logs), so a table made without it fails signoff's arcs check there (design review MODE). Figures.SlowCornerRiseUnderTheKitsStartUpFile characterises hdll inv_1 at ss_n40C_1v44 and holds the written rise delay and transition at one grid point to a deck of the test run with the kit's spinit, and the same deck run with one thread alone must differ by more than 10 %.
+
+The .spiceinit text is part of the cache key, so no entry written without the mode is read again. Each per-cell file carries the run set-up's fingerprint as the library's comment attribute (`comment : "fawave run set-up SHA256";`), the SHA-256 of the .spiceinit text, the model fingerprint of the corner's section and ngspice's version line, the cache key's parts less the deck and netlist. char's report carries it with its three parts (`run_setup`), and `fawave run-setup --corner NAME` prints the current one. `fawave merge` refuses a file whose fingerprint is not the current one for its corner, or that has none, and names the file and the `fawave char` command that rewrites it, so a merge after an upgrade never mixes tables of two set-ups (design review STALE-MODE). OpenSTA and Yosys read the attribute with no warning.
 
 The cache keeps each arc's sweep, and round one's pin capacitance sweeps together, in build/cache under a SHA-256 key of the deck that would run that sweep alone. The key covers:
 
 - the deck text, with the netlist's path replaced, so the same cell hits in any copy of the project;
 - the netlist text;
 - the path, size and SHA-256 of every model file that the deck loads, which is the library file of its `.lib` line and every file that the named section pulls in by `.include` or `.lib`, followed down with each path taken relative to the file that names it (119 files for the tt section of the installed kit, some of them under libs.ref);
+- the text of the .spiceinit that the session runs with;
 - the line of `ngspice -v` that holds the version, run through $FAWAVE_NGSPICE where it is set.
 
-The model fingerprint and the version line are taken once per process and shared by every thread, so a kit or ngspice changed during a run is seen by the next run only. On the installed kit the tt section loads 119 files (2.9 MB), and a timing of model_files and ngspice_version built against the sources of this section's commit (two runs on one core, files in the page cache, 2026-12-20) gave 31 to 47 ms for the walk and hash and 7 to 13 ms for `ngspice -v`. A model file that cannot be read, a section that its file lacks, a load line that does not parse or an ngspice that prints no version line fails the run whenever the cache is in use (a run with `--cache ""` takes no key).
+The model fingerprint and the version line are taken once per process and shared by every thread, so a kit or ngspice changed during a run is seen by the next run only. On the installed kit the tt section loads 119 files (2.9 MB), and a timing of model_files and ngspice_version built against the sources of this section's commit (two runs on one core, files in the page cache, 2026-12-20) gave 31 to 47 ms for the walk and hash and 7 to 13 ms for `ngspice -v`. A model file that cannot be read, a section that its file lacks, a load line that does not parse or an ngspice that prints no version line fails the run, with the cache off too, because the run set-up fingerprint (above) needs the same walk and version line.
 
 An entry is the log of the session that ran the sweep, after a first line `sha256 HASH`, where HASH is the SHA-256 of the key, a newline and the log. It is written to a temporary file and renamed into place. On a read the hash is checked first, so an edited value, a truncated entry, an entry without the hash line or an entry copied under another key fails with a message that names the entry and `--fresh`. The log is then read through the same checks as a fresh one and must hold every value of its sweep, or it fails the same way. A failed session is never kept, and a hit needs no particular split of the round. `--fresh` simulates every sweep again and replaces its entry, and make check characterises the CI sample that way.
 
