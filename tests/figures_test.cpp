@@ -250,7 +250,9 @@ TEST(Figures, SlowCornerRiseUnderTheKitsStartUpFile) {
   const double written_delay = delays.values[row * delays.index_2.size() + column];
   const double written_transition = transitions.values[row * transitions.index_2.size() + column];
 
-  const auto with_mode = simulate_inverter_rise(spice::init_text(kit_root()), "kit", slew, load, header);
+  // the kit's file read here, not through the product's routine, so that a fault there cannot reach both sides
+  const std::string kit_init = spice::read_file(kit_root() + "/libs.tech/combined/spinit") + "\nset num_threads=1\n";
+  const auto with_mode = simulate_inverter_rise(kit_init, "kit", slew, load, header);
   const auto without_mode = simulate_inverter_rise("set num_threads=1\n", "plain", slew, load, header);
   std::cout << "hdll inv_1 ss_n40C_1v44 A fall to Y rise at slew " << slew << " ns, load " << load
             << " pF: written delay " << written_delay << " ns, transition " << written_transition

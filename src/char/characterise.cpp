@@ -556,7 +556,7 @@ double CellRun::supply(const std::string& pg_pin) const {
 
 fs::path CellRun::prepare_folder(size_t worker) const {
   fs::path folder = fs::path(options_.work_dir) / ("worker" + std::to_string(worker));
-  spice::write_init(folder.string(), job_.setting.init);
+  spice::write_init(folder.string(), job_.setting.run_setup.init);
   return folder;
 }
 
@@ -831,7 +831,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
                    side_lines(off_states_[k]) + hold_lines(Hold::closed, 0), hold, edge, capacitance_point_.first, 0);
     out.push_back({sweeps, expected, {}, false, true, ""});
     if (!options_.cache_dir.empty())
-      for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_, job_.setting.init);
+      for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_, job_.setting.run_setup.init);
     return out;
   }
 
@@ -942,7 +942,7 @@ std::vector<CellRun::Unit> CellRun::units(int round, const std::vector<Points>& 
     out.push_back({sweeps, expected, {}, true, false, ""});
   }
   if (!options_.cache_dir.empty())
-    for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_, job_.setting.init);
+    for (auto& unit : out) unit.key = spice::cache_key(deck(round, unit.sweeps), netlist_, job_.setting.run_setup.init);
   return out;
 }
 
@@ -1431,7 +1431,6 @@ std::vector<CellJob> make_jobs(const Options& options) {
       setting.header_file = chosen->file;
       setting.header = chosen->header;
       setting.models = fs::absolute(kit.models).string();
-      setting.init = init;
       if (!options.models_file.empty()) {
         if (!fs::is_regular_file(options.models_file)) throw std::runtime_error(options.models_file + ": no such model file");
         const auto sections = kit::model_sections(options.models_file);

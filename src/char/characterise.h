@@ -195,8 +195,8 @@ struct Setting {
   kit::Header header;                        // of the nearest shipped corner
   std::string header_file;
   std::string models;
-  std::string init;                          // every run folder's .spiceinit (spice::init_text)
-  spice::RunSetup run_setup;                 // how ngspice runs the models' section
+  spice::RunSetup run_setup;                 // how ngspice runs the models' section; its init is every
+                                             // run folder's .spiceinit (spice::init_text)
 };
 
 // one cell of one library at one corner, as char runs it

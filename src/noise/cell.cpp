@@ -331,7 +331,7 @@ NoiseReport run_noise(const NoiseOptions& options) {
 
   CellNetlist netlist = read_cell_netlist(setup.netlist, setup.cell);
   const std::string input = lower(chosen.pin), output = lower(setup.output);
-  fs::path folder = run_folder(options.work_dir, setup.setting.init);
+  fs::path folder = run_folder(options.work_dir, setup.setting.run_setup.init);
   const std::string stem = setup.cell + "." + corner.name;
 
   // CELL SESSION: BIAS, OPERATING POINT, REFERENCE RUNS
