@@ -47,7 +47,7 @@ One ngspice session runs per cell, corner and refinement round, or one per worke
 
 ngspice reads the .spiceinit of the folder it runs in, and the kit's libs.tech/combined/spinit asks to be copied there under that name. It sets `ngbehavior=hsa` (HSPICE compatibility, applied to the netlist as well) and `ng_nomodcheck`. Every run folder that fawave makes therefore gets a .spiceinit holding the spinit's lines as read from the kit at run time, followed by `set num_threads=1`, because this ngspice is built with two OpenMP threads by default. One routine writes it (spice::write_init with spice::init_text, src/spice/init.cpp): char's and point's workers, the noise run folder (bias search, device runs and the `--check` runs), the tests that run ngspice, and the report scripts, which call `fawave spiceinit FOLDER`. A kit without the spinit stops the run before any session, with the file's path and exit status 2. ngspice reads ./.spiceinit and then skips ~/.spiceinit, so a user's own start-up file does not reach a run.
 
-The mode matters off tt. doc/reports/mode.md runs one deck of the extracted inv_1 (10 fF, table slew 100 ps) in a folder with the kit's start-up lines and in one with one thread alone (the set-up before this change), and `fawave point` at the same point, which agreed with the run in the mode at every point. The rise delay changes as follows with the mode (run of 2026-12-21 at cb84ec1), while the fall delays move by 0.1 % at most:
+The mode matters off tt. doc/reports/mode.md runs one deck of the extracted inv_1 (10 fF, table slew 100 ps) in a folder with the kit's start-up lines and in one with one thread alone (the set-up before this change), and `fawave point` at the same point, which agreed with the run in the mode at every point. The rise delay changes as follows with the mode (run of 2026-12-21 at 6af1ce5), while the fall delays move by 0.1 % at most:
 
 | library | tt_025C_1v80 | ss_n40C_1v44 | ss_n40C_1v28 | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|---|---|
