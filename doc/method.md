@@ -26,14 +26,15 @@ A corner is an extrapolation where its temperature lies outside -40 to 125 C or 
 
 ### Kit consistency off tt
 
-Before a corner off tt is signed off against the kit, we measured where the kit's own tables agree with our method on them. `tools/kit_study.sh` characterises the CI sample at every point that a library ships off tt (hd 14, hdll ss_n40C_1v44 and ff_100C_1v95) and at the tt points, and runs signoff's arcs and reference checks on each merged library through the configurations in signoff/kit (a partial run, not a sign-off). doc/reports/kit-consistency.md gives, per point, cell and table kind, the signed and absolute median error on the kit grid and between its points, the arcs check's verdict and a histogram, from the runs of 2026-12-20 named there.
+Before a corner off tt is signed off against the kit, we measured where the kit's own tables agree with our method on them. `tools/kit_study.sh` characterises the CI sample at every point that a library ships off tt (hd 14, hdll ss_n40C_1v44 and ff_100C_1v95) and at the tt points, runs a cell that char leaves out again with six rounds from the same cache, and runs signoff's arcs and reference checks on each merged library through the configurations in signoff/kit (a partial run, not a sign-off). doc/reports/kit-consistency.md gives, per point, cell and table kind, the signed and absolute median error on the kit grid and between its points, the arcs check's verdict and a histogram. Its figures are from the runs of 2026-12-21 at 352fcd8, with the kit's start-up file in every run folder. The study made on 2026-12-20 without it is superseded.
 
-- At tt the reference median is 5.81 % (hd tt_025C_1v80), 6.06 % (hd tt_100C_1v80) and 5.80 % (hdll tt_025C_1v80). Every shipped point off tt misses the specification's 10 %.
-- At the hd ss points the median is 13.3 to 18.9 % and at hdll ss_n40C_1v44 18.0 %, with our tables faster than the kit's (signed -10.6 to -16.3 %). At the hd ff points it is 11.1 to 13.2 % with ours slower (+4.6 to +9.3 %), and at hdll ff_100C_1v95 14.5 % with the cells split in sign (nand2_8 -13.0 %, buf_1 +21.1 %).
-- signoff's arcs check passed every item at every hd point and at hdll ff_100C_1v95. At hdll ss_n40C_1v44 it failed 28 of 70, every one an output rise with our table 5 to 15 % faster than its ngspice. `fawave point` gives our table's value there (A falling, B low, slew 630 ps, load 20.9 fF: 1683.7 ps against the table's 1684 ps and ngspice's 1890 ps in the check), and adding the integration options of the check's deck (gear, reltol 1e-3, KLU) to our rendered deck of that point moved our delay by less than 0.001 % (runs of 2026-12-20 on the a7cd148 build). The cause was not found.
-- xnor2_1 at ff_100C_1v95 is left out by char in both libraries, its ECSM 0.98 crossing of Y falling as B falls at 12.8 (hd) and 15.0 (hdll) times the bound after four rounds and further off after six, so that point is compared on three cells (signoff/pending).
+- At tt the reference median is 5.81 % (hd tt_025C_1v80), 6.06 % (hd tt_100C_1v80) and 5.80 % (hdll tt_025C_1v80), as before the mode. Of the shipped points off tt only hd ff_100C_1v95 meets the specification's 10 %, at 9.64 % (11.12 % without the mode).
+- At the hd ss points the median is 13.3 to 19.0 %, with our tables faster than the kit's (signed -10.5 to -16.2 %). At the other hd ff points it is 11.2 to 13.1 % with ours slower (+5.3 to +8.8 %). Against the study without the mode, hd's medians moved by 0.3 points or less at the ss points and came down by 0.2 to 1.5 points at the ff points, where mode.md shows the hd pull-up 1.3 % faster.
+- At hdll ss_n40C_1v44 the median is 15.71 % (17.97 % without the mode). Per cell it is 23.3 % for inv_1 (signed -0.4 %, with its cell_rise +34.3 % on the kit grid, up from +17.5 %), 16.6 % for nand2_8 (all fast), 5.5 % for xnor2_1 (from 14.3 %) and 8.6 % for buf_1. At hdll ff_100C_1v95 it is 12.78 % (14.47 % before), with inv_1 at 15.4 %, nand2_8 at 12.1 % and buf_1 at 24.5 %.
+- signoff's arcs check passed every item at every point, hdll ss_n40C_1v44 included (70 of 70). Without the mode it failed 28 of 70 items there, every one an output rise with our table 5 to 15 % faster than its ngspice. That was the cause the study of 2026-12-20 could not name: signoff runs its decks in the kit's compatibility mode, and the hdll pull-up took another model bin in ours ("Start-up file" under "Sessions").
+- xnor2_1 at ff_100C_1v95 is left out by char in both libraries, its ECSM 0.98 crossing of Y falling as B falls at 19.3 (hd) and 19.1 (hdll) times the bound after four rounds and further off after six (20.9 and 26.4), so that point is compared on three cells (signoff/pending).
 
-One change at a time on hd xnor2_1 (doc/reports/kit_variants.py) gave the following. With the kit's older binned models (libs.tech/ngspice/sky130.lib.spice, loaded by `fawave point --models`), ss_100C_1v60 moved from 10.5 to 3.8 %, but its fall tables stayed 7 to 10 % fast and tt_025C_1v80 moved from 1.8 to 10.1 %. The same change took nand2_8 at ss_100C_1v60 from 24.4 to 16.2 %. At ff_n40C_1v95 the binned models stop ngspice ("Too many iterations without convergence" just after the stop condition of every rising output), so ff was not compared with them. The plain netlist, a ramp read as 0 to 100 % or 10 to 90 %, delay thresholds of 40 or 60 % and a 10 to 90 % transition each left ss or ff, or both, as far off or further. No single change brought ss and ff near the kit, so no cause is named. The slow and pvt sets can therefore hold the shipped points off tt to the kit only as corners unlike the kit, with the offsets in the report's last table, and hdll ss_n40C_1v44 cannot be signed off that way until its arcs failures are understood.
+One change at a time on hd xnor2_1 (doc/reports/kit_variants.py, run again with the mode) gave the following. With the kit's older binned models (libs.tech/ngspice/sky130.lib.spice, loaded by `fawave point --models`), ss_100C_1v60 moved from 10.1 to 3.8 %, but its fall tables stayed 7 to 10 % fast and tt_025C_1v80 moved from 1.8 to 10.1 %. The same change took nand2_8 at ss_100C_1v60 from 24.1 to 16.2 %. At ff_n40C_1v95 the binned models stop ngspice in the mode as well ("Too many iterations without convergence" just after the stop condition of every rising output), so ff was not compared with them. The plain netlist, a ramp read as 0 to 100 % or 10 to 90 %, delay thresholds of 40 or 60 % and a 10 to 90 % transition each left ss or ff, or both, as far off or further. No single change brought ss and ff near the kit, so no cause of the kit's offsets is named. The slow and pvt sets can therefore hold the shipped points off tt to the kit only as corners unlike the kit, with the offsets in the report's last table.
 
 A missing corner takes its units, thresholds and slew derate from the nearest shipped header of its process, so `char` first holds every shipped header of the library to the one it takes and stops where any of these differ, naming the attribute, both values and both files. On this kit the 16 hd headers agree, and so do the 3 hdll ones.
 
