@@ -220,3 +220,33 @@ TEST(Compare, NoCellInCommonNamesTheCellsOfEach) {
   EXPECT_EQ(message(liberty::parse_text(shifted, "shifted.lib")),
             cases + "base.lib and shifted.lib have no grid point in common");
 }
+
+// a disable arc's scalar transition: compared as one point, and never against an indexed table
+TEST(Compare, ScalarTablesCompareTheirOneValue) {
+  const std::string indexed = R"(rise_transition ("del_1_3_3") {
+                    index_1 ("0.01, 0.1, 1.0");
+                    index_2 ("0.001, 0.01, 0.1");
+                    values ("0.0150, 0.0600, 0.4800", \
+                        "0.0380, 0.0750, 0.4900", \
+                        "0.2100, 0.2300, 0.5600");
+                    ecsm_waveform ("3") {
+                        index_1 ("0.1, 0.5, 0.9");
+                        values ("0.0250, 0.0300, 0.0390");
+                    }
+                })";
+  const auto zero = edited(indexed, "rise_transition (\"scalar\") {\n values (\"0.0000000000\");\n }");
+  const auto same = liberty::compare_libraries(zero, zero);
+  EXPECT_TRUE(same.passed());
+  EXPECT_EQ(same.comparisons, 42u - 9u - 3u + 1u);
+
+  const auto moved = edited(indexed, "rise_transition (\"scalar\") {\n values (\"0.0030000000\");\n }");
+  const auto result = liberty::compare_libraries(zero, moved);
+  EXPECT_FALSE(result.passed());
+  ASSERT_TRUE(result.worst);
+  EXPECT_NEAR(result.worst->ratio, 6.0, 1e-9);  // 3 ps against the 0.5 ps bound
+
+  const auto mixed = liberty::compare_libraries(zero, liberty::parse_text(liberty::read_text(cases + "base.lib"), "base.lib"));
+  EXPECT_FALSE(mixed.passed());
+  ASSERT_EQ(mixed.disjoint.size(), 1u);
+  EXPECT_NE(mixed.disjoint[0].find("rise_transition"), std::string::npos) << mixed.disjoint[0];
+}

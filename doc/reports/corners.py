@@ -3,8 +3,8 @@
 
 usage: doc/reports/corners.py WORK LOG COMMIT [OUTPUT]
 WORK is the run's --work folder, which holds report.CORNER.json for every corner; LOG is the run's
-printed output, whose first line is the command and whose last lines are the summary and the
-`time` figures; COMMIT is the commit whose build ran, which must be in the checked-out history;
+printed output, whose first line is the command (with `taskset -c LIST` before it where the run was
+held to some cores) and whose last lines are the summary and the `time` figures; COMMIT is the commit whose build ran, which must be in the checked-out history;
 the report names it. The points are the ones `build/fawave corners --json` lists as missing from hdll
 and inside the span of their model corner; a point without a report, or a cell without an entry,
 fails.
@@ -34,6 +34,23 @@ def in_span_points():
     return points, shipped_hd
 
 
+def held_cores(line):
+    """The command of the log's first line and the cores it ran on: those of a leading `taskset -c LIST`,
+    else every core of this machine."""
+    match = re.match(r"^taskset -c ([0-9,-]+) (build/fawave char .*)$", line)
+    if not match:
+        if not line.startswith("build/fawave char "):
+            fail(f"the first line is not the char command: {line[:60]}")
+        return line, os.cpu_count(), "as nproc counts them"
+    cores = set()
+    for part in match.group(1).split(","):
+        ends = part.split("-")
+        if len(ends) > 2 or not all(end.isdigit() for end in ends) or int(ends[0]) > int(ends[-1]):
+            fail(f"taskset core list {match.group(1)} does not parse")
+        cores.update(range(int(ends[0]), int(ends[-1]) + 1))
+    return match.group(2), len(cores), f"held by taskset -c {match.group(1)}"
+
+
 def grid_text(entry):
     return ", ".join(f"{len(g['slews'])} x {len(g['loads'])}" for g in entry["groups"])
 
@@ -44,9 +61,9 @@ def main():
     work, log_path, commit = sys.argv[1], sys.argv[2], sys.argv[3]
     output = sys.argv[4] if len(sys.argv) > 4 else "doc/reports/corners.md"
     log = open(log_path).read().splitlines()
-    if not log or not log[0].startswith("build/fawave char "):
-        fail(f"{log_path}: the first line is not the char command")
-    command = log[0]
+    if not log:
+        fail(f"{log_path}: empty")
+    command, cores, held = held_cores(log[0])
     summary = [line for line in log if re.match(r"^\d+ cells written, \d+ left out(: .*)?$", line)]
     if len(summary) != 1:
         fail(f"{log_path}: no summary line of written and left-out cells")
@@ -89,7 +106,7 @@ def main():
     worst = max(rows, key=lambda r: r[3]["unseen_ratio"])
     over_slew = sum(1 for *_, e in rows if e["largest_transition"] > e["largest_slew"])
 
-    run = (f"`{command}` at commit {commit}, {date}, on {os.cpu_count()} cores as nproc counts them, "
+    run = (f"`{command}` at commit {commit}, {date}, on {cores} cores {held}, "
            f"{wall_s / 60:.1f} min of wall time")
     lines = [
         "# Corners off the typical section: buf_1 and inv_1 at the 19 points hdll lacks",

@@ -67,8 +67,10 @@ std::vector<double> list(const Group& group, const std::string& name, double sca
 
 Table read_table(const Group& group, const Units& units) {
   Table table;
-  table.slews = list(group, "index_1", units.time);
-  table.loads = list(group, "index_2", units.capacitance);
+  // a scalar table (a disable arc's zero transition) is one point at index zero on both axes
+  const bool scalar = group.name() == "scalar" && !group.find("index_1") && !group.find("index_2");
+  table.slews = scalar ? std::vector<double>{0.0} : list(group, "index_1", units.time);
+  table.loads = scalar ? std::vector<double>{0.0} : list(group, "index_2", units.capacitance);
   table.values = list(group, "values", units.time);
   const size_t points = table.slews.size() * table.loads.size();
   if (points == 0) throw CompareError(at(group, group.line) + group.type + " has an empty index_1 or index_2");

@@ -43,9 +43,9 @@ struct Comparison {
   size_t comparisons = 0;
   size_t over = 0;                     // points with a ratio above 1
   std::vector<std::string> unmatched;  // cells, pins, timing groups, tables or waveforms in one file only
-  std::vector<std::string> disjoint;   // matched tables without a common grid point
+  std::vector<std::string> disjoint;   // matched tables without a common grid point, so not compared
 
-  bool passed() const { return over == 0 && unmatched.empty(); }
+  bool passed() const { return over == 0 && unmatched.empty() && disjoint.empty(); }
 };
 
 // throws on an unreadable file, a garbled table and when the files share no grid point

@@ -27,7 +27,7 @@ fawave runs from the project's top folder, because it reads decks/ and build/ext
 | `fawave corners --kit $PDK_ROOT/sky130A [--json]` | shipped PVT points of hd and hdll, then the missing ones (every model corner x supply x temperature that the headers name), each marked inside or outside the span the kit ships for its model corner and flagged where it is an extrapolation, and the kit's model corners with no shipped library (sf, fs) |
 | `fawave char --pairs cells/pairs.txt --corner NAME [--cells a,b] [--library hd,hdll] [--netlist extracted\|plain] [--jobs N] [--rounds N] [--fresh]` | lib/LIBRARY/CORNER/LIBRARY__CELL.lib (for example lib/sky130_fd_sc_hdll/tt_100C_1v80/sky130_fd_sc_hdll__xnor2_1.lib), and build/char/report.CORNER.json with each timing group's grid and points, the unseen-point error per kind (delay, transition, ECSM) with its point, the points run again for their step or their stop time, and the largest written transition beside the largest slew. The run prints one line a cell, with times in the library's time unit (ns for sky130). The pairs file and `--cells` take base names (inv_1), and a value given twice to `--cells`, `--library` or `--corner` runs once |
 | `fawave point --cell C --library hd\|hdll --corner NAME --slew S --load L [--slew S --load L ...] [--step-scale K] [--netlist extracted\|plain] [--models FILE]` | one session, no cache: each edge arc's delay, transition, edge, whether the point ran again for its step, how many times it ran longer for its stop time, and ECSM times at the given points, under a header line that names the library's units (`# arc slew_ns load_pF delay_ns transition_ns edge_ns again longer ecsm_ns( 0.02 ... )` for sky130), with every largest time step divided by K; `--models` loads FILE's `.lib` section named after the corner's process in place of the kit's combined models (for example the kit's binned libs.tech/ngspice/sky130.lib.spice) |
-| `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points, as a multiple of the larger of the two bounds (`worst = 1.0200 of the bound at ...`, above 1 fails) |
+| `fawave compare OLD.lib NEW.lib [--ps 0.5] [--pct 0.5]` | worst difference of every table and ECSM waveform at the common grid points, as a multiple of the larger of the two bounds (`worst = 1.0200 of the bound at ...`, above 1 fails); a scalar table (a disable arc's transition) is one point, and a table of one file only, or a pair of tables with no grid point in common, fails |
 | `fawave merge FILES -o OUT [--char-report build/char/report.CORNER.json] [--kit DIR]` | one library from per-cell files of one library and corner; with char's report of the corner, a cell it lists as left out is skipped (even where a file of an earlier run is on disk) and any other missing file fails. A file whose run set-up fingerprint is not the current one (below) fails, naming the file and the `fawave char` command that rewrites it |
 | `fawave spiceinit FOLDER [--kit DIR]` | FOLDER/.spiceinit as every run folder of fawave holds it: the kit's libs.tech/combined/spinit, then `set num_threads=1` |
 | `fawave run-setup --corner NAME [--kit DIR]` | the run set-up fingerprint that char writes at that corner, then its parts: ngspice's version line, the .spiceinit text and the model files of the corner's section |
@@ -42,7 +42,7 @@ Every fawave command exits with one of three statuses:
 | status | meaning |
 |---|---|
 | 0 | done |
-| 1 | ran to the end, but the result is incomplete or over its bound: char left a cell out (its unseen-point error missed the bound, and the run prints which), compare found a difference over its bound or an unmatched table, left-out found a cell that signoff/pending does not list |
+| 1 | ran to the end, but the result is incomplete or over its bound: char left a cell out (its unseen-point error missed the bound, and the run prints which), compare found a difference over its bound, an unmatched table or a pair of tables with no common grid point, left-out found a cell that signoff/pending does not list |
 | 2 | could not run: a bad command line, a bad or missing input, an unwritable output folder, a failed ngspice session, or a command not built yet; one line names the cause |
 | 128 + N | stopped by signal N: 143 for SIGTERM, 130 for SIGINT (Ctrl-C), 129 for SIGHUP; see below |
 
