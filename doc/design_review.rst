@@ -121,7 +121,7 @@ Status is "covered" where the named test or run exists in this repository and pa
      - hd xnor2_1 at ss_100C_1v60 lay at a median of 10.3 % from the kit's table (3,736 entries), one-signed (cell_fall -20.6 %), while signoff's arcs check passed 34 of 34 and the cell is at 1.75 % at tt_025C_1v80. At ff_n40C_1v95 hd xnor2_1 and inv_1 reached 14.8 % the other way. A slow set held to the kit would fail on every landing, and a missed median cannot be pending.
      - high
      - Measure the kit's offset at every shipped point off tt before any corner set is adopted, mark a shipped corner unlike the kit only with its measured offset as the reason, in the locked limits, and never widen the median.
-     - the kit-consistency study, tools/kit_study.sh and doc/reports/kit-consistency.md: every shipped point off tt misses the 10 % median with the CI sample (hd 11.1 to 18.9 %, hdll 14.5 and 18.0 %), the offset of each point is in its last table, and signoff's arcs check fails 28 of 70 items at hdll ss_n40C_1v44 with the cause not found (doc/method.md, "Kit consistency off tt")
+     - the kit-consistency study, tools/kit_study.sh and doc/reports/kit-consistency.md, made again with the kit's start-up file on 2026-12-21: every shipped point off tt but hd ff_100C_1v95 (9.64 %) misses the 10 % median with the CI sample (hd 11.2 to 19.0 %, hdll 15.7 and 12.8 %), the offset of each point is in its last table, and signoff's arcs check passes every item at every point, 70 of 70 at hdll ss_n40C_1v44, where the study made without the mode had failed 28 of 70 (MODE; doc/method.md, "Kit consistency off tt")
      - covered by the study; the locked limits of the slow and pvt sets are written from its table in the corner work
    * - STALE
      - With ``rm -rf`` gone from ``make char`` and a merge of every cell on disk, a local ``make lib SET=full`` followed by ``make check`` merges eight cells a corner and signoff stops with "1 cells of the lib are not in library.cells"; a cell that a rebuild leaves out keeps the file of an earlier passing run and is merged while signoff/pending lists it as left out.

@@ -22,7 +22,7 @@ A corner is an extrapolation where its temperature lies outside -40 to 125 C or 
 
 `char` refuses, before any session, a supply more than 10 % above the largest supply the headers ship, that is above 2.145 V. The kit's thin-oxide 1.8 V devices are rated to 1.95 V and their models are not fitted beyond it. So tt_025C_2v14 runs with the flag and tt_025C_2v15 is refused. A low supply stays allowed, because a near-threshold point either measures or fails with a message that names the output that never crossed.
 
-`char` runs at every point that `corners` lists. doc/reports/corners.md, from a run of buf_1 and inv_1 in both libraries at the 19 in-span points that hdll lacks (commit 44f6c54), gives per point the grids, points, longer runs, worst unseen-point figure, largest written transition and session time. In that run 73 of the 76 cells were written, and hd inv_1 was left out by the bound at ss_100C_1v35, ss_100C_1v40 and ss_100C_1v44 after four rounds. The slow points are what the longer runs and the split sweeps (below, "Sessions" and "Time step") were built for: 942 points ran longer, and 32 arc rounds of up to 1,820 points ran as several sweeps. No library of that run is kept.
+`char` runs at every point that `corners` lists. doc/reports/corners.md, from a run of buf_1 and inv_1 in both libraries at the 19 in-span points that hdll lacks (commit 352fcd8, with the kit's start-up file, on 6 cores), gives per point the grids, points, longer runs, worst unseen-point figure, largest written transition and session time. In that run 73 of the 76 cells were written, and hd inv_1 was left out by the bound at ss_100C_1v35, ss_100C_1v40 and ss_100C_1v44 after four rounds (1.33, 1.23 and 1.68 of it), as in the run before the start-up file. The slow points are what the longer runs and the split sweeps (below, "Sessions" and "Time step") were built for: 1,138 points ran longer, and 30 arc rounds of up to 1,820 points ran as several sweeps. No library of that run is kept.
 
 ### Kit consistency off tt
 
@@ -236,6 +236,16 @@ The run-safety work (d13cf3f) added these to CI, each measured on 2 cores:
 | rerun step: Rerun.InterruptedCharResumesFromTheCache (hd buf_1 with its own cache) and Rerun.LeftOutCellLosesItsEarlierFileAtThatCornerOnly | 41.7 s and 2.0 s alone (`taskset -c 0,1`), 31 s as the step of the clean-clone run |
 
 The clean-clone run at d13cf3f took 2,721 s, 250 s more than at 1ec23d6 with the same 61,356 transients. Of that, about 70 s are the tests above. The build step grew by 107 s, with one more test program and four more test files to compile, and the fault runs by 41 s. The unit tests, the char step and the figures moved by +43, +51 and -21 s, inside the third by which two runs can differ. It is now the slowest whole run, so about 14.6 minutes are left for the remaining pairs, playback and the path checks, counted from it. A clean-clone run at b46a9c6 (its rerun test still on hd inv_1), held to cores 2 and 3 while `make lib` ran on four other cores for its first 19 minutes, took 3,209 s, which shows how much a loaded machine stretches the budget.
+
+The kit's start-up file (design review MODE) was measured in a clean-clone run at 6af1ce5 held to two cores (`env -i`, empty HOME, `CI=true taskset -c 0,1 bash .ci/run`) while the kit-consistency study and the corners run used the other six. It was green in 2,138 s (35.6 min): build 281 s, unit tests 125 s, char 1,313 s, figures 205 s, rerun 26 s, signoff-hd 23 s and signoff-hdll 151 s with its fault runs (129 s). The char step ran the same 61,356 transients in 73 sessions (2,611 s of session time, against 3,373 s at d13cf3f), inside the third by which two runs can differ. The work added these to CI:
+
+| test | cost |
+|---|---|
+| SpiceInit.*, RunSetup.*, Cache.InitTextIsPartOfTheKey and the mode report's test (unit tests; two runs of a stand-in ngspice) | 3.6 s in that run's ctest |
+| the corners report's test and Compare.ScalarTablesCompareTheirOneValue, added after that run | 0.14 s and 0.01 s, alone on cores 0 and 1 |
+| Figures.SlowCornerRiseUnderTheKitsStartUpFile (char of hdll inv_1 at ss_n40C_1v44 on 2 jobs, then two fixed-step runs of one point) | 38.6 s in that run's figures step |
+
+The slowest whole run is still that at d13cf3f (2,721 s), so about 14.6 minutes are left, counted from it; the 42 s above come out of them, which leaves about 13.9.
 
 ## Rules for parts not built yet
 
