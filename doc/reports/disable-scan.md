@@ -8,8 +8,8 @@ The product holds Z at the rail opposite the driven level (Vdd for A = 1, 0 V fo
 
 ## Run
 
-- Command: `python3 doc/reports/disable_scan.py 1ec23d6 --lib lib`, at commit 1ec23d6.
-- Simulator: ngspice-45, one process a deck with `set num_threads=1`, at most 2 at once, 44 s of wall time (81 s of ngspice time).
+- Command: `python3 doc/reports/disable_scan.py a39308d --lib lib`, at commit a39308d.
+- Simulator: ngspice-45, one process a deck with the kit's spinit and `set num_threads=1` as its .spiceinit (`fawave spiceinit`), at most 2 at once, 36 s of wall time (71 s of ngspice time).
 - Corner tt_025C_1v80: models `.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt`, 1.8 V, 25 C, `.option reltol=1e-4 nomod`.
 - Netlists: `build/extracted/LIB/sky130_fd_sc_LIB__einvp_2.spice` for LIB in hd and hdll (the extracted views).
 - Kit tables: einvp_2 in the kit's tt_025C_1v80 Liberty of each library (sky130A's libs.ref for hd, the nldm folder of sky130_fd_sc_hdll for hdll), with slew_derate_from_library and the thresholds from the same file's header.
