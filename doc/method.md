@@ -57,7 +57,7 @@ The mode matters off tt. doc/reports/mode.md runs one deck of the extracted inv_
 
 The cause is the choice of model bin. The hdll pull-up is pfet_01v8_hvt at w = 1 um and l = 0.18 um, which lies on the corner of two bins of libs.tech/combined/continuous/models_fet.spice, phighvt_model.40 (l 0.15 to 0.18 um, w 0.55 to 1 um) and phighvt_model.31 (l 0.18 to 0.25 um, w 1 to 3 um). `showmod` after the run shows that ngspice takes bin 40 without the mode and bin 31 in it. The hd pull-up (w = 1 um, l = 0.15 um) lies on a width edge only, and the mode moves it from the bin of w 0.55 to 1 um to that of 1 to 3 um. The n-channel devices of both cells lie inside one bin and take the same bin either way. The two bins give the same delays at tt, to the printed digit, which is why the typical libraries did not change (below, "CI budget" names the comparison), and they part at -40 C on the ss section. signoff runs its decks in the mode ("Compatibility modes selected: hs a" in its logs), so a table made without it fails signoff's arcs check there (design review MODE). Figures.SlowCornerRiseUnderTheKitsStartUpFile characterises hdll inv_1 at ss_n40C_1v44 and holds the written rise delay and transition at one grid point to a deck of the test run with the kit's spinit, and the same deck run with one thread alone must differ by more than 10 %.
 
-The .spiceinit text is part of the cache key, so no entry written without the mode is read again. Each per-cell file carries the run set-up's fingerprint as the library's comment attribute (`comment : "fawave run set-up SHA256";`), the SHA-256 of the .spiceinit text, the model fingerprint of the corner's section and ngspice's version line, the cache key's parts less the deck and netlist. char's report carries it with its three parts (`run_setup`), and `fawave run-setup --corner NAME` prints the current one. `fawave merge` refuses a file whose fingerprint is not the current one for its corner, or that has none, and names the file and the `fawave char` command that rewrites it, so a merge after an upgrade never mixes tables of two set-ups (design review STALE-MODE). OpenSTA and Yosys read the attribute with no warning.
+The .spiceinit text is part of the cache key, so no entry written without the mode is read again. Each per-cell file carries the run set-up's fingerprint as the library's comment attribute (`comment : "fawave run set-up SHA256";`), the SHA-256 of the .spiceinit text, the model fingerprint of the corner's section and ngspice's version line, the cache key's parts less the deck and netlist. char's report carries it with its three parts (`run_setup`), and `fawave run-setup --corner NAME` prints the current one. `fawave merge` refuses a file whose fingerprint is not the current one for its corner, or that has none, and names the file and the `fawave char` command that rewrites it, so a merge after an upgrade never mixes tables of two set-ups (design review STALE-MODE). signoff's liberty check, in which OpenSTA reads each library with no warning and Yosys reads it, passed on libraries carrying the attribute in the clean-clone run at 6af1ce5 ("CI budget").
 
 The cache keeps each arc's sweep, and round one's pin capacitance sweeps together, in build/cache under a SHA-256 key of the deck that would run that sweep alone. The key covers:
 
