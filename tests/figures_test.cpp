@@ -38,6 +38,10 @@ const std::vector<double> fractions{0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.
 
 std::string kit_root() { return kit::default_kit_root(); }
 
+// A second simulation's .spiceinit: the kit's file read here, not through the product's routine, so
+// that a fault there cannot reach both sides of a comparison
+std::string kit_init() { return spice::read_file(kit_root() + "/libs.tech/combined/spinit") + "\nset num_threads=1\n"; }
+
 std::string number(double value) {
   char text[32];
   std::snprintf(text, sizeof text, "%.9g", value);
@@ -63,7 +67,7 @@ Waveform simulate(const std::string& input, bool input_rising, const std::string
                   double load_pf, double derate, const std::string& of = cell, double settle_ohms = 60e3) {
   fs::path folder = fs::temp_directory_path() / ("fawave_figures_" + std::to_string(getpid()));
   fs::create_directories(folder);
-  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
+  spice::write_init(folder.string(), kit_init());
   double ramp = slew_ns * 1e-9 * derate / 0.6, start = 50e-12;
   double stop = start + ramp + 0.4e-9 + load_pf * 1e-12 * settle_ohms;
   std::map<std::string, std::string> fields{
@@ -250,9 +254,7 @@ TEST(Figures, SlowCornerRiseUnderTheKitsStartUpFile) {
   const double written_delay = delays.values[row * delays.index_2.size() + column];
   const double written_transition = transitions.values[row * transitions.index_2.size() + column];
 
-  // the kit's file read here, not through the product's routine, so that a fault there cannot reach both sides
-  const std::string kit_init = spice::read_file(kit_root() + "/libs.tech/combined/spinit") + "\nset num_threads=1\n";
-  const auto with_mode = simulate_inverter_rise(kit_init, "kit", slew, load, header);
+  const auto with_mode = simulate_inverter_rise(kit_init(), "kit", slew, load, header);
   const auto without_mode = simulate_inverter_rise("set num_threads=1\n", "plain", slew, load, header);
   std::cout << "hdll inv_1 ss_n40C_1v44 A fall to Y rise at slew " << slew << " ns, load " << load
             << " pF: written delay " << written_delay << " ns, transition " << written_transition
@@ -560,7 +562,7 @@ std::vector<Rows> run_einvp(const std::string& deck, const std::string& run_deck
                             const std::vector<std::map<std::string, std::string>>& runs, size_t columns) {
   fs::path folder = fs::temp_directory_path() / ("fawave_figures_" + std::to_string(getpid()));
   fs::create_directories(folder);
-  spice::write_init(folder.string(), spice::init_text(kit::default_kit_root()));
+  spice::write_init(folder.string(), kit_init());
 
   std::string text, run_template = spice::read_file("tests/cases/figures/" + run_deck);
   std::vector<std::string> files;

@@ -38,17 +38,22 @@ char() {
 # work folder of its own; what still misses stays out (signoff/pending).
 more_rounds() {
   local common=(--pairs cells/pairs.txt --rounds 6 --out build/kit/lib --cache build/kit/cache --jobs "$jobs")
-  local status=0
+  local status=0 left
   for library in hd hdll; do
     for report in build/kit/$library/report.*.json; do
-      python3 -c 'import json, sys
+      left=$(python3 -c 'import json, sys
 for entry in json.load(open(sys.argv[1])):
     if not entry["written"]:
-        print(entry["corner"], entry["cell"].split("__")[1])' "$report" |
+        print(entry["corner"], entry["cell"].split("__")[1])' "$report") || exit 2
       while read -r corner cell; do
+        [ -n "$corner" ] || continue
         build/fawave char "${common[@]}" --cells "$cell" --library $library --corner "$corner" \
-          --work "build/kit/$library-6-$cell-$corner" || echo "kit_study.sh: $library $cell at $corner still left out"
-      done || status=$?
+          --work "build/kit/$library-6-$cell-$corner" || {
+          status=$?
+          [ $status -le 1 ] || exit $status
+          echo "kit_study.sh: $library $cell at $corner still left out"
+        }
+      done <<< "$left"
     done
   done
   return $status
@@ -78,6 +83,7 @@ case $step in
   char) char || more_rounds ;;
   merge) merge ;;
   signoff) signoff_runs ;;
-  all) char || more_rounds; merge; signoff_runs ;;
+  all) char || more_rounds || echo "kit_study.sh: a cell stays left out at six rounds, and the merge goes on without it"
+    merge; signoff_runs ;;
   *) echo "kit_study.sh: unknown step $step (char, merge, signoff or all)" >&2; exit 2 ;;
 esac

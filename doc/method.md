@@ -245,7 +245,7 @@ The kit's start-up file (design review MODE) was measured in a clean-clone run a
 | the corners report's test and Compare.ScalarTablesCompareTheirOneValue, added after that run | 0.14 s and 0.01 s, alone on cores 0 and 1 |
 | Figures.SlowCornerRiseUnderTheKitsStartUpFile (char of hdll inv_1 at ss_n40C_1v44 on 2 jobs, then two fixed-step runs of one point) | 38.6 s in that run's figures step, 52.4 s in the run at 9c757d4 |
 
-A second clean-clone run, at 9c757d4 with nothing else running and ../shared beside the clone so that signoff compared the lock, was green in 2,256 s (37.6 min): build 255 s, unit tests 122 s, char 1,367 s, figures 259 s (the slow-corner check 52.4 s of it), rerun 31 s, signoff-hd 27 s and signoff-hdll 179 s with its fault runs (154 s). The slowest whole run is still that at d13cf3f (2,721 s), so about 14.6 minutes are left, counted from it; the figure check and the unit tests above, at most 56 s, come out of them, which leaves about 13.7.
+A second clean-clone run, at 9c757d4 with nothing else running and the locked files' folder beside the clone so that signoff compared the lock, was green in 2,256 s (37.6 min): build 255 s, unit tests 122 s, char 1,367 s, figures 259 s (the slow-corner check 52.4 s of it), rerun 31 s, signoff-hd 27 s and signoff-hdll 179 s with its fault runs (154 s). The slowest whole run is still that at d13cf3f (2,721 s), so about 14.6 minutes are left, counted from it; the figure check and the unit tests above, at most 56 s, come out of them, which leaves about 13.7.
 
 ## Rules for parts not built yet
 
