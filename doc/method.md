@@ -111,7 +111,7 @@ Every written quantity is checked at those unseen points against bilinear interp
 
 ## Pin capacitance
 
-Input capacitance is the charge drawn from the pin's source over one full ramp divided by the supply, with the output switching in the pin's first sensitising side state, at the middle slew of the grid and the smallest load. Rising and falling ramps give rise_capacitance and fall_capacitance, and capacitance is their mean. An input whose first arc turns a three-state driver on and off (einvp_2's TE) takes both ramps in its enable arc's side state over a run of fixed length (decks/charge.sp): the rising ramp enables Z from its held rail into the smallest load, and the falling one releases it.
+Input capacitance is the charge drawn from the pin's source over one full ramp divided by the supply, with the output switching in the pin's first sensitising side state, at the middle slew of the grid and the smallest load. Rising and falling ramps give rise_capacitance and fall_capacitance, and capacitance is their mean. An input whose first arc turns a three-state driver on and off (einvp_2's TE) takes both ramps in its enable arc's side state over a run of fixed length (decks/charge.sp): the rising ramp enables Z from its held rail into the smallest load, and the falling one releases it. The charge holds the Miller charge of the switching output, so it overstates the load of an input whose gate does not switch, and whole paths through such nets fail the specification's 10 %.
 
 ## Three-state outputs
 
@@ -123,6 +123,8 @@ The off-state capacitance of Z is measured before any timing round. With TE low,
 | hd | tt_100C_1v80 | 5.228 fF | 4.751 fF | 2.543 fF |
 | hdll | tt_025C_1v80 | 5.195 fF | 4.650 fF | 2.564 fF |
 | hdll | tt_100C_1v80 | 5.610 fF | 5.038 fF | none shipped |
+
+The whole-swing charge is not the load that a switching bus sees at its delay threshold: an off driver with A low takes most of it after a rising bus has passed 50 %, so whole paths through such a bus fail the specification's 10 %.
 
 Z's load index is the total net capacitance, its own pin capacitance included (design review R1), because OpenSTA adds the driver pin's capacitance to the net it drives. A deck therefore loads Z with the index less the written capacitance of the output's edge (rise_capacitance for a rising Z), and an index at or below that capacitance is an error. Our capacitance is about twice the kit's, so the kit's own first index values (2.937 fF in hd, 3.064 fF in hdll) leave no load outside the pin. Z's groups therefore start from the kit's loads outside the pin (its index less its capacitance, 0.5 fF to 92.7 fF in hdll) plus the larger of our two edge capacitances, and refinement grows that index as any other. ECSM waveforms and any lookup on Z use this total. ThreeState.DeckLoadIsTheIndexLessThePinCapacitance holds the rule, with an index just below the capacitance and one equal to it failing, and ThreeState.LoadRuleOnTheShippedIndexOfBothLibraries holds the restated index on the shipped einvp_2 tables of both libraries.
 
